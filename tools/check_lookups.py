@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Count the lookups whose registered hit, hit_index and multi_hit all came out right.
+
+Reads the expected file from tools/stimulus.py and the output waveforms that the bench wrote with
+wrdata (single time scale, vector names on the first line). Each output is sampled at the expected
+file's time; a level above 90% of vdd reads 1, one below 10% reads 0, and anything between is wrong.
+Prints correct_searches = N, and writes one line a lookup to lookups.txt beside the waveforms.
+"""
+
+import argparse
+import bisect
+import os
+import pathlib
+import sys
+
+OUTPUTS = ("hit", "hit_index3", "hit_index2", "hit_index1", "hit_index0", "multi_hit")
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_expected(path):
+    lookups = []
+    for line_number, raw in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 6:
+            raise CheckError(f"{path}:{line_number}: expected 6 fields, found {len(words)}")
+        try:
+            sample = float(words[0])
+            hit, index, multi = int(words[1]), int(words[2]), int(words[3])
+        except ValueError:
+            raise CheckError(f"{path}:{line_number}: unreadable line '{raw}'") from None
+        if hit not in (0, 1) or multi not in (0, 1) or not 0 <= index < 16:
+            raise CheckError(f"{path}:{line_number}: values out of range in '{raw}'")
+        lookups.append({"sample_ns": sample, "hit": hit, "index": index, "multi": multi,
+                        "key": words[4], "line": words[5]})
+    if not lookups:
+        raise CheckError(f"{path}: no lookups")
+    return lookups
+
+
+def column_name(word):
+    word = word.lower()
+    if word.startswith("v(") and word.endswith(")"):
+        word = word[2:-1]
+    return word.split(".")[-1]
+
+
+def read_waves(path):
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise CheckError(f"{path}: empty")
+    names = [column_name(word) for word in lines[0].split()]
+    if not names or names[0] != "time":
+        raise CheckError(f"{path}: the first line must name the columns, time first")
+    missing = [name for name in OUTPUTS if name not in names]
+    if missing:
+        raise CheckError(f"{path}: no column for {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for line_number, raw in enumerate(lines[1:], 2):
+        words = raw.split()
+        if len(words) != len(names):
+            raise CheckError(f"{path}:{line_number}: {len(words)} fields for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CheckError(f"{path}:{line_number}: unreadable line") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    times = columns["time"]
+    if len(times) < 2:
+        raise CheckError(f"{path}: fewer than two time points")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise CheckError(f"{path}: time does not increase")
+    return columns
+
+
+def sample(columns, name, time_s):
+    times = columns["time"]
+    if not times[0] <= time_s <= times[-1]:
+        raise CheckError(f"sample at {time_s * 1e9:.3f} ns lies outside the simulated "
+                         f"{times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns")
+    values = columns[name]
+    right = bisect.bisect_left(times, time_s)
+    if times[right] == time_s or right == 0:
+        return values[right]
+    left = right - 1
+    share = (time_s - times[left]) / (times[right] - times[left])
+    return values[left] + share * (values[right] - values[left])
+
+
+def logic(value, vdd):
+    if value >= 0.9 * vdd:
+        return 1
+    if value <= 0.1 * vdd:
+        return 0
+    return None
+
+
+def check(lookups, columns, vdd):
+    correct = 0
+    report = []
+    for number, lookup in enumerate(lookups, 1):
+        time_s = lookup["sample_ns"] * 1e-9
+        levels = {name: logic(sample(columns, name, time_s), vdd) for name in OUTPUTS}
+        index_bits = [levels[f"hit_index{bit}"] for bit in (3, 2, 1, 0)]
+        if None in levels.values():
+            got = "an output between the rails"
+            right = False
+        else:
+            index = sum(bit << shift for bit, shift in zip(index_bits, (3, 2, 1, 0)))
+            got = f"hit={levels['hit']} index={index} multi_hit={levels['multi_hit']}"
+            right = (levels["hit"], index, levels["multi_hit"]) == (
+                lookup["hit"], lookup["index"], lookup["multi"])
+        correct += right
+        expected = f"hit={lookup['hit']} index={lookup['index']} multi_hit={lookup['multi']}"
+        report.append(f"{number:2d} key {lookup['key']} scenario line {lookup['line']} at "
+                      f"{lookup['sample_ns']:.1f} ns: expected {expected}, got {got}"
+                      f"{'' if right else '  WRONG'}")
+    return correct, report
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("expected", help="NAME.expect from tools/stimulus.py")
+    parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/outputs.txt)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves = pathlib.Path(args.waves or os.path.join(folder, "outputs.txt"))
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        lookups = read_expected(args.expected)
+        columns = read_waves(waves)
+        correct, report = check(lookups, columns, vdd)
+    except KeyError:
+        sys.exit("check_lookups: no supply given (--vdd or SIGNOFF_VDD)")
+    except (OSError, ValueError, CheckError) as error:
+        sys.exit(f"check_lookups: {error}")
+    (waves.parent / "lookups.txt").write_text("\n".join(report) + "\n")
+    print(f"correct_searches = {correct}")
+
+
+if __name__ == "__main__":
+    main()
