@@ -8,10 +8,11 @@ Prints correct_searches = N, and writes one line a lookup to lookups.txt beside 
 """
 
 import argparse
-import bisect
 import os
 import pathlib
 import sys
+
+from waves import WaveError, read_waves, value_at
 
 OUTPUTS = ("hit", "hit_index3", "hit_index2", "hit_index1", "hit_index0", "multi_hit")
 
@@ -42,56 +43,6 @@ def read_expected(path):
     return lookups
 
 
-def column_name(word):
-    word = word.lower()
-    if word.startswith("v(") and word.endswith(")"):
-        word = word[2:-1]
-    return word.split(".")[-1]
-
-
-def read_waves(path):
-    lines = pathlib.Path(path).read_text().splitlines()
-    if not lines:
-        raise CheckError(f"{path}: empty")
-    names = [column_name(word) for word in lines[0].split()]
-    if not names or names[0] != "time":
-        raise CheckError(f"{path}: the first line must name the columns, time first")
-    missing = [name for name in OUTPUTS if name not in names]
-    if missing:
-        raise CheckError(f"{path}: no column for {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for line_number, raw in enumerate(lines[1:], 2):
-        words = raw.split()
-        if len(words) != len(names):
-            raise CheckError(f"{path}:{line_number}: {len(words)} fields for {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise CheckError(f"{path}:{line_number}: unreadable line") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2:
-        raise CheckError(f"{path}: fewer than two time points")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise CheckError(f"{path}: time does not increase")
-    return columns
-
-
-def sample(columns, name, time_s):
-    times = columns["time"]
-    if not times[0] <= time_s <= times[-1]:
-        raise CheckError(f"sample at {time_s * 1e9:.3f} ns lies outside the simulated "
-                         f"{times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns")
-    values = columns[name]
-    right = bisect.bisect_left(times, time_s)
-    if times[right] == time_s or right == 0:
-        return values[right]
-    left = right - 1
-    share = (time_s - times[left]) / (times[right] - times[left])
-    return values[left] + share * (values[right] - values[left])
-
-
 def logic(value, vdd):
     if value >= 0.9 * vdd:
         return 1
@@ -105,7 +56,7 @@ def check(lookups, columns, vdd):
     report = []
     for number, lookup in enumerate(lookups, 1):
         time_s = lookup["sample_ns"] * 1e-9
-        levels = {name: logic(sample(columns, name, time_s), vdd) for name in OUTPUTS}
+        levels = {name: logic(value_at(columns, name, time_s), vdd) for name in OUTPUTS}
         index_bits = [levels[f"hit_index{bit}"] for bit in (3, 2, 1, 0)]
         if None in levels.values():
             got = "an output between the rails"
@@ -134,11 +85,11 @@ def main():
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         lookups = read_expected(args.expected)
-        columns = read_waves(waves)
+        columns = read_waves(waves, OUTPUTS)
         correct, report = check(lookups, columns, vdd)
     except KeyError:
         sys.exit("check_lookups: no supply given (--vdd or SIGNOFF_VDD)")
-    except (OSError, ValueError, CheckError) as error:
+    except (OSError, ValueError, CheckError, WaveError) as error:
         sys.exit(f"check_lookups: {error}")
     (waves.parent / "lookups.txt").write_text("\n".join(report) + "\n")
     print(f"correct_searches = {correct}")

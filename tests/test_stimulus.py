@@ -1,0 +1,84 @@
+import subprocess
+import sys
+
+import pytest
+
+import stimulus
+from conftest import ROOT
+
+PRESETS = "\n".join(f"preset {entry} {entry * 0x1111:04x}" for entry in range(16)) + "\n"
+
+
+def scenario(body):
+    return stimulus.Scenario(PRESETS + body)
+
+
+def expected_rows(text):
+    rows = []
+    for line in text.splitlines()[1:]:
+        sample, hit, index, multi, key, _ = line.split()
+        rows.append((float(sample), int(hit), int(index), int(multi), key))
+    return rows
+
+
+def test_lowest_valid_index_and_multi_hit():
+    rows = expected_rows(scenario("valid ffff\nwrite 9 2222\nsearch 2222\nsearch 3333\n"
+                                  "search 1234\n").expected())
+    assert [row[1:4] for row in rows] == [(1, 2, 1), (1, 3, 0), (0, 0, 0)]
+
+
+def test_invalid_entry_never_hits():
+    rows = expected_rows(scenario("valid fffb\nwrite 9 2222\nsearch 2222\n").expected())
+    assert rows[0][1:4] == (1, 9, 0)
+
+
+def test_old_tag_of_rewritten_entry_misses():
+    rows = expected_rows(scenario("valid ffff\nwrite 3 abcd\nsearch 3333\nsearch abcd\n").expected())
+    assert [row[1:4] for row in rows] == [(0, 0, 0), (1, 3, 0)]
+
+
+def test_key_timing_and_sample():
+    text = scenario("valid ffff\nsearch 1111\nsearch 2222\n")
+    rows = expected_rows(text.expected())
+    # first capture edge at 10 ns, then one lookup a cycle; sampled 8 ns after each edge
+    assert [row[0] for row in rows] == [18.0, 38.0]
+    key = text.pins["key0"]
+    assert key.level_at(4.9) == 0 and key.level_at(5.0) == 1
+    assert text.pins["search"].level_at(5.0) == 1
+
+
+def test_write_sequence():
+    text = scenario("valid ffff\nwrite 3 abcd\nwrite 4 1234\nsearch abcd\n")
+    wen = text.pins["wen"].steps
+    # wen pulses after the address setup; the next address changes at the hold after wen falls
+    assert wen[1:] == [(5.0, 1), (11.0, 0), (14.0, 1), (20.0, 0)]
+    assert text.pins["waddr2"].steps[1:] == [(13.0, 1)]
+    assert text.pins["valid3"].level_at(10) == 0 and text.pins["valid3"].level_at(13) == 1
+
+
+def test_stimulus_lines():
+    deck = scenario("valid ffff\nsearch 1111\n").stimulus("xmacro")
+    assert "xpin_key0 src_key0 0 0 vdd_pins vdd_pins key0 sky130_fd_sc_hd__buf_2" in deck
+    assert ".ic v(xmacro.xarray.xcell_e1_b0.a)={vdd} v(xmacro.xarray.xcell_e1_b0.c)={vdd}" \
+           " v(xmacro.xarray.xcell_e1_b0.b)=0 v(xmacro.xarray.xcell_e1_b0.d)=0" in deck
+    assert ".ic v(xmacro.xarray.xcell_e0_b0.a)=0" in deck
+
+
+@pytest.mark.parametrize("body", ["search\n", "search 12345\n", "write 16 0000\n", "frob 1\n",
+                                  "valid\n", "search tag\n", "spacing 0\n", "valid ffff\n"])
+def test_bad_scenarios_fail(body):
+    with pytest.raises(stimulus.ScenarioError):
+        scenario(body)
+
+
+def test_missing_preset_fails():
+    with pytest.raises(stimulus.ScenarioError):
+        stimulus.Scenario("preset 0 1234\nsearch 1234\n")
+
+
+@pytest.mark.parametrize("case", sorted((ROOT / "tests/cases").glob("*.txt")))
+def test_project_cases_build(case, tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tools/stimulus.py"), str(case), "--out",
+                             str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / f"{case.stem}.expect").read_text().count("\n") > 1
