@@ -13,18 +13,19 @@ BUILD       := build
 LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: help all netlists encoder stimulus test signoff clean
+.PHONY: help all netlists generated encoder stimulus test signoff clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
 	@echo "make encoder         synthesise the hit encoder into build/encoder"
 	@echo "make stimulus        bench stimulus and presets into build/stim"
+	@echo "make generated       top and array netlists into build/gen"
 	@echo "make all             everything the benches need"
 	@echo "make bench-NAME      one bench at CORNER (default tt) through signoff sim"
 	@echo "make test            unit tests of the bench tools"
 	@echo "make signoff         signoff run on $(CONFIG)"
 
-all: netlists encoder stimulus
+all: netlists generated encoder stimulus
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -35,11 +36,32 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	    -n -s -q -x -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# top and array netlists, rebuilt for signoff's comparison with the committed ones
+generated:
+	$(PYTHON) tools/gen_netlists.py --out $(BUILD)/gen
+
 # hit encoder
 encoder: $(BUILD)/encoder/sigtag_encoder.spice
 
-$(BUILD)/encoder/sigtag_encoder.spice: rtl/sigtag_encoder.sv $(wildcard synth/*)
+$(BUILD)/encoder/sigtag_encoder.spice: rtl/sigtag_encoder.sv $(wildcard synth/*) $(CONFIG)
 	bash synth/encoder.sh $(BUILD)/encoder
+	@# every kit cell of the encoder netlist must be simulated from its extracted layout
+	@for cell in $$(cat $(BUILD)/encoder/cells.txt); do \
+	    grep -q "name = \"$$cell\"" $(CONFIG) || { echo "$$cell has no [[cell]] entry in $(CONFIG)"; exit 1; }; \
+	done
+
+# bench stimulus, presets and expected lookups
+SCENARIOS   := macro macro_full energy power search
+stimulus: $(SCENARIOS:%=$(BUILD)/stim/%.inc) $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc
+
+$(BUILD)/stim/%.inc: tests/cases/%.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $< --out $(@D)
+
+$(BUILD)/stim/leakage.inc: tests/cases/leakage.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $< --out $(@D) --presets-only xarray
+
+$(BUILD)/stim/setup_sweep.inc: tools/setup_sweep.py
+	$(PYTHON) tools/setup_sweep.py --out $(@D)
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)

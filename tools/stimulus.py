@@ -279,21 +279,24 @@ class Scenario:
             out.append("+ )")
             out.append(f"xpin_{name} src_{name} 0 0 vdd_pins vdd_pins {name} sky130_fd_sc_hd__buf_2")
         out.append("")
-        out.append("* cell contents at power-up")
-        for entry in range(ENTRIES):
-            for bit in range(BITS):
-                level = self.preset[entry] >> bit & 1
-                high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-                cell = f"{instance}.xarray.xcell_e{entry}_b{bit}"
-                out.append(f".ic v({cell}.a)={high} v({cell}.c)={high}"
-                           f" v({cell}.b)={low} v({cell}.d)={low}")
-        out.append("")
+        out.append(self.presets(f"{instance}.xarray"))
         out.append("* lookup window for supply measures: first key edge plus one spacing per lookup")
         out.append(f".csparam window_start={self.window_start_ns:.3f}e-9")
         out.append(f".csparam window_stop={self.window_stop_ns:.3f}e-9")
         out.append(f".csparam lookups={len(self.lookups)}")
         out.append(f".tran 0.1n {self.stop_ns:.1f}n")
         out.append(".save " + " ".join(f"v({node})" for node in OUTPUT_NODES))
+        return "\n".join(out) + "\n"
+
+    def presets(self, array):
+        out = ["* cell contents at power-up"]
+        for entry in range(ENTRIES):
+            for bit in range(BITS):
+                level = self.preset[entry] >> bit & 1
+                high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
+                cell = f"{array}.xcell_e{entry}_b{bit}"
+                out.append(f".ic v({cell}.a)={high} v({cell}.c)={high}"
+                           f" v({cell}.b)={low} v({cell}.d)={low}")
         return "\n".join(out) + "\n"
 
     def expected(self):
@@ -308,6 +311,8 @@ def main():
     parser.add_argument("scenario", help="scenario file")
     parser.add_argument("--out", required=True, help="folder for NAME.inc and NAME.expect")
     parser.add_argument("--instance", default="xmacro", help="name of the macro instance in the bench")
+    parser.add_argument("--presets-only", metavar="ARRAY",
+                        help="write only the .ic presets, for an array instance of this name")
     args = parser.parse_args()
     path = pathlib.Path(args.scenario)
     try:
@@ -316,6 +321,9 @@ def main():
         sys.exit(f"stimulus: {path}: {error}")
     folder = pathlib.Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
+    if args.presets_only:
+        (folder / f"{path.stem}.inc").write_text(scenario.presets(args.presets_only))
+        return
     (folder / f"{path.stem}.inc").write_text(scenario.stimulus(args.instance))
     (folder / f"{path.stem}.expect").write_text(scenario.expected())
 

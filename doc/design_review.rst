@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of sigtag was reviewed before design work, and a second reading of the plan and the specification added four cases (R2-1 to R2-4). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With a=c=0 and b=d=1, an access device of b placed in group 1 beside Nd puts n+ drains of both b and d in one group, so one strike pulls both low and the cell flips.
+     - high
+     - Access devices of a and d in group 1, of b and c in group 2.
+     - seu strikes every movable drain of one group, both states, both groups (bench not finished, pending).
+   * - DR-2
+     - A stale duplicate tag in a lower entry wins the lowest-index priority and hides the valid entry.
+     - high
+     - valid[15:0] gates ematch ahead of the priority and multi-hit logic.
+     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled (written, not yet run).
+   * - DR-3
+     - A free-running 50 MHz clock into six flip-flops costs about 14 uW before any search.
+     - medium
+     - search pin and a kit integrated clock gate.
+     - power runs clk at 50 MHz with one lookup a microsecond (written, not yet run).
+   * - DR-4
+     - The kit's sf is fast NMOS and slow PMOS, so the write row's skewed corner had fast access devices.
+     - medium
+     - Corners sf (1.62 V, -40 C) and fs (1.62 V, 105 C); write runs at ss and fs.
+     - The limits file's corners; write bench pending.
+   * - DR-5
+     - A single miss-to-hit case misses the falling-D setup and the slow stack positions, and the NOR4 of the kit is slow at ss.
+     - medium
+     - Sized NOR4 and buffer, setup budgeted, case set of both stored values, slow stack positions and index 0 to 15 and 15 to 0.
+     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop (written, not yet run).
+   * - DR-6
+     - sl and slb from inverter chains of different depth enable both or neither tristate inverter of a column for one stage.
+     - medium
+     - Both lines from one stage, a transmission gate in the non-inverting branch.
+     - energy counts the crowbar; search has both key directions (not yet run).
+   * - DR-7
+     - Data changing as wen falls pulls the entry just written toward the next data before the far word line falls.
+     - medium
+     - A stated hold after wen falls that covers the far-end word-line fall; the 5 ns pulse applies at the far end.
+     - macro writes back to back with data changing at the scenario's 2 ns hold (not yet run); write uses the far-end word line (pending).
+   * - DR-8
+     - The kit's cell SPICE has no junction areas and a Yosys netlist has no buffers or wires.
+     - medium
+     - Kit cells simulated from their extracted layouts; the flow's netlist replaces the Yosys one once the flow exists.
+     - The configuration lists every kit cell with parasitics = "c", and make fails on a cell missing from it.
+   * - DR-9
+     - A 0.42/0.5 um PMOS gives about 8 uA at ss and recovers from a strike in about 2 ns.
+     - medium
+     - Each PMOS of the cell keeps at least 20 uA at ss and sf.
+     - seu at every corner (pending).
+   * - DR-10
+     - Whole-macro runs of 10 to 35 minutes each put CI over its aim.
+     - medium
+     - Back-to-back writes, presets by .ic, no forced time step, one session per threshold search.
+     - The setup sweep runs inside the search bench's one transient; bench minutes are to be set from measured times (pending).
+   * - DR-11
+     - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
+     - low
+     - Leakage budgeted per off path at ff; the ff stretch row is expected unmet.
+     - leakage at tt and ff (written, not yet run).
+   * - DR-12
+     - Search lines and match nodes take more energy than the plan's budget.
+     - low
+     - Energy budget of 5 pJ, short match wires.
+     - energy at tt (written, not yet run).
+   * - R2-1
+     - A key settled 5 ns before the edge that turns a single match into a double one needs the multi_hit path within the same 5 ns, and neither the flow's input delay nor a search bench that times only hit_index notices.
+     - high
+     - The search bench times every register input (hit, hit_index, multi_hit), with single-to-double and miss-to-double cases; the flow is to use an ematch input delay of 15 ns plus the measured key-to-ematch delay.
+     - search case set (written, not yet run); encoder_flow pending.
+   * - R2-2
+     - All 16 bits of an entry turning from mismatch to match together turn on the whole NAND4 and NOR4 stacks in one ramp, slower than a one-bit flip.
+     - medium
+     - Cases in the search set with all 16 bits of entries 14 and 15 (ff00 and 00ff) flipping to match, covering both stored values.
+     - search case set (written, not yet run).
+   * - R2-3
+     - The tile's only configuration was of kind models, so a tile with a DRC or LVS fault could still feed extracted figures.
+     - medium
+     - A configuration of kind analog for the tile, with its schematic as LVS reference and zero DRC errors, whose extraction the benches use.
+     - Pending with the tile layout.
+   * - R2-4
+     - With no address setup, a write to entry 4 right after entry 3 can pulse wl3 while the predecoded address is still moving.
+     - medium
+     - A minimum waddr setup before wen rises, from the slowest predecode less the fastest wen path, stated in the datasheet.
+     - macro writes entry 4 right after entry 3 (written, not yet run); the setup measure on the decoder is pending.
