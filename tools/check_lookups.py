@@ -12,35 +12,10 @@ import os
 import pathlib
 import sys
 
+from expected import ExpectedError, read_expected
 from waves import WaveError, read_waves, value_at
 
 OUTPUTS = ("hit", "hit_index3", "hit_index2", "hit_index1", "hit_index0", "multi_hit")
-
-
-class CheckError(Exception):
-    pass
-
-
-def read_expected(path):
-    lookups = []
-    for line_number, raw in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
-        words = raw.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 6:
-            raise CheckError(f"{path}:{line_number}: expected 6 fields, found {len(words)}")
-        try:
-            sample = float(words[0])
-            hit, index, multi = int(words[1]), int(words[2]), int(words[3])
-        except ValueError:
-            raise CheckError(f"{path}:{line_number}: unreadable line '{raw}'") from None
-        if hit not in (0, 1) or multi not in (0, 1) or not 0 <= index < 16:
-            raise CheckError(f"{path}:{line_number}: values out of range in '{raw}'")
-        lookups.append({"sample_ns": sample, "hit": hit, "index": index, "multi": multi,
-                        "key": words[4], "line": words[5]})
-    if not lookups:
-        raise CheckError(f"{path}: no lookups")
-    return lookups
 
 
 def logic(value, vdd):
@@ -89,7 +64,7 @@ def main():
         correct, report = check(lookups, columns, vdd)
     except KeyError:
         sys.exit("check_lookups: no supply given (--vdd or SIGNOFF_VDD)")
-    except (OSError, ValueError, CheckError, WaveError) as error:
+    except (OSError, ValueError, ExpectedError, WaveError) as error:
         sys.exit(f"check_lookups: {error}")
     (waves.parent / "lookups.txt").write_text("\n".join(report) + "\n")
     print(f"correct_searches = {correct}")

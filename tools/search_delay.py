@@ -16,6 +16,7 @@ import os
 import pathlib
 import sys
 
+from expected import ExpectedError, read_expected
 from waves import WaveError, crossings, read_waves, value_at
 
 CLOCK_NS = 20.0
@@ -27,25 +28,6 @@ CLOCK_TO_Q_MARGIN = 1.10
 
 class DelayError(Exception):
     pass
-
-
-def read_expected(path):
-    lookups = []
-    for line_number, raw in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
-        words = raw.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 6:
-            raise DelayError(f"{path}:{line_number}: expected 6 fields, found {len(words)}")
-        try:
-            lookups.append({"edge_ns": float(words[0]) - SAMPLE_AFTER_EDGE_NS, "hit": int(words[1]),
-                            "index": int(words[2]), "multi": int(words[3]), "key": words[4],
-                            "line": words[5]})
-        except ValueError:
-            raise DelayError(f"{path}:{line_number}: unreadable line '{raw}'") from None
-    if not lookups:
-        raise DelayError(f"{path}: no lookups")
-    return lookups
 
 
 def read_sweep(path):
@@ -77,7 +59,7 @@ def lookup_delays(lookups, columns, vdd):
     half = vdd / 2
     delays = []
     for number, lookup in enumerate(lookups, 1):
-        edge = lookup["edge_ns"] * 1e-9
+        edge = (lookup["sample_ns"] - SAMPLE_AFTER_EDGE_NS) * 1e-9
         for name, level in expected_inputs(lookup).items():
             value = value_at(columns, name, edge)
             if (value > half) != bool(level):
@@ -149,7 +131,7 @@ def main():
         setup = max(setup_time(flops, columns, vdd, "rise"), setup_time(flops, columns, vdd, "fall"))
     except KeyError:
         sys.exit("search_delay: no supply given (--vdd or SIGNOFF_VDD)")
-    except (OSError, ValueError, DelayError, WaveError) as error:
+    except (OSError, ValueError, DelayError, ExpectedError, WaveError) as error:
         sys.exit(f"search_delay: {error}")
     timed = [(number, lookup, delay) for number, lookup, delay in delays if delay is not None]
     if not timed:
