@@ -1,0 +1,172 @@
+* sigtag encoder: synthesised netlist on extracted kit cells, reset and search cases at 50 MHz
+.include build/encoder/sigtag_encoder.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* clock, 50 MHz, rising at 10 ns + 20 ns k
+vclk src_clk 0 pwl(0 0 9.95n 0 10.05n {vdd} 19.95n {vdd} 20.05n 0 29.95n 0 30.05n {vdd} 39.95n {vdd}
++ 40.05n 0 49.95n 0 50.05n {vdd} 59.95n {vdd} 60.05n 0 69.95n 0 70.05n {vdd} 79.95n {vdd} 80.05n 0
++ 89.95n 0 90.05n {vdd} 99.95n {vdd} 100.05n 0 109.95n 0 110.05n {vdd} 119.95n {vdd} 120.05n 0
++ 129.95n 0 130.05n {vdd} 139.95n {vdd} 140.05n 0 149.95n 0 150.05n {vdd} 159.95n {vdd} 160.05n 0
++ 169.95n 0 170.05n {vdd} 179.95n {vdd} 180.05n 0 189.95n 0 190.05n {vdd} 199.95n {vdd} 200.05n 0
++ 209.95n 0 210.05n {vdd} 219.95n {vdd} 220.05n 0)
+
+* lookups change on the falling clk edge; one case per cycle, rst_n low at start and from 200 ns
+vematch15 src_ematch15 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0)
+vematch14 src_ematch14 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch13 src_ematch13 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch12 src_ematch12 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 160n 0 160.1n {vdd} 180n {vdd}
++ 180.1n 0)
+vematch11 src_ematch11 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch10 src_ematch10 0 pwl(0 0 160n 0 160.1n {vdd})
+vematch9 src_ematch9 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 160n 0 160.1n {vdd} 180n {vdd}
++ 180.1n 0)
+vematch8 src_ematch8 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch7 src_ematch7 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch6 src_ematch6 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch5 src_ematch5 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 160n 0 160.1n {vdd} 180n {vdd}
++ 180.1n 0)
+vematch4 src_ematch4 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch3 src_ematch3 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 160n 0 160.1n {vdd} 180n {vdd}
++ 180.1n 0)
+vematch2 src_ematch2 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 160n 0 160.1n {vdd} 180n {vdd}
++ 180.1n 0)
+vematch1 src_ematch1 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
+vematch0 src_ematch0 0 pwl(0 0 140n 0 140.1n {vdd} 180n {vdd} 180.1n 0)
+vvalid15 src_valid15 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid14 src_valid14 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid13 src_valid13 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid12 src_valid12 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid11 src_valid11 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid10 src_valid10 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid9 src_valid9 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid8 src_valid8 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid7 src_valid7 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid6 src_valid6 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid5 src_valid5 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid4 src_valid4 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid3 src_valid3 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid2 src_valid2 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 160n {vdd} 160.1n 0 180n 0
++ 180.1n {vdd})
+vvalid1 src_valid1 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vvalid0 src_valid0 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vsearch src_search 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd})
+vrst_n src_rst_n 0 pwl(0 0 15n 0 15.1n {vdd} 200n {vdd} 200.1n 0)
+
+* input drivers
+xdrive_ematch15 src_ematch15 vss vss vdd vdd ematch15 sky130_fd_sc_hd__buf_2
+xdrive_ematch14 src_ematch14 vss vss vdd vdd ematch14 sky130_fd_sc_hd__buf_2
+xdrive_ematch13 src_ematch13 vss vss vdd vdd ematch13 sky130_fd_sc_hd__buf_2
+xdrive_ematch12 src_ematch12 vss vss vdd vdd ematch12 sky130_fd_sc_hd__buf_2
+xdrive_ematch11 src_ematch11 vss vss vdd vdd ematch11 sky130_fd_sc_hd__buf_2
+xdrive_ematch10 src_ematch10 vss vss vdd vdd ematch10 sky130_fd_sc_hd__buf_2
+xdrive_ematch9 src_ematch9 vss vss vdd vdd ematch9 sky130_fd_sc_hd__buf_2
+xdrive_ematch8 src_ematch8 vss vss vdd vdd ematch8 sky130_fd_sc_hd__buf_2
+xdrive_ematch7 src_ematch7 vss vss vdd vdd ematch7 sky130_fd_sc_hd__buf_2
+xdrive_ematch6 src_ematch6 vss vss vdd vdd ematch6 sky130_fd_sc_hd__buf_2
+xdrive_ematch5 src_ematch5 vss vss vdd vdd ematch5 sky130_fd_sc_hd__buf_2
+xdrive_ematch4 src_ematch4 vss vss vdd vdd ematch4 sky130_fd_sc_hd__buf_2
+xdrive_ematch3 src_ematch3 vss vss vdd vdd ematch3 sky130_fd_sc_hd__buf_2
+xdrive_ematch2 src_ematch2 vss vss vdd vdd ematch2 sky130_fd_sc_hd__buf_2
+xdrive_ematch1 src_ematch1 vss vss vdd vdd ematch1 sky130_fd_sc_hd__buf_2
+xdrive_ematch0 src_ematch0 vss vss vdd vdd ematch0 sky130_fd_sc_hd__buf_2
+xdrive_valid15 src_valid15 vss vss vdd vdd valid15 sky130_fd_sc_hd__buf_2
+xdrive_valid14 src_valid14 vss vss vdd vdd valid14 sky130_fd_sc_hd__buf_2
+xdrive_valid13 src_valid13 vss vss vdd vdd valid13 sky130_fd_sc_hd__buf_2
+xdrive_valid12 src_valid12 vss vss vdd vdd valid12 sky130_fd_sc_hd__buf_2
+xdrive_valid11 src_valid11 vss vss vdd vdd valid11 sky130_fd_sc_hd__buf_2
+xdrive_valid10 src_valid10 vss vss vdd vdd valid10 sky130_fd_sc_hd__buf_2
+xdrive_valid9 src_valid9 vss vss vdd vdd valid9 sky130_fd_sc_hd__buf_2
+xdrive_valid8 src_valid8 vss vss vdd vdd valid8 sky130_fd_sc_hd__buf_2
+xdrive_valid7 src_valid7 vss vss vdd vdd valid7 sky130_fd_sc_hd__buf_2
+xdrive_valid6 src_valid6 vss vss vdd vdd valid6 sky130_fd_sc_hd__buf_2
+xdrive_valid5 src_valid5 vss vss vdd vdd valid5 sky130_fd_sc_hd__buf_2
+xdrive_valid4 src_valid4 vss vss vdd vdd valid4 sky130_fd_sc_hd__buf_2
+xdrive_valid3 src_valid3 vss vss vdd vdd valid3 sky130_fd_sc_hd__buf_2
+xdrive_valid2 src_valid2 vss vss vdd vdd valid2 sky130_fd_sc_hd__buf_2
+xdrive_valid1 src_valid1 vss vss vdd vdd valid1 sky130_fd_sc_hd__buf_2
+xdrive_valid0 src_valid0 vss vss vdd vdd valid0 sky130_fd_sc_hd__buf_2
+xdrive_clk src_clk vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+xdrive_search src_search vss vss vdd vdd search sky130_fd_sc_hd__buf_2
+xdrive_rst_n src_rst_n vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+xencoder ematch15 ematch14 ematch13 ematch12 ematch11 ematch10 ematch9 ematch8 ematch7 ematch6
++ ematch5 ematch4 ematch3 ematch2 ematch1 ematch0 valid15 valid14 valid13 valid12 valid11 valid10
++ valid9 valid8 valid7 valid6 valid5 valid4 valid3 valid2 valid1 valid0 clk search rst_n hit
++ hit_index3 hit_index2 hit_index1 hit_index0 multi_hit vdd vss sigtag_encoder
+
+* output pins, each into a receiving gate
+xload_hit hit vss vss vdd vdd hit_load sky130_fd_sc_hd__inv_2
+xload_hit_index3 hit_index3 vss vss vdd vdd hit_index3_load sky130_fd_sc_hd__inv_2
+xload_hit_index2 hit_index2 vss vss vdd vdd hit_index2_load sky130_fd_sc_hd__inv_2
+xload_hit_index1 hit_index1 vss vss vdd vdd hit_index1_load sky130_fd_sc_hd__inv_2
+xload_hit_index0 hit_index0 vss vss vdd vdd hit_index0_load sky130_fd_sc_hd__inv_2
+xload_multi_hit multi_hit vss vss vdd vdd multi_hit_load sky130_fd_sc_hd__inv_2
+
+* registers start cleared, as rst_n is low at 0 ns
+.ic v(hit)=0 v(hit_index3)=0 v(hit_index2)=0 v(hit_index1)=0 v(hit_index0)=0 v(multi_hit)=0
+
+.control
+save v(vdd) v(hit) v(hit_index3) v(hit_index2) v(hit_index1) v(hit_index0) v(multi_hit)
+tran 50p 222n
+
+* expected outputs after each edge, then twice under reset
+compose check_ns values 14 38 58 78 98 118 138 158 178 198 205 218
+compose want_hit values 0 1 1 1 0 0 1 1 0 1 0 0
+compose want_index3 values 0 0 0 1 0 0 1 0 0 1 0 0
+compose want_index2 values 0 1 0 0 0 0 1 0 0 0 0 0
+compose want_index1 values 0 0 1 0 0 0 1 0 0 1 0 0
+compose want_index0 values 0 1 1 1 0 0 1 0 0 0 0 0
+compose want_multi values 0 0 1 0 0 0 0 1 0 0 0 0
+
+meas tran supply find v(vdd) at=1n
+let high = 0.9 * supply
+let low = 0.1 * supply
+let failures = 0
+let case = 0
+while case < length(check_ns)
+  let at_time = check_ns[case] * 1e-9
+  let bad = 0
+  foreach pin hit hit_index3 hit_index2 hit_index1 hit_index0 multi_hit
+    * a failed measure keeps its old value, so start each one at mid supply
+    let level = 0.5 * supply
+    meas tran level find v($pin) at=$&at_time
+    if $pin eq 'hit'
+      let want = want_hit[case]
+    end
+    if $pin eq 'hit_index3'
+      let want = want_index3[case]
+    end
+    if $pin eq 'hit_index2'
+      let want = want_index2[case]
+    end
+    if $pin eq 'hit_index1'
+      let want = want_index1[case]
+    end
+    if $pin eq 'hit_index0'
+      let want = want_index0[case]
+    end
+    if $pin eq 'multi_hit'
+      let want = want_multi[case]
+    end
+    if want > 0.5
+      if level < high
+        let bad = bad + 1
+      end
+    else
+      if level > low
+        let bad = bad + 1
+      end
+    end
+  end
+  if bad > 0
+    let shown = check_ns[case]
+    echo "case at $&shown ns: $&bad wrong outputs"
+    let failures = failures + 1
+  end
+  let case = case + 1
+end
+echo "failures = $&failures"
+.endc
+.end
