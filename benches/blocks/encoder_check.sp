@@ -111,6 +111,9 @@ xload_multi_hit multi_hit vss vss vdd vdd multi_hit_load sky130_fd_sc_hd__inv_2
 save v(vdd) v(hit) v(hit_index3) v(hit_index2) v(hit_index1) v(hit_index0) v(multi_hit)
 tran 50p 222n
 
+* sample on a uniform 50 ps grid, so a sample is an index and no measure can fail
+linearize v(vdd) v(hit) v(hit_index3) v(hit_index2) v(hit_index1) v(hit_index0) v(multi_hit)
+
 * expected outputs after each edge, then twice under reset
 compose check_ns values 14 38 58 78 98 118 138 158 178 198 205 218
 compose want_hit values 0 1 1 1 0 0 1 1 0 1 0 0
@@ -120,52 +123,43 @@ compose want_index1 values 0 0 1 0 0 0 1 0 0 1 0 0
 compose want_index0 values 0 1 1 1 0 0 1 0 0 0 0 0
 compose want_multi values 0 0 1 0 0 0 0 1 0 0 0 0
 
-meas tran supply find v(vdd) at=1n
-let high = 0.9 * supply
-let low = 0.1 * supply
+let supply = v(vdd)[20]
 let failures = 0
 let case = 0
-while case < length(check_ns)
-  let at_time = check_ns[case] * 1e-9
-  let bad = 0
-  foreach pin hit hit_index3 hit_index2 hit_index1 hit_index0 multi_hit
-    * a failed measure keeps its old value, so start each one at mid supply
-    let level = 0.5 * supply
-    meas tran level find v($pin) at=$&at_time
-    if $pin eq 'hit'
-      let want = want_hit[case]
-    end
-    if $pin eq 'hit_index3'
-      let want = want_index3[case]
-    end
-    if $pin eq 'hit_index2'
-      let want = want_index2[case]
-    end
-    if $pin eq 'hit_index1'
-      let want = want_index1[case]
-    end
-    if $pin eq 'hit_index0'
-      let want = want_index0[case]
-    end
-    if $pin eq 'multi_hit'
-      let want = want_multi[case]
-    end
-    if want > 0.5
-      if level < high
-        let bad = bad + 1
-      end
-    else
-      if level > low
-        let bad = bad + 1
+while case lt length(check_ns)
+  let sample = check_ns[case] * 20
+  let got_hit = v(hit)[sample] gt 0.5 * supply
+  let got_index3 = v(hit_index3)[sample] gt 0.5 * supply
+  let got_index2 = v(hit_index2)[sample] gt 0.5 * supply
+  let got_index1 = v(hit_index1)[sample] gt 0.5 * supply
+  let got_index0 = v(hit_index0)[sample] gt 0.5 * supply
+  let got_multi = v(multi_hit)[sample] gt 0.5 * supply
+
+  * a level between 10% and 90% of the supply counts as wrong too
+  let settled = 1
+  foreach node hit hit_index3 hit_index2 hit_index1 hit_index0 multi_hit
+    let level = v($node)[sample]
+    if level gt 0.1 * supply
+      if level lt 0.9 * supply
+        let settled = 0
       end
     end
   end
-  if bad > 0
+
+  let right = (got_hit eq want_hit[case]) & (got_multi eq want_multi[case])
+  let right = right & (got_index3 eq want_index3[case]) & (got_index2 eq want_index2[case])
+  let right = right & (got_index1 eq want_index1[case]) & (got_index0 eq want_index0[case])
+  if (right & settled) eq 0
     let shown = check_ns[case]
-    echo "case at $&shown ns: $&bad wrong outputs"
+    echo "wrong outputs at $&shown ns"
     let failures = failures + 1
   end
   let case = case + 1
+end
+
+* every case must have been checked
+if case ne 12
+  let failures = failures + 12
 end
 echo "failures = $&failures"
 .endc
