@@ -22,8 +22,8 @@ L 4 0 -40 0 -20 {}
 L 4 0 40 0 20 {}
 B 5 -52.5 -2.5 -47.5 2.5 {name=a dir=in}
 B 5 47.5 -2.5 52.5 2.5 {name=y dir=out}
-B 5 -12.5 -42.5 -7.5 -37.5 {name=en dir=inout}
-B 5 7.5 37.5 12.5 42.5 {name=enb dir=inout}
+B 5 -12.5 -42.5 -7.5 -37.5 {name=en dir=in}
+B 5 7.5 37.5 12.5 42.5 {name=enb dir=in}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
 T {@symname} -28 24 0 0 0.15 0.15 {}

@@ -195,7 +195,7 @@ if failed = 0
   echo "setup_ns = $&setup_ns"
   echo "glitch_v = $&glitch_v"
 end
-rusage totcputime
+rusage totaltime
 quit
 .endc
 .end
