@@ -7,6 +7,7 @@ PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG      := signoff/sigtag.toml
 CORNER      ?= tt
+SIGNOFF_JOBS ?= 3
 PYTHON      ?= python3
 BUILD       := build
 
@@ -70,7 +71,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -284,7 +284,10 @@ class Scenario:
         out.append(f".csparam window_start={self.window_start_ns:.3f}e-9")
         out.append(f".csparam window_stop={self.window_stop_ns:.3f}e-9")
         out.append(f".csparam lookups={len(self.lookups)}")
-        out.append(f".tran 0.1n {self.stop_ns:.1f}n")
+        # Without the fourth field ngspice caps its time step at the 0.1 ns print step, which
+        # forces thousands of steps through quiet stretches; 1 ns lets the step grow there while
+        # the source corners and the error control still set it at every edge.
+        out.append(f".tran 0.1n {self.stop_ns:.1f}n 0 1n")
         out.append(".save " + " ".join(f"v({node})" for node in OUTPUT_NODES))
         return "\n".join(out) + "\n"
 

@@ -1,0 +1,46 @@
+# Design notes: sigtag_cell, the STG DICE match cell
+
+Schematic: cells/sigtag_cell.sch (20 devices, every one with its size reason and junction areas
+beside it). Benches: seu, write and glitch, each on one cell with the loads it sees in the macro
+(benches/seu_site.inc for seu and glitch, the write deck's own site for write).
+
+## Sizes and why
+
+| Devices | W / L (um) | Why |
+|---|---|---|
+| Pa, Pb, Pc, Pd | 0.42 / 0.15 | Minimum width. Each must keep at least 20 uA at ss and sf to pull a struck n+ node back up (DR-9): at Vgs = Vds = -1.62 V and -40 C a single 0.42 um device gives 33.2 uA at ss and 30.8 uA at sf (one ngspice .op per corner on the kit's sky130.lib.spice, run while writing this note). |
+| Na, Nb, Nc, Nd | 0.84 / 0.15 | Twice the PMOS, so the NMOS side wins the contention after a strike at fs. |
+| access of a, b, c, d | 1.0 / 0.15 | Wide for the write ratio against the minimum PMOS at fs; a in group 1 with d, b and c in group 2 (DR-1). |
+| tristate data and enable PMOS | 0.84 / 0.15 | Two in series; twice the NMOS. |
+| tristate data and enable NMOS | 0.42 / 0.15 | Minimum, so each search line carries light gates. |
+
+Group 1 holds Nd, Pa, Na, Pb, the access devices of a and d and the sl-enabled tristate; group 2
+holds Nb, Pc, Nc, Pd, the access devices of b and c and the slb-enabled tristate. The tristate
+data gates are split across each node pair: a strike on the other group turns the conducting data
+device off.
+
+## Figures (schematic, first cut)
+
+From `signoff sim signoff/sigtag.toml BENCH --corner C`, run for this note:
+
+| Bench | Corner | Figure | Limit |
+|---|---|---|---|
+| seu | tt | upsets 0, recovery 0.64 ns | 0, 2 ns |
+| seu | ss | upsets 0, recovery 0.789 ns | |
+| seu | sf | upsets 0, recovery 0.811 ns | |
+| seu | fs | upsets 0, recovery 0.645 ns | |
+| seu | ff | upsets 0, recovery 0.555 ns | |
+| write, 40 samples | tt | 0.159 to 0.173 ns | 5 ns (row at ss and fs) |
+| write, 40 samples | fs | 0.200 to 0.215 ns | 5 ns |
+| glitch | tt | 0.448 ns | 0.8 ns (stretch) |
+
+In the seu runs every struck node moves rail to rail (at ff, for example, the struck n+ node of
+state 0 group 1 falls to -0.55 V and its p+ partner rises to 2.45 V) and the other group restores
+it. The strikes hit every node with a drain in the struck group at once, 150 fC each.
+
+Measured CPU time: seu about 17 s a corner (four struck cells in one run), write about 10 s a
+sample, glitch about 20 s a corner.
+
+## Failures met and their fixes
+
+- None yet in the cell itself; the seu, write and glitch decks ran first time at the corners above.

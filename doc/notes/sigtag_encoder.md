@@ -1,0 +1,41 @@
+# Design notes: sigtag_encoder, the registered hit encoder
+
+SystemVerilog: rtl/sigtag_encoder.sv. Synthesis: synth/encoder.sh and synth/sigtag_encoder.tcl
+(Yosys onto sky130_fd_sc_hd, tt Liberty), written as kit-cell SPICE in the kit's port order by
+synth/json_to_spice.py into build/encoder/ (never committed). `make encoder` also checks that every
+kit cell of the netlist has a [[cell]] entry with parasitics = "c" in signoff/sigtag.toml, so the
+benches simulate each kit cell extracted from its layout (DR-8).
+
+## Structure and why
+
+- ematch & valid first, so a stale duplicate in a lower entry cannot win the priority (DR-2).
+- Lowest-index priority in groups of four: each group gives any, multi and a two-bit index; the
+  lowest group with a hit picks the upper index bits. multi_hit is any group's multi or hits in
+  two groups.
+- Six dfrtp_1 registers (hit, hit_index[3:0], multi_hit) with asynchronous reset, clocked
+  through one dlclkp_1 integrated clock gate enabled by search (DR-3).
+- The register inputs hit_next, index_next[3:0] and multi_next are kept by name, so the search
+  bench times every one of them (second review, case 1).
+- abc runs the classic mapper with sizing at a 300 ps target: at ss the default script gave
+  2.1 to 2.4 ns from ematch to D in OpenSTA, the named script about 1.15 ns. These figures are
+  the ones the script's comment records from the first cut's synthesis trials; they were not
+  rerun for this note.
+
+Result of `make encoder` here: 83 cells, 767 um2 by the tt Liberty, 150 um2 of it the six
+registers.
+
+## Figures (kit cells from their extracted layouts)
+
+| Deck | Corner | Figure |
+|---|---|---|
+| benches/blocks/encoder_check.sp (bench encoder_check) | tt | failures 0 over 12 checks: reset, hits, a valid entry behind an invalid duplicate at a lower index, multi-hits, search low holding the outputs, and reset again |
+
+The specification's own encoder rows (the self-checking bench against the model, the Icarus reset
+test and the stock OpenROAD flow) are not built yet; they stand in signoff/pending under
+encoder_sim and encoder_flow.
+
+## Failures met and their fixes
+
+- The default abc script gave an ematch-to-D path of 2.1 to 2.4 ns at ss (as the script's
+  comment records), too much of the 5 ns search budget; fixed by naming a depth-driven script
+  with sizing (above).

@@ -1,0 +1,48 @@
+# Design notes: the periphery (decoder, bit-line and search-line drivers, match tree)
+
+Hand-written SPICE over the leaf gates of cells/: spice/sigtag_decoder.sp, spice/sigtag_bldrv.sp,
+spice/sigtag_sldrv.sp and spice/sigtag_matchtree.sp. The estimated wire loads of the array and
+their assumptions are written at the head of spice/sigtag_array.sp.
+
+## Leaf gates and their sizes
+
+| Cell | NMOS / PMOS W (um), L 0.15 | Why |
+|---|---|---|
+| sigtag_inv_1 | 0.42 / 0.84 | address complements, first buffer stage of the match tree |
+| sigtag_inv_4 | 1.68 / 3.36 | predecode lines, key and wen first stages, ematch driver |
+| sigtag_inv_8 | 3.36 / 6.72 | word lines, bit lines and search lines (about 70 to 135 fF each) |
+| sigtag_nand2 | see schematic | predecode |
+| sigtag_nand3 | see schematic | word-line gate; wen takes the input next to the output as it arrives last |
+| sigtag_nand4 | 1.26 series NMOS, 0.84 PMOS | one per four match nodes; NMOS 1.5 x for the four-high stack |
+| sigtag_nor4 | 0.42 NMOS, 3.36 series PMOS | four series PMOS at 8 x the NMOS, so the match rise is not the slow edge of the tree (DR-5) |
+| sigtag_tgate | 1.68 / 5.04 | non-inverting branch of the search-line driver, sized so that sl crosses with slb (DR-6) |
+
+## Blocks
+
+- Decoder: waddr[1:0] and waddr[3:2] predecoded by NAND2 and inv_4 into two groups of four
+  lines, each carrying 38.4 fF of wire; one NAND3 per word line with wen on its fast input and
+  an inv_8 driving the word line.
+- Bit-line driver: bl = wdata through inv_4 and inv_8, blb = !wdata through inv_1, inv_4 and
+  inv_8, so both lines end on an inv_8.
+- Search-line driver: the key is buffered by inv_4 and inv_8; slb comes from an inv_8 and sl
+  from an always-on transmission gate off the same node, so the two lines move together (DR-6).
+- Match tree: four NAND4 (farthest cell of each group on the input next to the output), the
+  group outputs on 4.8 to 19.2 fF of wire into one NOR4 whose slow input (next to vdd) takes the
+  group of bits 3..0, then inv_1 and inv_4 to ematch. A flip of bit 0 alone runs through both
+  slow positions; the search case set has it, and a flip of bit 15 (the longest wires).
+
+## Figures (schematic, first cut)
+
+Decoder check deck (benches/blocks/decoder.sp, in the sign-off configuration as bench decoder,
+with its own stand-in word-line load), run with `signoff sim ... decoder --corner C`:
+
+| Corner | word line rise | word line fall | hold needed | predecode minus wen path | peak on the old word line |
+|---|---|---|---|---|---|
+| tt | 0.295 ns | 0.332 ns | 0.392 ns | 0.106 ns | 0.49 mV |
+| ss | 0.435 ns | 0.481 ns | 0.550 ns | 0.153 ns | 0.32 mV |
+| fs | 0.365 ns | 0.389 ns | 0.467 ns | 0.145 ns | 0.64 mV |
+
+So the write address needs at least 0.16 ns of setup before wen rises at these corners; the
+stated setup is 1 ns, and the deck's writes to entries 3, 4, 3 and 12 at that setup leave the
+previous word line under 1 mV. The stated hold of waddr and wdata after wen falls is 2 ns,
+against 0.55 ns needed at ss. The macro bench writes at both.
