@@ -19,23 +19,37 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-No figure has been signed off yet. The blocks are first-cut schematics, the whole-macro benches are written, and no CI run of `signoff run signoff/sigtag.toml` has completed, so every row stands in signoff/pending.
+Nothing is signed off yet: every figure below is from the schematic (first-cut transistors and
+estimated wire loads; kit cells of the encoder extracted from their layouts), and no run of
+`.ci/run` has completed on a clean clone yet. Each figure names the `signoff sim` run that made it,
+`signoff sim signoff/sigtag.toml BENCH --corner C`, run on this tree while the blocks were
+designed. A row that is not met, or has not run, stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
-| function | macro.correct_searches | at least 16 | not run | not run | pending | schematic |
-| function_typical | macro_full.correct_searches | at least 20 | not run | | pending | schematic |
-| search_delay | search.delay_ns | at most 5 ns | not run | not run | pending | schematic |
-| search_energy | energy.search_pj | at most 8 pJ | not run | | pending | schematic |
-| average_power | power.average_uw | at most 10 uW | not run | | pending | schematic |
-| retention_leakage | leakage.array_na | at most 200 nA | not run | | pending | schematic |
-| leakage_hot (stretch) | leakage.array_na | at most 2000 nA at ff | | not run | pending | schematic |
-| seu_no_flip | seu.upsets | 0 | no bench | no bench | pending | |
-| seu_recovery | seu.recovery_ns | at most 2 ns | no bench | no bench | pending | |
-| write_mismatch | write.time_ns | at most 5 ns, 40 samples | | no bench | pending | |
-| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | no bench | no bench | pending | |
-| model_agreement | model.delay_error_pct | at most 15% | no model | | pending | |
-| logic rows | encoder_sim, encoder_flow | | not built | | pending | |
+| function | macro.correct_searches | at least 16 | not run yet | not run yet | pending | schematic |
+| function_typical | macro_full.correct_searches | at least 20 (tt) | running | | pending | schematic |
+| search_delay | search.delay_ns | at most 5 ns | running | not run yet | pending | schematic |
+| search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
+| average_power | power.average_uw | at most 10 uW (tt) | running | | pending | schematic |
+| retention_leakage | leakage.array_na | at most 200 nA (tt) | not run yet | | pending | schematic |
+| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | not run yet | listed | schematic |
+| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf, fs | met | schematic |
+| seu_recovery | seu.recovery_ns | at most 2 ns | 0.64 ns | ss 0.789, ff 0.555, sf 0.811, fs 0.645 ns | met | schematic |
+| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | 0.173 ns | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
+| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.448 ns | ss 0.909, sf 0.835, fs 0.556, ff 0 ns | unmet at ss and sf, listed | schematic |
+| model_agreement | model.delay_error_pct | at most 15% (tt) | no model | | pending | |
+| logic_bench, logic_reset | encoder_sim | 0 (tt) | not built | | pending | |
+| logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
+
+Two check decks without a row of their own run in the same configuration: decoder (word-line
+timing, the address setup the decoder needs, and the hold) and encoder_check (the synthesised
+encoder on extracted kit cells, 12 checks, 0 failures at tt). Their figures are in the design
+notes under doc/notes/.
+
+The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
+hold at least 2 ns after it falls. The decoder needs 0.11 ns of address setup at tt and 0.15 ns
+at ss and fs, and 0.55 ns of hold at ss (decoder check deck).
 
 ## Running it
 
@@ -48,7 +62,7 @@ On a fresh machine, these two commands set up and run the main job, and pass the
 make test
 ```
 
-`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
+`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB: ngspice keeps a copy of the kit's model cards for every transistor. A whole-macro run at one corner takes about 25 minutes or more on one core (energy at tt: 25 minutes), so the whole CI is expected to take well over two hours; its wall time is not yet recorded. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
 
 ## Layout of the tree
 
@@ -57,8 +71,8 @@ make test
 | cells/ | xschem leaf cells: the match cell and the periphery gates |
 | spice/ | hand-written SPICE above the leaves, and the generated array and top netlists |
 | rtl/, synth/ | the encoder in SystemVerilog and its Yosys script |
-| benches/ | ngspice decks, one per bench of the limits file |
+| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder and encoder check decks |
 | tools/ | stimulus generation and the bench measures, with tests in tests/ |
 | tests/cases/ | the scenarios of the whole-macro benches |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table and one design note per block |
+| doc/ | the design review table, and doc/notes/ with one design note per block |

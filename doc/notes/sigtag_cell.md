@@ -32,7 +32,12 @@ From `signoff sim signoff/sigtag.toml BENCH --corner C`, run for this note:
 | seu | ff | upsets 0, recovery 0.555 ns | |
 | write, 40 samples | tt | 0.159 to 0.173 ns | 5 ns (row at ss and fs) |
 | write, 40 samples | fs | 0.200 to 0.215 ns | 5 ns |
+| write, 40 samples | ss | 0.266 to 0.294 ns | 5 ns |
 | glitch | tt | 0.448 ns | 0.8 ns (stretch) |
+| glitch | ss | 0.909 ns | |
+| glitch | sf | 0.835 ns | |
+| glitch | fs | 0.556 ns | |
+| glitch | ff | 0 ns (ematch never falls through half supply) | |
 
 In the seu runs every struck node moves rail to rail (at ff, for example, the struck n+ node of
 state 0 group 1 falls to -0.55 V and its p+ partner rises to 2.45 V) and the other group restores
@@ -43,4 +48,12 @@ sample, glitch about 20 s a corner.
 
 ## Failures met and their fixes
 
-- None yet in the cell itself; the seu, write and glitch decks ran first time at the corners above.
+- None in the storage: the seu and write decks passed at every corner they ran at, first time.
+- The stretch row strike_glitch is missed at ss and sf. Attempt 1 (the first cut above): 0.909 ns
+  at ss and 0.835 ns at sf against 0.8 ns. Cause: in the fs run's waves, only the strike on
+  the match node itself moves ematch (strikes on a, b, c and d leave it at its rail, because the
+  DICE holds and the tristate data gates are split across the node pairs). The match node is
+  restored by the enabled tristate's two series 0.84 um PMOS, which are slow at low supply and
+  cold, and the NAND4 and NOR4 pass the dip on. Ways to try in the next attempts: wider tristate PMOS
+  (more search-line load), or a match tree that filters a pulse shorter than its own delay. The
+  row is a stretch row and gates nothing; it stays listed until three attempts are recorded.
