@@ -3,13 +3,13 @@
 .subckt sigtag_decoder waddr3 waddr2 waddr1 waddr0 wen wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8
 + wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 vdd vss
 
-* address complements
+* address complements: inv_1, each drives two NAND2 inputs
 xaddr_inv0 waddr0 waddr0_b vdd vss sigtag_inv_1
 xaddr_inv1 waddr1 waddr1_b vdd vss sigtag_inv_1
 xaddr_inv2 waddr2 waddr2_b vdd vss sigtag_inv_1
 xaddr_inv3 waddr3 waddr3_b vdd vss sigtag_inv_1
 
-* predecode, low pair and high pair
+* predecode, low pair and high pair: NAND2 then inv_4, which drives four NAND3 inputs and 192 um of wire
 xpre_low0_nand waddr1_b waddr0_b pre_low0_b vdd vss sigtag_nand2
 xpre_low0_inv pre_low0_b pre_low0 vdd vss sigtag_inv_4
 xpre_low1_nand waddr1_b waddr0 pre_low1_b vdd vss sigtag_nand2
@@ -28,7 +28,7 @@ xpre_high2_inv pre_high2_b pre_high2 vdd vss sigtag_inv_4
 xpre_high3_nand waddr3 waddr2 pre_high3_b vdd vss sigtag_nand2
 xpre_high3_inv pre_high3_b pre_high3 vdd vss sigtag_inv_4
 
-* wen buffer
+* wen buffer: inv_4 then inv_8, which drives the wen input of 16 NAND3 and 192 um of wire
 xwen1 wen wen_b vdd vss sigtag_inv_4
 xwen2 wen_b wen_buf vdd vss sigtag_inv_8
 
@@ -44,7 +44,9 @@ cpre_high2 pre_high2 vss 38.4f
 cpre_high3 pre_high3 vss 38.4f
 cwen_buf wen_buf vss 38.4f
 
-* word lines; wen takes the NAND3 input next to the output because it arrives last
+* word lines; wen takes the NAND3 input next to the output because it arrives last. The inv_8
+* drives a word line of 64 access gates and 2 x 96 um of wire, about 135 fF (word line 0.29 ns
+* after wen at tt in the decoder check deck).
 xword0_nand wen_buf pre_high0 pre_low0 word0_b vdd vss sigtag_nand3
 xword0_drv word0_b wl0 vdd vss sigtag_inv_8
 xword1_nand wen_buf pre_high0 pre_low1 word1_b vdd vss sigtag_nand3

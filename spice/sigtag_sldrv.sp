@@ -1,13 +1,20 @@
 * sigtag_sldrv: search-line driver, one per bit
+*
+* Each search line carries 16 tristate enable gates (NMOS 0.42 um and PMOS 0.84 um) and 192 um of
+* wire, about 68 fF in all. sl and slb leave one node, key_buf, after the same number of stages, so
+* every key edge moves both lines together and never enables both tristate inverters of a column,
+* or neither, for a stage (DR-6).
 
 .subckt sigtag_sldrv key sl slb vdd vss
 
-* key buffer
+* key buffer: the key pin's kit buffer drives an inv_4 (fanout about 4 from a buf_2), which drives
+* the inv_8 and the transmission gate (fanout about 4 again)
 xkey1 key key_b vdd vss sigtag_inv_4
 xkey2 key_b key_buf vdd vss sigtag_inv_8
 
-* Both lines leave key_buf after one stage. The always-on transmission gate gives sl about the
-* delay that the inverter gives slb, so the two lines cross together.
+* slb: an inv_8 into about 68 fF
 xcomp key_buf slb vdd vss sigtag_inv_8
+* sl: an always-on transmission gate (NMOS 1.68 um, PMOS 5.04 um) passes key_buf with about the
+* delay of the inverting stage, so the two lines cross together
 xtrue key_buf sl vdd vss vdd vss sigtag_tgate
 .ends sigtag_sldrv
