@@ -28,7 +28,7 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
 | function | macro.correct_searches | at least 16 | not run yet | not run yet | pending | schematic |
-| function_typical | macro_full.correct_searches | at least 20 (tt) | running | | pending | schematic |
+| function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic |
 | search_delay | search.delay_ns | at most 5 ns | running | not run yet | pending | schematic |
 | search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
 | average_power | power.average_uw | at most 10 uW (tt) | running | | pending | schematic |
