@@ -23,7 +23,8 @@ def test_crossings_window(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", "volts x\n0 1\n1 2\n", "time x\n0 1\n1 oops\n",
-                                  "time x\n0 1\n1\n", "time x\n1 0\n0 1\n", "time x x\n0 0 0\n1 1 1\n"])
+                                  "time x\n0 1\n1\n", "time x\n1 0\n0 1\n", "time x x\n0 0 0\n1 1 1\n",
+                                  "time x time\n0 0 0\n1 1 2\n", "time time x time\n0 0 0 0\n1 1 1 1\n"])
 def test_garbled_files_fail(tmp_path, text):
     path = tmp_path / "w.txt"
     path.write_text(text)
@@ -45,3 +46,12 @@ def test_value_outside_run_fails(tmp_path):
     path.write_text("time x\n0 0\n1e-9 1\n")
     with pytest.raises(WaveError):
         value_at(read_waves(path), "x", 2e-9)
+
+
+def test_repeated_time_column_is_read_once(tmp_path):
+    # wrdata's 'all' writes the time scale again as a vector
+    path = tmp_path / "w.txt"
+    path.write_text("time x time y\n0 0 0 5\n1e-9 1 1e-9 6\n")
+    columns = read_waves(path, ("x", "y"))
+    assert sorted(columns) == ["time", "x", "y"]
+    assert columns["y"] == [5.0, 6.0]

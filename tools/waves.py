@@ -23,12 +23,17 @@ def read_waves(path, required=()):
     names = [column_name(word) for word in lines[0].split()]
     if not names or names[0] != "time":
         raise WaveError(f"{path}: the first line must name the columns, time first")
-    if len(set(names)) != len(names):
+    # wrdata's 'all' writes the time scale again as a vector; that copy is checked and dropped
+    repeated_time = [place for place, name in enumerate(names) if name == "time" and place > 0]
+    if len(repeated_time) > 1:
+        raise WaveError(f"{path}: a column name appears twice")
+    kept = [place for place in range(len(names)) if place not in repeated_time]
+    if len({names[place] for place in kept}) != len(kept):
         raise WaveError(f"{path}: a column name appears twice")
     missing = [name for name in required if name not in names]
     if missing:
         raise WaveError(f"{path}: no column for {', '.join(missing)}")
-    columns = {name: [] for name in names}
+    columns = {names[place]: [] for place in kept}
     for line_number, raw in enumerate(lines[1:], 2):
         words = raw.split()
         if len(words) != len(names):
@@ -37,8 +42,10 @@ def read_waves(path, required=()):
             values = [float(word) for word in words]
         except ValueError:
             raise WaveError(f"{path}:{line_number}: unreadable line") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
+        if any(values[place] != values[0] for place in repeated_time):
+            raise WaveError(f"{path}:{line_number}: the repeated time column differs from the first")
+        for place in kept:
+            columns[names[place]].append(values[place])
     times = columns["time"]
     if len(times) < 2:
         raise WaveError(f"{path}: fewer than two time points")
