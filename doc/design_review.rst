@@ -36,7 +36,7 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A single miss-to-hit case misses the falling-D setup and the slow stack positions, and the NOR4 of the kit is slow at ss.
      - medium
      - Sized NOR4 and buffer, setup budgeted, case set of both stored values, slow stack positions and index 0 to 15 and 15 to 0.
-     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop (written, not yet run).
+     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop: 1.748 ns at tt (1.174 ns settle, 0.574 ns setup); other corners pending.
    * - DR-6
      - sl and slb from inverter chains of different depth enable both or neither tristate inverter of a column for one stage.
      - medium
@@ -76,12 +76,12 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A key settled 5 ns before the edge that turns a single match into a double one needs the multi_hit path within the same 5 ns, and neither the flow's input delay nor a search bench that times only hit_index notices.
      - high
      - The search bench times every register input (hit, hit_index, multi_hit), with single-to-double and miss-to-double cases; the flow is to use an ematch input delay of 15 ns plus the measured key-to-ematch delay.
-     - search case set (written, not yet run); encoder_flow pending.
+     - search case set: at tt every register input settles within 1.174 ns of the key, single-to-double in 1.035 ns and miss-to-double in 0.961 ns (search run at tt; other corners pending); the flow rule stands in the encoder_flow pending row.
    * - R2-2
      - All 16 bits of an entry turning from mismatch to match together turn on the whole NAND4 and NOR4 stacks in one ramp, slower than a one-bit flip.
      - medium
      - Cases in the search set with all 16 bits of entries 14 and 15 (ff00 and 00ff) flipping to match, covering both stored values.
-     - search case set (written, not yet run).
+     - search case set: at tt the all-16-bit flips of entries 14 and 15 settle in 1.020 and 1.158 ns, against 1.059 ns for bit 0 alone (search run at tt; other corners pending).
    * - R2-3
      - The tile's only configuration was of kind models, so a tile with a DRC or LVS fault could still feed extracted figures.
      - medium

@@ -29,7 +29,7 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 |---|---|---|---|---|---|---|
 | function | macro.correct_searches | at least 16 | not run yet | not run yet | pending | schematic |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic |
-| search_delay | search.delay_ns | at most 5 ns | running | not run yet | pending | schematic |
+| search_delay | search.delay_ns | at most 5 ns | 1.748 ns (1.174 settle + 0.574 setup) | running | pending (extracted core not built; other corners running) | schematic |
 | search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
 | average_power | power.average_uw | at most 10 uW (tt) | running | | pending | schematic |
 | retention_leakage | leakage.array_na | at most 200 nA (tt) | not run yet | | pending | schematic |
