@@ -91,4 +91,4 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - With no address setup, a write to entry 4 right after entry 3 can pulse wl3 while the predecoded address is still moving.
      - medium
      - A minimum waddr setup before wen rises, from the slowest predecode less the fastest wen path, stated in the datasheet.
-     - The decoder deck measures predecode minus wen path (0.11 ns at tt, 0.15 ns at ss and fs) and a peak under 1 mV on the old word line at the stated 1 ns setup; macro writes entry 4 right after entry 3 at that setup and later looks up entry 3's new tag.
+     - The decoder deck measures predecode minus wen path (0.11 ns at tt, 0.15 ns at ss and fs) and a peak under 1 mV on the old word line at the stated 1 ns setup; macro writes entry 4 right after entry 3 at that setup and later finds entry 3's new tag a5a5 at index 3 (macro run at tt, 16 of 16 lookups right).

@@ -27,7 +27,7 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
-| function | macro.correct_searches | at least 16 | not run yet | not run yet | pending | schematic |
+| function | macro.correct_searches | at least 16 | 16 | running | pending (other corners running) | schematic |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic |
 | search_delay | search.delay_ns | at most 5 ns | 1.748 ns (1.174 settle + 0.574 setup) | running | pending (extracted core not built; other corners running) | schematic |
 | search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
