@@ -46,3 +46,33 @@ So the write address needs at least 0.16 ns of setup before wen rises at these c
 stated setup is 1 ns, and the deck's writes to entries 3, 4, 3 and 12 at that setup leave the
 previous word line under 1 mV. The stated hold of waddr and wdata after wen falls is 2 ns,
 against 0.55 ns needed at ss. The macro bench writes at both.
+
+## Failures met and their fixes
+
+- The transmission gate's symbol gave en and enb as inout pins while its schematic has them as
+  inputs; xschem wrote the netlist but exited with code 10, and make, and with it CI, stopped
+  there. Fix: the symbol's pin directions follow the schematic.
+- The first whole-macro runs, six side by side, were killed by the kernel (ngspice exit code -9):
+  each run holds 6 to 7 GB, since ngspice keeps a copy of the kit's model cards for every
+  transistor. Fix: at most three whole-macro runs at once (`signoff run -j 3` in CI).
+- The generated .tran card had no maximum step, so ngspice capped its step at the 0.1 ns print
+  step through every quiet stretch (DR-10). Fix: a 1 ns maximum step; the source corners and the
+  error control still set the step at every edge.
+- The search bench's measure refused its waves because wrdata's 'all' writes the time scale a
+  second time. Fix: the wave reader checks that the repeated time column equals the first and
+  drops it (a test covers both the accepted and the refused case). The tt figure was read from
+  that run's waves after the fix.
+
+## Measured run times (DR-10)
+
+Wall times of single `signoff sim ... --corner tt` runs, each run on one core with two other
+whole-macro runs beside it on this machine:
+
+| Bench | Simulated time | Wall time |
+|---|---|---|
+| macro | 425 ns | 1473 s |
+| macro_full | 585 ns | 2273 s |
+| search | 305 ns, with the 50-copy setup sweep | 1996 s |
+| energy | 365 ns | 1527 s |
+| decoder check deck | | 66 s |
+| seu (four struck cells) | 8 ns | 17 s |
