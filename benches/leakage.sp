@@ -84,10 +84,10 @@ xload0 ematch0 0 0 vdd_pins vdd_pins ematch_b0 sky130_fd_sc_hd__inv_2
 * internal stack nodes; the average is taken after that.
 .tran 1n 600n
 .save i(varray)
-.meas tran array_current avg i(varray) from=300n to=600n
 
 .control
 run
+meas tran array_current avg i(varray) from=300n to=600n
 let array_na = -array_current * 1e9
 echo "array_na = $&array_na"
 .endc
