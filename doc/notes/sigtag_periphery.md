@@ -76,3 +76,7 @@ whole-macro runs beside it on this machine:
 | energy | 365 ns | 1527 s |
 | decoder check deck | | 66 s |
 | seu (four struck cells) | 8 ns | 17 s |
+| leakage (array and drivers, no encoder) | 600 ns | 830 s |
+- The leakage deck's first tt run measured the array current (-69.4 nA from 300 to 600 ns) but
+  printed no figure: its .meas stood outside the control section, where `let` cannot read the
+  result, so ngspice stopped with an error. Fix: the measure runs inside the control section.
