@@ -62,6 +62,9 @@ against 0.55 ns needed at ss. The macro bench writes at both.
   second time. Fix: the wave reader checks that the repeated time column equals the first and
   drops it (a test covers both the accepted and the refused case). The tt figure was read from
   that run's waves after the fix.
+- The leakage deck's first tt run measured the array current (-69.4 nA from 300 to 600 ns) but
+  printed no figure: its .meas stood outside the control section, where `let` cannot read the
+  result, so ngspice stopped with an error. Fix: the measure runs inside the control section.
 
 ## Measured run times (DR-10)
 
@@ -77,6 +80,3 @@ whole-macro runs beside it on this machine:
 | decoder check deck | | 66 s |
 | seu (four struck cells) | 8 ns | 17 s |
 | leakage (array and drivers, no encoder) | 600 ns | 830 s |
-- The leakage deck's first tt run measured the array current (-69.4 nA from 300 to 600 ns) but
-  printed no figure: its .meas stood outside the control section, where `let` cannot read the
-  result, so ngspice stopped with an error. Fix: the measure runs inside the control section.
