@@ -64,7 +64,7 @@ On a fresh machine, these two commands set up and run the main job, and pass the
 make test
 ```
 
-`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB: ngspice keeps a copy of the kit's model cards for every transistor. A whole-macro run at one corner takes about 25 minutes or more on one core (energy at tt: 25 minutes), so the whole CI is expected to take well over two hours; its wall time is not yet recorded. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
+`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps). A whole-macro run at one corner takes about 25 minutes or more on one core (energy at tt: 25 minutes), so the whole CI is expected to take well over two hours; its wall time is not yet recorded. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
 
 ## Layout of the tree
 

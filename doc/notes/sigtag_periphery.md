@@ -53,8 +53,9 @@ against 0.55 ns needed at ss. The macro bench writes at both.
   inputs; xschem wrote the netlist but exited with code 10, and make, and with it CI, stopped
   there. Fix: the symbol's pin directions follow the schematic.
 - The first whole-macro runs, six side by side, were killed by the kernel (ngspice exit code -9):
-  each run holds 6 to 7 GB, since ngspice keeps a copy of the kit's model cards for every
-  transistor. Fix: at most three whole-macro runs at once (`signoff run -j 3` in CI).
+  each run holds 6 to 7 GB (resident size seen with ps; the leakage run's log reports a 5.0 GB
+  program). The likely cause, not confirmed, is a copy of the kit's model parameters for each
+  transistor instance. Fix: at most three whole-macro runs at once (`signoff run -j 3` in CI).
 - The generated .tran card had no maximum step, so ngspice capped its step at the 0.1 ns print
   step through every quiet stretch (DR-10). Fix: a 1 ns maximum step; the source corners and the
   error control still set the step at every edge.
