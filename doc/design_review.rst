@@ -21,12 +21,12 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A stale duplicate tag in a lower entry wins the lowest-index priority and hides the valid entry.
      - high
      - valid[15:0] gates ematch ahead of the priority and multi-hit logic.
-     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled (written, not yet run).
+     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled, and finds index 9 (macro run at tt); the encoder check deck has the same case on the encoder alone.
    * - DR-3
      - A free-running 50 MHz clock into six flip-flops costs about 14 uW before any search.
      - medium
      - search pin and a kit integrated clock gate.
-     - power runs clk at 50 MHz with one lookup a microsecond (written, not yet run).
+     - power runs clk at 50 MHz with one lookup a microsecond for 8 microseconds: 5.93 uW at tt on the schematic (power run at tt).
    * - DR-4
      - The kit's sf is fast NMOS and slow PMOS, so the write row's skewed corner had fast access devices.
      - medium
@@ -36,17 +36,17 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A single miss-to-hit case misses the falling-D setup and the slow stack positions, and the NOR4 of the kit is slow at ss.
      - medium
      - Sized NOR4 and buffer, setup budgeted, case set of both stored values, slow stack positions and index 0 to 15 and 15 to 0.
-     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop: 1.748 ns at tt (1.174 ns settle, 0.574 ns setup); other corners pending.
+     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop: 1.748 ns at tt (1.174 ns settle, 0.574 ns setup) and 2.186 ns at ss; ff, sf and fs pending.
    * - DR-6
      - sl and slb from inverter chains of different depth enable both or neither tristate inverter of a column for one stage.
      - medium
      - Both lines from one stage, a transmission gate in the non-inverting branch.
-     - energy counts the crowbar; search has both key directions (not yet run).
+     - energy counts any crowbar current in its 4.75 pJ at tt; search has both key directions in its case set (run at tt and ss).
    * - DR-7
      - Data changing as wen falls pulls the entry just written toward the next data before the far word line falls.
      - medium
      - A stated hold after wen falls that covers the far-end word-line fall; the 5 ns pulse applies at the far end.
-     - macro writes back to back with data changing at the scenario's 2 ns hold (not yet run); write uses the far-end word line (pending).
+     - macro writes back to back with data changing at the stated 2 ns hold (16 of 16 at tt, other corners pending); the decoder deck needs 0.55 ns of hold at ss; write drives its cell from the decoder at the end of a loaded word line.
    * - DR-8
      - The kit's cell SPICE has no junction areas and a Yosys netlist has no buffers or wires.
      - medium
@@ -61,27 +61,27 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - Whole-macro runs of 10 to 35 minutes each put CI over its aim.
      - medium
      - Back-to-back writes, presets by .ic, no forced time step, one session per threshold search.
-     - The setup sweep runs inside the search bench's one transient; bench minutes are to be set from measured times (pending).
+     - The setup sweep runs inside the search bench's one transient, and the .tran card lets the step grow to 1 ns. Measured at tt, three runs side by side: macro 1473 s, macro_full 2273 s, search 1996 s (ss: about 3,700 s), energy 1527 s, power 5942 s, leakage 830 s. The whole CI stays over its aim (pending row ci_wall_time).
    * - DR-11
      - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
      - low
      - Leakage budgeted per off path at ff; the ff stretch row is expected unmet.
-     - leakage at tt and ff (written, not yet run).
+     - leakage at tt: 69.4 nA from the first run's measure; ff not yet run.
    * - DR-12
      - Search lines and match nodes take more energy than the plan's budget.
      - low
      - Energy budget of 5 pJ, short match wires.
-     - energy at tt (written, not yet run).
+     - energy at tt: 4.75 pJ a lookup on the schematic (energy run at tt).
    * - R2-1
      - A key settled 5 ns before the edge that turns a single match into a double one needs the multi_hit path within the same 5 ns, and neither the flow's input delay nor a search bench that times only hit_index notices.
      - high
      - The search bench times every register input (hit, hit_index, multi_hit), with single-to-double and miss-to-double cases; the flow is to use an ematch input delay of 15 ns plus the measured key-to-ematch delay.
-     - search case set: at tt every register input settles within 1.174 ns of the key, single-to-double in 1.035 ns and miss-to-double in 0.961 ns (search run at tt; other corners pending); the flow rule stands in the encoder_flow pending row.
+     - search case set: at tt every register input settles within 1.174 ns of the key, single-to-double in 1.035 ns and miss-to-double in 0.961 ns; at ss within 1.998 ns, 1.608 ns and 1.589 ns (search runs at tt and ss; ff, sf and fs pending); the flow rule stands in the encoder_flow pending row.
    * - R2-2
      - All 16 bits of an entry turning from mismatch to match together turn on the whole NAND4 and NOR4 stacks in one ramp, slower than a one-bit flip.
      - medium
      - Cases in the search set with all 16 bits of entries 14 and 15 (ff00 and 00ff) flipping to match, covering both stored values.
-     - search case set: at tt the all-16-bit flips of entries 14 and 15 settle in 1.020 and 1.158 ns, against 1.059 ns for bit 0 alone (search run at tt; other corners pending).
+     - search case set: at tt the all-16-bit flips of entries 14 and 15 settle in 1.020 and 1.158 ns, against 1.059 ns for bit 0 alone; at ss 1.368 and 1.756 ns against 1.745 ns (search runs at tt and ss; ff, sf and fs pending).
    * - R2-3
      - The tile's only configuration was of kind models, so a tile with a DRC or LVS fault could still feed extracted figures.
      - medium
