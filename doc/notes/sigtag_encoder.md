@@ -39,3 +39,12 @@ encoder_sim and encoder_flow.
 - The default abc script gave an ematch-to-D path of 2.1 to 2.4 ns at ss (as the script's
   comment records), too much of the 5 ns search budget; fixed by naming a depth-driven script
   with sizing (above).
+
+## Register setup in the search bench
+
+The search bench sweeps the D lead of 50 dfrtp_1 copies on the same clock edge and takes the
+setup as the smallest lead from which clock-to-Q stays within 10% of that of the longest lead.
+It gave 0.574 ns at tt and 0.188 ns at ss (search runs at tt and ss). The larger figure at the
+faster corner is not yet explained; the 10% margin is smaller in absolute terms at tt, where
+clock-to-Q is shorter, which would make the measure stricter there. The sweep's waves are to be
+read at both corners before the figure is relied on, and this stands in the cell's open points.
