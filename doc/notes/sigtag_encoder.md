@@ -47,4 +47,4 @@ setup as the smallest lead from which clock-to-Q stays within 10% of that of the
 It gave 0.574 ns at tt and 0.188 ns at ss (search runs at tt and ss). The larger figure at the
 faster corner is not yet explained; the 10% margin is smaller in absolute terms at tt, where
 clock-to-Q is shorter, which would make the measure stricter there. The sweep's waves are to be
-read at both corners before the figure is relied on, and this stands in the cell's open points.
+read at both corners before the figure is relied on (pending row setup_sweep_check).
