@@ -32,7 +32,7 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 | search_delay | search.delay_ns | at most 5 ns | 1.748 ns (1.174 settle + 0.574 setup) | ss 2.186 ns (1.998 + 0.188) | pending (ff, sf, fs not yet run; extracted core not built) | schematic |
 | search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
 | average_power | power.average_uw | at most 10 uW (tt) | 5.93 uW | | met | schematic |
-| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.4 nA (see below) | | pending (rerun after a deck fix) | schematic |
+| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.4 nA | | met | schematic |
 | leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | not run yet | listed | schematic |
 | seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf, fs | met | schematic |
 | seu_recovery | seu.recovery_ns | at most 2 ns | 0.64 ns | ss 0.789, ff 0.555, sf 0.811, fs 0.645 ns | met | schematic |
@@ -41,8 +41,6 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 | model_agreement | model.delay_error_pct | at most 15% (tt) | no model | | pending | |
 | logic_bench, logic_reset | encoder_sim | 0 (tt) | not built | | pending | |
 | logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
-
-The leakage figure at tt is the average array current from 300 to 600 ns that the measure of the first tt run printed in its log; that run's deck then failed to print array_na (its .meas stood outside the control section, where `let` cannot read it). The deck is fixed and its rerun at tt is pending.
 
 Two check decks without a row of their own run in the same configuration: decoder (word-line
 timing, the address setup the decoder needs, and the hold) and encoder_check (the synthesised

@@ -80,4 +80,4 @@ whole-macro runs beside it on this machine:
 | energy | 365 ns | 1527 s |
 | decoder check deck | | 66 s |
 | seu (four struck cells) | 8 ns | 17 s |
-| leakage (array and drivers, no encoder) | 600 ns | 830 s |
+| leakage (array and drivers, no encoder) | 600 ns | 830 s, and 386 s in its rerun |
