@@ -66,6 +66,10 @@ against 0.55 ns needed at ss. The macro bench writes at both.
 - The leakage deck's first tt run measured the array current (-69.4 nA from 300 to 600 ns) but
   printed no figure: its .meas stood outside the control section, where `let` cannot read the
   result, so ngspice stopped with an error. Fix: the measure runs inside the control section.
+- The search run at sf had not finished after its 90 minutes and was stopped, while the same
+  deck took about 33 minutes at tt, 28 at fs and an hour at ss. The cause is not yet found (the
+  run's log ends in the transient, with no error); the bench minutes are raised to 180 for the
+  whole-macro benches, and the sf figure stays pending.
 
 ## Measured run times (DR-10)
 
@@ -76,7 +80,7 @@ whole-macro runs beside it on this machine:
 |---|---|---|
 | macro | 425 ns | 1473 s |
 | macro_full | 585 ns | 2273 s |
-| search | 305 ns, with the 50-copy setup sweep | 1996 s |
+| search | 305 ns, with the 50-copy setup sweep | 1996 s (ss about 3,700 s, fs about 1,700 s, sf over 5,400 s) |
 | energy | 365 ns | 1527 s |
 | decoder check deck | | 66 s |
 | seu (four struck cells) | 8 ns | 17 s |
