@@ -66,7 +66,7 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
      - low
      - Leakage budgeted per off path at ff; the ff stretch row is expected unmet.
-     - leakage at tt: 69.4 nA on the schematic (leakage run at tt); ff not yet run.
+     - leakage at tt: 69.4 nA on the schematic; at ff 24,362 nA, the stretch row unmet as expected (leakage runs at tt and ff).
    * - DR-12
      - Search lines and match nodes take more energy than the plan's budget.
      - low

@@ -33,7 +33,7 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 | search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
 | average_power | power.average_uw | at most 10 uW (tt) | 5.93 uW | | met | schematic |
 | retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.4 nA | | met | schematic |
-| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | not run yet | listed | schematic |
+| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 24,362 nA | unmet, listed | schematic |
 | seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf, fs | met | schematic |
 | seu_recovery | seu.recovery_ns | at most 2 ns | 0.64 ns | ss 0.789, ff 0.555, sf 0.811, fs 0.645 ns | met | schematic |
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | 0.173 ns | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
