@@ -46,7 +46,7 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - Data changing as wen falls pulls the entry just written toward the next data before the far word line falls.
      - medium
      - A stated hold after wen falls that covers the far-end word-line fall; the 5 ns pulse applies at the far end.
-     - macro writes back to back with data changing at the stated 2 ns hold (16 of 16 at tt, other corners pending); the decoder deck needs 0.55 ns of hold at ss; write drives its cell from the decoder at the end of a loaded word line.
+     - macro writes back to back with data changing at the stated 2 ns hold (16 of 16 at tt, ss, ff and fs; sf pending); the decoder deck needs 0.55 ns of hold at ss; write drives its cell from the decoder at the end of a loaded word line.
    * - DR-8
      - The kit's cell SPICE has no junction areas and a Yosys netlist has no buffers or wires.
      - medium

@@ -27,7 +27,7 @@ designed. A row that is not met, or has not run, stands in signoff/pending with 
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
-| function | macro.correct_searches | at least 16 | 16 | ss 16 | pending (ff, sf, fs not yet run) | schematic |
+| function | macro.correct_searches | at least 16 | 16 | ss 16, ff 16, fs 16 | pending (sf not yet run) | schematic |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic |
 | search_delay | search.delay_ns | at most 5 ns | 1.748 ns (1.174 settle + 0.574 setup) | ss 2.186 ns (1.998 + 0.188), fs 1.642 ns (1.549 + 0.094) | pending (ff not run, sf not finished; extracted core not built) | schematic |
 | search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
