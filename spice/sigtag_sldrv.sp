@@ -14,7 +14,7 @@ xkey2 key_b key_buf vdd vss sigtag_inv_8
 
 * slb: an inv_8 into about 68 fF
 xcomp key_buf slb vdd vss sigtag_inv_8
-* sl: an always-on transmission gate (NMOS 1.68 um, PMOS 5.04 um) passes key_buf with about the
-* delay of the inverting stage, so the two lines cross together
+* sl: an always-on transmission gate (NMOS 1.68 um, PMOS 5.04 um), sized to pass key_buf with about the
+* delay of the inverting stage so that the two lines cross together (the skew is not yet measured)
 xtrue key_buf sl vdd vss vdd vss sigtag_tgate
 .ends sigtag_sldrv
