@@ -34,6 +34,15 @@ def sweep(cell, start_ns, stop_ns, step_ns):
             begin = CLOCK_EDGE_NS - offset - EDGE_NS / 2
             lines.append(f"vsetup_d_{direction}{step} src_setup_d_{direction}{step} 0 "
                          f"pwl(0 {start} {begin:.4f}n {start} {begin + EDGE_NS:.4f}n {end})")
+    # Every clock buffer drives the same number of flip-flops, so that every copy sees the same
+    # clock edge: the last group is filled with copies whose D stays low and which are not measured.
+    fillers = [f"fill{number}" for number in range(-len(names) % FLOPS_PER_CLOCK_BUFFER)]
+    for number, name in enumerate(fillers):
+        clock_node = f"setup_clk{(len(names) + number) // FLOPS_PER_CLOCK_BUFFER}"
+        lines.append(f"xsetup_ff_{name} {clock_node} 0 vdd_pins 0 0 vdd_pins vdd_pins "
+                     f"setup_q_{name} {cell}")
+        lines.append(f"xsetup_load_{name} setup_q_{name} 0 0 vdd_pins vdd_pins setup_qb_{name} "
+                     "sky130_fd_sc_hd__inv_2")
     for group in range(0, len(names), FLOPS_PER_CLOCK_BUFFER):
         lines.append(f"xsetup_clkbuf{group // FLOPS_PER_CLOCK_BUFFER} src_setup_clk 0 0 vdd_pins vdd_pins "
                      f"setup_clk{group // FLOPS_PER_CLOCK_BUFFER} sky130_fd_sc_hd__buf_2")

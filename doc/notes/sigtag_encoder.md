@@ -44,7 +44,13 @@ encoder_sim and encoder_flow.
 
 The search bench sweeps the D lead of 50 dfrtp_1 copies on the same clock edge and takes the
 setup as the smallest lead from which clock-to-Q stays within 10% of that of the longest lead.
-It gave 0.574 ns at tt and 0.188 ns at ss (search runs at tt and ss). The larger figure at the
-faster corner is not yet explained; the 10% margin is smaller in absolute terms at tt, where
-clock-to-Q is shorter, which would make the measure stricter there. The sweep's waves are to be
-read at both corners before the figure is relied on (pending row setup_sweep_check).
+It gave 0.574 ns at tt and 0.188 ns at ss (search runs at tt and ss).
+
+Failure, found by reading each copy's clock-to-Q in the tt run's waves: the sweep gives each
+clock buffer six copies, and its 50 copies left two on the last buffer. Those two, which hold the
+longest leads, saw a faster clock edge and switched 0.384 ns after it, where every other falling
+copy took 0.451 ns. The measure took the longest lead as its reference, so every other copy
+counted as more than 10% slow and the setup came out as the longest lead, 0.574 ns. Read from
+the same waves, the copies on equally loaded buffers need about 0.06 ns (D rising) and 0.10 ns
+(D falling) at tt. Fix: the generator fills the last buffer with four unmeasured copies, so every
+buffer drives six, and a test checks that every buffer has the same load.
