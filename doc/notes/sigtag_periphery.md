@@ -70,6 +70,16 @@ against 0.55 ns needed at ss. The macro bench writes at both.
   deck took about 33 minutes at tt, 28 at fs and an hour at ss. The cause is not yet found (the
   run's log ends in the transient, with no error); the bench minutes are raised to 180 for the
   whole-macro benches, and the sf figure stays pending.
+- The whole CI did not finish within two hours. Two causes, found by timing copies of the macro
+  deck cut to 40 ns at tt: ngspice solved the matrix with Sparse 1.3, whose operating point had
+  not ended after 5 minutes where KLU's took 127 s, and each transient step cost about three
+  times as much; and in the power and search decks the operating point failed its first Newton
+  run and fell back to dynamic gmin stepping, about ten minutes at tt. Fix: `options = "klu"` in
+  the configuration, and the generated .tran card starts with uic from the presets (every cell
+  node), all other nodes at 0 V. A transient operating point (ngspice's optran) was tried first
+  and dropped: it ignored .ic and left 528 of the 1,024 preset nodes on the other side. A 30 ns
+  power run at tt with uic kept every preset (largest difference at the end under 1 uV); the
+  cold start moved one stored node by 0.82 V for about 60 ps, which the DICE cell restored.
 
 ## Measured run times (DR-10)
 
