@@ -36,7 +36,7 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A single miss-to-hit case misses the falling-D setup and the slow stack positions, and the NOR4 of the kit is slow at ss.
      - medium
      - Sized NOR4 and buffer, setup budgeted, case set of both stored values, slow stack positions and index 0 to 15 and 15 to 0.
-     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop: 1.748 ns at tt (1.174 ns settle, 0.574 ns setup) and 2.186 ns at ss; ff, sf and fs pending.
+     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop (schematic, .ci/run on a clean clone of b2a0803): 1.274 ns at tt (1.174 ns settle, 0.100 ns setup), 2.211 ns at ss, 0.960 ns at ff, 1.880 ns at sf and 1.642 ns at fs, all under 5 ns. The worst case at every corner is the hit-to-miss lookup of line 29.
    * - DR-6
      - sl and slb from inverter chains of different depth enable both or neither tristate inverter of a column for one stage.
      - medium
@@ -61,7 +61,7 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - Whole-macro runs of 10 to 35 minutes each put CI over its aim.
      - medium
      - Back-to-back writes, presets by .ic, no forced time step, one session per threshold search.
-     - The setup sweep runs inside the search bench's one transient, and the .tran card lets the step grow to 1 ns. Measured at tt, three runs side by side: macro 1473 s, macro_full 2273 s, search 1996 s (ss: about 3,700 s), energy 1527 s, power 5942 s, leakage 830 s. The whole CI stays over its aim (pending row ci_wall_time).
+     - The setup sweep runs inside the search bench's one transient, the .tran card lets the step grow to 1 ns, ngspice solves with KLU, and the generated decks start with uic from the presets. In .ci/run on a clean clone of b2a0803 (three runs side by side): macro 334 to 463 s a corner, macro_full 523 s, search 304 to 452 s, energy 228 s, power 2385 s, leakage 537 s (tt) and 602 s (ff); the whole of .ci/run took 64 minutes, over the specification's aim of 30 minutes (pending row ci_wall_time). The power deck's 8.5 us is the longest run.
    * - DR-11
      - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
      - low
@@ -76,12 +76,12 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A key settled 5 ns before the edge that turns a single match into a double one needs the multi_hit path within the same 5 ns, and neither the flow's input delay nor a search bench that times only hit_index notices.
      - high
      - The search bench times every register input (hit, hit_index, multi_hit), with single-to-double and miss-to-double cases; the flow is to use an ematch input delay of 15 ns plus the measured key-to-ematch delay.
-     - search case set: at tt every register input settles within 1.174 ns of the key, single-to-double in 1.035 ns and miss-to-double in 0.961 ns; at ss within 1.998 ns, 1.608 ns and 1.589 ns (search runs at tt and ss; ff, sf and fs pending); the flow rule stands in the encoder_flow pending row.
+     - search case set (schematic, .ci/run on a clean clone of b2a0803): every register input settles within 1.174 ns of the key at tt, 1.998 ns at ss, 0.897 ns at ff, 1.639 ns at sf and 1.549 ns at fs; single-to-double takes 1.033, 1.625, 0.804, 1.399 and 1.326 ns and miss-to-double 0.961, 1.589, 0.734, 1.334 and 1.237 ns at those corners. The flow rule stands in the encoder_flow pending row.
    * - R2-2
      - All 16 bits of an entry turning from mismatch to match together turn on the whole NAND4 and NOR4 stacks in one ramp, slower than a one-bit flip.
      - medium
      - Cases in the search set with all 16 bits of entries 14 and 15 (ff00 and 00ff) flipping to match, covering both stored values.
-     - search case set: at tt the all-16-bit flips of entries 14 and 15 settle in 1.020 and 1.158 ns, against 1.059 ns for bit 0 alone; at ss 1.368 and 1.756 ns against 1.745 ns (search runs at tt and ss; ff, sf and fs pending).
+     - search case set (schematic, .ci/run on a clean clone of b2a0803): the all-16-bit flips of entries 14 and 15 settle in 1.023 and 1.159 ns at tt, 1.344 and 1.757 ns at ss, 0.820 and 0.888 ns at ff, 1.420 and 1.553 ns at sf, 1.362 and 1.484 ns at fs; bit 0 alone takes 1.059, 1.745, 0.815, 1.441 and 1.385 ns. The all-bit flip of entry 15 is slower than bit 0 alone at every corner (by 12 ps at ss and 73 to 112 ps at the others), as the case foresaw; neither is the worst case of the set, which is the hit-to-miss lookup.
    * - R2-3
      - The tile's only configuration was of kind models, so a tile with a DRC or LVS fault could still feed extracted figures.
      - medium

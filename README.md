@@ -19,37 +19,40 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-Nothing is signed off yet: every figure below is from the schematic (first-cut transistors and
-estimated wire loads; kit cells of the encoder extracted from their layouts), and no run of
-`.ci/run` has completed on a clean clone yet. Each figure names the `signoff sim` run that made it,
-`signoff sim signoff/sigtag.toml BENCH --corner C`, run on this tree while the blocks were
-designed. A row that is not met, or has not run, stands in signoff/pending with its reason.
+Nothing is signed off yet. Every figure below is from the schematic (first-cut transistors and
+estimated wire loads; kit cells of the encoder extracted from their layouts), and comes from one
+run of `.ci/run` on a clean clone of commit b2a0803 on this 8-core machine, which ran
+`signoff run -j 3 signoff/sigtag.toml`: it ended in SIGNOFF OPEN (its spec check took 3854 s),
+and the whole of `.ci/run`, build and tests included, took 64 minutes. The open items are the
+rows whose parts are not built yet. A row that is not met, or not built, stands in
+signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
-| function | macro.correct_searches | at least 16 | 16 | ss 16, ff 16, fs 16 | pending (sf not yet run) | schematic |
+| function | macro.correct_searches | at least 16 | 16 | 16 at ss, ff, sf and fs | met | schematic |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic |
-| search_delay | search.delay_ns | at most 5 ns | 1.748 ns (1.174 settle + 0.574 setup) | ss 2.186 ns (1.998 + 0.188), fs 1.642 ns (1.549 + 0.094) | pending (ff not run, sf not finished; extracted core not built) | schematic |
-| search_energy | energy.search_pj | at most 8 pJ (tt) | 4.75 pJ | | met | schematic |
-| average_power | power.average_uw | at most 10 uW (tt) | 5.93 uW | | met | schematic |
-| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.4 nA | | met | schematic |
+| search_delay | search.delay_ns | at most 5 ns | 1.274 ns (1.174 settle + 0.100 setup) | ss 2.211, ff 0.960, sf 1.880, fs 1.642 ns | met on the schematic; the extracted core is not built (pending) | schematic |
+| search_energy | energy.search_pj | at most 8 pJ (tt) | 4.758 pJ | | met | schematic |
+| average_power | power.average_uw | at most 10 uW (tt) | 5.926 uW | | met | schematic |
+| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.44 nA | | met | schematic |
 | leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 24,362 nA | unmet, listed | schematic |
-| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf, fs | met | schematic |
-| seu_recovery | seu.recovery_ns | at most 2 ns | 0.64 ns | ss 0.789, ff 0.555, sf 0.811, fs 0.645 ns | met | schematic |
-| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | 0.173 ns | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
-| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.448 ns | ss 0.909, sf 0.835, fs 0.556, ff 0 ns | unmet at ss and sf, listed | schematic |
+| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | schematic |
+| seu_recovery | seu.recovery_ns | at most 2 ns | 0.640 ns | ss 0.789, ff 0.555, sf 0.811, fs 0.645 ns | met | schematic |
+| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
+| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.448 ns | ss 0.909, ff 0, sf 0.835, fs 0.556 ns | unmet at ss and sf, listed | schematic |
 | model_agreement | model.delay_error_pct | at most 15% (tt) | no model | | pending | |
 | logic_bench, logic_reset | encoder_sim | 0 (tt) | not built | | pending | |
 | logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
 
-Two check decks without a row of their own run in the same configuration: decoder (word-line
-timing, the address setup the decoder needs, and the hold) and encoder_check (the synthesised
-encoder on extracted kit cells, 12 checks, 0 failures at tt). Their figures are in the design
-notes under doc/notes/.
+Two check decks without a row of their own sit in the same configuration, and `signoff run`
+does not run them, since no row names them: decoder (word-line timing, the address setup the
+decoder needs, and the hold) and encoder_check (the synthesised encoder on extracted kit cells,
+12 checks, 0 failures at tt, `signoff sim` run). Their figures are in the design notes under
+doc/notes/, and `make bench-decoder` or `make bench-encoder_check` runs them.
 
 The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
 hold at least 2 ns after it falls. The decoder needs 0.11 ns of address setup at tt and 0.15 ns
-at ss and fs, and 0.55 ns of hold at ss (decoder check deck).
+at ss and fs, and 0.55 ns of hold at ss (decoder check deck, `signoff sim` runs).
 
 ## Running it
 
@@ -62,7 +65,7 @@ On a fresh machine, these two commands set up and run the main job, and pass the
 make test
 ```
 
-`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps). A whole-macro run at one corner takes about 25 minutes or more on one core (energy at tt: 25 minutes), so the whole CI is expected to take well over two hours; its wall time is not yet recorded. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
+`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps). In the CI run above a whole-macro run took 5 to 9 minutes at one corner and the power deck 40 minutes (2385 s); the whole of `.ci/run` took 64 minutes. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
 
 ## Layout of the tree
 

@@ -67,14 +67,15 @@ against 0.55 ns needed at ss. The macro bench writes at both.
   printed no figure: its .meas stood outside the control section, where `let` cannot read the
   result, so ngspice stopped with an error. Fix: the measure runs inside the control section.
 - The search run at sf had not finished after its 90 minutes and was stopped, while the same
-  deck took about 33 minutes at tt, 28 at fs and an hour at ss. The cause is not yet found (the
-  run's log ends in the transient, with no error); the bench minutes are raised to 180 for the
-  whole-macro benches, and the sf figure stays pending.
-- The whole CI did not finish within two hours. Two causes, found by timing copies of the macro
-  deck cut to 40 ns at tt: ngspice solved the matrix with Sparse 1.3, whose operating point had
-  not ended after 5 minutes where KLU's took 127 s, and each transient step cost about three
-  times as much; and in the power and search decks the operating point failed its first Newton
-  run and fell back to dynamic gmin stepping, about ten minutes at tt. Fix: `options = "klu"` in
+  deck took about 33 minutes at tt, 28 at fs and an hour at ss. The run's log ended in the
+  transient, with no error. The cause was the solver (next item): with KLU the same deck ran in
+  452 s at sf.
+- The whole CI did not finish within two hours. Two causes. First, ngspice solved the matrix
+  with Sparse 1.3: in copies of the macro deck cut to 40 ns at tt, Sparse's operating point had
+  not ended after 5 minutes where KLU's took 127 s and its 40 ns of transient 52 s, and the whole
+  macro deck took 1473 s with Sparse and 541 s with KLU. Second, in the power and search decks
+  the operating point failed its first Newton run and fell back to dynamic gmin stepping, about
+  ten minutes at tt. Fix: `options = "klu"` in
   the configuration, and the generated .tran card starts with uic from the presets (every cell
   node), all other nodes at 0 V. A transient operating point (ngspice's optran) was tried first
   and dropped: it ignored .ic and left 528 of the 1,024 preset nodes on the other side. A 30 ns
@@ -83,15 +84,21 @@ against 0.55 ns needed at ss. The macro bench writes at both.
 
 ## Measured run times (DR-10)
 
-Wall times of single `signoff sim ... --corner tt` runs, each run on one core with two other
-whole-macro runs beside it on this machine:
+Wall times of each run in `.ci/run` on a clean clone of b2a0803 (`signoff run -j 3`, so three
+runs side by side on this 8-core machine), read from the times of each run's command file and
+log; ngspice with KLU and, for the generated decks, uic from the presets:
 
-| Bench | Simulated time | Wall time |
-|---|---|---|
-| macro | 425 ns | 1473 s |
-| macro_full | 585 ns | 2273 s |
-| search | 305 ns, with the 50-copy setup sweep | 1996 s (ss about 3,700 s, fs about 1,700 s, sf over 5,400 s) |
-| energy | 365 ns | 1527 s |
-| decoder check deck | | 66 s |
-| seu (four struck cells) | 8 ns | 17 s |
-| leakage (array and drivers, no encoder) | 600 ns | 830 s, and 386 s in its rerun |
+| Bench | Simulated time | tt | Other corners |
+|---|---|---|---|
+| macro | 425 ns | 391 s | ss 377 s, ff 358 s, sf 463 s, fs 334 s |
+| macro_full | 585 ns | 523 s | |
+| search | 305 ns, with the 54-copy setup sweep | 335 s | ss 321 s, ff 320 s, sf 452 s, fs 304 s |
+| energy | 365 ns | 228 s | |
+| power | 8,505 ns | 2385 s | |
+| leakage (array and drivers, no encoder; operating point, then 600 ns) | 600 ns | 537 s | ff 602 s |
+| seu (four struck cells) | 8 ns | 14 s | |
+| glitch | | 19 s | |
+| write, one sample | | 6 s | 40 samples at ss and at fs |
+
+Before KLU and uic the same decks took 1473 s (macro), 2273 s (macro_full), 1996 s (search), 1527 s
+(energy) and 5942 s (power) at tt, and the search deck at sf passed 90 minutes.
