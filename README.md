@@ -41,7 +41,7 @@ signoff/pending with its reason.
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
 | strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.448 ns | ss 0.909, ff 0, sf 0.835, fs 0.556 ns | unmet at ss and sf, listed | schematic |
 | model_agreement | model.delay_error_pct | at most 15% (tt) | no model | | pending | |
-| logic_bench, logic_reset | encoder_sim | 0 (tt) | not built | | pending | |
+| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures in 4,084 checks, 0 unknowns in 12 reset checks | | met | Icarus on the source and the Yosys netlist (`signoff sim signoff/sigtag.toml encoder_sim`) |
 | logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
 
 Two check decks without a row of their own sit in the same configuration, and `signoff run`
@@ -56,7 +56,7 @@ at ss and fs, and 0.55 ns of hold at ss (decoder check deck, `signoff sim` runs)
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Yosys and the SKY130 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Yosys, Icarus Verilog and the SKY130 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 On a fresh machine, these two commands set up and run the main job, and pass the tests:
 
@@ -73,8 +73,8 @@ make test
 |---|---|
 | cells/ | xschem leaf cells: the match cell and the periphery gates |
 | spice/ | hand-written SPICE above the leaves, and the generated array and top netlists |
-| rtl/, synth/ | the encoder in SystemVerilog and its Yosys script |
-| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder and encoder check decks |
+| rtl/, synth/ | the encoder in SystemVerilog, the reference function of the macro's model, and the encoder's Yosys script |
+| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder and encoder check decks, and benches/encoder_sim/ the encoder's Icarus benches |
 | tools/ | stimulus generation and the bench measures, with tests in tests/ |
 | tests/cases/ | the scenarios of the whole-macro benches |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |

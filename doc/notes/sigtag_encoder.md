@@ -34,6 +34,24 @@ The specification's own encoder rows (the self-checking bench against the model,
 test and the stock OpenROAD flow) are not built yet; they stand in signoff/pending under
 encoder_sim and encoder_flow.
 
+## Bench (encoder_sim)
+
+benches/encoder_sim/run.sh compiles two Icarus benches on the SystemVerilog source and on the
+Yosys netlist of kit cells (build/encoder/sigtag_encoder.v, the kit's functional models with unit
+delays), and sums their figures. sigtag_encoder_tb drives 2,042 cycles at 50 MHz (directed
+cases, among them a stale duplicate at entry 2 behind a valid entry 9, a valid duplicate, lines
+without valid flags and cycles with search low, then 2,000 random cycles from seed 7) and checks
+hit, hit_index and multi_hit after each rising edge against sigtag_model_pkg::lookup, the
+reference function of the macro's model. sigtag_encoder_reset_tb holds rst_n low from power-up
+with every other input unknown and the clock running, and counts unknown output bits at six
+checks. Figures (`signoff sim signoff/sigtag.toml encoder_sim`, about 1 s): 0 failures in 4,084
+checks, 0 unknown bits in 12 reset checks.
+
+Two edits of a copy of the source, run by hand and not kept, show that each bench can fail:
+without the valid gating the first bench counts 580 failures, and with the asynchronous reset
+taken out of the register process the reset test counts 6 unknown bits. The planted logic fault
+of the specification is still to come (pending row fault_logic).
+
 ## Failures met and their fixes
 
 - The default abc script gave an ematch-to-D path of 2.1 to 2.4 ns at ss (as the script's
