@@ -289,9 +289,10 @@ class Scenario:
         # the source corners and the error control still set it at every edge.
         # uic: the whole macro's operating point fell back to dynamic gmin stepping in the power
         # and search decks (about ten minutes), and a transient operating point ignores .ic. The
-        # run starts instead from the presets below, with every other node at 0 V; the cold start
-        # kicks one stored node by at most 0.82 V for 60 ps at tt, every cell holds its preset,
-        # and the first reset release (4 ns) and clock edge (10 ns) come long after.
+        # run starts instead from the presets below, with every other node at 0 V. In a 30 ns copy
+        # of the power deck at tt the cold start moved one stored node by 0.82 V for about 60 ps
+        # and every cell kept its preset; the reset release (4 ns) and the first clock edge
+        # (10 ns) come long after.
         out.append(f".tran 0.1n {self.stop_ns:.1f}n 0 1n uic")
         out.append(".save " + " ".join(f"v({node})" for node in OUTPUT_NODES))
         return "\n".join(out) + "\n"
