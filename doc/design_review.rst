@@ -21,7 +21,7 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - A stale duplicate tag in a lower entry wins the lowest-index priority and hides the valid entry.
      - high
      - valid[15:0] gates ematch ahead of the priority and multi-hit logic.
-     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled, and finds index 9 (16 of 16 lookups at every corner, .ci/run on a clean clone of b2a0803); the encoder check deck has the same case on the encoder alone, and encoder_sim checks it in Icarus on the source and the Yosys netlist against the model's reference function (0 failures, `signoff sim` run).
+     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled, and finds index 9 (16 of 16 lookups at every corner, .ci/run on a clean clone of b2a0803); the encoder check deck has the same case on the encoder alone, and encoder_sim checks it in Icarus on the source and the Yosys netlist against the model's reference function (0 failures, .ci/run on a clean clone of d39b56a).
    * - DR-3
      - A free-running 50 MHz clock into six flip-flops costs about 14 uW before any search.
      - medium

@@ -20,12 +20,13 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 ## Results
 
 Nothing is signed off yet. Every figure below is from the schematic (first-cut transistors and
-estimated wire loads; kit cells of the encoder extracted from their layouts), and comes from one
-run of `.ci/run` on a clean clone of commit b2a0803 on this 8-core machine, which ran
-`signoff run -j 3 signoff/sigtag.toml`: it ended in SIGNOFF OPEN (its spec check took 3854 s),
-and the whole of `.ci/run`, build and tests included, took 64 minutes. The open items are the
-rows whose parts are not built yet. A row that is not met, or not built, stands in
-signoff/pending with its reason.
+estimated wire loads; kit cells of the encoder extracted from their layouts), or for the encoder's
+logic rows from Icarus, and comes from one run of `.ci/run` on a clean clone of commit d39b56a on
+this 8-core machine, which ran `signoff run -j 3 signoff/sigtag.toml`: it ended in SIGNOFF OPEN
+(its spec check took 3776 s), and the whole of `.ci/run`, build and tests included, took 63
+minutes. An earlier run on b2a0803, without encoder_sim, gave the same transistor figures in 64
+minutes. The open items are the rows whose parts are not built yet. A row that is not met, or not
+built, stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
@@ -41,7 +42,7 @@ signoff/pending with its reason.
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
 | strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.448 ns | ss 0.909, ff 0, sf 0.835, fs 0.556 ns | unmet at ss and sf, listed | schematic |
 | model_agreement | model.delay_error_pct | at most 15% (tt) | no model | | pending | |
-| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures in 4,084 checks, 0 unknowns in 12 reset checks | | met | Icarus on the source and the Yosys netlist (`signoff sim signoff/sigtag.toml encoder_sim`) |
+| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures in 4,084 checks, 0 unknowns in 12 reset checks | | met | Icarus on the source and the Yosys netlist |
 | logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
 
 Two check decks without a row of their own sit in the same configuration, and `signoff run`
@@ -65,7 +66,7 @@ On a fresh machine, these two commands set up and run the main job, and pass the
 make test
 ```
 
-`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps). In the CI run above a whole-macro run took 5 to 9 minutes at one corner and the power deck 40 minutes (2385 s); the whole of `.ci/run` took 64 minutes. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
+`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps). In the CI run above a whole-macro run took 4 to 9 minutes at one corner and the power deck 38 minutes (2283 s); the whole of `.ci/run` took 63 minutes. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
 
 ## Layout of the tree
 

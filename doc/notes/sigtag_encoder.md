@@ -44,8 +44,9 @@ without valid flags and cycles with search low, then 2,000 random cycles from se
 hit, hit_index and multi_hit after each rising edge against sigtag_model_pkg::lookup, the
 reference function of the macro's model. sigtag_encoder_reset_tb holds rst_n low from power-up
 with every other input unknown and the clock running, and counts unknown output bits at six
-checks. Figures (`signoff sim signoff/sigtag.toml encoder_sim`, about 1 s): 0 failures in 4,084
-checks, 0 unknown bits in 12 reset checks.
+checks. Figures (`signoff sim signoff/sigtag.toml encoder_sim`, about 1 s, and the same in
+.ci/run on a clean clone of d39b56a): 0 failures in 4,084 checks, 0 unknown bits in 12 reset
+checks.
 
 Two edits of a copy of the source, run by hand and not kept, show that each bench can fail:
 without the valid gating the first bench counts 580 failures, and with the asynchronous reset
