@@ -1,9 +1,9 @@
 * sigtag_bldrv: bit-line write driver, one per bit
 *
-* Each bit line carries 16 access drains (W 1 um) and 192 um of wire, about 60 fF. Both lines end
-* on an inv_8, whose 3.36 um pull-down takes a stored 1 down through the 1 um access devices
-* against the 0.42 um cell PMOS (the write ratio, DR-9). The access devices are off outside a
-* write, so the lines may follow wdata at all times.
+* Each bit line carries 32 access drains (two a cell, W 1 um) and 192 um of wire, about 75 fF.
+* Both lines end on an inv_8, whose 3.36 um pull-down takes a stored 1 down through the 1 um
+* access devices against the 0.42 um cell PMOS (the write ratio, DR-9). The access devices are
+* off outside a write, so the lines may follow wdata at all times.
 
 .subckt sigtag_bldrv wdata bl blb vdd vss
 

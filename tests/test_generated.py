@@ -1,6 +1,8 @@
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT
 
 
@@ -32,3 +34,31 @@ def test_setup_sweep_clock_buffers_equally_loaded():
         loads = collections.Counter(line.split()[1] for line in deck.splitlines()
                                     if line.startswith("xsetup_ff_"))
         assert set(loads.values()) == {setup_sweep.FLOPS_PER_CLOCK_BUFFER}, loads
+
+
+def test_tiles_cover_the_critical_entry_and_column_once():
+    import re
+    import gen_netlists
+    origins = gen_netlists.tiles()
+    # entries 14 and 15 across all 16 bits, and bits 0 to 3 down all 16 entries
+    assert len(origins) == 4 + 8 - 1
+    assert gen_netlists.cell_path(15, 15) == "xtile_e14_b12.xe1_b3"
+    assert gen_netlists.cell_path(12, 0) == "xtile_e12_b0.xe0_b0"
+    assert gen_netlists.cell_path(13, 3) == "xtile_e12_b0.xe1_b3"
+    assert gen_netlists.cell_path(13, 4) == "xcell_e13_b4"
+    array = gen_netlists.array_netlist()
+    cells = re.findall(r"^xcell_e(\d+)_b(\d+) ", array, re.M)
+    assert len(cells) + 8 * len(origins) == 256
+    assert len(re.findall(r"^xtile_", array, re.M)) == len(origins)
+    # a tiled match node carries no estimated wire, a schematic one does
+    assert "cmatch_e15_b15 " not in array and "cmatch_e13_b4 " in array
+
+
+def test_wire_estimates_leave_out_the_tiles():
+    import gen_netlists
+    full_column = 16 * gen_netlists.ENTRY_PITCH_UM * gen_netlists.WIRE_FF_PER_UM
+    assert gen_netlists.column_wire_ff(8) == pytest.approx(full_column * 14 / 16)
+    assert gen_netlists.column_wire_ff(2) == 0
+    full_word = 2 * 16 * gen_netlists.BIT_PITCH_UM * gen_netlists.WIRE_FF_PER_UM
+    assert gen_netlists.word_wire_ff(7) == pytest.approx(full_word * 12 / 16)
+    assert gen_netlists.word_wire_ff(14) == 0

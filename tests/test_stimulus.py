@@ -59,9 +59,13 @@ def test_write_sequence():
 def test_stimulus_lines():
     deck = scenario("valid ffff\nsearch 1111\n").stimulus("xmacro")
     assert "xpin_key0 src_key0 0 0 vdd_pins vdd_pins key0 sky130_fd_sc_hd__buf_2" in deck
-    assert ".ic v(xmacro.xarray.xcell_e1_b0.a)={vdd} v(xmacro.xarray.xcell_e1_b0.c)={vdd}" \
-           " v(xmacro.xarray.xcell_e1_b0.b)=0 v(xmacro.xarray.xcell_e1_b0.d)=0" in deck
-    assert ".ic v(xmacro.xarray.xcell_e0_b0.a)=0" in deck
+    assert ".ic v(xmacro.xarray.xcell_e1_b4.a)={vdd} v(xmacro.xarray.xcell_e1_b4.c)={vdd}" \
+           " v(xmacro.xarray.xcell_e1_b4.b)=0 v(xmacro.xarray.xcell_e1_b4.d)=0" in deck
+    assert ".ic v(xmacro.xarray.xcell_e0_b4.a)=0" in deck
+    # cells of the drawn tiles are reached inside their tile
+    assert ".ic v(xmacro.xarray.xtile_e14_b12.xe1_b3.a)={vdd}" in deck
+    assert ".ic v(xmacro.xarray.xtile_e0_b0.xe1_b0.a)={vdd}" in deck
+    assert ".ic v(xmacro.xarray.xtile_e0_b0.xe0_b3.a)=0" in deck
 
 
 @pytest.mark.parametrize("body", ["search\n", "search 12345\n", "write 16 0000\n", "frob 1\n",

@@ -2,7 +2,9 @@
 """Write the array and top-level SPICE of sigtag (spice/sigtag_array.sp, spice/sigtag.sp).
 
 Both files are generated because they are 256 cells and 50 block instances of one pattern. The
-wire-load estimates live here, next to the arithmetic that makes them.
+wire-load estimates live here, next to the arithmetic that makes them. The critical entry and
+column are built from the drawn 2 x 4 tile, whose extraction carries its own wires, so the
+estimates cover only the rest of each line.
 """
 
 import argparse
@@ -16,7 +18,38 @@ BIT_PITCH_UM = 6.0
 ENTRY_PITCH_UM = 12.0
 WIRE_FF_PER_UM = 0.2
 TILE_BITS = 4
+TILE_ENTRIES = 2
 EMATCH_ROUTE_UM = 50.0
+
+# Tiles sit in the critical entry (15, the farthest from the decoder, with its neighbour 14) and
+# the critical column (bit 0, on the slow NAND4 and NOR4 inputs, with bits 1 to 3), where the
+# search bench's worst lookups run.
+CRITICAL_ENTRY = 15
+CRITICAL_BIT = 0
+
+
+def tile_origin(entry, bit):
+    """Lowest entry and bit of the tile that holds a cell, or None for a schematic cell."""
+    origin = (entry - entry % TILE_ENTRIES, bit - bit % TILE_BITS)
+    critical_entry = CRITICAL_ENTRY - CRITICAL_ENTRY % TILE_ENTRIES
+    critical_bit = CRITICAL_BIT - CRITICAL_BIT % TILE_BITS
+    if origin[0] == critical_entry or origin[1] == critical_bit:
+        return origin
+    return None
+
+
+def tiles():
+    return sorted({tile_origin(entry, bit) for entry in range(ENTRIES) for bit in range(BITS)}
+                  - {None})
+
+
+def cell_path(entry, bit):
+    """Instance path of a cell inside the array."""
+    origin = tile_origin(entry, bit)
+    if origin is None:
+        return f"xcell_e{entry}_b{bit}"
+    return (f"xtile_e{origin[0]}_b{origin[1]}"
+            f".xe{entry - origin[0]}_b{bit - origin[1]}")
 
 
 def bus(name, width):
@@ -36,18 +69,32 @@ def wrap(words, first, indent="+ ", limit=100):
     return "\n".join(lines)
 
 
-def column_wire_ff():
-    return ENTRIES * ENTRY_PITCH_UM * WIRE_FF_PER_UM
+def column_wire_ff(bit):
+    # the tiles of a column carry their own stretch of its lines
+    tiled = sum(1 for entry in range(ENTRIES) if tile_origin(entry, bit) is not None)
+    return (ENTRIES - tiled) * ENTRY_PITCH_UM * WIRE_FF_PER_UM
 
 
-def word_wire_ff():
-    # the word line runs once over each group row of its entry
-    return 2 * BITS * BIT_PITCH_UM * WIRE_FF_PER_UM
+def word_wire_ff(entry):
+    # the word line runs once over each group row of its entry, outside the tiles
+    tiled = sum(1 for bit in range(BITS) if tile_origin(entry, bit) is not None)
+    return 2 * (BITS - tiled) * BIT_PITCH_UM * WIRE_FF_PER_UM
 
 
 def match_wire_ff(bit):
     # the NAND4 of each 4-bit group sits at the group's end, beside bit 0 of the group
     return ((bit % TILE_BITS) + 1) * BIT_PITCH_UM * WIRE_FF_PER_UM
+
+
+def tile_instance(origin):
+    entry, bit = origin
+    bits = list(reversed(range(bit, bit + TILE_BITS)))
+    nets = [f"wl{entry + 1}", f"wl{entry}"]
+    for line in ("bl", "blb", "sl", "slb"):
+        nets += [f"{line}{index}" for index in bits]
+    for row in (entry + 1, entry):
+        nets += [f"match_e{row}_b{index}" for index in bits]
+    return wrap(nets + ["vdd", "vss", "sigtag_tile"], f"xtile_e{entry}_b{bit}")
 
 
 def array_netlist():
@@ -58,31 +105,43 @@ def array_netlist():
            "*",
            f"* Wire loads: {BIT_PITCH_UM:g} um per bit, {ENTRY_PITCH_UM:g} um per entry (two group rows),"
            f" {WIRE_FF_PER_UM:g} fF per um of metal.",
-           f"* Bit and search lines run {ENTRIES * ENTRY_PITCH_UM:g} um ({column_wire_ff():.1f} fF); each"
-           f" word line runs twice over its {BITS * BIT_PITCH_UM:g} um row ({word_wire_ff():.1f} fF).",
+           f"* Bit and search lines run {ENTRIES * ENTRY_PITCH_UM:g} um; each word line runs twice over"
+           f" its {BITS * BIT_PITCH_UM:g} um row.",
            "* Match wires run to the NAND4 at the end of their 4-bit group (1.2 to 4.8 fF), and each ematch",
            f"* route to the encoder is about {EMATCH_ROUTE_UM:g} um. Metal resistance is left out: about"
            " 170 ohm end to end on a",
            "* 0.14 um metal1 line, a few ps against the drivers' edges.",
+           f"* Entries {CRITICAL_ENTRY - CRITICAL_ENTRY % TILE_ENTRIES} and"
+           f" {CRITICAL_ENTRY - CRITICAL_ENTRY % TILE_ENTRIES + 1} and bits"
+           f" {CRITICAL_BIT - CRITICAL_BIT % TILE_BITS} to {CRITICAL_BIT - CRITICAL_BIT % TILE_BITS + 3}"
+           " are drawn tiles (sigtag_tile), whose extraction",
+           "* brings their own wires, so the estimates below leave out the stretch of each line inside them.",
            wrap(ports, ".subckt sigtag_array"),
-           ""]
+           "",
+           "* drawn tiles"]
+    out += [tile_instance(origin) for origin in tiles()]
+    out.append("")
     for entry in range(ENTRIES):
         out.append(f"* entry {entry}")
         for bit in reversed(range(BITS)):
-            out.append(f"xcell_e{entry}_b{bit} wl{entry} bl{bit} blb{bit} sl{bit} slb{bit}"
-                       f" match_e{entry}_b{bit} vdd vss sigtag_cell")
+            if tile_origin(entry, bit) is None:
+                out.append(f"xcell_e{entry}_b{bit} wl{entry} bl{bit} blb{bit} sl{bit} slb{bit}"
+                           f" match_e{entry}_b{bit} vdd vss sigtag_cell")
         for bit in reversed(range(BITS)):
-            out.append(f"cmatch_e{entry}_b{bit} match_e{entry}_b{bit} vss {match_wire_ff(bit):.1f}f")
+            if tile_origin(entry, bit) is None:
+                out.append(f"cmatch_e{entry}_b{bit} match_e{entry}_b{bit} vss {match_wire_ff(bit):.1f}f")
         matches = [f"match_e{entry}_b{bit}" for bit in reversed(range(BITS))]
         out.append(wrap(matches + [f"ematch{entry}", "vdd", "vss", "sigtag_matchtree"],
                         f"xtree_e{entry}"))
-        out.append(f"cword_e{entry} wl{entry} vss {word_wire_ff():.1f}f")
+        if word_wire_ff(entry) > 0:
+            out.append(f"cword_e{entry} wl{entry} vss {word_wire_ff(entry):.1f}f")
         out.append(f"cematch_e{entry} ematch{entry} vss {EMATCH_ROUTE_UM * WIRE_FF_PER_UM:.1f}f")
         out.append("")
     out.append("* column wires")
     for bit in reversed(range(BITS)):
-        for line in ("bl", "blb", "sl", "slb"):
-            out.append(f"c{line}{bit} {line}{bit} vss {column_wire_ff():.1f}f")
+        if column_wire_ff(bit) > 0:
+            for line in ("bl", "blb", "sl", "slb"):
+                out.append(f"c{line}{bit} {line}{bit} vss {column_wire_ff(bit):.1f}f")
     out.append(".ends sigtag_array")
     return "\n".join(out) + "\n"
 

@@ -21,6 +21,8 @@ import pathlib
 import random
 import sys
 
+from gen_netlists import cell_path
+
 ENTRIES = 16
 BITS = 16
 
@@ -303,7 +305,7 @@ class Scenario:
             for bit in range(BITS):
                 level = self.preset[entry] >> bit & 1
                 high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-                cell = f"{array}.xcell_e{entry}_b{bit}"
+                cell = f"{array}.{cell_path(entry, bit)}"
                 out.append(f".ic v({cell}.a)={high} v({cell}.c)={high}"
                            f" v({cell}.b)={low} v({cell}.d)={low}")
         return "\n".join(out) + "\n"
