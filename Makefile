@@ -5,6 +5,8 @@
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 CONFIG      := signoff/sigtag.toml
 CORNER      ?= tt
 SIGNOFF_JOBS ?= 3
@@ -14,7 +16,7 @@ BUILD       := build
 LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: help all netlists generated encoder stimulus test signoff clean
+.PHONY: help all netlists generated encoder stimulus layout tile-png test signoff clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -22,6 +24,8 @@ help:
 	@echo "make stimulus        bench stimulus and presets into build/stim"
 	@echo "make generated       top and array netlists into build/gen"
 	@echo "make all             everything the benches need"
+	@echo "make layout          the drawn tile, its drain groups and report into build/layout"
+	@echo "make tile-png        doc/sigtag_tile.png from the drawn tile"
 	@echo "make bench-NAME      one bench at CORNER (default tt) through signoff sim"
 	@echo "make test            unit tests of the bench tools"
 	@echo "make signoff         signoff run on $(CONFIG)"
@@ -63,6 +67,18 @@ $(BUILD)/stim/leakage.inc: tests/cases/leakage.txt tools/stimulus.py
 
 $(BUILD)/stim/setup_sweep.inc: tools/setup_sweep.py
 	$(PYTHON) tools/setup_sweep.py --out $(@D)
+
+# drawn tile
+layout: $(BUILD)/layout/sigtag_tile.gds
+
+$(BUILD)/layout/sigtag_tile.gds: layout/sigtag_tile.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1 \
+	    || { rm -f $@; tail -n 5 $(@D)/magic.log; exit 1; }
+	@cat $(@D)/sigtag_tile.report
+
+tile-png: $(BUILD)/layout/sigtag_tile.gds
+	$(KLAYOUT_PY) layout/tile_png.py $< doc/sigtag_tile.png
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
