@@ -30,7 +30,7 @@ help:
 	@echo "make test            unit tests of the bench tools"
 	@echo "make signoff         signoff run on $(CONFIG)"
 
-all: netlists generated encoder stimulus
+all: netlists generated encoder stimulus layout
 
 # leaf cells
 netlists: $(NETLISTS)

@@ -1,0 +1,159 @@
+# Design notes: sigtag_tile, the drawn 2 x 4 tile
+
+The tile is the drawn unit of the array: two entries by four bits of sigtag_cell, 160 transistors
+in all. It is drawn by one Magic Tcl script, layout/sigtag_tile.tcl, which `make layout` runs. The
+script paints the tile, writes build/layout/sigtag_tile.mag and .gds, counts the errors of Magic's
+full rules, extracts the tile and reads the extraction back to find which nodes of each cell have
+drains in each group row. Those drain groups go to build/layout/sigtag_tile.nodes, with a short
+report beside them. The LVS reference is spice/sigtag_tile.sp, and signoff/sigtag_tile.toml judges
+the GDS. `make tile-png` draws doc/sigtag_tile.png from the GDS.
+
+## Floor plan
+
+| Row, bottom to top | Holds | Drawn |
+|---|---|---|
+| 0 | group 1 of entry 0 | upright |
+| 1 | group 1 of entry 1 | upside down |
+| 2 | group 2 of entry 0 | upside down |
+| 3 | group 2 of entry 1 | upright |
+
+Every cell has its two groups two rows apart, with a row of the other entry between them, so a
+single strike cannot reach the drains of both groups. Each group 2 row is the upside-down image
+of its group 1 row, with a and c exchanged and b and d exchanged, so the devices of the two groups
+sit in mirror places. Rows 0 and 1 share one n-well and vdd rail, and rows 2 and 3 share one p-tap
+and vss rail. Rows 1 and 2 therefore meet with a p-tap facing an n-tap, and a 0.84 um gap keeps
+them apart.
+
+Bit 0 is the leftmost column, and each bit is 6.12 um wide. A bit has 13 metal2 columns. The bit
+and search lines (bl, blb, sl, slb) run from the bottom to the top of the tile. The nodes a, b, d
+and match of each cell run between the cell's two rows, entry 0 over row 1 and entry 1 over row 2,
+so each entry has a column of its own for them. The node c stays in its group 2 row.
+
+The word line runs on metal1 along the bottom of each row's wiring channel. wl0 of rows 0 and 2
+and wl1 of rows 1 and 3 are joined by a metal2 column each at the left edge, where the decoder
+sits. The match lines run on metal3 to the right edge, where the NAND4 of each entry sits, those of
+entry 0 over row 0 and those of entry 1 over row 3. The vdd and vss rails are metal1 over the taps
+at the row edges, joined by two metal2 straps at the right edge. Every row has its own taps, so the
+tile is clean on its own.
+
+## Inside a row
+
+A row has its n devices along the vss side, its p devices along the vdd side and a wiring channel
+between them. Devices that share a node share a diffusion strip:
+
+| Strip | Group 1 | Group 2 |
+|---|---|---|
+| n, 1.0 um | bl, MXA, a | bl, MXC, c |
+| n, 0.84 um | a, MNA, vss, MND, d | c, MNC, vss, MNB, b |
+| n, 1.0 um | d, MXD, blb | b, MXB, blb |
+| n, 0.42 um | match, MT1NE, down1, MT1ND, vss | match, MT2NE, down2, MT2ND, vss |
+| p, 0.42 um | a, MPA, vdd, MPB, b | c, MPC, vdd, MPD, d |
+| p, 0.84 um | match, MT1PE, up1, MT1PD, vdd | match, MT2PE, up2, MT2PD, vdd |
+
+Every gate is contacted in the channel, every contacted node reaches the channel on local
+interconnect, and each net gets one metal1 track from its terminals to its metal2 column. The
+script packs those tracks onto four levels on the n side, of which the lowest is the word line, and
+three on the p side. A contact sits 0.34 um from its gates so that the local interconnect passes
+the gate contacts beside it. The series gates of the tristates have no contact between them and
+are 0.48 um apart. The strip tables in the script name each gate's net, so a gate slip in the cell
+is a one-word change there.
+
+The drain areas come out larger than the schematic's estimates because of the 0.34 um contact
+offset. The access device of a, for example, has ad = 0.41 um2 in the extraction against 0.29 um2
+in the schematic.
+
+## Labels and net names
+
+Every port is labelled on metal in the top cell (metal2 for wl, bl, blb, sl, slb, vdd and vss,
+metal3 for match). Each cell's a, b, c and d are labelled on their metal2 columns as, for example,
+xe0_b0_a. The internal tristate nodes (up1, down1, up2, down2) have no metal, so their labels sit on
+the diffusion, where the read-back finds them.
+
+We ran `signoff extract signoff/sigtag_tile.toml sigtag_tile` with the labels renamed on a copy.
+While LVS matches, signoff names every net after the schematic, and xe0_b0/a becomes xe0_b0_a
+whatever the label says. Once LVS fails, a labelled net takes its label's text with every other
+character than a letter, digit or underscore turned into an underscore, and an unlabelled net
+becomes net@x_y. The labels therefore carry the schematic's flat names. signoff turns a deck's
+probe v(xtile.xe0_b0.a) into v(xtile.xe0_b0_a) when the tile is simulated from its extraction, so
+one deck serves both. A line of build/extracted/sigtag_tile.spice reads:
+
+    X49 xe0_b0_a wl0 bl0 vss sky130_fd_pr__nfet_01v8 ad=0.41 pd=2.82 as=0.41 ps=2.82 w=1 l=0.15
+
+Note that the labels on n diffusion (down1 and down2) do not survive signoff's own reading of the
+GDS. These nets lose their names only where LVS fails.
+
+## Drain groups
+
+After drawing, the script reads back build/layout/sigtag_tile.ext and .mag, never its own tables.
+Each device record gives the model, the corner of the gate and the source and drain nets. The
+position gives the row, hence the entry and group, and the bit. The diffusion rectangles of the
+saved layout give the least spacing between the source and drain diffusions of each cell's two
+groups. The file has one record a line:
+
+    # Generated by layout/sigtag_tile.tcl from the drawn geometry; do not edit
+    area_um2 693.50
+    spacing xe0_b0 7.780
+    drain xe0_b0 1 a n
+
+Every cell gives the same list, which is what the schematic implies for the placement of the
+devices:
+
+| Group | n+ drains | p+ drains |
+|---|---|---|
+| 1 | a (MNA, MXA), d (MND, MXD), match (MT1NE), down1 (MT1NE, MT1ND) | a (MPA), b (MPB), match (MT1PE), up1 (MT1PE, MT1PD) |
+| 2 | c (MNC, MXC), b (MNB, MXB), match (MT2NE), down2 (MT2NE, MT2ND) | c (MPC), d (MPD), match (MT2PE), up2 (MT2PE, MT2PD) |
+
+## Figures
+
+From `make layout` on d93587d, read back from the drawn layout:
+
+| Figure | Value |
+|---|---|
+| Outline | 27.180 x 25.515 um |
+| Area | 693.50 um2, equal to signoff's sigtag_tile.area_um2 |
+| Least drain spacing between the groups of a cell | 7.780 um (entry 0), 7.790 um (entry 1), against the 3 um target |
+| Magic drc(full) errors | 0 |
+
+From `signoff extract signoff/sigtag_tile.toml sigtag_tile` on d93587d, the wire capacitance of
+the nodes of xe0_b0 in the extracted layout is 5.84 fF on a, 6.53 fF on b, 3.58 fF on c, 6.54 fF on
+d and 8.25 fF on match. b and d, which both cross to the other group, see the same wire. a carries
+the extra run to MT2PD in group 2, which c has no counterpart for.
+
+## DRC and LVS
+
+| Command | Result | CPU time |
+|---|---|---|
+| `make layout` (from an empty build/layout) | Magic drc(full): 0 errors | 2.1 s |
+| `signoff run signoff/sigtag_tile.toml --only drc,lvs` | drc passed with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and off-grid rules) nor in Magic's full rules, and lvs passed with 160 devices and 28 ports matched | 5.8 s |
+| `signoff extract signoff/sigtag_tile.toml sigtag_tile` | match, build/extracted/sigtag_tile.spice written | 1.4 s |
+| `make tile-png` | doc/sigtag_tile.png, 94 kB | 0.2 s |
+
+The tile's seu_no_flip row has no bench yet, so a whole `signoff run` of this configuration fails
+on it.
+
+## Planted faults
+
+Both are patches under tests/faults/, applied with `patch -p1` on a clone of this branch and
+checked there with the commands above.
+
+| Patch | Slip | DRC, LVS | Drain list of xe0_b0 |
+|---|---|---|---|
+| layout_access_b_in_group1.patch | the access devices of b and d of xe0_b0 trade rows, which puts b's access device in the group 1 row (DR-1) | clean, clean | group 1 gains b n, group 2 gains d n |
+| circuit_nb_gated_by_a.patch | Nb gated by a instead of c, in cells/sigtag_cell.sch and in the script (R3-4) | clean, clean | unchanged |
+
+The layout slip trades b's access device with d's rather than with a's, because d's access device
+reaches blb as b's does. Traded with a's, it would have to reach blb from the place of bl's
+contact, which the straight columns do not allow.
+
+## Failures met and their fixes
+
+- Magic's poly.2 flagged 16 places where the contact pads of two series gates, 0.42 um apart, sat
+  on neighbouring levels only 0.165 um apart on the diagonal. The series gates are now 0.48 um
+  apart and the bit 6.12 um wide.
+- The first order of the metal2 columns needed four p levels in the group 2 rows of entry 1. We
+  tried column orders against the track packing and kept one with which the correct tile, both
+  planted faults and a Pc-gated-by-d variant all fit in four n and three p levels.
+- The psdm implant that Magic adds around the bottom p-tap reached 0.09 um below the drawn outline,
+  so signoff's area was larger than the script's. The rails are now 0.66 um wide and cover it.
+- Labels placed on a via were moved by Magic to the via layer. They now sit on the column next to
+  the via.
