@@ -16,7 +16,7 @@ BUILD       := build
 LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: help all netlists generated encoder stimulus layout tile-png test signoff clean
+.PHONY: help all netlists generated encoder stimulus layout strikes tile-png test signoff clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -25,12 +25,13 @@ help:
 	@echo "make generated       top and array netlists into build/gen"
 	@echo "make all             everything the benches need"
 	@echo "make layout          the drawn tile, its drain groups and report into build/layout"
+	@echo "make strikes         seu, glitch and tile_seu decks from the tile's drain groups"
 	@echo "make tile-png        doc/sigtag_tile.png from the drawn tile"
 	@echo "make bench-NAME      one bench at CORNER (default tt) through signoff sim"
 	@echo "make test            unit tests of the bench tools"
 	@echo "make signoff         signoff run on $(CONFIG)"
 
-all: netlists generated encoder stimulus layout
+all: netlists generated encoder stimulus layout strikes
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -76,6 +77,14 @@ $(BUILD)/layout/sigtag_tile.gds: layout/sigtag_tile.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1 \
 	    || { rm -f $@; tail -n 5 $(@D)/magic.log; exit 1; }
 	@cat $(@D)/sigtag_tile.report
+
+$(BUILD)/layout/sigtag_tile.nodes: $(BUILD)/layout/sigtag_tile.gds
+
+# strike decks, from the drain groups that the layout script reads back from its geometry
+strikes: $(BUILD)/strikes/seu.sp
+
+$(BUILD)/strikes/seu.sp: $(BUILD)/layout/sigtag_tile.nodes tools/strike_decks.py tools/drain_groups.py
+	$(PYTHON) tools/strike_decks.py $< --out $(@D)
 
 tile-png: $(BUILD)/layout/sigtag_tile.gds
 	$(KLAYOUT_PY) layout/tile_png.py $< doc/sigtag_tile.png

@@ -86,8 +86,8 @@ def test_decks_follow_the_list(tmp_path):
     nodes.write_text(listing())
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
     seu = (tmp_path / "seu.sp").read_text()
-    assert "is0g1_a 0 xs0g1.xtile.xe1_b3.a exp(0 {ipeak} 1n 5p 1n 150p)" in seu
-    assert "is0g1_d xs0g1.xtile.xe1_b3.d 0 exp(0 {ipeak} 1n 5p 1n 150p)" in seu
+    assert "is0g1_a 0 xs0g1.xtile.xe1_b3_a exp(0 {ipeak} 1n 5p 1n 150p)" in seu
+    assert "is0g1_d xs0g1.xtile.xe1_b3_d 0 exp(0 {ipeak} 1n 5p 1n 150p)" in seu
     assert "is0g1_match xs0g1.match_e1_b3 0 exp(" in seu
     assert "is0g1_b " not in seu
     tile_seu = (tmp_path / "tile_seu.sp").read_text()
@@ -98,7 +98,7 @@ def test_decks_follow_the_list(tmp_path):
     nodes.write_text(listing(slip=True))
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
     tile_seu = (tmp_path / "tile_seu.sp").read_text()
-    assert "is0g1_xe0_b0_b xs0g1.xtile.xe0_b0.b 0 exp(0 {ipeak} 1n 5p 1n 150p)" in tile_seu
+    assert "is0g1_xe0_b0_b xs0g1.xtile.xe0_b0_b 0 exp(0 {ipeak} 1n 5p 1n 150p)" in tile_seu
 
 
 def test_incomplete_list_fails_the_decks(tmp_path):
@@ -156,3 +156,17 @@ def test_windows_missing_a_case_fail(tmp_path):
     assert seu_recovery.main(["--waves", str(waves), "--cases", str(cases)]) == 1
     cases.write_text("s0g1_xe0_b0 1\n")
     assert seu_recovery.main(["--waves", str(waves), "--cases", str(cases)]) == 1
+
+
+def test_recovery_from_an_undershoot(tmp_path, capsys):
+    # node b of a low pair is driven 0.3 V below ground by its strike and comes back from below
+    # at 1.8 ns; the band edge crossed is then -0.18 V, reached 40% of the way up from 1.8 ns
+    signals = {"vdd": flat(VDD),
+               "s1g2_a": flat(VDD), "s1g2_c": flat(VDD), "s1g2_d": flat(0.0),
+               "s1g2_b": ramp([(0, 0.0), (1.0 * NS, 0.0), (1.05 * NS, -0.3), (1.8 * NS, -0.3),
+                               (2.1 * NS, 0.0)])}
+    waves = tmp_path / "seu.txt"
+    write(waves, signals, 5 * NS)
+    assert seu_recovery.main(["--waves", str(waves), "--strike-ns", "1"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("recovery_ns = ")[1]) == pytest.approx(0.92, abs=0.01)

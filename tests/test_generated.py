@@ -42,10 +42,10 @@ def test_tiles_cover_the_critical_entry_and_column_once():
     origins = gen_netlists.tiles()
     # entries 14 and 15 across all 16 bits, and bits 0 to 3 down all 16 entries
     assert len(origins) == 4 + 8 - 1
-    assert gen_netlists.cell_path(15, 15) == "xtile_e14_b12.xe1_b3"
-    assert gen_netlists.cell_path(12, 0) == "xtile_e12_b0.xe0_b0"
-    assert gen_netlists.cell_path(13, 3) == "xtile_e12_b0.xe1_b3"
-    assert gen_netlists.cell_path(13, 4) == "xcell_e13_b4"
+    assert gen_netlists.cell_node(15, 15, "a") == "xtile_e14_b12.xe1_b3_a"
+    assert gen_netlists.cell_node(12, 0, "d") == "xtile_e12_b0.xe0_b0_d"
+    assert gen_netlists.cell_node(13, 3, "b") == "xtile_e12_b0.xe1_b3_b"
+    assert gen_netlists.cell_node(13, 4, "c") == "xcell_e13_b4.c"
     array = gen_netlists.array_netlist()
     cells = re.findall(r"^xcell_e(\d+)_b(\d+) ", array, re.M)
     assert len(cells) + 8 * len(origins) == 256

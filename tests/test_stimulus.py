@@ -63,9 +63,9 @@ def test_stimulus_lines():
            " v(xmacro.xarray.xcell_e1_b4.b)=0 v(xmacro.xarray.xcell_e1_b4.d)=0" in deck
     assert ".ic v(xmacro.xarray.xcell_e0_b4.a)=0" in deck
     # cells of the drawn tiles are reached inside their tile
-    assert ".ic v(xmacro.xarray.xtile_e14_b12.xe1_b3.a)={vdd}" in deck
-    assert ".ic v(xmacro.xarray.xtile_e0_b0.xe1_b0.a)={vdd}" in deck
-    assert ".ic v(xmacro.xarray.xtile_e0_b0.xe0_b3.a)=0" in deck
+    assert ".ic v(xmacro.xarray.xtile_e14_b12.xe1_b3_a)={vdd}" in deck
+    assert ".ic v(xmacro.xarray.xtile_e0_b0.xe1_b0_a)={vdd}" in deck
+    assert ".ic v(xmacro.xarray.xtile_e0_b0.xe0_b3_a)=0" in deck
 
 
 @pytest.mark.parametrize("body", ["search\n", "search 12345\n", "write 16 0000\n", "frob 1\n",

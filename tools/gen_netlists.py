@@ -43,13 +43,18 @@ def tiles():
                   - {None})
 
 
-def cell_path(entry, bit):
-    """Instance path of a cell inside the array."""
+def cell_node(entry, bit, net):
+    """Path of a cell's net inside the array.
+
+    A tile is simulated from its flat extraction, where the net a of its cell xe1_b3 is named
+    xe1_b3_a. signoff renames a schematic path only when the drawn cell sits at the top of a
+    deck, and the tiles sit inside the array, so the extracted name is written here.
+    """
     origin = tile_origin(entry, bit)
     if origin is None:
-        return f"xcell_e{entry}_b{bit}"
+        return f"xcell_e{entry}_b{bit}.{net}"
     return (f"xtile_e{origin[0]}_b{origin[1]}"
-            f".xe{entry - origin[0]}_b{bit - origin[1]}")
+            f".xe{entry - origin[0]}_b{bit - origin[1]}_{net}")
 
 
 def bus(name, width):

@@ -74,7 +74,6 @@ def judge(columns, strike_s, vdd, windows=None):
 def back_in_band(times, values, rail, vdd, start, end):
     """Time at which a node last came back within the band of its rail in [start, end], found
     between time points; the end itself when it is still outside there."""
-    edge = rail + BAND * vdd if rail == 0.0 else rail - BAND * vdd
     last = None
     for place, (time, value) in enumerate(zip(times, values)):
         if start <= time <= end and abs(value - rail) > BAND * vdd:
@@ -85,7 +84,10 @@ def back_in_band(times, values, rail, vdd, start, end):
         return end
     time, value = times[last], values[last]
     next_time, next_value = times[last + 1], values[last + 1]
-    return time + (next_time - time) * (value - edge) / (value - next_value)
+    # the node may come back from either side of its rail (a struck node overshoots it)
+    edge = rail + BAND * vdd if value > rail else rail - BAND * vdd
+    share = min(1.0, max(0.0, (value - edge) / (value - next_value)))
+    return time + (next_time - time) * share
 
 
 def read_windows(path):

@@ -21,7 +21,7 @@ import pathlib
 import random
 import sys
 
-from gen_netlists import cell_path
+from gen_netlists import cell_node
 
 ENTRIES = 16
 BITS = 16
@@ -305,9 +305,9 @@ class Scenario:
             for bit in range(BITS):
                 level = self.preset[entry] >> bit & 1
                 high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-                cell = f"{array}.{cell_path(entry, bit)}"
-                out.append(f".ic v({cell}.a)={high} v({cell}.c)={high}"
-                           f" v({cell}.b)={low} v({cell}.d)={low}")
+                node = {net: f"{array}.{cell_node(entry, bit, net)}" for net in "abcd"}
+                out.append(f".ic v({node['a']})={high} v({node['c']})={high}"
+                           f" v({node['b']})={low} v({node['d']})={low}")
         return "\n".join(out) + "\n"
 
     def expected(self):
