@@ -10,5 +10,6 @@ run
 meas tran charge integ i(vmacro) from=$&window_start to=$&window_stop
 let search_pj = -charge * supply / lookups * 1e12
 echo "search_pj = $&search_pj"
+rusage all > rusage.txt
 .endc
 .end

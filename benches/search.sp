@@ -14,5 +14,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata search.txt all
+rusage all > rusage.txt
 .endc
 .end

@@ -63,5 +63,6 @@ let w0_b = v(xw0.xcell.b)
 let w0_c = v(xw0.xcell.c)
 let w0_d = v(xw0.xcell.d)
 wrdata write.txt vdd w1_wl w0_wl w1_a w1_b w1_c w1_d w0_a w0_b w0_c w0_d
+rusage all > rusage.txt
 .endc
 .end

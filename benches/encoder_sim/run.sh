@@ -39,3 +39,6 @@ done
 for name in checks failures reset_checks reset_unknowns; do
     echo "$name = ${total[$name]}"
 done
+
+# run time, in the form the decks' rusage records take
+echo "Total elapsed time (seconds) = $SECONDS" > "$work/rusage.txt"
