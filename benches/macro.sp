@@ -1,4 +1,4 @@
-* sigtag macro: eight back-to-back writes over preset contents, then 16 lookups
+* sigtag macro: eight back-to-back writes over preset contents, then 17 lookups
 .include benches/macro_harness.inc
 .include build/stim/macro.inc
 

@@ -82,3 +82,11 @@ def test_project_cases_build(case, tmp_path):
                              str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / f"{case.stem}.expect").read_text().count("\n") > 1
+
+
+def test_function_scenario_checks_multi_hit():
+    # The function row runs this scenario at every corner, and it is the only one that checks a
+    # registered multi_hit high away from tt.
+    rows = expected_rows(stimulus.Scenario((ROOT / "tests/cases/macro.txt").read_text()).expected())
+    assert len(rows) >= 16
+    assert [row[1:4] for row in rows if row[3]] == [(1, 7, 1)]
