@@ -15,6 +15,9 @@ xkey2 key_b key_buf vdd vss sigtag_inv_8
 * slb: an inv_8 into about 68 fF
 xcomp key_buf slb vdd vss sigtag_inv_8
 * sl: an always-on transmission gate (NMOS 1.68 um, PMOS 5.04 um), sized to pass key_buf with about the
-* delay of the inverting stage so that the two lines cross together (the skew is not yet measured)
+* delay of the inverting stage. Skew of sl behind slb at half supply, schematic (sldrv bench): 12 ps
+* for a rising key and -14 ps for a falling one at tt, 47 and -37 ps at ss. Both lines are then low
+* together for that long. Only the pull-up halves of the tristates are on meanwhile, so nothing
+* crowbars, but every match node of the column is pulled toward a match.
 xtrue key_buf sl vdd vss vdd vss sigtag_tgate
 .ends sigtag_sldrv
