@@ -14,7 +14,7 @@ BUILD       := build
 LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: help all netlists generated encoder stimulus test signoff clean
+.PHONY: help all netlists generated encoder stimulus test signoff converge crossings clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -25,6 +25,8 @@ help:
 	@echo "make bench-NAME      one bench at CORNER (default tt) through signoff sim"
 	@echo "make test            unit tests of the bench tools"
 	@echo "make signoff         signoff run on $(CONFIG)"
+	@echo "make converge        search, write and seu with gear and a finer step, against the sign-off settings"
+	@echo "make crossings       each block's shortest bench at the corner crossings, and macro slow and hot"
 
 all: netlists generated encoder stimulus
 
@@ -72,6 +74,67 @@ test:
 
 signoff: all
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+
+# Time-step convergence, outside CI. The search runs are whole-macro decks and run one after
+# the other; the refined search takes several times the CPU of the sign-off one.
+CONVERGE    := $(BUILD)/converge
+CONVERGE_RUNS := search:--corner=tt write:--corner=ss:--samples=0 seu:--corner=tt
+
+converge: all
+	$(PYTHON) tools/converge.py variant --out $(CONVERGE)
+	@for run in $(CONVERGE_RUNS); do \
+	    bench=$${run%%:*}; options=$$(echo $${run#*:} | tr ':' ' '); \
+	    for settings in ci:$(CONFIG) fine:$(CONVERGE)/sigtag.toml; do \
+	        out=$(BUILD)/signoff/converge_$${settings%%:*}_$$bench; \
+	        echo "signoff sim $${settings#*:} $$bench $$options --out $$out"; \
+	        /usr/bin/time -v -o $(CONVERGE)/$${settings%%:*}_$$bench.time \
+	            signoff sim $${settings#*:} $$bench $$options --out $$out || exit 1; \
+	    done; \
+	done
+	@grep -H "User time\|System time" $(CONVERGE)/*.time
+	@for bench in search write seu; do \
+	    echo "$$bench:"; \
+	    $(PYTHON) tools/converge.py compare $(BUILD)/signoff/converge_ci_$$bench \
+	        $(BUILD)/signoff/converge_fine_$$bench \
+	        $$(case $$bench in search) echo search.delay_ns search.setup_ns search.settle_ns;; \
+	           write) echo write.time_ns;; seu) echo seu.recovery_ns;; esac) || status=1; \
+	done; exit $${status:-0}
+
+# Corner crossings that the specification's ranges allow, outside CI: slow and hot, fast and hot
+# at low supply, fast and cold. Every run is kept, failed ones too, and listed in the summary.
+CROSSINGS   := $(BUILD)/crossings
+CROSSING_BENCHES := seu write decoder sldrv glitch encoder_check
+CROSSING_CORNERS := ss_105C:--corner=ss:--at=temp=105 ff_1v62:--corner=ff:--at=vdd=1.62 \
+                    ff_m40C:--corner=ff:--at=temp=-40
+
+crossings: all
+	@mkdir -p $(CROSSINGS)
+	@status=0; \
+	for crossing in $(CROSSING_CORNERS); do \
+	    name=$${crossing%%:*}; options=$$(echo $${crossing#*:} | tr ':' ' '); \
+	    for bench in $(CROSSING_BENCHES); do \
+	        samples=$$([ $$bench = write ] && echo --samples=0); \
+	        echo "signoff sim $(CONFIG) $$bench $$options $$samples"; \
+	        /usr/bin/time -v -o $(CROSSINGS)/$${bench}_$$name.time \
+	            signoff sim $(CONFIG) $$bench $$options $$samples \
+	            --out $(BUILD)/signoff/crossing_$${bench}_$$name > $(CROSSINGS)/$${bench}_$$name.txt 2>&1 \
+	            || { echo "  failed"; status=1; }; \
+	    done; \
+	done; \
+	echo "signoff sim $(CONFIG) macro --corner ss --at temp=105"; \
+	/usr/bin/time -v -o $(CROSSINGS)/macro_ss_105C.time \
+	    signoff sim $(CONFIG) macro --corner ss --at temp=105 \
+	    --out $(BUILD)/signoff/crossing_macro_ss_105C > $(CROSSINGS)/macro_ss_105C.txt 2>&1 \
+	    || { echo "  failed"; status=1; }; \
+	for run in $(CROSSINGS)/*.txt; do \
+	    name=$$(basename $$run .txt); \
+	    echo "$$name: $$(awk '/User time|System time/ {cpu += $$NF} END {print cpu}' \
+	        $(CROSSINGS)/$$name.time) s of CPU"; \
+	    grep -h "^row \|rror\|failed" $$run; \
+	    cat $(BUILD)/signoff/crossing_$$name/spec/*/*/*.log 2>/dev/null \
+	        | grep "^[a-z_0-9]* = [-0-9]" | tr '\n' ' '; echo; \
+	done > $(CROSSINGS)/summary.txt; \
+	cat $(CROSSINGS)/summary.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)
