@@ -46,6 +46,41 @@ it. The strikes hit every node with a drain in the struck group at once, 150 fC 
 Measured CPU time: seu about 17 s a corner (four struck cells in one run), write about 10 s a
 sample, glitch about 20 s a corner.
 
+### Time-step convergence
+
+The seu deck steps at most 1 ps and the write deck at most 5 ps, with ngspice's default
+trapezoidal integration. `make converge` reruns both from a copy of the configuration under
+build/converge with gear integration and a maximum step five times finer (0.2 ps and 1 ps), and
+compares the figures with those of the sign-off settings. Both agree well within the 20 ps that
+we allow (schematic, one run each):
+
+| Figure | Corner | Sign-off settings | Gear, five times finer step | CPU, sign-off / fine |
+|---|---|---|---|---|
+| seu.recovery_ns | tt | 0.640 ns | 0.640 ns | 19 s / 77 s |
+| write.time_ns (nominal, no mismatch) | ss | 0.271 ns | 0.274 ns | 9 s / 29 s |
+
+## Crossing runs
+
+Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
+allow three more crossings of process, supply and temperature, and `make crossings` runs the
+cell's short benches once at each, outside CI: ss at 105 C and 1.62 V (slow and hot), ff at
+1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold). Slow
+and cold is the sign-off ss corner itself. The write bench runs its nominal sample there, without
+mismatch. Every figure is from the schematic:
+
+| Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
+|---|---|---|---|---|---|---|
+| seu | upsets | 0 | 0 | 0 | 0 | met |
+| seu | recovery | 0.747 ns | 0.628 ns | 0.557 ns | 2 ns | met |
+| write | time | 0.253 ns | 0.166 ns | 0.109 ns | 5 ns | met |
+| glitch | width at ematch | 0.729 ns | 0.496 ns | 0.094 ns | 0.8 ns (stretch) | met |
+
+The cell works at every crossing. The glitch row, which misses at ss and sf (both at -40 C),
+meets at ss and 105 C, most likely because the PMOS that restore the struck match node are
+faster hot than cold near 1.6 V. The wire loads in these benches are capacitors estimated from the pitch, not kit passives,
+so the crossing of passives against transistors does not apply as such. There is no kit resistor
+or capacitor in the macro whose own corner could move against that of the transistors.
+
 ## Failures met and their fixes
 
 - None in the storage: the seu and write decks passed at every corner they ran at, first time.

@@ -34,6 +34,25 @@ The specification's own encoder rows (the self-checking bench against the model,
 test and the stock OpenROAD flow) are not built yet; they stand in signoff/pending under
 encoder_sim and encoder_flow.
 
+## Crossing runs
+
+`make crossings` runs the encoder check deck once, outside CI, at the three crossings of process,
+supply and temperature that the specification's ranges allow beyond the sign-off corners (kit
+cells from their extracted layouts):
+
+| Crossing | failures (of 12 checks) | CPU |
+|---|---|---|
+| ss, 105 C, 1.62 V (slow and hot) | 0 | 76 s |
+| ff, 105 C, 1.62 V (fast and hot at low supply) | 0 | 84 s |
+| ff, -40 C, 1.98 V (fast and cold) | 0 | 112 s |
+
+Note that the deck changes its inputs on the falling clock edge, 10 ns after each capturing edge,
+so at fast and cold it shows that the encoder works but not how much hold margin its registers
+have. In the macro the key holds 2 ns after the capturing edge. That case runs in the function
+deck at the sign-off corners, and at ss and 105 C among the crossings, but was not run at ff and
+-40 C. The encoder has no kit passives, so the crossing of passives against transistors does not
+apply to it.
+
 ## Bench (encoder_sim)
 
 benches/encoder_sim/run.sh compiles two Icarus benches on the SystemVerilog source and on the
