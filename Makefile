@@ -102,38 +102,32 @@ converge: all
 
 # Corner crossings that the specification's ranges allow, outside CI: slow and hot, fast and hot
 # at low supply, fast and cold. Every run is kept, failed ones too, and listed in the summary.
+# A run is BENCH@NAME:OPTION:OPTION; write runs its nominal sample, without mismatch.
 CROSSINGS   := $(BUILD)/crossings
 CROSSING_BENCHES := seu write decoder sldrv glitch encoder_check
 CROSSING_CORNERS := ss_105C:--corner=ss:--at=temp=105 ff_1v62:--corner=ff:--at=vdd=1.62 \
                     ff_m40C:--corner=ff:--at=temp=-40
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench)@$(corner))) \
+                 macro@ss_105C:--corner=ss:--at=temp=105
 
 crossings: all
 	@mkdir -p $(CROSSINGS)
 	@status=0; \
-	for crossing in $(CROSSING_CORNERS); do \
-	    name=$${crossing%%:*}; options=$$(echo $${crossing#*:} | tr ':' ' '); \
-	    for bench in $(CROSSING_BENCHES); do \
-	        samples=$$([ $$bench = write ] && echo --samples=0); \
-	        echo "signoff sim $(CONFIG) $$bench $$options $$samples"; \
-	        /usr/bin/time -v -o $(CROSSINGS)/$${bench}_$$name.time \
-	            signoff sim $(CONFIG) $$bench $$options $$samples \
-	            --out $(BUILD)/signoff/crossing_$${bench}_$$name > $(CROSSINGS)/$${bench}_$$name.txt 2>&1 \
-	            || { echo "  failed"; status=1; }; \
-	    done; \
-	done; \
-	echo "signoff sim $(CONFIG) macro --corner ss --at temp=105"; \
-	/usr/bin/time -v -o $(CROSSINGS)/macro_ss_105C.time \
-	    signoff sim $(CONFIG) macro --corner ss --at temp=105 \
-	    --out $(BUILD)/signoff/crossing_macro_ss_105C > $(CROSSINGS)/macro_ss_105C.txt 2>&1 \
-	    || { echo "  failed"; status=1; }; \
-	for run in $(CROSSINGS)/*.txt; do \
-	    name=$$(basename $$run .txt); \
+	for run in $(CROSSING_RUNS); do \
+	    bench=$${run%%@*}; corner=$${run#*@}; name=$${bench}_$${corner%%:*}; \
+	    options="$$(echo $${corner#*:} | tr ':' ' ') $$([ $$bench = write ] && echo --samples=0)"; \
+	    echo "signoff sim $(CONFIG) $$bench $$options"; \
+	    /usr/bin/time -v -o $(CROSSINGS)/$$name.time \
+	        signoff sim $(CONFIG) $$bench $$options --out $(BUILD)/signoff/crossing_$$name \
+	        > $(CROSSINGS)/$$name.txt 2>&1 || { echo "  failed"; status=1; }; \
 	    echo "$$name: $$(awk '/User time|System time/ {cpu += $$NF} END {print cpu}' \
-	        $(CROSSINGS)/$$name.time) s of CPU"; \
-	    grep -h "^row \|rror\|failed" $$run; \
+	        $(CROSSINGS)/$$name.time) s of CPU" >> $(CROSSINGS)/summary.new; \
+	    grep -h "^row \|rror\|failed" $(CROSSINGS)/$$name.txt >> $(CROSSINGS)/summary.new; \
 	    cat $(BUILD)/signoff/crossing_$$name/spec/*/*/*.log 2>/dev/null \
-	        | grep "^[a-z_0-9]* = [-0-9]" | tr '\n' ' '; echo; \
-	done > $(CROSSINGS)/summary.txt; \
+	        | grep "^[a-z_0-9]* = [-0-9]" | tr '\n' ' ' >> $(CROSSINGS)/summary.new; \
+	    echo >> $(CROSSINGS)/summary.new; \
+	done; \
+	mv $(CROSSINGS)/summary.new $(CROSSINGS)/summary.txt; \
 	cat $(CROSSINGS)/summary.txt; exit $$status
 
 clean:

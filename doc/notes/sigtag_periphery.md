@@ -47,6 +47,33 @@ stated setup is 1 ns, and the deck's writes to entries 3, 4, 3 and 12 at that se
 previous word line under 1 mV. The stated hold of waddr and wdata after wen falls is 2 ns,
 against 0.55 ns needed at ss. The macro bench writes at both.
 
+### Search-line driver skew
+
+The check deck benches/blocks/sldrv.sp (bench sldrv, no row) drives one search-line driver from
+a kit buf_2 and loads each line as in the macro: the enable gates of the column's 16 cells (NMOS
+W 0.42 and PMOS W 0.84 each, lumped into one device of each type) and 38.4 fF of wire. The skew
+is the time sl crosses half supply minus the time slb does, for a rising and a falling key. The
+delays are from the key pin (the buf_2 output). Figures from `signoff sim signoff/sigtag.toml
+sldrv --corner C`, schematic, about 3 s of CPU each:
+
+| Corner | sl rise | slb fall | skew, key rising | sl fall | slb rise | skew, key falling |
+|---|---|---|---|---|---|---|
+| tt | 0.168 ns | 0.156 ns | 12.2 ps | 0.146 ns | 0.160 ns | -13.6 ps |
+| ss | 0.264 ns | 0.216 ns | 47.4 ps | 0.203 ns | 0.240 ns | -36.7 ps |
+| ff | 0.131 ns | 0.134 ns | -3.3 ps | 0.118 ns | 0.129 ns | -11.4 ps |
+| sf | 0.241 ns | 0.197 ns | 44.0 ps | 0.178 ns | 0.225 ns | -47.3 ps |
+| fs | 0.195 ns | 0.200 ns | -5.6 ps | 0.182 ns | 0.183 ns | -1.0 ps |
+
+A positive skew on a rising key, or a negative one on a falling key, means that both lines are
+low for that time. In the cell each line gates the enable NMOS of one tristate and the enable
+PMOS of the other, so with both lines low only the two pull-up halves are on and every match node
+of the column is pulled toward a match. With both lines high (ff and fs, rising key, 3 to 6 ps)
+only the pull-down halves are on and the match nodes are pulled toward a miss. Neither state
+connects vdd to vss through a cell, so the skew costs no crowbar current, only a short wrong pull
+on the match nodes, which the search bench's settle time already contains. The rise of sl leans on
+the transmission gate's PMOS, so it comes late where the PMOS is slow (ss and sf) and early where
+it is fast (ff and fs).
+
 ## Failures met and their fixes
 
 - The transmission gate's symbol gave en and enb as inout pins while its schematic has them as
@@ -81,6 +108,43 @@ against 0.55 ns needed at ss. The macro bench writes at both.
   and dropped: it ignored .ic and left 528 of the 1,024 preset nodes on the other side. A 30 ns
   power run at tt with uic kept every preset (largest difference at the end under 1 uV); the
   cold start moved one stored node by 0.82 V for about 60 ps, which the DICE cell restored.
+
+## Crossing runs
+
+Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
+allow three more crossings of process, supply and temperature. `make crossings` runs each
+block's shortest bench once at each of them, outside CI: ss at 105 C and 1.62 V (slow and hot),
+ff at 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold,
+the hold side of the decoder). Slow and cold is the sign-off ss corner itself. The decoder runs
+its check deck, the bit-line driver the write bench (nominal sample, no mismatch), the
+search-line driver the sldrv deck and the match tree the glitch bench. All figures are from the
+schematic with estimated wire loads:
+
+| Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
+|---|---|---|---|---|---|---|
+| decoder | word line rise from wen | 0.427 ns | 0.319 ns | 0.210 ns | | |
+| decoder | word line fall from wen | 0.464 ns | 0.341 ns | 0.250 ns | | |
+| decoder | word line width for a 5 ns wen pulse | 5.038 ns | 5.022 ns | 5.040 ns | | |
+| decoder | hold needed after wen falls | 0.550 ns | 0.408 ns | 0.295 ns | 2 ns stated hold | met |
+| decoder | setup needed (predecode minus wen path) | 0.169 ns | 0.103 ns | 0.075 ns | 1 ns stated setup | met |
+| decoder | peak on the old word line | 0.52 mV | 0.61 mV | 0.44 mV | | |
+| write (bit-line driver and cell) | write time | 0.253 ns | 0.166 ns | 0.109 ns | 5 ns | met |
+| sldrv | skew, key rising | 13.3 ps | 2.1 ps | 8.3 ps | | |
+| sldrv | skew, key falling | -8.7 ps | -11.2 ps | -13.3 ps | | |
+| glitch (match tree) | glitch width at ematch | 0.729 ns | 0.496 ns | 0.094 ns | 0.8 ns (stretch) | met |
+
+The whole macro's function deck (bench macro, 17 lookups) also ran once at ss and 105 C, with
+every block on transistors together. All 17 lookups came out right, against the function row's
+minimum of 16 (schematic, 352 s of CPU).
+
+Every block works at every crossing, and none misses a limit there. The skew of the search-line
+driver stays within the range of the sign-off corners, with both lines low together on either
+key edge. The wire loads are capacitors estimated from the pitch, not kit passives, so the
+crossing of passives against transistors does not apply as such. There is no kit resistor or
+capacitor in the macro whose own corner could move against that of the transistors.
+
+CPU time of each crossing run: decoder 37 to 58 s, write 8 to 13 s, sldrv about 3 s, glitch 20
+to 25 s.
 
 ## Measured run times (DR-10)
 
