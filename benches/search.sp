@@ -3,6 +3,11 @@
 .include build/stim/search.inc
 .include build/stim/setup_sweep.inc
 
+* Under the trapezoidal rule the registered outputs ring point by point after each edge, and the
+* worst lookup read 36 ps late against gear at a five times finer step (make converge); gear on
+* the same card agreed within 5 ps.
+.option method=gear
+
 .save v(key15) v(key14) v(key13) v(key12) v(key11) v(key10) v(key9) v(key8)
 .save v(key7) v(key6) v(key5) v(key4) v(key3) v(key2) v(key1) v(key0)
 .save v(xmacro.xencoder.hit_next) v(xmacro.xencoder.multi_next)

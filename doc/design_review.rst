@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sigtag was reviewed before design work, and a second reading of the plan and the specification added four cases (R2-1 to R2-4). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
+The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), and a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +86,34 @@ The plan of sigtag was reviewed before design work, and a second reading of the 
      - The tile's only configuration was of kind models, so a tile with a DRC or LVS fault could still feed extracted figures.
      - medium
      - A configuration of kind analog for the tile, with its schematic as LVS reference and zero DRC errors, whose extraction the benches use.
-     - Pending with the tile layout.
+     - signoff/sigtag_tile.toml, of kind analog, judges the drawn tile alone with spice/sigtag_tile.sp as its LVS reference: zero errors in the kit's KLayout deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and the strike row tile_seu on the extraction at tt, ss and ff (CI_TILE_RUN). The macro's configuration gives the tile its layout key, so every bench that holds the tile simulates that extraction.
    * - R2-4
      - With no address setup, a write to entry 4 right after entry 3 can pulse wl3 while the predecoded address is still moving.
      - medium
      - A minimum waddr setup before wen rises, from the slowest predecode less the fastest wen path, stated in the datasheet.
      - The decoder deck measures predecode minus wen path (0.11 ns at tt, 0.15 ns at ss and fs) and a peak under 1 mV on the old word line at the stated 1 ns setup; macro writes entry 4 right after entry 3 at that setup and later finds entry 3's new tag a5a5 at index 3 (macro run at tt, 16 of 16 lookups right).
+   * - R3-1
+     - The access device of b drawn in the group 1 row keeps the netlist, so DRC and LVS pass, and strike decks written by hand keep striking a and d alone, so every row passes although one strike flips the cell.
+     - high
+     - The layout script reads its extraction back and writes, for each cell and group row, the nets with a drain there and their diffusion type, and the least spacing between the cell's two groups (7.78 um). tools/strike_decks.py writes the seu, glitch and tile_seu decks from that list. Every cell's a, b, c and d are labelled on metal in the tile's top cell.
+     - The layout fault access_b_in_group1 draws that slip into cell xe0_b0 and is caught by tile_seu (CI_TILE_RUN); tests/test_drain_groups.py checks the reader and the decks on a correct list, a slipped list and garbled ones.
+   * - R3-2
+     - The power deck alone took 2,283 s, and five corners of the model bench, 80 write samples and faults that rerun whole rows cannot fit the CI budget or a 2-core machine.
+     - high
+     - CI_BUDGET_FIX
+     - CI_BUDGET_RUN
+   * - R3-3
+     - The flow's ematch input delay taken from a measured figure that a fresh clone does not have gives the encoder 17.4 ns instead of about 2.4 ns.
+     - medium
+     - The flow's SDC types the arrival in from the budget.
+     - Covered with the encoder's flow, not built yet (pending rows logic_setup_slack, logic_hold_slack and logic_routing).
+   * - R3-4
+     - A slip written into the xschem cell alone does not reach benches that simulate the tile's extraction, and Nb gated by a is invisible at rest.
+     - medium
+     - The seu and glitch sites hold the extracted tile with the struck cell inside it, at every corner. A circuit fault is one patch to both the xschem cell and the layout script.
+     - The circuit fault nb_gated_by_a patches cells/sigtag_cell.sch and layout/sigtag_tile.tcl, keeps LVS matched and is caught by seu_no_flip (CI_MACRO_RUN). The second slip of this kind, Pc gated by d, comes with the model (pending fault_circuit_model).
+   * - R3-5
+     - write_cdl leaves the supply nets local unless the top has them as ports, so the flow's netlist would leave the encoder unpowered.
+     - medium
+     - The flow's netlist keeps vdd and vss as ports of the encoder's subcircuit, and a short check fails a netlist without them.
+     - Covered with the encoder's flow, not built yet (pending encoder_flow).

@@ -15,10 +15,10 @@ import tomllib
 
 CONFIG = "signoff/sigtag.toml"
 
-# Maximum time step of each bench in the copy. The search deck's points lie about 0.2 ns apart
-# around the edges under the sign-off card, so 0.04 ns is five times finer there; seu and write
-# already step at most 1 ps and 5 ps, and get five times finer too.
-FINE_STEP_S = {"search": 0.04e-9, "seu": 0.2e-12, "write": 1e-12}
+# Maximum time step of each bench in the copy, five times finer than its sign-off card: the search
+# deck's points lie about 0.2 ns apart around the edges, and the seu and write decks step at most
+# 20 ps.
+FINE_STEP_S = {"search": 0.04e-9, "seu": 4e-12, "write": 4e-12}
 MINUTES_FACTOR = 6
 TOLERANCE_NS = 0.020
 

@@ -73,11 +73,17 @@ We ran `signoff extract signoff/sigtag_tile.toml sigtag_tile` with the labels re
 While LVS matches, signoff names every net after the schematic, and xe0_b0/a becomes xe0_b0_a
 whatever the label says. Once LVS fails, a labelled net takes its label's text with every other
 character than a letter, digit or underscore turned into an underscore, and an unlabelled net
-becomes net@x_y. The labels therefore carry the schematic's flat names. signoff turns a deck's
-probe v(xtile.xe0_b0.a) into v(xtile.xe0_b0_a) when the tile is simulated from its extraction, so
-one deck serves both. A line of build/extracted/sigtag_tile.spice reads:
+becomes net@x_y. The labels therefore carry the schematic's flat names. A line of
+build/extracted/sigtag_tile.spice reads:
 
     X49 xe0_b0_a wl0 bl0 vss sky130_fd_pr__nfet_01v8 ad=0.41 pd=2.82 as=0.41 ps=2.82 w=1 l=0.15
+
+signoff turns a deck's probe v(xtile.xe0_b0.a) into v(xtile.xe0_b0_a) only where the tile is an
+instance at the top of the deck. A path through another subcircuit, such as
+v(xs0g1.xtile.xe0_b0.a) in a strike site or the .ic presets of the array's tiles, is passed on
+unchanged, and ngspice then stops on a node that does not exist. The strike decks and the
+stimulus presets therefore write the extracted name (xs0g1.xtile.xe0_b0_a) themselves, and those
+decks run on the extraction only.
 
 Note that the labels on n diffusion (down1 and down2) do not survive signoff's own reading of the
 GDS. These nets lose their names only where LVS fails.
@@ -128,8 +134,20 @@ the extra run to MT2PD in group 2, which c has no counterpart for.
 | `signoff extract signoff/sigtag_tile.toml sigtag_tile` | match, build/extracted/sigtag_tile.spice written | 1.4 s |
 | `make tile-png` | doc/sigtag_tile.png, 94 kB | 0.2 s |
 
-The tile's seu_no_flip row has no bench yet, so a whole `signoff run` of this configuration fails
-on it.
+## Strikes on the tile
+
+tools/strike_decks.py writes the tile_seu deck from the drain list: four copies of the extracted
+tile alone (state 0 or 1, struck on group 1 or group 2), its lines driven by inverters of the
+inv_8 size and loaded with the other 14 entries, 12 bits and each match node's NAND4 input. The
+eight cells of a copy are struck one after another, 4 ns apart, each with 150 fC on every storage
+node that a drain of the struck group can move. tools/seu_recovery.py judges every cell in its own
+window. The same list drives the seu and glitch decks of the macro's configuration, whose sites
+hold the extracted tile with the struck cell (entry 15, bit 15) inside it.
+
+From `signoff run -j 3 signoff/sigtag_tile.toml` on c638d8c (extracted tile): SIGNOFF PASS, zero
+DRC errors, LVS matched, tile_seu 0 upsets of 32 cases at tt, ss and ff, worst recovery 0.919 ns
+at tt, 1.238 ns at ss and 0.747 ns at ff. The planted layout fault was caught (one upset). The
+whole run took about 60 s of CPU.
 
 ## Planted faults
 
