@@ -92,3 +92,8 @@ counted as more than 10% slow and the setup came out as the longest lead, 0.574 
 the same waves, the copies on equally loaded buffers need about 0.06 ns (D rising) and 0.10 ns
 (D falling) at tt. Fix: the generator fills the last buffer with four unmeasured copies, so every
 buffer drives six, and a test checks that every buffer has the same load.
+
+The setup figure of 0.100 ns at tt comes from a run with the sign-off settings, under
+trapezoidal integration. Rerun with gear integration and a five times finer maximum step (`make
+converge`) it gives 0.102 ns, so it has converged. The settle part of the search delay has not, as the periphery
+notes show in their section on time-step convergence.

@@ -109,6 +109,39 @@ it is fast (ff and fs).
   power run at tt with uic kept every preset (largest difference at the end under 1 uV); the
   cold start moved one stored node by 0.82 V for about 60 ps, which the DICE cell restored.
 
+## Time-step convergence of the search figures
+
+The search delay is read from half-supply crossings of the key pins and the register inputs,
+taken from the time points that ngspice keeps. Under the sign-off settings (the generated card
+`.tran 0.1n 305n 0 1n uic` with ngspice's default trapezoidal integration) those points lie about
+0.2 ns apart around the edges, and the registered outputs ring point by point after each edge
+(hit_index3 swings between 1.65 and 1.99 V from 171 to 181 ns at tt). `make converge` reruns the
+search bench at tt from a copy of the configuration under build/converge, with gear integration
+and a maximum step of 0.04 ns, five times finer than those points, and compares the figures. We
+allow 20 ps between the two. Runs at tt, schematic:
+
+| Settings | settle_ns | setup_ns | delay_ns | Time points | CPU |
+|---|---|---|---|---|---|
+| sign-off (trapezoidal, 1 ns maximum step) | 1.174 | 0.100 | 1.274 | 1,419 | 340 s |
+| gear, 0.04 ns maximum step (`make converge`) | 1.138 | 0.102 | 1.241 | 8,164 | 912 s |
+| gear, the sign-off card (run by hand from a copy of the configuration) | 1.134 | 0.102 | 1.236 | 1,696 | 396 s |
+| trapezoidal, 0.04 ns maximum step (run by hand) | stopped at 300 ns | | | | 1,128 s |
+
+The setup part agrees within 2 ps. The settle time does not. Under the sign-off settings the
+14 lookups settle from 5 ps earlier to 47 ps later than under gear, and the worst one (key 80ff)
+36 ps later, so search.delay_ns comes out 33 ps high. That is more than the 20 ps we allow, although on the safe
+side and under 1% of the 5 ns limit. The error is in the waveforms, not in reading them: the fine
+run's waves, resampled at the sign-off run's time points, give 1.134 ns for the worst lookup. It
+comes from the trapezoidal integration. Gear on the sign-off card agrees with the fine run within
+5 ps, and shows no ringing (hit_index3 between 1.80 and 1.83 V over the same window). The
+trapezoidal run at the finer step did not give a figure at all, since ngspice stopped at 300 ns
+with "Timestep too small" on a source branch of the setup sweep.
+
+The sign-off configuration still integrates with the trapezoidal default, so its search delay
+stays 33 ps high at tt. Adding method=gear to the options of its [spice] section would bring it
+within 5 ps of the converged figure for about 16% more CPU on the search deck. A finer maximum
+step alone would not, as the failed trapezoidal run shows.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
