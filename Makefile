@@ -93,11 +93,12 @@ converge: all
 	done
 	@grep -H "User time\|System time" $(CONVERGE)/*.time
 	@for bench in search write seu; do \
-	    echo "$$bench:"; \
 	    $(PYTHON) tools/converge.py compare $(BUILD)/signoff/converge_ci_$$bench \
 	        $(BUILD)/signoff/converge_fine_$$bench \
 	        $$(case $$bench in search) echo search.delay_ns search.setup_ns search.settle_ns;; \
-	           write) echo write.time_ns;; seu) echo seu.recovery_ns;; esac) || status=1; \
+	           write) echo write.time_ns;; seu) echo seu.recovery_ns;; esac) \
+	        > $(CONVERGE)/$$bench.md || status=1; \
+	    cat $(CONVERGE)/$$bench.md; \
 	done; exit $${status:-0}
 
 # Corner crossings that the specification's ranges allow, outside CI: slow and hot, fast and hot

@@ -57,9 +57,12 @@ def test_variant_config_sets_gear_and_moves_only_the_named_decks():
     assert text.count(f"minutes = {30 * converge.MINUTES_FACTOR}") == 1
 
 
-def test_variant_config_refuses_a_set_method_or_unknown_bench():
-    with pytest.raises(converge.ConvergeError):
-        converge.variant_config(CONFIG.replace('"klu"', '"klu method=trap"'), {})
+def test_variant_config_replaces_a_set_method():
+    text = converge.variant_config(CONFIG.replace('"klu"', '"klu method=trap reltol=1e-4"'), {})
+    assert 'options = "klu reltol=1e-4 method=gear"' in text
+
+
+def test_variant_config_refuses_an_unknown_bench():
     with pytest.raises(converge.ConvergeError):
         converge.variant_config(CONFIG, {"energy": "build/converge/benches/energy.sp"})
 

@@ -119,9 +119,8 @@ def variant_config(text, decks):
             bench = stripped.split("=", 1)[1].strip().strip('"')
         elif section == "[spice]" and stripped.startswith("options"):
             value = stripped.split("=", 1)[1].strip().strip('"')
-            if "method" in value:
-                raise ConvergeError(f"the configuration already sets an integration method: {value}")
-            line = f'options = "{value} method=gear"'
+            kept = [word for word in value.split() if not word.lower().startswith("method")]
+            line = f'options = "{" ".join(kept + ["method=gear"])}"'
             seen_options = True
         elif bench in decks and stripped.startswith("deck"):
             line = f'deck = "{decks[bench]}"'
