@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Time-step convergence of the timing figures: a copy of the sign-off configuration whose decks
-run with gear integration and a finer maximum time step, and the comparison of its figures with
-those of the sign-off settings.
+"""Time-step convergence of the timing figures.
 
-    converge.py variant --out build/converge       write the copy and its decks
-    converge.py compare CI_DIR FINE_DIR BENCH.FIGURE ...   figures of two signoff sim folders
+'variant' writes a copy of the sign-off configuration whose timing benches run with gear
+integration and a finer maximum step; 'compare' holds the figures of a run on that copy to those
+of a run on the sign-off settings.
 """
 
 import argparse
