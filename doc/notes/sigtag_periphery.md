@@ -129,18 +129,18 @@ allow 20 ps between the two. Runs at tt, schematic:
 
 The setup part agrees within 2 ps. The settle time does not. Under the sign-off settings the
 14 lookups settle from 5 ps earlier to 47 ps later than under gear, and the worst one (key 80ff)
-36 ps later, so search.delay_ns comes out 33 ps high. That is more than the 20 ps we allow, although on the safe
-side and under 1% of the 5 ns limit. The error is in the waveforms, not in reading them: the fine
-run's waves, resampled at the sign-off run's time points, give 1.134 ns for the worst lookup. It
-comes from the trapezoidal integration. Gear on the sign-off card agrees with the fine run within
-5 ps, and shows no ringing (hit_index3 between 1.80 and 1.83 V over the same window). The
-trapezoidal run at the finer step did not give a figure at all, since ngspice stopped at 300 ns
-with "Timestep too small" on a source branch of the setup sweep.
+36 ps later, so search.delay_ns comes out 33 ps high. That is more than the 20 ps we allow,
+although on the safe side and under 1% of the 5 ns limit. The error is in the waveforms, not in
+reading them. Resampled at the sign-off run's time points, the fine run's waves still give
+1.134 ns for the worst lookup. It comes from the trapezoidal integration. Gear on the sign-off
+card agrees with the fine run within 5 ps and shows no ringing (hit_index3 between 1.80 and
+1.83 V over the same window). The trapezoidal run at the finer step gave no figure at all,
+because ngspice stopped at 300 ns with "Timestep too small" on a source branch of the setup sweep.
 
 The sign-off configuration still integrates with the trapezoidal default, so its search delay
 stays 33 ps high at tt. Adding method=gear to the options of its [spice] section would bring it
 within 5 ps of the converged figure for about 16% more CPU on the search deck. A finer maximum
-step alone would not, as the failed trapezoidal run shows.
+step under the trapezoidal rule is no way out, since that run did not finish.
 
 ## Crossing runs
 
