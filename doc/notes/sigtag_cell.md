@@ -66,7 +66,7 @@ allow three more crossings of process, supply and temperature, and `make crossin
 cell's short benches once at each, outside CI: ss at 105 C and 1.62 V (slow and hot), ff at
 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold). Slow
 and cold is the sign-off ss corner itself. The write bench runs its nominal sample there, without
-mismatch. Every figure is from the schematic:
+mismatch. Every figure below is from one run of `make crossings`, on the schematic:
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|

@@ -37,14 +37,14 @@ encoder_sim and encoder_flow.
 ## Crossing runs
 
 `make crossings` runs the encoder check deck once, outside CI, at the three crossings of process,
-supply and temperature that the specification's ranges allow beyond the sign-off corners (kit
-cells from their extracted layouts):
+supply and temperature that the specification's ranges allow beyond the sign-off corners. One
+run of it gave (kit cells from their extracted layouts):
 
 | Crossing | failures (of 12 checks) | CPU |
 |---|---|---|
-| ss, 105 C, 1.62 V (slow and hot) | 0 | 76 s |
-| ff, 105 C, 1.62 V (fast and hot at low supply) | 0 | 84 s |
-| ff, -40 C, 1.98 V (fast and cold) | 0 | 112 s |
+| ss, 105 C, 1.62 V (slow and hot) | 0 | 89 s |
+| ff, 105 C, 1.62 V (fast and hot at low supply) | 0 | 51 s |
+| ff, -40 C, 1.98 V (fast and cold) | 0 | 66 s |
 
 Note that the deck changes its inputs on the falling clock edge, 10 ns after each capturing edge,
 so at fast and cold it shows that the encoder works but not how much hold margin its registers

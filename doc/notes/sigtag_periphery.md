@@ -150,8 +150,8 @@ block's shortest bench once at each of them, outside CI: ss at 105 C and 1.62 V 
 ff at 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold,
 the hold side of the decoder). Slow and cold is the sign-off ss corner itself. The decoder runs
 its check deck, the bit-line driver the write bench (nominal sample, no mismatch), the
-search-line driver the sldrv deck and the match tree the glitch bench. All figures are from the
-schematic with estimated wire loads:
+search-line driver the sldrv deck and the match tree the glitch bench. All figures are from one
+run of `make crossings`, on the schematic with estimated wire loads:
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ schematic with estimated wire loads:
 
 The whole macro's function deck (bench macro, 17 lookups) also ran once at ss and 105 C, with
 every block on transistors together. All 17 lookups came out right, against the function row's
-minimum of 16 (schematic, 352 s of CPU).
+minimum of 16 (schematic, 309 s of CPU).
 
 Every block works at every crossing, and none misses a limit there. The skew of the search-line
 driver stays within the range of the sign-off corners, with both lines low together on either
@@ -176,8 +176,8 @@ key edge. The wire loads are capacitors estimated from the pitch, not kit passiv
 crossing of passives against transistors does not apply as such. There is no kit resistor or
 capacitor in the macro whose own corner could move against that of the transistors.
 
-CPU time of each crossing run: decoder 37 to 58 s, write 8 to 13 s, sldrv about 3 s, glitch 20
-to 25 s.
+CPU time of each crossing run in the same `make crossings` run: decoder 39 to 47 s, write about
+8 s, sldrv about 3 s, glitch 21 to 23 s.
 
 ## Measured run times (DR-10)
 
