@@ -75,11 +75,12 @@ mismatch. Every figure below is from one run of `make crossings`, on the schemat
 | write | time | 0.253 ns | 0.166 ns | 0.109 ns | 5 ns | met |
 | glitch | width at ematch | 0.729 ns | 0.496 ns | 0.094 ns | 0.8 ns (stretch) | met |
 
-The cell works at every crossing. The glitch row, which misses at ss and sf (both at -40 C),
-meets at ss and 105 C, most likely because the PMOS that restore the struck match node are
-faster hot than cold near 1.6 V. The wire loads in these benches are capacitors estimated from the pitch, not kit passives,
-so the crossing of passives against transistors does not apply as such. There is no kit resistor
-or capacitor in the macro whose own corner could move against that of the transistors.
+The cell works at every crossing. The glitch row, which misses at ss and sf (both at -40 C), meets
+at ss and 105 C, most likely because the PMOS that restore the struck match node are faster hot
+than cold near 1.6 V. The wire loads in these benches are capacitors estimated from the pitch, not
+kit passives, so the crossing of passives against transistors does not apply as such. There is no
+kit resistor or capacitor in the macro whose own corner could move against that of the
+transistors.
 
 ## Failures met and their fixes
 
