@@ -93,7 +93,7 @@ allow three more crossings of process, supply and temperature, and `make crossin
 cell's short benches once at each, outside CI: ss at 105 C and 1.62 V (slow and hot), ff at
 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold). Slow
 and cold is the sign-off ss corner itself. The write bench runs its nominal sample there, without
-mismatch. Every figure is from the schematic:
+mismatch. Every figure below is from one run of `make crossings`, on the schematic:
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|
@@ -107,11 +107,12 @@ upset and a recovery of 1.085 ns at ss 105 C, 0.851 ns at ff 1.62 V and 0.764 ns
 glitch widths of 0.809, 0.565 and 0.222 ns (`signoff sim signoff/sigtag.toml seu glitch` with the
 crossing's --corner and --at, on c638d8c).
 
-The cell works at every crossing. The glitch row, which misses at ss and sf (both at -40 C),
-meets at ss and 105 C, most likely because the PMOS that restore the struck match node are
-faster hot than cold near 1.6 V. The wire loads in these benches are capacitors estimated from the pitch, not kit passives,
-so the crossing of passives against transistors does not apply as such. There is no kit resistor
-or capacitor in the macro whose own corner could move against that of the transistors.
+The cell works at every crossing. The glitch row, which misses at ss and sf (both at -40 C), meets
+at ss and 105 C, most likely because the PMOS that restore the struck match node are faster hot
+than cold near 1.6 V. The wire loads in these benches are capacitors estimated from the pitch, not
+kit passives, so the crossing of passives against transistors does not apply as such. There is no
+kit resistor or capacitor in the macro whose own corner could move against that of the
+transistors.
 
 ## Failures met and their fixes
 

@@ -37,14 +37,14 @@ encoder_sim and encoder_flow.
 ## Crossing runs
 
 `make crossings` runs the encoder check deck once, outside CI, at the three crossings of process,
-supply and temperature that the specification's ranges allow beyond the sign-off corners (kit
-cells from their extracted layouts):
+supply and temperature that the specification's ranges allow beyond the sign-off corners. One
+run of it gave (kit cells from their extracted layouts):
 
 | Crossing | failures (of 12 checks) | CPU |
 |---|---|---|
-| ss, 105 C, 1.62 V (slow and hot) | 0 | 76 s |
-| ff, 105 C, 1.62 V (fast and hot at low supply) | 0 | 84 s |
-| ff, -40 C, 1.98 V (fast and cold) | 0 | 112 s |
+| ss, 105 C, 1.62 V (slow and hot) | 0 | 89 s |
+| ff, 105 C, 1.62 V (fast and hot at low supply) | 0 | 51 s |
+| ff, -40 C, 1.98 V (fast and cold) | 0 | 66 s |
 
 Note that the deck changes its inputs on the falling clock edge, 10 ns after each capturing edge,
 so at fast and cold it shows that the encoder works but not how much hold margin its registers
@@ -92,3 +92,8 @@ counted as more than 10% slow and the setup came out as the longest lead, 0.574 
 the same waves, the copies on equally loaded buffers need about 0.06 ns (D rising) and 0.10 ns
 (D falling) at tt. Fix: the generator fills the last buffer with four unmeasured copies, so every
 buffer drives six, and a test checks that every buffer has the same load.
+
+The setup figure of 0.100 ns at tt comes from a run with the sign-off settings, under
+trapezoidal integration. Rerun with gear integration and a five times finer maximum step (`make
+converge`) it gives 0.102 ns, so it has converged. The settle part of the search delay has not, as the periphery
+notes show in their section on time-step convergence.

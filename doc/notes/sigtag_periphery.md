@@ -109,6 +109,39 @@ it is fast (ff and fs).
   power run at tt with uic kept every preset (largest difference at the end under 1 uV); the
   cold start moved one stored node by 0.82 V for about 60 ps, which the DICE cell restored.
 
+## Time-step convergence of the search figures
+
+The search delay is read from half-supply crossings of the key pins and the register inputs,
+taken from the time points that ngspice keeps. Under the sign-off settings (the generated card
+`.tran 0.1n 305n 0 1n uic` with ngspice's default trapezoidal integration) those points lie about
+0.2 ns apart around the edges, and the registered outputs ring point by point after each edge
+(hit_index3 swings between 1.65 and 1.99 V from 171 to 181 ns at tt). `make converge` reruns the
+search bench at tt from a copy of the configuration under build/converge, with gear integration
+and a maximum step of 0.04 ns, five times finer than those points, and compares the figures. We
+allow 20 ps between the two. Runs at tt, schematic:
+
+| Settings | settle_ns | setup_ns | delay_ns | Time points | CPU |
+|---|---|---|---|---|---|
+| sign-off (trapezoidal, 1 ns maximum step) | 1.174 | 0.100 | 1.274 | 1,419 | 340 s |
+| gear, 0.04 ns maximum step (`make converge`) | 1.138 | 0.102 | 1.241 | 8,164 | 912 s |
+| gear, the sign-off card (run by hand from a copy of the configuration) | 1.134 | 0.102 | 1.236 | 1,696 | 396 s |
+| trapezoidal, 0.04 ns maximum step (run by hand) | stopped at 300 ns | | | | 1,128 s |
+
+The setup part agrees within 2 ps. The settle time does not. Under the sign-off settings the
+14 lookups settle from 5 ps earlier to 47 ps later than under gear, and the worst one (key 80ff)
+36 ps later, so search.delay_ns comes out 33 ps high. That is more than the 20 ps we allow,
+although on the safe side and under 1% of the 5 ns limit. The error is in the waveforms, not in
+reading them. Resampled at the sign-off run's time points, the fine run's waves still give
+1.134 ns for the worst lookup. It comes from the trapezoidal integration. Gear on the sign-off
+card agrees with the fine run within 5 ps and shows no ringing (hit_index3 between 1.80 and
+1.83 V over the same window). The trapezoidal run at the finer step gave no figure at all,
+because ngspice stopped at 300 ns with "Timestep too small" on a source branch of the setup sweep.
+
+The sign-off configuration still integrates with the trapezoidal default, so its search delay
+stays 33 ps high at tt. Adding method=gear to the options of its [spice] section would bring it
+within 5 ps of the converged figure for about 16% more CPU on the search deck. A finer maximum
+step under the trapezoidal rule is no way out, since that run did not finish.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
@@ -117,8 +150,8 @@ block's shortest bench once at each of them, outside CI: ss at 105 C and 1.62 V 
 ff at 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold,
 the hold side of the decoder). Slow and cold is the sign-off ss corner itself. The decoder runs
 its check deck, the bit-line driver the write bench (nominal sample, no mismatch), the
-search-line driver the sldrv deck and the match tree the glitch bench. All figures are from the
-schematic with estimated wire loads:
+search-line driver the sldrv deck and the match tree the glitch bench. All figures are from one
+run of `make crossings`, on the schematic with estimated wire loads:
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|
@@ -135,7 +168,7 @@ schematic with estimated wire loads:
 
 The whole macro's function deck (bench macro, 17 lookups) also ran once at ss and 105 C, with
 every block on transistors together. All 17 lookups came out right, against the function row's
-minimum of 16 (schematic, 352 s of CPU).
+minimum of 16 (schematic, 309 s of CPU).
 
 Every block works at every crossing, and none misses a limit there. The skew of the search-line
 driver stays within the range of the sign-off corners, with both lines low together on either
@@ -143,8 +176,8 @@ key edge. The wire loads are capacitors estimated from the pitch, not kit passiv
 crossing of passives against transistors does not apply as such. There is no kit resistor or
 capacitor in the macro whose own corner could move against that of the transistors.
 
-CPU time of each crossing run: decoder 37 to 58 s, write 8 to 13 s, sldrv about 3 s, glitch 20
-to 25 s.
+CPU time of each crossing run in the same `make crossings` run: decoder 39 to 47 s, write about
+8 s, sldrv about 3 s, glitch 21 to 23 s.
 
 ## Measured run times (DR-10)
 
