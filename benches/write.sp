@@ -49,7 +49,8 @@ xw0 0 wen_src vdd 0 write_site
 save v(vdd) v(xw1.wl) v(xw0.wl)
 + v(xw1.xcell.a) v(xw1.xcell.b) v(xw1.xcell.c) v(xw1.xcell.d)
 + v(xw0.xcell.a) v(xw0.xcell.b) v(xw0.xcell.c) v(xw0.xcell.d)
-tran 5p 12n
+* the step may grow to 20 ps where nothing moves; tools/write_time.py interpolates between samples
+tran 5p 12n 0 20p
 set wr_singlescale
 set wr_vecnames
 let w1_wl = v(xw1.wl)

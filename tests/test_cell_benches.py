@@ -91,6 +91,16 @@ def test_write_time_known_answer(tmp_path, capsys):
     assert float(out.split("time_ns = ")[1]) == pytest.approx(0.9, abs=0.02)
 
 
+def test_write_time_between_coarse_samples(tmp_path, capsys):
+    path = tmp_path / "write.txt"
+    write(path, {"vdd": flat(VDD), **write_case("w1", 2 * NS, 2.5 * NS),
+                 **write_case("w0", 2 * NS, 3.02 * NS)}, 8 * NS, step_s=50e-12)
+    assert write_time.main(["--waves", str(path)]) == 0
+    out = capsys.readouterr().out
+    # the band is entered at 2.918 ns, between samples 50 ps apart; the word line crosses at 2 ns
+    assert float(out.split("time_ns = ")[1]) == pytest.approx(0.918, abs=0.002)
+
+
 def test_write_that_never_lands_gives_the_window(tmp_path, capsys):
     path = tmp_path / "write.txt"
     write(path, {"vdd": flat(VDD), **write_case("w1", 2 * NS, 2.5 * NS),

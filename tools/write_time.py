@@ -3,8 +3,9 @@
 
 Case w1 is written from 0 to 1 (new rails a = c = vdd, b = d = 0) and w0 from 1 to 0. The time
 runs from the first rise of the case's word line (CASE_wl) through half supply to the last moment
-any of its four nodes was outside 10% of its new rail. A node still outside at the end of the run
-gives the whole window from the word-line rise. Prints each case and time_ns (worst case).
+any of its four nodes was outside 10% of its new rail, interpolated between samples. A node still
+outside at the end of the run gives the whole window from the word-line rise. Prints each case and
+time_ns (worst case).
 """
 
 import argparse
@@ -37,9 +38,18 @@ def write_times(columns, vdd):
         last_out = start
         for node in "abcd":
             rail = vdd if node in high_nodes else 0.0
-            for time, value in zip(times, columns[f"{case}_{node}"]):
-                if time >= start and abs(value - rail) > BAND * vdd:
-                    last_out = max(last_out, time)
+            excess = [abs(value - rail) - BAND * vdd for value in columns[f"{case}_{node}"]]
+            for index in range(1, len(times)):
+                if times[index] < start:
+                    continue
+                if excess[index] > 0:
+                    last_out = max(last_out, times[index])
+                elif excess[index - 1] > 0:
+                    # entered the band between two samples, so interpolate: the time step grows
+                    # to tens of ps as the nodes settle
+                    share = excess[index - 1] / (excess[index - 1] - excess[index])
+                    entry = times[index - 1] + share * (times[index] - times[index - 1])
+                    last_out = max(last_out, entry)
         results[case] = last_out - start
     return results
 
