@@ -80,9 +80,14 @@ xload2 ematch2 0 0 vdd_pins vdd_pins ematch_b2 sky130_fd_sc_hd__inv_2
 xload1 ematch1 0 0 vdd_pins vdd_pins ematch_b1 sky130_fd_sc_hd__inv_2
 xload0 ematch0 0 0 vdd_pins vdd_pins ematch_b0 sky130_fd_sc_hd__inv_2
 
-* The .ic presets start every node at a rail, so the first 200 ns carry the settling of the
-* internal stack nodes; the average is taken after that.
-.tran 1n 600n
+* The operating point holds every cell at its .ic preset. ngspice clears the matrix row of each
+* preset node in every iteration of it, a second or more an iteration here, so noopiter skips the
+* direct Newton run that fails after 100 iterations and goes straight to gmin stepping, and
+* gminfactor 100 takes it down in fewer steps (79 iterations in place of 194). uic is no
+* substitute, because the stack nodes between two off devices would start at 0 V and take
+* microseconds to settle. Nothing moves after the operating point, so the step may grow to 10 ns.
+.option noopiter gminfactor=100
+.tran 1n 600n 0 10n
 .save i(varray)
 
 .control
