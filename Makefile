@@ -14,7 +14,7 @@ BUILD       := build
 LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: help all netlists generated encoder stimulus test signoff clean
+.PHONY: help all netlists generated encoder stimulus test signoff power-long clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -23,6 +23,7 @@ help:
 	@echo "make generated       top and array netlists into build/gen"
 	@echo "make all             everything the benches need"
 	@echo "make bench-NAME      one bench at CORNER (default tt) through signoff sim"
+	@echo "make power-long      the power bench over its full 8.5 us timeline at tt"
 	@echo "make test            unit tests of the bench tools"
 	@echo "make signoff         signoff run on $(CONFIG)"
 
@@ -52,11 +53,19 @@ $(BUILD)/encoder/sigtag_encoder.spice: rtl/sigtag_encoder.sv $(wildcard synth/*)
 	done
 
 # bench stimulus, presets and expected lookups
-SCENARIOS   := macro macro_full energy power search
-stimulus: $(SCENARIOS:%=$(BUILD)/stim/%.inc) $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc
+SCENARIOS   := macro macro_full energy search
+stimulus: $(SCENARIOS:%=$(BUILD)/stim/%.inc) $(BUILD)/stim/power.inc $(BUILD)/stim/power_long.inc \
+          $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc
 
 $(BUILD)/stim/%.inc: tests/cases/%.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D)
+
+# power lookups three cycles apart, then 20 idle cycles; benches/power.sp composes the average
+$(BUILD)/stim/power.inc: tests/cases/power.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $< --out $(@D) --pack 3 20
+
+$(BUILD)/stim/power_long.inc: tests/cases/power.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $< --out $(@D) --name power_long
 
 $(BUILD)/stim/leakage.inc: tests/cases/leakage.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D) --presets-only xarray
@@ -66,6 +75,10 @@ $(BUILD)/stim/setup_sweep.inc: tools/setup_sweep.py
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# long runs kept outside CI, each the reference of a shortened bench
+power-long: all
+	signoff sim $(CONFIG) power -D power_deck=power_long --corner tt --out $(BUILD)/signoff/power_long
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -64,6 +64,31 @@ def test_stimulus_lines():
     assert ".ic v(xmacro.xarray.xcell_e0_b0.a)=0" in deck
 
 
+def test_packed_lookups_keep_the_case_set():
+    text = (ROOT / "tests/cases/power.txt").read_text()
+    full = stimulus.Scenario(text)
+    packed = stimulus.Scenario(text, packed=(3, 20))
+    assert [row[1:5] for row in packed.lookups] == [row[1:5] for row in full.lookups]
+    assert len(packed.lookups) == 8
+    # the same first lookup, then one every three cycles, then the idle window
+    assert packed.lookups[0][0] == full.lookups[0][0]
+    assert [edge for edge, *_ in packed.lookups][1] - packed.lookups[0][0] == 60.0
+    assert packed.window_start_ns == full.window_start_ns == 485.0
+    assert packed.window_stop_ns == 485.0 + 8 * 60.0
+    assert (packed.idle_start_ns, packed.idle_stop_ns) == (965.0, 1365.0)
+    deck = packed.stimulus("xmacro")
+    assert ".csparam omitted_cycles=376" in deck
+    assert ".csparam full_window=8000.000e-9" in deck
+
+
+@pytest.mark.parametrize("body", ["valid ffff\nsearch 1111\n",
+                                  "valid ffff\nspacing 2\nsearch 1111\n",
+                                  "valid ffff\nspacing 10\nsearch 1111\nspacing 20\nsearch 2222\n"])
+def test_bad_packing_fails(body):
+    with pytest.raises(stimulus.ScenarioError):
+        stimulus.Scenario(PRESETS + body, packed=(3, 20))
+
+
 @pytest.mark.parametrize("body", ["search\n", "search 12345\n", "write 16 0000\n", "frob 1\n",
                                   "valid\n", "search tag\n", "spacing 0\n", "valid ffff\n"])
 def test_bad_scenarios_fail(body):

@@ -3,7 +3,9 @@
 
 The stimulus file holds a PWL source and a kit buffer for every macro input, the .ic presets of
 every cell, the .tran card and a .save list. The expected file holds, for each lookup, the time
-at which the registered outputs are sampled and their expected values.
+at which the registered outputs are sampled and their expected values. With --pack the lookups
+run a few cycles apart and an idle window follows them, for a deck that composes the average of
+the full timeline from the two windows.
 
 Scenario lines, in order:
     seed N              seed for 'random' keys and tags
@@ -121,7 +123,8 @@ def expected_lookup(key, tags, valid):
 
 
 class Scenario:
-    def __init__(self, text):
+    def __init__(self, text, packed=None):
+        self.packed = packed
         self.rng = random.Random(1)
         self.tags = [None] * ENTRIES
         self.preset = [None] * ENTRIES
@@ -135,6 +138,7 @@ class Scenario:
         self.lookups = []
         self.time_ns = RESET_NS
         self.spacing = 1
+        self.long_spacings = set()
         self.searching = False
         self.last_capture = None
         self.pins["rst_n"].set(RESET_NS, 1)
@@ -206,6 +210,12 @@ class Scenario:
                     raise ScenarioError(f"line {line_number}: 'spacing' needs a cycle count") from None
                 if self.spacing < 1:
                     raise ScenarioError(f"line {line_number}: spacing must be one cycle or more")
+                if self.packed:
+                    if self.spacing <= self.packed[0]:
+                        raise ScenarioError(f"line {line_number}: a spacing of {self.spacing} cycles"
+                                            f" cannot be packed to {self.packed[0]}")
+                    self.long_spacing = self.spacing
+                    self.spacing = self.packed[0]
             else:
                 raise ScenarioError(f"line {line_number}: unknown command '{command}'")
         missing = [entry for entry in range(ENTRIES) if self.preset[entry] is None]
@@ -225,6 +235,10 @@ class Scenario:
         self.tags[entry] = value
 
     def search(self, key, line_number):
+        if self.packed:
+            if self.spacing != self.packed[0]:
+                raise ScenarioError(f"line {line_number}: a packed lookup needs a spacing first")
+            self.long_spacings.add(self.long_spacing)
         earliest = self.time_ns
         if self.last_capture is not None:
             earliest = max(earliest, self.last_capture + (self.spacing - 1) * CLOCK_NS
@@ -259,6 +273,14 @@ class Scenario:
         self.window_stop_ns = self.window_start_ns + len(self.lookups) * self.spacing * CLOCK_NS
         last = max([self.time_ns, self.window_stop_ns] + [edge for edge, *_ in self.lookups])
         self.stop_ns = last + CLOCK_NS
+        if self.packed:
+            if len(self.long_spacings) != 1:
+                raise ScenarioError("packed lookups need one spacing for all of them")
+            spacing, idle_cycles = self.packed
+            self.long_spacing = self.long_spacings.pop()
+            self.idle_start_ns = self.window_stop_ns
+            self.idle_stop_ns = self.idle_start_ns + idle_cycles * CLOCK_NS
+            self.stop_ns = max(self.stop_ns, self.idle_stop_ns)
         clock = self.pins["clk"]
         edge = CLOCK_NS / 2
         while edge < self.stop_ns:
@@ -284,16 +306,26 @@ class Scenario:
         out.append(f".csparam window_start={self.window_start_ns:.3f}e-9")
         out.append(f".csparam window_stop={self.window_stop_ns:.3f}e-9")
         out.append(f".csparam lookups={len(self.lookups)}")
-        # Without the fourth field ngspice caps its time step at the 0.1 ns print step, which
-        # forces thousands of steps through quiet stretches; 1 ns lets the step grow there while
-        # the source corners and the error control still set it at every edge.
+        if self.packed:
+            spacing, idle_cycles = self.packed
+            omitted = len(self.lookups) * (self.long_spacing - spacing)
+            out.append(f"* lookups packed {spacing} cycles apart, then {idle_cycles} idle cycles that"
+                       f" stand for the {omitted} omitted ones")
+            out.append(f".csparam idle_start={self.idle_start_ns:.3f}e-9")
+            out.append(f".csparam idle_stop={self.idle_stop_ns:.3f}e-9")
+            out.append(f".csparam idle_cycles={idle_cycles}")
+            out.append(f".csparam omitted_cycles={omitted}")
+            out.append(f".csparam full_window={len(self.lookups) * self.long_spacing * CLOCK_NS:.3f}e-9")
+        # Without the fourth field ngspice caps its time step at the 0.1 ns print step. Between
+        # clock edges the step doubles from point to point and tops out near 4 ns, so a 10 ns
+        # cap never binds. A 1 ns cap added about 8 points to every idle clock edge.
         # uic: the whole macro's operating point fell back to dynamic gmin stepping in the power
         # and search decks (about ten minutes), and a transient operating point ignores .ic. The
         # run starts instead from the presets below, with every other node at 0 V. In a 30 ns copy
         # of the power deck at tt the cold start moved one stored node by 0.82 V for about 60 ps
         # and every cell kept its preset; the reset release (4 ns) and the first clock edge
         # (10 ns) come long after.
-        out.append(f".tran 0.1n {self.stop_ns:.1f}n 0 1n uic")
+        out.append(f".tran 0.1n {self.stop_ns:.1f}n 0 10n uic")
         out.append(".save " + " ".join(f"v({node})" for node in OUTPUT_NODES))
         return "\n".join(out) + "\n"
 
@@ -322,19 +354,26 @@ def main():
     parser.add_argument("--instance", default="xmacro", help="name of the macro instance in the bench")
     parser.add_argument("--presets-only", metavar="ARRAY",
                         help="write only the .ic presets, for an array instance of this name")
+    parser.add_argument("--pack", nargs=2, type=int, metavar=("SPACING", "IDLE"),
+                        help="run the lookups SPACING cycles apart, then IDLE idle cycles, for a deck"
+                             " that composes the average of the full timeline")
+    parser.add_argument("--name", help="stem of the written files (default: the scenario's)")
     args = parser.parse_args()
     path = pathlib.Path(args.scenario)
+    name = args.name or path.stem
+    if args.pack and (args.pack[0] < 2 or args.pack[1] < 1):
+        sys.exit("stimulus: --pack needs a spacing of two cycles or more and one idle cycle or more")
     try:
-        scenario = Scenario(path.read_text())
+        scenario = Scenario(path.read_text(), packed=args.pack)
     except (OSError, ScenarioError) as error:
         sys.exit(f"stimulus: {path}: {error}")
     folder = pathlib.Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     if args.presets_only:
-        (folder / f"{path.stem}.inc").write_text(scenario.presets(args.presets_only))
+        (folder / f"{name}.inc").write_text(scenario.presets(args.presets_only))
         return
-    (folder / f"{path.stem}.inc").write_text(scenario.stimulus(args.instance))
-    (folder / f"{path.stem}.expect").write_text(scenario.expected())
+    (folder / f"{name}.inc").write_text(scenario.stimulus(args.instance))
+    (folder / f"{name}.expect").write_text(scenario.expected())
 
 
 if __name__ == "__main__":
