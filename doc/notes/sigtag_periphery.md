@@ -81,6 +81,32 @@ against 0.55 ns needed at ss. The macro bench writes at both.
   and dropped: it ignored .ic and left 528 of the 1,024 preset nodes on the other side. A 30 ns
   power run at tt with uic kept every preset (largest difference at the end under 1 uV); the
   cold start moved one stored node by 0.82 V for about 60 ps, which the DICE cell restored.
+- The power and energy figures depended on the pattern of time steps. After the uic start the
+  supply current of a trapezoidal run alternates in sign from one time point to the next (about
+  20 uA either way in the idle stretches of the power deck at tt, around a mean near 1 uA), and
+  ngspice's `meas integ` switches to Simpson's rules wherever three steps in a row are equal,
+  which weights the alternation unevenly. On the waves of the power deck (schematic, tt, the
+  deck that signoff wrote for 06d85ce with its supply current written out) it read the first
+  microsecond 1.9% low. Over a 200 ns window of a 600 ns cut of that deck it read 2.5% low with
+  the default options and 10% high with trtol 14, while the trapezoidal sums of the two runs
+  agreed within 0.3%. Over the whole 8 us window the errors happened to cancel (5.926 uW against
+  5.922 uW for the trapezoidal sum). Fix: both decks take their charge from integ(), the
+  trapezoidal sum, in which the alternation cancels. On the waves of the energy deck (the same
+  kind of run) the energy figure reads 4.789 pJ instead of 4.758 pJ.
+- The leakage deck spent 364 of its 412 s of CPU in the operating point (schematic, tt, the deck
+  that signoff wrote for 06d85ce with `rusage all` added): 194 Newton iterations of about 1.9 s
+  each, against 0.02 s for an iteration of the transient. The likely cost, read from ngspice's
+  source and not profiled, is that in the operating point it clears the matrix row of every .ic
+  node in every iteration, looking up each column of that row in turn, and the deck has 1,024
+  preset nodes: an operating point of the same deck without the presets took 0.02 s an
+  iteration. The direct Newton run also failed after its 100 iterations before dynamic gmin
+  stepping found the solution. Fix: noopiter goes straight to gmin
+  stepping, and gminfactor 100 takes it down in 79 iterations. Starting from the presets with uic
+  instead, as the generated decks do, was tried and dropped. The stack nodes between two off
+  transistors then start at 0 V and settle over microseconds, so the array current still read
+  87 nA from 300 to 600 ns and 83 nA from 500 to 550 ns, against 69.44 nA. Presetting the nodes
+  with .nodeset in place of .ic was dropped too, because the gmin steps after the first no longer
+  hold them and 124 of the 256 cells lost their preset.
 
 ## Measured run times (DR-10)
 
@@ -102,3 +128,141 @@ log; ngspice with KLU and, for the generated decks, uic from the presets:
 
 Before KLU and uic the same decks took 1473 s (macro), 2273 s (macro_full), 1996 s (search), 1527 s
 (energy) and 5942 s (power) at tt, and the search deck at sf passed 90 minutes.
+
+### Where the time goes
+
+The counts below come from ngspice's `rusage all`, added to the decks that signoff wrote for
+06d85ce and run alone at tt on the schematic. Every whole-macro run first spends about 40 s of
+CPU expanding the kit's device subcircuits, which give each transistor its own copy of every
+model bin (1.2 million lines in the power deck), and parsing them. Then it pays for every time
+point.
+
+| Deck | Time points (rejected) | Newton iterations | Operating point | CPU |
+|---|---|---|---|---|
+| power, 8,505 ns | 20,871 (928) | 81,082 | none (uic) | 2,288 s |
+| leakage, 600 ns | 608 (0) | 1,214, and 194 in the operating point | 364 s | 412 s |
+| macro, 425 ns | 2,556 (409) | 11,346 | none (uic) | 334 s |
+| search, 305 ns | 1,619 (199) | 7,376 | none (uic) | 293 s |
+| energy, 365 ns | 1,574 (176) | 6,834 | none (uic) | 212 s |
+
+In the power deck the matrix load took 1,730 s, factoring 201 s and solving 39 s, so a Newton
+iteration cost about 0.028 s and a time point about four iterations. Every microsecond of the
+deck holds about 2,340 time points whatever its key, and a lookup adds only about 40 of them. The
+deck is paid for by its 850 idle clock edges, about 23 time points each. About 8 of those fall
+within 0.2 ns of the edge, because each corner of the clock source is a breakpoint after which
+ngspice cuts the step to a tenth. About 6 more come while the step doubles back from a few ps,
+and about 9 were held at the 1 ns maximum step of the generated .tran card until the next edge.
+
+Nothing moves in the leakage deck. Its transient stepped at the 1 ns print step, which ngspice
+takes as the maximum step when none is given, and its operating point cost 1.9 s an iteration
+(see the failures above). The write deck is small, but it printed every 5 ps, which again capped
+the step: 2,420 time points and 7.7 s of the 8.9 s of one sample at ss.
+
+### Options tried
+
+Most options were tried on a 600 ns cut of the power deck (24 idle cycles, one lookup and five
+idle cycles), on the schematic at tt, with the decks of 06d85ce. The CPU times moved by about
+15% with the load that other runs put on the machine, so the iteration counts are the better
+guide. Charges are trapezoidal sums over the same windows.
+
+| Option | Time points (rejected) | Newton iterations | CPU | Effect on the charges |
+|---|---|---|---|---|
+| none (trapezoidal, trtol 7, bypass on, 1 ns maximum step) | 1,524 (71) | 5,978 | 191 s | |
+| bypass=0 | 1,524 (71) | 5,978 | 229 s | none |
+| method=gear | 1,696 (135) | 5,947 | 242 s | idle 3.7% lower, lookup 1.2% lower |
+| 4 ns or 10 ns maximum step | 1,231 (71) | 5,098 | 171 to 184 s | idle 1.7% higher, lookup the same |
+| trtol=14 | 1,388 (8) | 5,621 | 178 s | lookup 0.4% lower, idle 1.7% higher |
+| reltol=2e-3 | 1,388 (8) | 5,497 | 196 s | as trtol 14 |
+| abstol=1e-11 | 1,524 (71) | 5,949 | 221 s | none |
+| vntol=1e-5 | 1,524 (71) | 5,943 | 200 s | none |
+
+Device bypass is on by default in ngspice and stays on. On the whole decks at tt, trtol 14 took
+the macro deck from 11,346 Newton iterations to 9,591 (16 of 16 lookups still right), but it
+moved the search delay from 1.274 ns to 1.322 ns, beyond its 20 ps tolerance, so it was not
+kept. A 4 ns maximum step took the macro deck to 11,057 iterations, and a 10 ns one took the
+search deck to 7,169 with the delay unchanged. itl4=30 left the macro deck's count as it was,
+so its 409 rejected time points all come from the truncation error. KLU has no setting in
+ngspice beyond its choice, and factoring and solving take about 10% of a run. reltol, abstol and
+vntol stay at the ngspice defaults.
+
+For the leakage deck, at tt on the schematic:
+
+| Operating point | Iterations in it | CPU | array_na | Cells that kept their preset |
+|---|---|---|---|---|
+| as before (.ic, direct Newton run, then dynamic gmin stepping) | 194 | 412 s | 69.44 nA | 256 |
+| none, uic from the presets | 0 | 50 s | 87.1 nA, still falling | |
+| .nodeset in place of .ic | 205 | 481 s | 84.86 nA | 132 |
+| noopiter | 93 | 182 s | 69.44 nA | 256 |
+| noopiter, 10 ns maximum step | 93 | 147 s | 69.42 nA | 256 |
+| noopiter, gminfactor 100, 10 ns maximum step (kept) | 79 | 175 s on a busier machine | 69.42 nA | 256 |
+
+### What was changed
+
+- The generated .tran card caps the step at 10 ns in place of 1 ns. Between clock edges the
+  step tops out near 4 ns anyway, so the cap no longer binds.
+- The leakage deck goes straight to gmin stepping (noopiter, gminfactor 100) and lets its step
+  grow to 10 ns after the operating point. The .ic presets stay, for the reasons above.
+- The power and energy decks take their charge as a trapezoidal sum from integ() in place of
+  `meas integ` (failures above).
+- The write deck lets its step grow to 20 ps, and tools/write_time.py interpolates the moment a
+  node enters its band between two samples. Against the 5 ps steps the worst of 8 samples at ss
+  moved by 2 ps at most, where the old measure on 20 ps steps would have moved it by 13 ps.
+- The power deck is composed from two windows, and the full timeline is kept as
+  benches/power_long.sp, run by `make power-long`.
+
+The composed power deck runs the eight random lookups of tests/cases/power.txt three cycles apart,
+after the same 24 idle cycles as the full timeline, and then 20 idle cycles. It adds to the
+charge of the lookup window the idle charge per cycle times the 376 idle cycles that it leaves
+out (`tools/stimulus.py --pack 3 20`). In the full timeline of 06d85ce (schematic, tt, its
+supply current written out) each microsecond took 1,596 to 3,401 fC in the three cycles of its
+lookup and 845 to 851 fC in its 47 idle cycles, 22.5 fC in the first of them falling to 17.7 fC
+in the last. A composed run with the same options (the 1 ns maximum step) came within 0.1% of
+the sum of those lookup cycles. Its idle cycles, which follow the last lookup closely, took 2%
+more than the long run's average, so it read 5.950 uW against 5.922 uW, 0.5% high. With the
+options of this change the two are again 0.5% apart.
+
+| Power run (schematic, tt) | average_uw | CPU |
+|---|---|---|
+| full timeline, decks of 06d85ce, `meas integ` (the CI figure) | 5.926 uW | 2,288 s |
+| the same waves, trapezoidal sum | 5.922 uW | |
+| full timeline, this change (`make power-long`) | 5.950 uW | 1,826 s |
+| composed, this change (bench power in CI) | 5.978 uW | 381 s |
+
+### Run times after the change
+
+CPU times at tt on the schematic. Before means ngspice runs of the decks that signoff wrote for
+06d85ce, and after means `signoff sim ... --corner tt` runs of this change, timed with
+/usr/bin/time. Rows marked wall give the first landing's CI times instead.
+
+| Bench | CPU before | CPU after | Figure before | Figure after |
+|---|---|---|---|---|
+| macro | 334 s | 304 s | 16 searches | 16 searches |
+| macro_full | 523 s (wall) | 476 s | 20 searches | 20 searches |
+| search | 293 s | 295 s | 1.274 ns | 1.274 ns |
+| energy | 212 s | 201 s | 4.758 pJ | 4.789 pJ |
+| power | 2,288 s | 381 s | 5.926 uW | 5.978 uW |
+| leakage | 412 s | 138 s | 69.44 nA | 69.42 nA |
+| leakage at ff | 602 s (wall) | 102 s | 24,362 nA | 24,362 nA |
+| write, 80 samples at ss and fs | about 620 s (62 s for 8 at ss) | 212 s | ss 0.294 ns, fs 0.215 ns | ss 0.296 ns, fs 0.219 ns |
+| seu | 14 s (wall) | 14 s | | |
+| glitch | 19 s (wall) | 20 s | | |
+
+Estimated CPU of the benches in one `.ci/run`, with the other corners of macro and search scaled
+from the first landing by their tt ratio of Newton iterations (0.975 and 0.97):
+
+| Bench | Runs | First landing | Estimate now |
+|---|---|---|---|
+| macro | 5 corners | 1,923 s | 1,800 s |
+| macro_full | tt | 523 s | 476 s |
+| search | 5 corners | 1,732 s | 1,650 s |
+| energy | tt | 228 s | 201 s |
+| power | tt | 2,385 s | 381 s |
+| leakage | tt and ff | 1,139 s | 240 s |
+| write | 40 samples at ss, 40 at fs | about 620 s | 212 s |
+| seu and glitch | 5 corners each | 165 s | 165 s |
+| encoder_sim | once | 10 s | 10 s |
+| all benches | | about 8,700 s | about 5,140 s |
+
+The macro and search decks now take 3,450 of the 5,140 s, and only the options above touch
+them. With three runs side by side the benches alone come to about 30 minutes of wall time, and
+the longest single run is macro_full at about 8 minutes.
