@@ -60,6 +60,11 @@ def source(name, net_path, direction, start_ns):
             f" {start_ns:g}n {FALL_PS:g}p)")
 
 
+def supplies(charge):
+    return [f".param qstrike = {charge}", ".param ipeak = {qstrike / (150p - 5p)}", "",
+            "vsupply vdd 0 {vdd}", "vhigh high 0 {vdd}", ""]
+
+
 def presets(site, cells, state):
     high, low = ("{vdd}", "0") if state else ("0", "{vdd}")
     lines = []
@@ -96,12 +101,7 @@ def seu_deck(tile, nodes):
            ".include spice/sigtag_matchtree.sp",
            ".include benches/seu_site.inc",
            "",
-           ".param qstrike = 150f",
-           ".param ipeak = {qstrike / (150p - 5p)}",
-           "",
-           "vsupply vdd 0 {vdd}",
-           "vhigh high 0 {vdd}",
-           ""]
+           *supplies("150f")]
     cases = []
     strikes = []
     for state in (0, 1):
@@ -154,12 +154,7 @@ def glitch_deck(tile, nodes):
            ".include spice/sigtag_matchtree.sp",
            ".include benches/seu_site.inc",
            "",
-           ".param qstrike = 50f",
-           ".param ipeak = {qstrike / (150p - 5p)}",
-           "",
-           "vsupply vdd 0 {vdd}",
-           "vhigh high 0 {vdd}",
-           "",
+           *supplies("50f"),
            "xs0 0 high vdd 0 seu_site",
            "xs1 high 0 vdd 0 seu_site"]
     out += presets("xs0", tile.cells, 0) + presets("xs1", tile.cells, 1)
@@ -260,12 +255,7 @@ def tile_seu_deck(tile, nodes):
            "* data is its complement. tools/seu_recovery.py judges each cell in its own window.",
            "",
            TILE_SITE.format(ports=TILE_PORTS, loads=tile_loads()),
-           ".param qstrike = 150f",
-           ".param ipeak = {qstrike / (150p - 5p)}",
-           "",
-           "vsupply vdd 0 {vdd}",
-           "vhigh high 0 {vdd}",
-           ""]
+           *supplies("150f")]
     sites = []
     for state in (0, 1):
         # sl = key = stored bit, bl = write data = its complement; each driver inverts
