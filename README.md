@@ -19,37 +19,87 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-Nothing is signed off yet. Every figure below is from the schematic (first-cut transistors and
-estimated wire loads; kit cells of the encoder extracted from their layouts), or for the encoder's
-logic rows from Icarus, and comes from one run of `.ci/run` on a clean clone of commit d39b56a on
-this 8-core machine, which ran `signoff run -j 3 signoff/sigtag.toml`: it ended in SIGNOFF OPEN
-(its spec check took 3776 s), and the whole of `.ci/run`, build and tests included, took 63
-minutes. An earlier run on b2a0803, without encoder_sim, gave the same transistor figures in 64
-minutes. The open items are the rows whose parts are not built yet. A row that is not met, or not
-built, stands in signoff/pending with its reason.
+Nothing is signed off yet. The figures below come from one run of `.ci/run` on a clean clone of
+commit 74b3c66 on this 8-core machine. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF
+OPEN, with only the rows of the model and of the encoder's flow open, and `signoff run
+signoff/sigtag_tile.toml` ended in SIGNOFF PASS. Both planted faults were caught. The whole of
+`.ci/run`, build and tests included, took 35 minutes and 6,130 s of CPU (user and system time of
+everything it ran, from bash's `times`). The commits after 74b3c66 change documents, the pending
+list, the tool check of `.ci/run` and one helper of tools/strike_decks.py whose decks come out the
+same.
+
+The macro's transistor benches simulate the drawn tile from its extraction wherever the array
+holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
+carry the search bench's worst lookups, and the strike sites of the seu and glitch benches, where
+the struck cell sits inside a tile. The rest of the array is the schematic with estimated wire
+loads. signoff's own table labels every row of a configuration of kind models "on the schematic",
+although each run's netlist holds the extracted tile. The Source column below says what each
+figure rests on.
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
-| function | macro.correct_searches | at least 16 | 16 | 16 at ss, ff, sf and fs | met | schematic |
-| function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic |
-| search_delay | search.delay_ns | at most 5 ns | 1.274 ns (1.174 settle + 0.100 setup) | ss 2.211, ff 0.960, sf 1.880, fs 1.642 ns | met on the schematic; the extracted core is not built (pending) | schematic |
-| search_energy | energy.search_pj | at most 8 pJ (tt) | 4.758 pJ | | met | schematic |
-| average_power | power.average_uw | at most 10 uW (tt) | 5.926 uW | | met | schematic |
-| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.44 nA | | met | schematic |
-| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 24,362 nA | unmet, listed | schematic |
-| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | schematic |
-| seu_recovery | seu.recovery_ns | at most 2 ns | 0.640 ns | ss 0.789, ff 0.555, sf 0.811, fs 0.645 ns | met | schematic |
-| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.294 ns, fs 0.215 ns (worst of 40) | met | schematic |
-| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.448 ns | ss 0.909, ff 0, sf 0.835, fs 0.556 ns | unmet at ss and sf, listed | schematic |
-| model_agreement | model.delay_error_pct | at most 15% (tt) | no model | | pending | |
-| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures in 4,084 checks, 0 unknowns in 12 reset checks | | met | Icarus on the source and the Yosys netlist |
+| function | macro.correct_searches | at least 16 | 17 of 17 | 17 of 17 at ss, ff, sf and fs | met | schematic, tiles extracted |
+| function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic, tiles extracted |
+| search_delay | search.delay_ns | at most 5 ns | 1.439 ns (1.336 settle + 0.102 setup) | ss 2.324, ff 1.102, sf 2.027, fs 1.867 ns | met | extracted tiles in the critical entry and column |
+| search_energy | energy.search_pj | at most 8 pJ (tt) | 5.574 pJ | | met | schematic, tiles extracted |
+| average_power | power.average_uw | at most 10 uW (tt) | 6.618 uW | | met | schematic, tiles extracted |
+| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.43 nA | | met | schematic, tiles extracted |
+| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 24,357 nA | unmet, listed | schematic, tiles extracted |
+| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | extracted tile |
+| seu_recovery | seu.recovery_ns | at most 2 ns | 0.906 ns | ss 1.215, ff 0.739, sf 1.277, fs 0.878 ns | met | extracted tile |
+| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.296 ns, fs 0.219 ns (worst of 40) | met | schematic |
+| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.523 ns | ss 1.011, ff 0, sf 0.931, fs 0.630 ns | unmet at ss and sf, listed | extracted tile |
+| model_agreement, model_strike | model | | no model | | pending | |
+| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | met | Icarus on the source and the Yosys netlist |
 | logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
 
-Two check decks without a row of their own sit in the same configuration, and `signoff run`
+The drawn tile, judged alone in signoff/sigtag_tile.toml:
+
+| Item | Figure | Source |
+|---|---|---|
+| DRC | zero errors in the kit's KLayout deck and in Magic's full rules | layout |
+| LVS | matched against spice/sigtag_tile.sp (160 devices, 28 ports) | layout |
+| seu_no_flip (tile_seu) | 0 upsets of 32 struck cells at tt, ss and ff, worst recovery 0.919, 1.238 and 0.747 ns | extracted tile |
+| area (reported, not bound) | 693.50 um2 (27.18 x 25.515 um) | layout |
+| least drain spacing between a cell's two groups | 7.780 um (entry 0), 7.790 um (entry 1) | layout, read back by the layout script |
+
+The planted faults, each a patch under tests/faults/ that signoff applies to a copy: nb_gated_by_a
+(Nb gated by a instead of c, in the cell's schematic and the layout script alike) fails
+seu_no_flip in the macro's configuration, and access_b_in_group1 (the access device of b drawn in
+the group 1 row of one cell) fails the tile's seu_no_flip through the drain groups that the layout
+script reads back.
+
+The search delay grew from 1.274 ns at tt on the schematic to 1.439 ns with the tiles extracted,
+and the search energy from 4.79 pJ to 5.57 pJ, because the tile's wiring (269 fF a tile in the
+extraction) is heavier than the estimates that it replaced.
+
+Run time of each bench in that run, as each ngspice run recorded it (`rusage`; one thread with a
+core of its own, so about its CPU time):
+
+| Bench | Runs | Time |
+|---|---|---|
+| search | 5 corners | 2,184 s (363 to 644 s a corner) |
+| macro | 5 corners | 1,876 s (329 to 474 s a corner) |
+| macro_full | tt | 509 s |
+| power | tt | 437 s |
+| leakage | tt and ff | 290 s |
+| energy | tt | 250 s |
+| write | 40 samples at ss and 40 at fs | 208 s |
+| seu | 5 corners | 77 s |
+| glitch | 5 corners | 47 s |
+| tile_seu | tt, ss and ff | 44 s |
+| encoder_sim | once | 1 s |
+
+The rest of the 6,130 s went to the two fault runs, signoff's own checks (DRC, LVS, extraction)
+and the build. The power bench is composed from a window of its eight lookups and a window of idle
+clocking; `make power-long` runs the full 8.5 us timeline, which gave 5.950 uW against 5.978 uW
+for the composed deck on the schematic before the tiles (periphery notes).
+
+Three check decks without a row of their own sit in the macro's configuration, and `signoff run`
 does not run them, since no row names them: decoder (word-line timing, the address setup the
-decoder needs, and the hold) and encoder_check (the synthesised encoder on extracted kit cells,
-12 checks, 0 failures at tt, `signoff sim` run). Their figures are in the design notes under
-doc/notes/, and `make bench-decoder` or `make bench-encoder_check` runs them.
+decoder needs, and the hold), sldrv (the skew of sl against slb) and encoder_check (the
+synthesised encoder on extracted kit cells). Their figures are in the design notes under
+doc/notes/, and `make bench-NAME` runs them.
 
 The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
 hold at least 2 ns after it falls. The decoder needs 0.11 ns of address setup at tt and 0.15 ns
@@ -57,7 +107,7 @@ at ss and fs, and 0.55 ns of hold at ss (decoder check deck, `signoff sim` runs)
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Yosys, Icarus Verilog and the SKY130 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog and the SKY130 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 On a fresh machine, these two commands set up and run the main job, and pass the tests:
 
@@ -66,17 +116,29 @@ On a fresh machine, these two commands set up and run the main job, and pass the
 make test
 ```
 
-`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/, prints signoff/pending and runs the tests. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps). In the CI run above a whole-macro run took 4 to 9 minutes at one corner and the power deck 38 minutes (2283 s); the whole of `.ci/run` took 63 minutes. `make help` lists the other targets, among them `make bench-NAME CORNER=tt` for one bench at one corner.
+`.ci/run` installs pytest if it is missing, builds the leaf netlists, the encoder netlist, the drawn tile with its drain groups, the strike decks and the bench stimulus with make, runs `signoff run -j 3` on every configuration in signoff/ (the macro and the tile), prints signoff/pending and the run time of each bench, runs the tests and prints its own wall and CPU time. Three runs go side by side because a whole-macro run holds 6 to 7 GB (resident size seen with ps).
+
+`make help` lists the other targets. Those kept outside CI, each with its figures in the design notes:
+
+| Target | What it runs |
+|---|---|
+| `make bench-NAME CORNER=tt` | one bench at one corner through `signoff sim` |
+| `make power-long` | the power bench over its full 8.5 us timeline, the reference of the composed CI deck |
+| `make converge` | search, write and seu with gear integration and a five times finer step, against the sign-off settings |
+| `make crossings` | each block's shortest bench at ss 105 C, ff 1.62 V and ff -40 C, and the function deck at ss 105 C |
+| `make tile-png` | doc/sigtag_tile.png from the drawn tile's GDS, with KLayout's Python |
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf cells: the match cell and the periphery gates |
-| spice/ | hand-written SPICE above the leaves, and the generated array and top netlists |
+| spice/ | hand-written SPICE above the leaves, the tile's LVS reference, and the generated array and top netlists |
+| layout/ | the Magic Tcl script of the 2 x 4 tile, which also reads its drain groups back from the drawn geometry, and the tile's picture script |
 | rtl/, synth/ | the encoder in SystemVerilog, the reference function of the macro's model, and the encoder's Yosys script |
-| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder and encoder check decks, and benches/encoder_sim/ the encoder's Icarus benches |
-| tools/ | stimulus generation and the bench measures, with tests in tests/ |
+| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder, search-line driver and encoder check decks, and benches/encoder_sim/ the encoder's Icarus benches. The seu, glitch and tile_seu decks are generated into build/strikes/ by tools/strike_decks.py |
+| tools/ | stimulus and strike-deck generation and the bench measures, with tests in tests/ |
 | tests/cases/ | the scenarios of the whole-macro benches |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table, and doc/notes/ with one design note per block |
+| tests/faults/ | the patches of the planted faults |
+| signoff/ | the two configurations (macro and tile), the copies of the locked limits and the pending list |
+| doc/ | the design review table, the tile's picture, and doc/notes/ with one design note per block |

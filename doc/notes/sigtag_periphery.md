@@ -163,10 +163,14 @@ card agrees with the fine run within 5 ps and shows no ringing (hit_index3 betwe
 1.83 V over the same window). The trapezoidal run at the finer step gave no figure at all,
 because ngspice stopped at 300 ns with "Timestep too small" on a source branch of the setup sweep.
 
-The sign-off configuration still integrates with the trapezoidal default, so its search delay
-stays 33 ps high at tt. Adding method=gear to the options of its [spice] section would bring it
-within 5 ps of the converged figure for about 16% more CPU on the search deck. A finer maximum
-step under the trapezoidal rule is no way out, since that run did not finish.
+The search deck therefore integrates with gear (`.option method=gear` in benches/search.sp), which
+on the sign-off card agreed with the fine run within 5 ps for about 16% more CPU. The other decks
+keep the trapezoidal default, since their figures are charges, counts and currents. A finer
+maximum step under the trapezoidal rule is no way out, since that run did not finish.
+
+These runs were made on the schematic with the 1 ns maximum step of the card at the time. The
+sign-off card now lets the step grow to 10 ns between edges (run times below), and the search
+deck now holds the extracted tiles. The convergence comparison was not repeated on that deck.
 
 ## Crossing runs
 
