@@ -170,3 +170,42 @@ def test_recovery_from_an_undershoot(tmp_path, capsys):
     assert seu_recovery.main(["--waves", str(waves), "--strike-ns", "1"]) == 0
     out = capsys.readouterr().out
     assert float(out.split("recovery_ns = ")[1]) == pytest.approx(0.92, abs=0.01)
+
+
+def test_strike_check_finds_a_strike_that_reached_nothing(tmp_path, capsys):
+    import strike_check
+    waves = tmp_path / "strikes.txt"
+    # a node struck down by 1.2 V and one struck up by 0.5 V reach their nets
+    reached = {"vdd": flat(VDD),
+               "strike_fall_s0g1_d": ramp([(0, VDD), (1 * NS, VDD), (1.1 * NS, 0.6), (2 * NS, VDD)]),
+               "strike_rise_s0g1_a": ramp([(0, 0.0), (1 * NS, 0.0), (1.1 * NS, 0.5), (2 * NS, 0.0)])}
+    write(waves, reached, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 0
+    # a misnamed node moves by a millivolt; a fall that rises instead does not count either
+    missed = dict(reached)
+    missed["strike_rise_s0g1_up1"] = ramp([(0, 0.0), (1 * NS, 0.001), (2 * NS, 0.0)])
+    missed["strike_fall_s0g1_match"] = ramp([(0, VDD - 0.5), (1 * NS, VDD), (2 * NS, VDD)])
+    write(waves, missed, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 1
+    err = capsys.readouterr().err
+    assert "strike_rise_s0g1_up1" in err and "strike_fall_s0g1_match" in err
+    assert "strike_fall_s0g1_d" not in err
+
+
+def test_strike_check_without_strikes_fails(tmp_path):
+    import strike_check
+    waves = tmp_path / "strikes.txt"
+    write(waves, {"vdd": flat(VDD), "s0g1_a": flat(0.0)}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 1
+    assert strike_check.main(["--waves", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_every_strike_is_recorded(tmp_path):
+    nodes = tmp_path / "tile.nodes"
+    nodes.write_text(listing())
+    assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
+    for deck, count in (("seu.sp", 16), ("glitch.sp", 14), ("tile_seu.sp", 64)):
+        text = (tmp_path / deck).read_text()
+        assert text.count(" exp(0 {ipeak}") == count
+        assert text.count("let strike_") == count
+        assert "wrdata strikes.txt vdd strike_" in text
