@@ -131,6 +131,13 @@ transistors.
   took the band edge on the inside of the rail, while a struck node that overshoots ground comes
   back from below it, so the crossing it computed lay far beyond the step. Fix: the edge is taken
   on the side the node comes from, and a test covers a node that returns from below ground.
+- A strike deck could pass without striking anything: ngspice gives a current source on a
+  misnamed node a floating node of its own, which the strike moves by under a millivolt, and only
+  the storage nodes were guarded by their .ic presets. Found by reading the generated decks, and
+  shown with a copy of the seu deck whose up1 strike named xe1_b3_upx (the run went on). Fix: each
+  strike deck writes the voltage of every struck net, and tools/strike_check.py fails the run
+  where one moved by less than 10% of the supply in its strike's direction. In the runs at tt, ss
+  and ff every strike of seu (16), glitch (14) and tile_seu (64) moved its net.
 - The stretch row strike_glitch is missed at ss and sf. Attempt 1 (the first cut above): 0.909 ns
   at ss and 0.835 ns at sf against 0.8 ns. Cause: in the fs run's waves, only the strike on
   the match node itself moves ematch (strikes on a, b, c and d leave it at its rail, because the

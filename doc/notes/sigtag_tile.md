@@ -141,7 +141,7 @@ tile alone (state 0 or 1, struck on group 1 or group 2), its lines driven by inv
 inv_8 size and loaded with the other 14 entries, 12 bits and each match node's NAND4 input. The
 eight cells of a copy are struck one after another, 4 ns apart, each with 150 fC on every storage
 node that a drain of the struck group can move. tools/seu_recovery.py judges every cell in its own
-window. The same list drives the seu and glitch decks of the macro's configuration, whose sites
+window, after tools/strike_check.py has seen every struck net move. The same list drives the seu and glitch decks of the macro's configuration, whose sites
 hold the extracted tile with the struck cell (entry 15, bit 15) inside it.
 
 From `signoff run -j 3 signoff/sigtag_tile.toml` on c638d8c (extracted tile): SIGNOFF PASS, zero
