@@ -20,13 +20,13 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 ## Results
 
 Nothing is signed off yet. The figures below come from one run of `.ci/run` on a clean clone of
-commit 74b3c66 on this 8-core machine. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF
+commit 0dda7a8 on this 8-core machine. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF
 OPEN, with only the rows of the model and of the encoder's flow open, and `signoff run
 signoff/sigtag_tile.toml` ended in SIGNOFF PASS. Both planted faults were caught. The whole of
-`.ci/run`, build and tests included, took 35 minutes and 6,130 s of CPU (user and system time of
-everything it ran, from bash's `times`). The commits after 74b3c66 change documents, the pending
-list, the tool check of `.ci/run` and one helper of tools/strike_decks.py whose decks come out the
-same.
+`.ci/run`, build and tests included, took 39 minutes and 6,573 s of CPU (user and system time of
+everything it ran). An earlier run on 74b3c66, before the strike decks recorded their struck nets,
+gave the same figures in 35 minutes and 6,130 s. The commits after 0dda7a8 change documents and
+the pending list only.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
 holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
@@ -78,19 +78,19 @@ core of its own, so about its CPU time):
 
 | Bench | Runs | Time |
 |---|---|---|
-| search | 5 corners | 2,184 s (363 to 644 s a corner) |
-| macro | 5 corners | 1,876 s (329 to 474 s a corner) |
-| macro_full | tt | 509 s |
-| power | tt | 437 s |
-| leakage | tt and ff | 290 s |
-| energy | tt | 250 s |
-| write | 40 samples at ss and 40 at fs | 208 s |
-| seu | 5 corners | 77 s |
-| glitch | 5 corners | 47 s |
-| tile_seu | tt, ss and ff | 44 s |
-| encoder_sim | once | 1 s |
+| search | 5 corners | 2,185 s (378 to 613 s a corner) |
+| macro | 5 corners | 2,036 s (362 to 533 s a corner) |
+| macro_full | tt | 562 s |
+| power | tt | 463 s |
+| leakage | tt and ff | 404 s |
+| energy | tt | 234 s |
+| write | 40 samples at ss and 40 at fs | 232 s |
+| seu | 5 corners | 89 s |
+| tile_seu | tt, ss and ff | 67 s |
+| glitch | 5 corners | 59 s |
+| encoder_sim | once | under 1 s |
 
-The rest of the 6,130 s went to the two fault runs, signoff's own checks (DRC, LVS, extraction)
+The rest of the 6,573 s went to the two fault runs, signoff's own checks (DRC, LVS, extraction)
 and the build. The power bench is composed from a window of its eight lookups and a window of idle
 clocking; `make power-long` runs the full 8.5 us timeline, which gave 5.950 uW against 5.978 uW
 for the composed deck on the schematic before the tiles (periphery notes).

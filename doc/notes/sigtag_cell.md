@@ -147,5 +147,5 @@ transistors.
   (more search-line load), or a match tree that filters a pulse shorter than its own delay. The
   row is a stretch row and gates nothing; it stays listed until three attempts are recorded.
   With the struck cell inside the extracted tile the same first cut gives 1.011 ns at ss and
-  0.931 ns at sf (.ci/run on a clean clone of 74b3c66), since the tile's match wire is heavier
+  0.931 ns at sf (.ci/run on clean clones of 74b3c66 and 0dda7a8), since the tile's match wire is heavier
   than the 4.8 fF estimate it replaced. No design change has been tried yet.
