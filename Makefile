@@ -17,7 +17,7 @@ LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: help all netlists generated encoder stimulus layout strikes tile-png test signoff converge crossings \
-        power-long clean
+        power-long plots clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -28,6 +28,7 @@ help:
 	@echo "make layout          the drawn tile, its drain groups and report into build/layout"
 	@echo "make strikes         seu, glitch and tile_seu decks from the tile's drain groups"
 	@echo "make tile-png        doc/sigtag_tile.png from the drawn tile"
+	@echo "make plots           the datasheet's lookup and strike plots from a signoff run (PLOT_BUILD)"
 	@echo "make bench-NAME      one bench at CORNER (default tt) through signoff sim"
 	@echo "make power-long      the power bench over its full 8.5 us timeline at tt"
 	@echo "make test            unit tests of the bench tools"
@@ -100,6 +101,20 @@ $(BUILD)/strikes/seu.sp: $(BUILD)/layout/sigtag_tile.nodes tools/strike_decks.py
 
 tile-png: $(BUILD)/layout/sigtag_tile.gds
 	$(KLAYOUT_PY) layout/tile_png.py $< doc/sigtag_tile.png
+
+# datasheet plots from the runs under PLOT_BUILD (a CI clone's build folder, for example);
+# matplotlib goes into a virtual environment of the build, since the machines lack it
+PLOT_BUILD  ?= $(BUILD)
+VENV        := $(BUILD)/venv
+
+plots: $(VENV)/bin/matplotlib.stamp
+	$(VENV)/bin/python tools/plots.py $(PLOT_BUILD)/signoff/sigtag/spec \
+	    --expect $(PLOT_BUILD)/stim/search.expect --out doc
+
+$(VENV)/bin/matplotlib.stamp:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)

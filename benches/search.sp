@@ -13,6 +13,8 @@
 .save v(xmacro.xencoder.hit_next) v(xmacro.xencoder.multi_next)
 .save v(xmacro.xencoder.index_next3) v(xmacro.xencoder.index_next2)
 .save v(xmacro.xencoder.index_next1) v(xmacro.xencoder.index_next0)
+* for the datasheet's lookup plot
+.save v(clk) v(xmacro.sl0) v(xmacro.slb0) v(xmacro.ematch15) v(xmacro.ematch14)
 
 .control
 set wr_singlescale
