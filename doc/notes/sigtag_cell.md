@@ -114,6 +114,111 @@ kit passives, so the crossing of passives against transistors does not apply as 
 kit resistor or capacitor in the macro whose own corner could move against that of the
 transistors.
 
+## Strike parameters for the model
+
+The macro's SystemVerilog model takes its strike parameters from benches/model/strike.sp. The deck
+holds one schematic cell (sigtag_cell) with lumped loads like those of the seu site. Its word line
+is held low by an inv_8 and carries the access gates of the other 15 cells. Both bit lines are
+driven by inv_8 stages to the complement of the stored bit and carry the off access drains of the
+other 15 entries. The search lines are idle (key 0) and carry the tristate enables of the other 15
+entries, and the match node feeds input a of a NAND4. Wires are capacitors at 0.2 fF per um. Two
+copies run side by side, one storing 0 and one storing 1, so each transient serves both states.
+
+Every strike is the double exponential of the seu bench (5 ps rise, 150 ps fall) from 0.2 ns, with
+equal charge on each struck node and each current driving its node toward the other rail. A run
+ends at 4 ns, which leaves 2.7 ns beyond the slowest recovery of a strike that held (1.13 ns, after
+1500 fC on one group at ss). The cell has flipped when any of its four nodes ends the run on the far
+side of half supply. Recovery runs from the strike until all four nodes are back within 10% of
+their rails, as in the seu bench, and a flipped cell reports the whole window (3.8 ns).
+
+A strike can only move a node toward the other rail, so the movable nodes depend on the state:
+
+| State | Group 1 moves | Group 2 moves | Pairs struck |
+|---|---|---|---|
+| s0 (a = c = 0) | a up, d down | c up, b down | ac, ab, dc, db |
+| s1 (a = c = 1) | a down, b up | c down, d up | ac, ad, bc, bd |
+
+Each group is struck first with 150 fC on both of its movable nodes. Then the deck searches the
+charge that flips the cell, for every group and every pair. It tries 1500 fC first and stops there
+when the cell holds (flip charge -1). Otherwise seven geometric bisection steps between 10 and
+1500 fC leave a bracket of 4%. We print the largest charge that held (`hold_fc`) and the smallest
+that flipped (`flip_fc`). When every step flipped, one more run at 10 fC is made, and `hold_fc`
+stays -1 if that flips too. A pair that flips is struck once more at 1.5 times its flip charge
+(`above_flipped`). `measure_failures` counts nodes that are not at their rail before the strike,
+and struck nodes that move by less than 10% of the supply under a strike of 150 fC or more. In the
+pair cases every node is struck alone in its group at 1500 fC, so a strike on a misnamed node is
+caught there.
+
+### Figures
+
+From `signoff sim signoff/sigtag.toml probe --corner C`, with a bench that runs this deck alone,
+on 91b2173 (schematic cell, maximum step 20 ps):
+
+| One-group strike | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| recovery after 150 fC, s0 g1 | 0.638 ns | 0.779 ns | 0.555 ns | 0.798 ns | 0.644 ns |
+| recovery after 150 fC, s0 g2 | 0.635 ns | 0.775 ns | 0.552 ns | 0.795 ns | 0.640 ns |
+| recovery after 150 fC, s1 g1 | 0.639 ns | 0.787 ns | 0.555 ns | 0.805 ns | 0.645 ns |
+| recovery after 150 fC, s1 g2 | 0.634 ns | 0.770 ns | 0.552 ns | 0.791 ns | 0.640 ns |
+| flipped at 150 fC | none | none | none | none | none |
+| flip charge | none up to 1500 fC | none | none | none | none |
+
+| Pair, hold / flip (fC) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| s0 ac | 76.6 / 79.6 | 68.1 / 70.8 | 86.1 / 89.5 | 79.6 / 82.8 | 53.8 / 56.0 |
+| s0 ab | 14.8 / 15.4 | -1 / 10 | 21.9 / 22.8 | -1 / 10 | 12.6 / 13.2 |
+| s0 dc | 14.8 / 15.4 | -1 / 10 | 22.8 / 23.7 | -1 / 10 | 12.6 / 13.2 |
+| s0 db | 20.2 / 21.0 | 15.4 / 16.0 | 28.8 / 29.9 | 14.2 / 14.8 | 19.5 / 20.2 |
+| s1 ac | 20.2 / 21.0 | 15.4 / 16.0 | 28.8 / 29.9 | 14.2 / 14.8 | 18.7 / 19.5 |
+| s1 ad | 14.8 / 15.4 | -1 / 10 | 22.8 / 23.7 | -1 / 10 | 12.6 / 13.2 |
+| s1 bc | 14.8 / 15.4 | -1 / 10 | 21.9 / 22.8 | -1 / 10 | 12.2 / 12.6 |
+| s1 bd | 76.6 / 79.6 | 68.1 / 70.8 | 86.1 / 89.5 | 79.6 / 82.8 | 53.8 / 56.0 |
+
+Every pair flipped at 1.5 times its flip charge, at every corner, and no measure failed. The deck
+made 40 transients at tt, ff and fs and 42 at ss and sf, in 3.7 to 4.1 s of CPU a corner.
+
+Every node pair of the two groups can upset the cell. The costly pairs raise both low nodes against
+the 0.84 um NMOS (s0 ac, s1 bd, 54 to 90 fC). Pairs that pull both high nodes down against the
+0.42 um PMOS need 14 to 30 fC, and pairs that move one node of each level flip easiest. At ss and sf
+the latter flip at the 10 fC end of the search itself. A copy of the deck with that end at 1 fC put
+their flip charge at 9.28 fC (held at 8.77 fC) at both corners (same bench and commit, schematic).
+The printed flip charge of 10 fC is still a charge that flips the cell, so the model stays on the
+safe side there.
+
+### Time-step convergence
+
+A copy of the deck with gear integration and a maximum step of 4 ps, against the trapezoidal
+integration and 20 ps step of the deck itself (same bench, 91b2173, schematic cell):
+
+| Corner | Recovery after 150 fC, worst group | Critical charges | CPU, deck / fine |
+|---|---|---|---|
+| tt | 0.639 ns / 0.642 ns | 8 of 12 searches equal, 4 one bisection step (4%) higher with the fine step | 4.0 s / 13.0 s |
+| ss | 0.787 ns / 0.797 ns | all 12 searches equal | 4.1 s / 13.5 s |
+
+Every recovery agrees within 11 ps, well inside the 20 ps that we allow.
+
+### Planted fault: Pc gated by d
+
+tests/faults/circuit_pc_gated_by_d.patch gates Pc by d instead of b, in the cell schematic and in the
+group 2 PMOS strip of the layout script alike. Statically d equals b, so the cell stores and writes
+as before, and the patched tile still matches its schematic (`signoff run
+signoff/sigtag_tile.toml --only lvs` passes after `make -B netlists layout`). In state 0 a group 1
+strike pulls d down, which now turns Pc on and raises c together with a, so one group flips the
+cell. Figures from the same bench on 91b2173 with the patch applied (schematic cell):
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| s0 g1 flipped at 150 fC, clean / fault | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
+| s0 g1 hold / flip, fault (fC) | 21.0 / 21.9 | 15.4 / 16.0 | 28.8 / 29.9 | 14.2 / 14.8 | 19.5 / 20.2 |
+| s1 g2 recovery after 150 fC, clean / fault | 0.634 / 0.679 ns | 0.770 / 0.888 ns | 0.552 / 0.565 ns | 0.791 / 0.895 ns | 0.640 / 0.703 ns |
+| s1 bc hold / flip, fault (fC) | 21.9 / 22.8 | 15.4 / 16.0 | 28.8 / 29.9 | 14.8 / 15.4 | 21.0 / 21.9 |
+
+The one-group critical charge of the patched cell lies between 14.2 and 29.9 fC, far below 150 fC,
+at every corner. Every other group still holds at 1500 fC. In state 1 the fault keeps Pc on while
+a strike raises b, which makes the bc pair harder to flip. A group 2 strike there raises d, which
+now turns Pc off, so c comes back later. The other pair figures move by at most one bisection step. The patched runs made 47
+or 49 transients, in 4.4 to 4.9 s of CPU a corner.
+
 ## Failures met and their fixes
 
 - None in the storage: the seu and write decks passed at every corner they ran at, first time.
@@ -131,6 +236,11 @@ transistors.
   took the band edge on the inside of the rail, while a struck node that overshoots ground comes
   back from below it, so the crossing it computed lay far beyond the step. Fix: the edge is taken
   on the side the node comes from, and a test covers a node that returns from below ground.
+- The first version of the model's strike deck printed no measure failure for a misnamed strike
+  node. Cause: ngspice substitutes a variable written as `{$state}` in `let` and `echo`, but in an
+  `if` condition it leaves the braces, so the vector is missing and the condition is silently
+  false. Fix: every such value is copied into a plain vector with `let` before the `if`. A copy of
+  the deck with one strike on a misnamed node now reports the failure.
 - A strike deck could pass without striking anything: ngspice gives a current source on a
   misnamed node a floating node of its own, which the strike moves by under a millivolt, and only
   the storage nodes were guarded by their .ic presets. Found by reading the generated decks, and
