@@ -50,6 +50,7 @@ xs1 high 0 vdd 0 strike_site
 * takes its charge in fC from a control source that the loop below alters, and drives the node
 * toward the other rail of its state.
 .param strike_at = 0.2n
+.csparam strike_at = {strike_at}
 .param amps_per_fc = {1f / (150p - 5p)}
 vshape shape 0 exp(0 1 {strike_at} 5p {strike_at} 150p)
 vq_s0_a q_s0_a 0 0
@@ -93,7 +94,6 @@ compose mask_s1_d values 0 1 0 1 0 1
 compose rail_s0 values 0 1 0 1
 compose rail_s1 values 1 0 1 0
 
-let strike_at = 0.2e-9
 let stop = 4e-9
 let max_step = 20e-12
 let low_fc = 10
