@@ -126,8 +126,8 @@ copies run side by side, one storing 0 and one storing 1, so each transient serv
 
 Every strike is the double exponential of the seu bench (5 ps rise, 150 ps fall) from 0.2 ns, with
 equal charge on each struck node and each current driving its node toward the other rail. A run
-ends at 4 ns, which leaves 2.7 ns beyond the slowest recovery of a strike that held (1.13 ns, after
-1500 fC on one group at ss). The cell has flipped when any of its four nodes ends the run on the far
+ends at 4 ns, which leaves 2.6 ns beyond the slowest recovery of a strike that held (1.15 ns, after
+1500 fC on one group at sf, from a copy of the deck that printed every run). The cell has flipped when any of its four nodes ends the run on the far
 side of half supply. Recovery runs from the strike until all four nodes are back within 10% of
 their rails, as in the seu bench, and a flipped cell reports the whole window (3.8 ns).
 
@@ -152,7 +152,8 @@ caught there.
 ### Figures
 
 From `signoff sim signoff/sigtag.toml probe --corner C`, with a bench that runs this deck alone,
-on 91b2173 (schematic cell, maximum step 20 ps):
+on 4ffcfa4 (schematic cell, maximum step 20 ps). The first version of the deck, on 91b2173, gave
+the same figures:
 
 | One-group strike | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -175,13 +176,13 @@ on 91b2173 (schematic cell, maximum step 20 ps):
 | s1 bd | 76.6 / 79.6 | 68.1 / 70.8 | 86.1 / 89.5 | 79.6 / 82.8 | 53.8 / 56.0 |
 
 Every pair flipped at 1.5 times its flip charge, at every corner, and no measure failed. The deck
-made 40 transients at tt, ff and fs and 42 at ss and sf, in 3.7 to 4.1 s of CPU a corner.
+made 40 transients at tt, ff and fs and 42 at ss and sf, in 3.8 to 4.4 s of CPU a corner.
 
 Every node pair of the two groups can upset the cell. The costly pairs raise both low nodes against
 the 0.84 um NMOS (s0 ac, s1 bd, 54 to 90 fC). Pairs that pull both high nodes down against the
 0.42 um PMOS need 14 to 30 fC, and pairs that move one node of each level flip easiest. At ss and sf
 the latter flip at the 10 fC end of the search itself. A copy of the deck with that end at 1 fC put
-their flip charge at 9.28 fC (held at 8.77 fC) at both corners (same bench and commit, schematic).
+their flip charge at 9.28 fC (held at 8.77 fC) at both corners (same bench on 91b2173, schematic).
 The printed flip charge of 10 fC is still a charge that flips the cell, so the model stays on the
 safe side there.
 
@@ -204,7 +205,8 @@ group 2 PMOS strip of the layout script alike. Statically d equals b, so the cel
 as before, and the patched tile still matches its schematic (`signoff run
 signoff/sigtag_tile.toml --only lvs` passes after `make -B netlists layout`). In state 0 a group 1
 strike pulls d down, which now turns Pc on and raises c together with a, so one group flips the
-cell. Figures from the same bench on 91b2173 with the patch applied (schematic cell):
+cell. Figures from the same bench on 4ffcfa4 with the patch applied (schematic cell), equal to
+those of 91b2173:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -217,7 +219,7 @@ The one-group critical charge of the patched cell lies between 14.2 and 29.9 fC,
 at every corner. Every other group still holds at 1500 fC. In state 1 the fault keeps Pc on while
 a strike raises b, which makes the bc pair harder to flip. A group 2 strike there raises d, which
 now turns Pc off, so c comes back later. The other pair figures move by at most one bisection step. The patched runs made 47
-or 49 transients, in 4.4 to 4.9 s of CPU a corner.
+or 49 transients, in 4.7 to 5.1 s of CPU a corner.
 
 ## Failures met and their fixes
 
