@@ -63,7 +63,7 @@ $(BUILD)/encoder/sigtag_encoder.spice: rtl/sigtag_encoder.sv $(wildcard synth/*)
 # bench stimulus, presets and expected lookups
 SCENARIOS   := macro macro_full energy search
 stimulus: $(SCENARIOS:%=$(BUILD)/stim/%.inc) $(BUILD)/stim/power.inc $(BUILD)/stim/power_long.inc \
-          $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc
+          $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc $(BUILD)/stim/model_path.inc
 
 $(BUILD)/stim/%.inc: tests/cases/%.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D)
@@ -74,6 +74,10 @@ $(BUILD)/stim/power.inc: tests/cases/power.txt tools/stimulus.py
 
 $(BUILD)/stim/power_long.inc: tests/cases/power.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D) --name power_long
+
+# the model's path deck holds entries 14 and 15 alone
+$(BUILD)/stim/model_path.inc: tests/cases/model_path.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $< --out $(@D) --array xrows --entries 14 15
 
 $(BUILD)/stim/leakage.inc: tests/cases/leakage.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D) --presets-only xarray

@@ -68,6 +68,14 @@ def test_stimulus_lines():
     assert ".ic v(xmacro.xarray.xtile_e0_b0.xe0_b3_a)=0" in deck
 
 
+def test_presets_of_some_entries_in_a_named_array():
+    deck = scenario("valid ffff\nsearch 1111\n").stimulus("xmacro", array="xrows", entries=[14, 15])
+    assert ".ic v(xrows.xtile_e14_b12.xe1_b3_a)={vdd}" in deck
+    assert ".ic v(xrows.xtile_e14_b0.xe0_b0_a)=0" in deck
+    assert "xcell_e" not in deck
+    assert deck.count(".ic ") == 32
+
+
 def test_packed_lookups_keep_the_case_set():
     text = (ROOT / "tests/cases/power.txt").read_text()
     full = stimulus.Scenario(text)
