@@ -26,6 +26,7 @@ PATH_CASES = ROOT / "tests" / "cases" / "model_path.txt"
 ENERGY_CASES = ROOT / "tests" / "cases" / "energy.txt"
 LOOKUP_LINE = re.compile(r"^lookup (\d+) delay_ns (-?[0-9.]+)$", re.M)
 PATH_LINE = re.compile(r"^path_lookup(\d+)_ns = ([0-9.eE+-]+)$", re.M)
+PARAMETER_UNITS = ("_ns", "_pj", "_na", "_fc", "_flipped", "_runs")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
@@ -43,7 +44,8 @@ def run_deck(name, folder):
     output = (folder / f"{name}.log").read_text()
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
-    if re.search(r"^\s*Error", output, re.M):
+    # a measure that misses is reported by ngspice as an error and judged by the deck itself
+    if re.search(r"^\s*Error(?!: measure )", output, re.M):
         raise BenchError(f"ngspice reported an error in {name}.sp; see {name}.log")
     figures = read_figures(output)
     if "measure_failures" not in figures:
@@ -126,8 +128,9 @@ def main():
         (folder / "strikes.txt").write_text(strike_cases(figures))
     except CaseError as error:
         raise BenchError(str(error)) from None
+    # the block parameters and strike figures; the decks' own measure lines are left in their logs
     for name, value in sorted(figures.items()):
-        if not name.startswith("path_"):
+        if name.endswith(PARAMETER_UNITS) and not name.startswith("path_"):
             print(f"{name} = {value:g}")
 
     # the model
