@@ -21,7 +21,7 @@ NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
-	@echo "make encoder         synthesise the hit encoder into build/encoder"
+	@echo "make encoder         the hit encoder through ORFS into build/flow, its netlist into build/encoder"
 	@echo "make stimulus        bench stimulus and presets into build/stim"
 	@echo "make generated       top and array netlists into build/gen"
 	@echo "make all             everything the benches need"
@@ -50,14 +50,29 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 generated:
 	$(PYTHON) tools/gen_netlists.py --out $(BUILD)/gen
 
-# hit encoder
+# hit encoder, through the stock ORFS flow
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/sigtag_encoder/base
+KIT_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
 encoder: $(BUILD)/encoder/sigtag_encoder.spice
 
-$(BUILD)/encoder/sigtag_encoder.spice: rtl/sigtag_encoder.sv $(wildcard synth/*) $(CONFIG)
-	bash synth/encoder.sh $(BUILD)/encoder
+$(FLOW_RESULTS)/6_final.odb: rtl/sigtag_encoder.sv flow/encoder/config.mk flow/encoder/constraint.sdc \
+                             flow/encoder/run.sh
+	bash flow/encoder/run.sh
+
+$(BUILD)/encoder/sigtag_encoder.spice: $(FLOW_RESULTS)/6_final.odb flow/encoder/netlist.tcl \
+                                       tools/encoder_netlist.py $(CONFIG)
+	@mkdir -p $(@D)
+	FLOW_RESULTS=$(FLOW_RESULTS) NETLIST_DIR=$(@D) \
+	    openroad -exit -no_init -threads 1 flow/encoder/netlist.tcl > $(@D)/netlist.log 2>&1 \
+	    || { tail -n 20 $(@D)/netlist.log; exit 1; }
+	@cat $(@D)/corner_slack.txt
+	$(PYTHON) tools/encoder_netlist.py write $(@D)/sigtag_encoder.cdl $(FLOW_RESULTS)/6_final.spef \
+	    $(KIT_SPICE) $@ $(@D)/cells.txt
+	cp $(FLOW_RESULTS)/6_final.v $(@D)/sigtag_encoder.v
 	@# every kit cell of the encoder netlist must be simulated from its extracted layout
-	@for cell in $$(cat $(BUILD)/encoder/cells.txt); do \
-	    grep -q "name = \"$$cell\"" $(CONFIG) || { echo "$$cell has no [[cell]] entry in $(CONFIG)"; exit 1; }; \
+	@for cell in $$(cat $(@D)/cells.txt); do \
+	    grep -q "name = \"$$cell\"" $(CONFIG) || { echo "$$cell has no [[cell]] entry in $(CONFIG)"; rm -f $@; exit 1; }; \
 	done
 
 # bench stimulus, presets and expected lookups

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # encoder_sim bench: the encoder's self-checking bench and its reset test in Icarus, each on the
-# SystemVerilog source and on the Yosys netlist of kit cells (build/encoder/sigtag_encoder.v,
+# SystemVerilog source and on the flow's final netlist of kit cells (build/encoder/sigtag_encoder.v,
 # from `make encoder`), with the kit's functional cell models and unit delays.
 # Prints checks, failures, reset_checks and reset_unknowns summed over both netlists; exits
 # non-zero where a compile or a run fails or a figure is missing.
