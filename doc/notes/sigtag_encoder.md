@@ -75,11 +75,11 @@ per corner come from OpenSTA on the final database and SPEF with one corner at a
 (6_finish.rpt) gives the worst of both corners, 0.97 ns setup and 0.47 ns hold, which is what the
 bench encoder_flow reads.
 
-Detailed routing ends with 0 violations, after 14, 14 and 40 in its earlier iterations. The die is 46.3 x 46.3 um
-with 65 logic cells, 25 taps and 183 fill cells, and 662 um2 of standard cells by the flow's
-count, 150 um2 of it the six registers. The flow takes 70 s of CPU on an idle machine and 89 s
-(user and system, /usr/bin/time in run.sh) with other runs beside it. Global and detailed routing
-take 20 s each of that.
+Detailed routing ends with 0 violations, after 14, 14 and 40 in its earlier iterations. The die
+is 46.3 x 46.3 um with 65 logic cells, 25 taps and 183 fill cells, and 662 um2 of standard cells
+by the flow's count, 150 um2 of it the six registers. Four runs of the flow took 69 to 89 s of
+CPU (user and system, /usr/bin/time in run.sh), the most with other runs beside it. Global and
+detailed routing take about 20 s each of that.
 
 ## Netlist for the transistor benches
 
@@ -95,8 +95,9 @@ writes build/encoder/sigtag_encoder.spice:
 - Bus bits become NAMEN, so the D pins of the six registers sit on hit_next, index_next3 to
   index_next0 and multi_next, the nets that the search bench probes.
 - The 25 tap cells (tapvpwrvgnd_1) are dropped, because the kit's SPICE gives them no device.
-  write_cdl leaves the fill cells out for the same reason. The flow placed no decap cells. These
-  hold transistors and would have to stay.
+  write_cdl leaves the 183 fill cells out by default, and they hold no device either. The script
+  drops only cells without devices, so a decap cell, which holds two transistors, would stay. The
+  flow placed none.
 - Each routed net gets its wire capacitance as one capacitor to vss (cwire_NET). The value is the
   net's total in the flow's SPEF (6_final.spef, OpenRCX with the platform's rcx_patterns.rules),
   ground and coupling together. The 100 nets carry 213 fF in all, from 0.76 fF (index_next3) to
@@ -109,16 +110,16 @@ shows each miss failing. The flow's final Verilog is copied to build/encoder/sig
 encoder_sim.
 
 Against the Yosys netlist that the benches used before, the flow's netlist has 65 cells instead
-of 83, mapped for area by the flow's own synthesis instead of for depth, a clock tree of three
-clkbuf_8 after the clock gate, and its wire capacitance. The logic from ematch to D is slower at
-ss (1.83 ns in OpenSTA on the slowest path, where the earlier script gave about 1.15 ns), which
-the clock tree's 0.71 ns partly covers.
+of 83, mapped by the flow's own abc script (the &nf mapper) instead of the classic mapper with
+sizing. It adds a clock tree of three clkbuf_8 after the clock gate and the wire capacitance. The
+logic from ematch to D is slower at ss (1.83 ns in OpenSTA on the slowest path, where the earlier
+script gave about 1.15 ns), which the clock tree's 0.71 ns partly covers.
 
 ## Figures with the flow's netlist
 
-Kit cells extracted from their layouts in every run. The macro runs have the schematic array with
-the extracted tiles in the critical entry and column. Each run is `signoff sim signoff/sigtag.toml
-BENCH --corner C` on the netlist of this change:
+Every run simulates the kit cells extracted from their layouts. The macro runs have the
+schematic array with the extracted tiles in the critical entry and column. Each run is `signoff
+sim signoff/sigtag.toml BENCH --corner C` on the netlist of this change:
 
 | Bench | Corner | Before (Yosys netlist) | With the flow's netlist | CPU |
 |---|---|---|---|---|
@@ -126,10 +127,24 @@ BENCH --corner C` on the netlist of this change:
 | encoder_check | ss | | 0 failures of 12 checks | 53 s |
 | macro | tt | 17 of 17 lookups correct | 17 of 17 lookups correct | 408 s, 2,769 time points |
 | search | tt | 1.439 ns (1.336 settle + 0.102 setup) | 1.767 ns (1.664 settle + 0.102 setup) | 430 s, 2,330 time points |
+| search | ss | 2.324 ns | 2.943 ns (2.749 settle + 0.194 setup) | 459 s, 2,476 time points |
+| power | tt | 6.618 uW | 6.890 uW | 416 s, 3,272 time points |
 
 The CPU column is the user time of the whole command for encoder_check (extraction of the kit
 cells included) and ngspice's own record for the macro decks. The earlier figures are the ones
 in .ci/run on a clean clone of 0dda7a8.
+
+The search delay grows by 0.33 ns at tt and 0.62 ns at ss, which is about what OpenSTA predicts
+for the slower mapping (1.83 ns from ematch to D at ss against about 1.15 ns). It stays well
+within the 5 ns row, but the encoder now takes more than the 1.1 ns that the plan's search budget
+gives valid gating and the encoder at ss. The SDC still closes because it grants the encoder all
+of the 2.4 ns that the other stages leave. The search row at ff, sf and fs was not rerun with the
+flow's netlist.
+
+The macro bench and the power bench show that the encoder is powered through its vdd and vss
+ports (R3-5). All 17 lookups come out right, and the average power rises by 0.27 uW. Most of that
+is the 1.35 fF of wire on clk, which switches every cycle (C V^2 f gives 0.22 uW at 1.8 V and
+50 MHz). The clock tree and the other wires switch only on a lookup, once a microsecond.
 
 ## Crossing runs
 
