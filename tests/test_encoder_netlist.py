@@ -40,7 +40,8 @@ SPEF = """*C_UNIT 1 PF
 *D_NET a[0] 0.0010
 *D_NET a[1] 0.0012
 *D_NET rst_n 0.0040
-"""
+*D_NET clk 0.0008
+""" + "".join(f"*D_NET q[{bit}] 0.0006\n" for bit in range(6))
 
 
 def test_written_netlist_keeps_supply_ports_and_register_inputs():
@@ -48,7 +49,7 @@ def test_written_netlist_keeps_supply_ports_and_register_inputs():
     assert ".subckt sigtag_encoder a1 a0 clk rst_n q5 q4 q3 q2 q1 q0 vdd vss" in text
     assert "xq1__DFF_ gclk index_next3 rst_n vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1" in text
     assert "cwire_hit_next hit_next vss 2.1000f" in text
-    assert dropped == 1 and wired == 5
+    assert dropped == 1 and wired == 12
     assert "sky130_fd_sc_hd__tapvpwrvgnd_1" not in used
     assert netlist.check_netlist(text, KIT) == []
 
@@ -69,6 +70,11 @@ def test_body_pin_on_a_signal_fails_the_check():
     text, *_ = netlist.convert(cdl(), SPEF, KIT, PORTS)
     floating = text.replace("a0 a1 vss vss vdd vdd hit_next", "a0 a1 vss nwell vdd vdd hit_next")
     assert any("VNB" in problem for problem in netlist.check_netlist(floating, KIT))
+
+
+def test_routed_net_without_spef_entry_is_an_error():
+    with pytest.raises(netlist.NetlistError):
+        netlist.convert(cdl(), SPEF.replace("*D_NET rst_n 0.0040\n", ""), KIT, PORTS)
 
 
 def test_unknown_spef_net_is_an_error():

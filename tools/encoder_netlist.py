@@ -179,9 +179,8 @@ def convert(cdl_text, spef_text, kit_text, ports_spec=PORTS):
     # routed wire capacitance, lumped to vss
     caps = read_spef_caps(spef_text)
     connections = {}
-    for _, nets, _ in instances:
-        for cdl_net in nets:
-            connections[net(cdl_net)] = connections.get(net(cdl_net), 0) + 1
+    for cdl_net in cdl_ports + [n for _, nets, _ in instances for n in nets]:
+        connections[net(cdl_net)] = connections.get(net(cdl_net), 0) + 1
     lines.append("* wire capacitance of each routed net, ground and coupling, from the flow's SPEF")
     wired = 0
     for spef_net, cap in sorted(caps.items()):

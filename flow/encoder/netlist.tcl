@@ -21,6 +21,7 @@ read_liberty -corner fast $kit/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 
+# worst_slack_scene returns seconds
 set report [open $out/corner_slack.txt w]
 foreach corner {slow fast} {
     set setup [sta::worst_slack_scene [sta::find_scene $corner] max]
