@@ -128,18 +128,21 @@ sim signoff/sigtag.toml BENCH --corner C` on the netlist of this change:
 | macro | tt | 17 of 17 lookups correct | 17 of 17 lookups correct | 408 s, 2,769 time points |
 | search | tt | 1.439 ns (1.336 settle + 0.102 setup) | 1.767 ns (1.664 settle + 0.102 setup) | 430 s, 2,330 time points |
 | search | ss | 2.324 ns | 2.943 ns (2.749 settle + 0.194 setup) | 459 s, 2,476 time points |
+| search | ff | 1.102 ns | 1.309 ns (1.246 settle + 0.063 setup) | 391 s, 2,206 time points |
+| search | sf | 2.027 ns | 2.599 ns (2.355 settle + 0.243 setup) | 528 s, 2,488 time points |
+| search | fs | 1.867 ns | 2.213 ns (2.097 settle + 0.116 setup) | 382 s, 2,131 time points |
 | power | tt | 6.618 uW | 6.890 uW | 416 s, 3,272 time points |
 
 The CPU column is the user time of the whole command for encoder_check (extraction of the kit
 cells included) and ngspice's own record for the macro decks. The earlier figures are the ones
 in .ci/run on a clean clone of 0dda7a8.
 
-The search delay grows by 0.33 ns at tt and 0.62 ns at ss, which is about what OpenSTA predicts
-for the slower mapping (1.83 ns from ematch to D at ss against about 1.15 ns). It stays well
-within the 5 ns row, but the encoder now takes more than the 1.1 ns that the plan's search budget
-gives valid gating and the encoder at ss. The SDC still closes because it grants the encoder all
-of the 2.4 ns that the other stages leave. The search row at ff, sf and fs was not rerun with the
-flow's netlist.
+The search delay grows by 0.21 ns (ff) to 0.62 ns (ss), about what OpenSTA predicts for the
+slower mapping (1.83 ns from ematch to D at ss against about 1.15 ns). The worst corner is ss at
+2.943 ns, well within the 5 ns row, so the transistors confirm the budget that the SDC types in.
+Note that the encoder now takes more than the 1.1 ns that the plan's search budget gives valid
+gating and the encoder at ss. The SDC still closes because it grants the encoder all of the
+2.4 ns that the other stages leave.
 
 The macro bench and the power bench show that the encoder is powered through its vdd and vss
 ports (R3-5). All 17 lookups come out right, and the average power rises by 0.27 uW. Most of that
