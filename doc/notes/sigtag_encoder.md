@@ -77,7 +77,7 @@ bench encoder_flow reads.
 
 Detailed routing ends with 0 violations, after 14, 14 and 40 in its earlier iterations. The die
 is 46.3 x 46.3 um with 65 logic cells, 25 taps and 183 fill cells, and 662 um2 of standard cells
-by the flow's count, 150 um2 of it the six registers. Four runs of the flow took 69 to 89 s of
+by the flow's count, 150 um2 of it the six registers. Five runs of the flow took 68 to 89 s of
 CPU (user and system, /usr/bin/time in run.sh), the most with other runs beside it. Global and
 detailed routing take about 20 s each of that.
 
