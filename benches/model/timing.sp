@@ -230,10 +230,17 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
           let tree_rise_ns = tree
         end
       end
+      * The register inputs can settle after the next key edge (about 2.8 ns after it at ss with
+      * the flow's encoder), so they are read until 2.2 ns after ematch, before the next ematch
+      * edge, and never past 84.2 ns, where the ematch0 cases below begin to move them.
+      let settled = t_ematch + 2.2e-9
+      if settled > 84.2e-9
+        let settled = 84.2e-9
+      end
       let latest = -1
       foreach input hit_next multi_next index_next3 index_next2 index_next1 index_next0
         let t_input = -1
-        meas tran t_input when v(xenc.$input)=$&half cross=LAST from=$&t_ematch to=$&stop
+        meas tran t_input when v(xenc.$input)=$&half cross=LAST from=$&t_ematch to=$&settled
         if t_input > latest
           let latest = t_input
         end
