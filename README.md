@@ -19,39 +19,42 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-Nothing is signed off yet. The figures below come from one run of `.ci/run` on a clean clone of
-commit 0dda7a8 on this 8-core machine. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF
-OPEN, with only the rows of the model and of the encoder's flow open, and `signoff run
-signoff/sigtag_tile.toml` ended in SIGNOFF PASS. Both planted faults were caught. The whole of
-`.ci/run`, build and tests included, took 39 minutes and 6,573 s of CPU (user and system time of
-everything it ran). An earlier run on 74b3c66, before the strike decks recorded their struck nets,
-gave the same figures in 35 minutes and 6,130 s. The commits after 0dda7a8 change documents and
-the pending list only.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2ea61bf on this
+8-core machine. In `signoff run -j 3 signoff/sigtag.toml` every one of the 16 spec items passed. The
+run's fault stage, the tile's configuration and the tests had not finished when these documents
+were written, so its verdict, wall time and CPU time are not recorded here. The previous run, on
+3394410 (the same benches but a model timing deck that failed at ss), took 53 minutes and
+8,554 s of CPU (user and system time of everything it ran), and there the tile ended in SIGNOFF PASS
+and the faults nb_gated_by_a and access_b_in_group1 were caught. The datasheet (doc/datasheet.md) gives the same figures for a user of the
+macro.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
 holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
 carry the search bench's worst lookups, and the strike sites of the seu and glitch benches, where
 the struck cell sits inside a tile. The rest of the array is the schematic with estimated wire
-loads. signoff's own table labels every row of a configuration of kind models "on the schematic",
-although each run's netlist holds the extracted tile. The Source column below says what each
-figure rests on.
+loads. The encoder is the OpenROAD flow's routed netlist with its wire capacitance, on kit cells
+extracted from their layouts. signoff's own table labels every row of a configuration of kind
+models "on the schematic", although each run's netlist holds the extracted tile. The Source column
+below says what each figure rests on.
 
 | Row | Figure | Limit | tt | Other corners | Status | Source |
 |---|---|---|---|---|---|---|
 | function | macro.correct_searches | at least 16 | 17 of 17 | 17 of 17 at ss, ff, sf and fs | met | schematic, tiles extracted |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic, tiles extracted |
-| search_delay | search.delay_ns | at most 5 ns | 1.439 ns (1.336 settle + 0.102 setup) | ss 2.324, ff 1.102, sf 2.027, fs 1.867 ns | met | extracted tiles in the critical entry and column |
-| search_energy | energy.search_pj | at most 8 pJ (tt) | 5.574 pJ | | met | schematic, tiles extracted |
-| average_power | power.average_uw | at most 10 uW (tt) | 6.618 uW | | met | schematic, tiles extracted |
+| search_delay | search.delay_ns | at most 5 ns | 1.767 ns | ss 2.943, ff 1.309, sf 2.599, fs 2.213 ns | met | extracted tiles in the critical entry and column |
+| search_energy | energy.search_pj | at most 8 pJ (tt) | 5.928 pJ | | met | schematic, tiles extracted |
+| average_power | power.average_uw | at most 10 uW (tt) | 6.890 uW | | met | schematic, tiles extracted |
 | retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.43 nA | | met | schematic, tiles extracted |
 | leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 24,357 nA | unmet, listed | schematic, tiles extracted |
 | seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | extracted tile |
 | seu_recovery | seu.recovery_ns | at most 2 ns | 0.906 ns | ss 1.215, ff 0.739, sf 1.277, fs 0.878 ns | met | extracted tile |
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.296 ns, fs 0.219 ns (worst of 40) | met | schematic |
 | strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.523 ns | ss 1.011, ff 0, sf 0.931, fs 0.630 ns | unmet at ss and sf, listed | extracted tile |
-| model_agreement, model_strike | model | | no model | | pending | |
-| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | met | Icarus on the source and the Yosys netlist |
-| logic_setup_slack, logic_hold_slack, logic_routing | encoder_flow | (tt) | not built | | pending | |
+| model_agreement | model.delay_error_pct | at most 15% (tt) | 1.52% (model 1.766 ns, path 1.740 ns) | | met | model against the extracted path of entries 14 and 15 |
+| model_strike | model.strike_errors | 0 | 0 of 28 cases | 0 at ss (24 cases), ff, sf and fs | met | model, charges from one schematic cell |
+| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | met | Icarus on the source and the flow's netlist |
+| logic_setup_slack, logic_hold_slack | encoder_flow | at least 0 (tt) | 0.97 ns, 0.47 ns | | met | flow, slow and fast Liberty with 5% derate |
+| logic_routing | encoder_flow.route_violations | 0 (tt) | 0 | | met | flow |
 
 The drawn tile, judged alone in signoff/sigtag_tile.toml:
 
@@ -63,42 +66,48 @@ The drawn tile, judged alone in signoff/sigtag_tile.toml:
 | area (reported, not bound) | 693.50 um2 (27.18 x 25.515 um) | layout |
 | least drain spacing between a cell's two groups | 7.780 um (entry 0), 7.790 um (entry 1) | layout, read back by the layout script |
 
-The planted faults, each a patch under tests/faults/ that signoff applies to a copy: nb_gated_by_a
-(Nb gated by a instead of c, in the cell's schematic and the layout script alike) fails
-seu_no_flip in the macro's configuration, and access_b_in_group1 (the access device of b drawn in
-the group 1 row of one cell) fails the tile's seu_no_flip through the drain groups that the layout
-script reads back.
+The planted faults, each a patch under tests/faults/ that signoff applies to a copy:
 
-The search delay grew from 1.274 ns at tt on the schematic to 1.439 ns with the tiles extracted,
-and the search energy from 4.79 pJ to 5.57 pJ, because the tile's wiring (269 fF a tile in the
-extraction) is heavier than the estimates that it replaced.
-
-Run time of each bench in that run, as each ngspice run recorded it (`rusage`; one thread with a
-core of its own, so about its CPU time):
-
-| Bench | Runs | Time |
+| Fault | Slip | Caught by |
 |---|---|---|
-| search | 5 corners | 2,185 s (378 to 613 s a corner) |
-| macro | 5 corners | 2,036 s (362 to 533 s a corner) |
-| macro_full | tt | 562 s |
-| power | tt | 463 s |
-| leakage | tt and ff | 404 s |
-| energy | tt | 234 s |
-| write | 40 samples at ss and 40 at fs | 232 s |
-| seu | 5 corners | 89 s |
-| tile_seu | tt, ss and ff | 67 s |
-| glitch | 5 corners | 59 s |
-| encoder_sim | once | under 1 s |
+| nb_gated_by_a | Nb gated by a instead of c, in the cell's schematic and the layout script alike | seu_no_flip |
+| pc_gated_by_d | Pc gated by d instead of b, in the cell's schematic and the layout script alike; the cell then flips under 15 to 30 fC on one group | model_strike |
+| logic_multi_pair_dropped | the term for hits in groups 0 and 1 left out of the encoder's multi-hit OR | logic_bench (encoder_sim) |
+| access_b_in_group1 | the access device of b drawn in the group 1 row of one cell | the tile's seu_no_flip, through the drain groups that the layout script reads back |
 
-The rest of the 6,573 s went to the two fault runs, signoff's own checks (DRC, LVS, extraction)
-and the build. The power bench is composed from a window of its eight lookups and a window of idle
-clocking; `make power-long` runs the full 8.5 us timeline, which gave 5.950 uW against 5.978 uW
-for the composed deck on the schematic before the tiles (periphery notes).
+The flow's encoder netlist made the search 0.2 to 0.6 ns slower than the Yosys netlist used
+before (1.439 ns at tt and 2.324 ns at ss in the run on 0dda7a8), because the flow's own mapping is
+slower from ematch to the register inputs (1.83 ns at the slow corner in OpenSTA, against about
+1.15 ns) and adds a clock tree (encoder notes).
+
+Run time of each bench in the run on 3394410, as each ngspice run recorded it (`rusage`; one thread
+with a core of its own, so about its CPU time):
+
+| Bench | Runs | CPU |
+|---|---|---|
+| search | 5 | 2,476 s |
+| macro | 5 | 2,120 s |
+| macro_full | 1 | 582 s |
+| model | 4 of 5 (ss failed there) | 570 s |
+| power | 1 | 429 s |
+| energy | 1 | 273 s |
+| leakage | 2 | 258 s |
+| write | 80 | 207 s |
+| seu | 5 | 74 s |
+| glitch | 5 | 53 s |
+| tile_seu | 3 | 52 s |
+
+
+The rest went to the fault runs, signoff's own checks (DRC, LVS, extraction) and the build, the
+encoder's flow among it (about 75 s). The power bench is composed from a window of its eight
+lookups and a window of idle clocking; `make power-long` runs the full 8.5 us timeline, which
+gave 5.950 uW against 5.978 uW for the composed deck on the schematic before the tiles
+(periphery notes).
 
 Three check decks without a row of their own sit in the macro's configuration, and `signoff run`
 does not run them, since no row names them: decoder (word-line timing, the address setup the
 decoder needs, and the hold), sldrv (the skew of sl against slb) and encoder_check (the
-synthesised encoder on extracted kit cells). Their figures are in the design notes under
+encoder netlist on extracted kit cells). Their figures are in the design notes under
 doc/notes/, and `make bench-NAME` runs them.
 
 The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
@@ -107,7 +116,7 @@ at ss and fs, and 0.55 ns of hold at ss (decoder check deck, `signoff sim` runs)
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog and the SKY130 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Icarus Verilog and the SKY130 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 On a fresh machine, these two commands set up and run the main job, and pass the tests:
 
@@ -127,6 +136,7 @@ make test
 | `make converge` | search, write and seu with gear integration and a five times finer step, against the sign-off settings |
 | `make crossings` | each block's shortest bench at ss 105 C, ff 1.62 V and ff -40 C, and the function deck at ss 105 C |
 | `make tile-png` | doc/sigtag_tile.png from the drawn tile's GDS, with KLayout's Python |
+| `make plots PLOT_BUILD=DIR` | the datasheet's lookup and strike plots from the runs under DIR (a CI clone's build folder); it installs matplotlib into a virtual environment under build/ |
 
 ## Layout of the tree
 
@@ -135,10 +145,11 @@ make test
 | cells/ | xschem leaf cells: the match cell and the periphery gates |
 | spice/ | hand-written SPICE above the leaves, the tile's LVS reference, and the generated array and top netlists |
 | layout/ | the Magic Tcl script of the 2 x 4 tile, which also reads its drain groups back from the drawn geometry, and the tile's picture script |
-| rtl/, synth/ | the encoder in SystemVerilog, the reference function of the macro's model, and the encoder's Yosys script |
-| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder, search-line driver and encoder check decks, and benches/encoder_sim/ the encoder's Icarus benches. The seu, glitch and tile_seu decks are generated into build/strikes/ by tools/strike_decks.py |
+| rtl/ | the encoder in SystemVerilog, the macro's timed model (rtl/sigtag_model.sv) and its reference function of a lookup |
+| flow/encoder/ | the encoder's settings, constraints and scripts for the stock OpenROAD flow, which `make encoder` runs into build/flow |
+| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder, search-line driver and encoder check decks, benches/encoder_sim/ the encoder's Icarus benches, and benches/model/ the model bench's block decks and its Icarus bench. The seu, glitch and tile_seu decks are generated into build/strikes/ by tools/strike_decks.py |
 | tools/ | stimulus and strike-deck generation and the bench measures, with tests in tests/ |
 | tests/cases/ | the scenarios of the whole-macro benches |
 | tests/faults/ | the patches of the planted faults |
 | signoff/ | the two configurations (macro and tile), the copies of the locked limits and the pending list |
-| doc/ | the design review table, the tile's picture, and doc/notes/ with one design note per block |
+| doc/ | the datasheet with its plots, the design review table, the tile's picture, and doc/notes/ with one design note per block and one on the model |

@@ -1,0 +1,272 @@
+# sigtag datasheet
+
+sigtag is a radiation-hardened tag-match macro of 16 entries by 16 bits for the fully associative
+TLB of a processor, on SKY130. It compares a 16-bit search key with all 16 stored tags at once and
+registers whether a valid entry matched (hit), the lowest matching index (hit_index) and whether
+more than one matched (multi_hit). Every bit is an STG DICE cell: a dual-interlocked latch whose
+transistors are split into two groups placed several microns apart, so that the charge one
+particle leaves in one group cannot flip the cell. The match element of each bit is a pair of
+tristate inverters built into the same two groups. The macro runs from one supply of 1.62 to
+1.98 V over -40 to 105 C, has no trim, and draws a few microwatts at 1 MHz of lookups.
+
+## Use in a TLB
+
+In a TLB we keep the virtual page tags in sigtag and the translations in an ordinary RAM of 16
+words. On each lookup the TLB controller puts the virtual page number on key, raises search for
+one cycle and reads hit and hit_index after the next rising clk edge. hit_index then addresses the
+translation RAM, and a miss starts a page-table walk. The controller holds one valid flag per
+entry and presents them on valid[15:0], so an entry that is invalid (after a flush, at power-up,
+or while it is refilled) never hits. A refill writes the new tag into the victim entry with one
+wen pulse while the controller holds that entry's valid low.
+
+multi_hit should never be set in a correct TLB. The encoder still returns the lowest matching
+index, so the macro behaves deterministically, and the controller can treat multi_hit as a
+machine-check condition or flush the duplicates.
+
+Tags are never read back. A struck cell that recovers needs no scrubbing. A flip needs a strike
+on both groups of one cell at once with tens of fC each (see Radiation hardening), and the
+controller can repair it by rewriting the entry from its page tables.
+
+## Function
+
+| Operation | What the macro does |
+|---|---|
+| Lookup | key is compared with every entry. An entry matches when all 16 bits are equal and its valid flag is high. At the rising clk edge with search high, the registers take hit, the lowest matching index and multi_hit. With no match, hit and hit_index read 0. |
+| Search low | clk is gated off the registers, which keep the last result. |
+| Write | While wen is high, the word line of entry waddr is open and the entry takes wdata. |
+| Reset | rst_n low clears hit, hit_index and multi_hit at once. The stored tags are not reset. |
+| Power-up | The tags are undefined. The controller must hold valid low for every entry until it is written. |
+
+The encoder captures a lookup only where search is high at a rising clk edge, through the kit's
+integrated clock gate. The clock may therefore run free at 50 MHz while the registers draw
+current only on lookups.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| key[15:0] | input | Search key, full CMOS levels |
+| valid[15:0] | input | Entry valid flags, from the TLB controller |
+| search | input | Lookup strobe: the rising clk edge that sees it high captures the result |
+| clk | input | Clock, up to 50 MHz, may run free |
+| rst_n | input | Asynchronous reset of the result registers, active low |
+| wdata[15:0] | input | Write data |
+| waddr[3:0] | input | Entry to write |
+| wen | input | Write enable, active high |
+| hit | output | Registered: at least one valid entry matched |
+| hit_index[3:0] | output | Registered: lowest valid matching entry, 0 on a miss |
+| multi_hit | output | Registered: two or more valid entries matched |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Timing
+
+All times are at the pins, at every corner of the supply and temperature range.
+
+| Parameter | Min | Max | Unit | Notes |
+|---|---|---|---|---|
+| clk period | 20 | | ns | 50 MHz |
+| key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 2.943 ns (search bench, ss) |
+| key hold after the capturing clk edge | 2 | | ns | as run in every transistor bench |
+| search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
+| search hold after the capturing clk edge | 2 | | ns | |
+| valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
+| waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, ss) |
+| waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.55 ns (decoder check deck, ss) |
+| wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns |
+| rst_n low after power-up | 4 | | ns | as run in every bench; rst_n is released 6 ns before the first clk edge |
+
+The macro writes back to back: a write may follow a write at once, and a lookup may follow a write
+as soon as the write's hold is over (the function bench writes entry 4 right after entry 3 and
+then finds entry 3's new tag).
+
+## Figures
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2ea61bf, in which
+`signoff run` judged the transistor benches, the model bench and the encoder's flow against the
+specification. Its Source column says what each figure rests on:
+
+- extracted: the transistor bench simulates the drawn tile from its extraction where the figure
+  is made (the critical entries 14 and 15, bits 0 to 3 of every entry, and the struck cell), with
+  the rest of the array as the schematic with estimated wire loads;
+- schematic: the transistor bench simulates the schematic alone;
+- model: the timed model, with parameters characterised at the same corner in the same run.
+
+Every bench simulates the encoder from the flow's routed netlist with the kit cells extracted from
+their layouts.
+
+### Specification rows
+
+| Figure | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| lookups right after back-to-back writes (function) | at least 16 of 17 | 17 | 17 | 17 | 17 | 17 | extracted |
+| lookups of all 16 entries at 50 MHz (function_typical) | at least 20 | 20 | | | | | extracted |
+| search delay, key to register inputs plus setup (ns) | at most 5 | 1.767 | 2.943 | 1.309 | 2.599 | 2.213 | extracted |
+| search energy, 16 random keys with one hit (pJ a lookup) | at most 8 | 5.928 | | | | | extracted |
+| average power, 1 MHz lookups, clk at 50 MHz (uW) | at most 10 | 6.890 | | | | | extracted |
+| array retention leakage (nA) | at most 200 at tt | 69.43 | | 24,357 | | | extracted |
+| upsets after 150 fC on one group | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| recovery after 150 fC on one group (ns) | at most 2 | 0.906 | 1.215 | 0.739 | 1.277 | 0.878 | extracted |
+| write time, worst of 40 mismatch samples (ns) | at most 5 | | 0.296 | | | 0.219 | schematic |
+| glitch at the entry's match output after 50 fC (ns, stretch) | at most 0.8 | 0.523 | 1.011 | 0 | 0.931 | 0.630 | extracted |
+| model search delay against the extracted path (%) | at most 15 | 1.52 | | | | | model and extracted |
+| model strike cases that behave otherwise | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| encoder setup slack at 50 MHz, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.97 | | | | | flow |
+| encoder hold slack (ns) | at least 0 | 0.47 | | | | | flow |
+| encoder detailed-routing violations | 0 | 0 | | | | | flow |
+| encoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | | Icarus, source and flow netlist |
+
+The leakage at ff (105 C) is the specification's stretch figure of 2,000 nA and is not met. The
+kit's off current rises about 3,600 times from tt to ff, and no leakage design work has been done
+yet. The glitch width is a stretch figure too, met at tt, ff and fs and missed at ss and sf. A
+glitch at the match output reaches the registers only where it overlaps the setup and hold
+window of a capturing edge.
+
+The drawn tile alone (its own sign-off in the same run): zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and no upset of its 32 cells
+under 150 fC on either group at tt, ss and ff. It measures 27.18 x 25.515 um (693.50 um2), and the
+drains of a cell's two groups lie at least 7.78 um apart.
+
+### Model figures
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| search delay over the search case set (ns) | 1.766 | 3.009 | 1.299 | 2.653 | 2.191 |
+| energy a lookup over the energy case set, clocking and leakage included (pJ) | 7.93 | 6.25 | 12.35 | 6.16 | 7.52 |
+| array leakage, 256 cells (nA) | 56.9 | 4.2 | 18,429 | 4.1 | 11,333 |
+| energy of one write (pJ) | 3.81 | 2.98 | 5.12 | 2.79 | 3.28 |
+
+The model's energy is higher than the transistor figure (7.93 against 5.93 pJ at tt) because it
+charges every key bit toggle with a whole column's energy, in which the match nodes of all 16
+cells move. The model's leakage counts the cells alone and leaves out the drivers and the encoder.
+
+## Search delay
+
+The search delay runs from the key pin to the last move of the encoder's register inputs, plus
+the register setup. The model times every lookup as the sum of its blocks, each characterised on
+its own transistor bench with its real load at the corner (the model bench's block deck):
+the search-line driver for the key edge, the tristate XOR of the cell, the match tree (NAND4,
+NOR4 and buffer) and the encoder. A miss-to-hit lookup takes the rising edges of the XOR and the
+tree, and a hit-to-miss lookup the falling ones.
+
+| Corner | search-line driver, key rise / fall | XOR, match rise / fall | tree, ematch rise / fall | encoder | setup | model search delay | transistor search delay |
+|---|---|---|---|---|---|---|---|
+| tt | 0.178 / 0.170 | 0.238 / 0.197 | 0.403 / 0.557 | 0.732 | 0.102 | 1.766 | 1.767 |
+| ss | 0.284 / 0.257 | 0.380 / 0.303 | 0.672 / 0.890 | 1.338 | 0.194 | 3.009 | 2.943 |
+| ff | 0.141 / 0.139 | 0.179 / 0.156 | 0.288 / 0.409 | 0.530 | 0.063 | 1.299 | 1.309 |
+| sf | 0.261 / 0.245 | 0.401 / 0.193 | 0.525 / 0.746 | 1.210 | 0.243 | 2.653 | 2.599 |
+| fs | 0.212 / 0.195 | 0.238 / 0.316 | 0.554 / 0.683 | 0.864 | 0.116 | 2.191 | 2.213 |
+
+The model uses the worst block figure for every lookup, so it overestimates the faster lookups.
+At tt the model bench also simulates the extracted transistor path of entries 14 and 15 over
+nine lookups of the search case set. The worst lookup takes 1.740 ns there and 1.766 ns
+in the model, 1.52% apart (the specification allows 15%). Lookup by lookup the model reads 1.5%
+to 42% above the transistors. The largest gap is the key ff00 after 00ff, where all 16 inputs of
+entry 15's tree fall together and the tree switches faster than for the one slowest input that
+the model charges.
+
+## Radiation hardening
+
+A particle strike is modelled as a double-exponential current (5 ps rise, 150 ps fall) on the
+struck drain, toward the other rail. A strike on one group of a cell can move only one node of
+each pair that holds the same level, and the other group restores it. With 150 fC on both
+movable drains of one group, no cell flips at any corner and all four nodes are back within 10%
+of their rails in at most 1.277 ns (sf, seu bench, extracted tile).
+
+A cell can flip only when both groups are struck at once. The table lists, for each corner and
+stored value, the node pairs whose simultaneous strike flips the cell and the least charge on each
+node that did so, from the model bench's bisection on one cell (schematic, seven steps between
+10 and 1500 fC, so each figure lies within 4% above the true threshold). "held at" is the
+largest charge that left the cell intact. Nodes a and c hold the stored bit, b and d its
+complement. Group 1 can move a and whichever of b and d is reached through its drains, group 2
+c and the other.
+
+| Corner | stored bit (a, c) | nodes struck (group 1, group 2) | flips at (fC) | held at (fC) |
+|---|---|---|---|---|
+| tt | 0 | a, c | 79.6 | 76.6 |
+| tt | 0 | a, b | 15.4 | 14.8 |
+| tt | 0 | d, c | 15.4 | 14.8 |
+| tt | 0 | d, b | 21.0 | 20.2 |
+| tt | 1 | a, c | 21.0 | 20.2 |
+| tt | 1 | a, d | 15.4 | 14.8 |
+| tt | 1 | b, c | 15.4 | 14.8 |
+| tt | 1 | b, d | 79.6 | 76.6 |
+| ss | 0 | a, c | 70.8 | 68.1 |
+| ss | 0 | a, b | 10.0 | below 10 |
+| ss | 0 | d, c | 10.0 | below 10 |
+| ss | 0 | d, b | 16.0 | 15.4 |
+| ss | 1 | a, c | 16.0 | 15.4 |
+| ss | 1 | a, d | 10.0 | below 10 |
+| ss | 1 | b, c | 10.0 | below 10 |
+| ss | 1 | b, d | 70.8 | 68.1 |
+| ff | 0 | a, c | 89.5 | 86.1 |
+| ff | 0 | a, b | 22.8 | 21.9 |
+| ff | 0 | d, c | 23.7 | 22.8 |
+| ff | 0 | d, b | 29.9 | 28.8 |
+| ff | 1 | a, c | 29.9 | 28.8 |
+| ff | 1 | a, d | 23.7 | 22.8 |
+| ff | 1 | b, c | 22.8 | 21.9 |
+| ff | 1 | b, d | 89.5 | 86.1 |
+| sf | 0 | a, c | 82.8 | 79.6 |
+| sf | 0 | a, b | 10.0 | below 10 |
+| sf | 0 | d, c | 10.0 | below 10 |
+| sf | 0 | d, b | 14.8 | 14.2 |
+| sf | 1 | a, c | 14.8 | 14.2 |
+| sf | 1 | a, d | 10.0 | below 10 |
+| sf | 1 | b, c | 10.0 | below 10 |
+| sf | 1 | b, d | 82.8 | 79.6 |
+| fs | 0 | a, c | 56.0 | 53.8 |
+| fs | 0 | a, b | 13.2 | 12.6 |
+| fs | 0 | d, c | 13.2 | 12.6 |
+| fs | 0 | d, b | 20.2 | 19.5 |
+| fs | 1 | a, c | 19.5 | 18.7 |
+| fs | 1 | a, d | 13.2 | 12.6 |
+| fs | 1 | b, c | 12.6 | 12.2 |
+| fs | 1 | b, d | 56.0 | 53.8 |
+
+One group struck alone, at the same corners:
+
+| Corner | stored bit | group | flips at (fC) | recovery after 150 fC (ns) |
+|---|---|---|---|---|
+| tt | 0 | 1 (a, d) | none up to 1500 | 0.638 |
+| tt | 0 | 2 (c, b) | none up to 1500 | 0.635 |
+| tt | 1 | 1 (a, b) | none up to 1500 | 0.639 |
+| tt | 1 | 2 (c, d) | none up to 1500 | 0.634 |
+| ss | 0 | 1 (a, d) | none up to 1500 | 0.779 |
+| ss | 0 | 2 (c, b) | none up to 1500 | 0.775 |
+| ss | 1 | 1 (a, b) | none up to 1500 | 0.787 |
+| ss | 1 | 2 (c, d) | none up to 1500 | 0.770 |
+| ff | 0 | 1 (a, d) | none up to 1500 | 0.555 |
+| ff | 0 | 2 (c, b) | none up to 1500 | 0.552 |
+| ff | 1 | 1 (a, b) | none up to 1500 | 0.555 |
+| ff | 1 | 2 (c, d) | none up to 1500 | 0.552 |
+| sf | 0 | 1 (a, d) | none up to 1500 | 0.798 |
+| sf | 0 | 2 (c, b) | none up to 1500 | 0.795 |
+| sf | 1 | 1 (a, b) | none up to 1500 | 0.805 |
+| sf | 1 | 2 (c, d) | none up to 1500 | 0.791 |
+| fs | 0 | 1 (a, d) | none up to 1500 | 0.644 |
+| fs | 0 | 2 (c, b) | none up to 1500 | 0.640 |
+| fs | 1 | 1 (a, b) | none up to 1500 | 0.645 |
+| fs | 1 | 2 (c, d) | none up to 1500 | 0.640 |
+
+The model takes these charges as its critical charges: a strike on both groups of a listed pair
+at or above the charge flips the model's cell, and a strike on one group recovers after the
+group's recovery time. The model bench checks 24 to 28 such cases at every corner against the
+transistor verdicts and the specification, with no errors.
+
+## Plots
+
+![Lookup](sigtag_lookup.png)
+
+One lookup of the search bench at tt (bit 0 alone moves entry 15 from miss to hit), with the
+extracted tiles. Drawn by `make plots` (tools/plots.py) from the run named above.
+
+![Strike](sigtag_strike.png)
+
+150 fC on both movable drains of group 1, at tt and at sf (the slowest recovery; dashed, the 2 ns
+limit), seu bench on
+the extracted tile. Drawn by `make plots` (tools/plots.py) from the run named above.
+
+![Tile](sigtag_tile.png)
+
+The drawn tile of 2 entries by 4 bits (27.18 x 25.515 um). Drawn by `make tile-png`
+(layout/tile_png.py) from the tile's GDS.
