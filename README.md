@@ -20,12 +20,11 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 2ea61bf on this
-8-core machine. In `signoff run -j 3 signoff/sigtag.toml` every one of the 16 spec items passed. The
-run's fault stage, the tile's configuration and the tests had not finished when these documents
-were written, so its verdict, wall time and CPU time are not recorded here. The previous run, on
-3394410 (the same benches but a model timing deck that failed at ss), took 53 minutes and
-8,554 s of CPU (user and system time of everything it ran), and there the tile ended in SIGNOFF PASS
-and the faults nb_gated_by_a and access_b_in_group1 were caught. The datasheet (doc/datasheet.md) gives the same figures for a user of the
+8-core machine. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF PASS
+(spec 16 of 16, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
+fault caught). The whole of `.ci/run`, build and 140 tests included, took 60 minutes and 9,190 s
+of CPU, over the budget of 9,000 s (pending row ci_cpu_budget). The bench times below are from
+the run on 3394410, whose benches were the same but whose model bench failed at ss. The datasheet (doc/datasheet.md) gives the same figures for a user of the
 macro.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
