@@ -17,7 +17,7 @@ LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: help all netlists generated encoder stimulus layout strikes tile-png test signoff converge crossings \
-        power-long plots clean
+        power-long plots model-energy clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -35,6 +35,7 @@ help:
 	@echo "make signoff         signoff run on $(CONFIG)"
 	@echo "make converge        search, write and seu with gear and a finer step, against the sign-off settings"
 	@echo "make crossings       each block's shortest bench at the corner crossings, and macro slow and hot"
+	@echo "make model-energy    the model's energy and leakage against the energy and leakage decks at tt"
 
 all: netlists generated encoder stimulus layout strikes
 
@@ -206,3 +207,23 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# the model's energy per lookup and array leakage against the transistor decks at tt; each figure
+# is read from its run's log, and a missing one fails
+MODEL_ENERGY := $(BUILD)/signoff/model_energy
+
+model-energy: all
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_ENERGY)/model
+	signoff sim $(CONFIG) energy --corner tt --out $(MODEL_ENERGY)/energy
+	signoff sim $(CONFIG) leakage --corner tt --out $(MODEL_ENERGY)/leakage
+	@model_pj=$$(sed -n 's/^energy_per_lookup_pj = //p' $(MODEL_ENERGY)/model/spec/model/tt/command.log); \
+	model_na=$$(sed -n 's/^array_leakage_na = //p' $(MODEL_ENERGY)/model/spec/model/tt/command.log); \
+	deck_pj=$$(sed -n 's/^search_pj = //p' $(MODEL_ENERGY)/energy/spec/energy/tt/run.log); \
+	deck_na=$$(sed -n 's/^array_na = //p' $(MODEL_ENERGY)/leakage/spec/leakage/tt/run.log); \
+	for figure in "$$model_pj" "$$model_na" "$$deck_pj" "$$deck_na"; do \
+	    [ -n "$$figure" ] || { echo "model-energy: a figure is missing from the runs"; exit 1; }; \
+	done; \
+	awk -v mp="$$model_pj" -v dp="$$deck_pj" -v mn="$$model_na" -v dn="$$deck_na" 'BEGIN { \
+	    printf "energy per lookup: model %.3f pJ, transistors %.3f pJ, error %.1f%%\n", mp, dp, (mp - dp) / dp * 100; \
+	    printf "array leakage: model %.2f nA, transistors %.2f nA, error %.1f%%\n", mn, dn, (mn - dn) / dn * 100 }' \
+	    | tee $(MODEL_ENERGY)/errors.txt

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: characterise the blocks at this corner, run the model on the search and strike
+"""Model bench: characterise the blocks at this corner, run the model on the search and energy
 cases, and at tt compare its search delay with the extracted transistor search path.
 
 signoff runs it once per corner in SIGNOFF_DIR, which holds header.spice (models and corner) and
@@ -15,7 +15,7 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from model_cases import CaseError, events, model_parameters, read_figures, strike_cases  # noqa: E402
+from model_cases import CaseError, events, model_parameters, read_figures  # noqa: E402
 from stimulus import Scenario, ScenarioError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,9 +24,11 @@ MODEL_SOURCES = ("rtl/sigtag_model_pkg.sv", "rtl/sigtag_model.sv", "benches/mode
 SEARCH_CASES = ROOT / "tests" / "cases" / "search.txt"
 PATH_CASES = ROOT / "tests" / "cases" / "model_path.txt"
 ENERGY_CASES = ROOT / "tests" / "cases" / "energy.txt"
+ENERGY_STIMULUS = ROOT / "build" / "stim" / "energy.inc"
+WINDOW_LINE = re.compile(r"^\.csparam (window_start|window_stop|lookups)=([0-9.eE+-]+)$", re.M)
 LOOKUP_LINE = re.compile(r"^lookup (\d+) delay_ns (-?[0-9.]+)$", re.M)
 PATH_LINE = re.compile(r"^path_lookup(\d+)_ns = ([0-9.eE+-]+)$", re.M)
-PARAMETER_UNITS = ("_ns", "_pj", "_na", "_fc", "_flipped", "_runs")
+PARAMETER_UNITS = ("_ns", "_pj", "_na")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
@@ -110,7 +112,7 @@ def main():
 
     # block characterisation
     figures = {}
-    decks = ["timing", "strike"] + (["path"] if corner == "tt" else [])
+    decks = ["timing"] + (["path"] if corner == "tt" else [])
     for deck in decks:
         found = run_deck(deck, folder)
         record = ELAPSED.search((folder / f"rusage_{deck}.txt").read_text()
@@ -125,10 +127,9 @@ def main():
     figures["vdd"] = float(os.environ["SIGNOFF_VDD"])
     try:
         (folder / "params.txt").write_text(model_parameters(figures))
-        (folder / "strikes.txt").write_text(strike_cases(figures))
     except CaseError as error:
         raise BenchError(str(error)) from None
-    # the block parameters and strike figures; the decks' own measure lines are left in their logs
+    # the block parameters; the decks' own measure lines are left in their logs
     for name, value in sorted(figures.items()):
         if name.endswith(PARAMETER_UNITS) and not name.startswith("path_"):
             print(f"{name} = {value:g}")
@@ -145,30 +146,30 @@ def main():
     search = run_model(folder, [params, f"+events={folder / 'search.events'}"])
     (folder / "model_search.log").write_text(search)
     search_figures = read_figures(search)
-    for name in ("lookup_failures", "setup_violations", "write_violations"):
+    for name in ("lookup_failures", "unknown_lookups", "pin_violations", "setup_violations",
+                 "write_violations"):
         if search_figures.get(name) != 0:
             raise BenchError(f"the model's search run gave {name} = {search_figures.get(name)}")
     print(f"search_delay_ns = {search_figures['search_delay_ns']:.4f}")
 
-    energy_scenario = write_events(ENERGY_CASES, folder / "energy.events")
-    energy = run_model(folder, [params, f"+events={folder / 'energy.events'}"])
+    # energy over the transistor bench's own window and lookups, read from its stimulus
+    window = dict(WINDOW_LINE.findall(ENERGY_STIMULUS.read_text())) if ENERGY_STIMULUS.is_file() else {}
+    if set(window) != {"window_start", "window_stop", "lookups"}:
+        raise BenchError(f"{ENERGY_STIMULUS} gives no energy window (run make stimulus)")
+    write_events(ENERGY_CASES, folder / "energy.events")
+    energy = run_model(folder, [params, f"+events={folder / 'energy.events'}",
+                                f"+energy_from_ns={float(window['window_start']) * 1e9:.3f}",
+                                f"+energy_to_ns={float(window['window_stop']) * 1e9:.3f}"])
     (folder / "model_energy.log").write_text(energy)
     energy_figures = read_figures(energy)
-    if energy_figures.get("lookup_failures") != 0:
-        raise BenchError("the model's energy run failed a lookup")
-    # the whole run's energy, leakage and idle clocking included, over its lookups
-    print(f"energy_per_lookup_pj = {energy_figures['energy_pj'] / len(energy_scenario.lookups):.4f}")
-
-    strikes = run_model(folder, [params, f"+strikes={folder / 'strikes.txt'}"])
-    (folder / "model_strikes.log").write_text(strikes)
-    for line in strikes.splitlines():
-        if line.startswith("FAIL"):
-            print(line)
-    strike_figures = read_figures(strikes)
-    if not strike_figures.get("strike_cases"):
-        raise BenchError("the model ran no strike case")
-    print(f"strike_cases = {strike_figures['strike_cases']:.0f}")
-    print(f"strike_errors = {strike_figures['strike_errors']:.0f}")
+    for name in ("lookup_failures", "unknown_lookups"):
+        if energy_figures.get(name) != 0:
+            raise BenchError(f"the model's energy run gave {name} = {energy_figures.get(name)}")
+    for name in ("energy_window_pj", "leakage_na"):
+        if name not in energy_figures:
+            raise BenchError(f"the model's energy run printed no {name}")
+    print(f"energy_per_lookup_pj = {energy_figures['energy_window_pj'] / float(window['lookups']):.4f}")
+    print(f"leakage_na = {energy_figures['leakage_na']:.3f}")
 
     # agreement with the extracted transistor search path
     if corner == "tt":

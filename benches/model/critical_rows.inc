@@ -6,7 +6,7 @@
 * held low and the bit lines hold wdata low, as between writes. Every match node goes to its entry's
 * match tree, whose ematch carries its 50 um route (10 fF) to the encoder outside.
 .subckt critical_rows key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2
-+ key1 key0 ematch15 ematch14 vdd_col vdd_cell vdd_tree vdd_pins vss
++ key1 key0 ematch15 ematch14 vdd_col vdd_cell vdd_tree15 vdd_tree14 vdd_pins vss
 
 * search-line drivers
 xsldrv15 key15 sl15 slb15 vdd_col vss sigtag_sldrv
@@ -159,11 +159,11 @@ xtile_e14_b12 wl15 wl14 bl15 bl14 bl13 bl12 blb15 blb14 blb13 blb12 sl15 sl14 sl
 + slb14 slb13 slb12 match_e15_b15 match_e15_b14 match_e15_b13 match_e15_b12 match_e14_b15
 + match_e14_b14 match_e14_b13 match_e14_b12 vdd_cell vss sigtag_tile
 
-* match trees
+* match trees, each on its own supply so that a tree whose ematch stays put can be read alone
 xtree_e15 match_e15_b15 match_e15_b14 match_e15_b13 match_e15_b12 match_e15_b11 match_e15_b10 match_e15_b9 match_e15_b8
-+ match_e15_b7 match_e15_b6 match_e15_b5 match_e15_b4 match_e15_b3 match_e15_b2 match_e15_b1 match_e15_b0 ematch15 vdd_tree vss sigtag_matchtree
++ match_e15_b7 match_e15_b6 match_e15_b5 match_e15_b4 match_e15_b3 match_e15_b2 match_e15_b1 match_e15_b0 ematch15 vdd_tree15 vss sigtag_matchtree
 cematch_e15 ematch15 vss 10f
 xtree_e14 match_e14_b15 match_e14_b14 match_e14_b13 match_e14_b12 match_e14_b11 match_e14_b10 match_e14_b9 match_e14_b8
-+ match_e14_b7 match_e14_b6 match_e14_b5 match_e14_b4 match_e14_b3 match_e14_b2 match_e14_b1 match_e14_b0 ematch14 vdd_tree vss sigtag_matchtree
++ match_e14_b7 match_e14_b6 match_e14_b5 match_e14_b4 match_e14_b3 match_e14_b2 match_e14_b1 match_e14_b0 ematch14 vdd_tree14 vss sigtag_matchtree
 cematch_e14 ematch14 vss 10f
 .ends critical_rows

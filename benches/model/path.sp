@@ -13,7 +13,7 @@ vcore vdd 0 {vdd}
 
 * Critical rows
 xrows key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2 key1 key0
-+ ematch15 ematch14 vdd vdd vdd vdd_pins 0 critical_rows
++ ematch15 ematch14 vdd vdd vdd vdd vdd_pins 0 critical_rows
 
 * Encoder, the other 14 match lines held low
 xematch_low 0 0 0 vdd vdd ematch_low sky130_fd_sc_hd__buf_2

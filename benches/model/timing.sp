@@ -11,7 +11,8 @@ sigtag model: block delays, energies and leakage at one corner
 vpins vdd_pins 0 {vdd}
 vcol vdd_col 0 {vdd}
 vcell vdd_cell 0 {vdd}
-vtree vdd_tree 0 {vdd}
+vtree15 vdd_tree15 0 {vdd}
+vtree14 vdd_tree14 0 {vdd}
 venc vdd_enc 0 {vdd}
 
 * Key toggles
@@ -54,7 +55,7 @@ xkey_pin0 src_key0 0 0 vdd_pins vdd_pins key0 sky130_fd_sc_hd__buf_2
 
 * Critical rows
 xrows key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2 key1 key0
-+ ematch15 ematch14 vdd_col vdd_cell vdd_tree vdd_pins 0 critical_rows
++ ematch15 ematch14 vdd_col vdd_cell vdd_tree15 vdd_tree14 vdd_pins 0 critical_rows
 
 * presets: entry 15 holds 00ff and entry 14 ff00, so every bit differs between the two
 .ic v(xrows.xtile_e14_b12.xe1_b3_a)=0 v(xrows.xtile_e14_b12.xe1_b3_c)=0 v(xrows.xtile_e14_b12.xe1_b3_b)={vdd} v(xrows.xtile_e14_b12.xe1_b3_d)={vdd}
@@ -102,10 +103,12 @@ cematch0 ematch0 0 10f
 xematch_low 0 0 0 vdd_pins vdd_pins ematch_low sky130_fd_sc_hd__buf_2
 xvalid_high vdd_pins 0 0 vdd_pins vdd_pins valid sky130_fd_sc_hd__buf_2
 
-* The clock stays low until the captured lookup: it rises at 120 ns with search high and at
-* 140 ns with search low.
-vclk src_clk 0 pwl(0 0 120n 0 120.1n {vdd} 130n {vdd} 130.1n 0 140n 0 140.1n {vdd} 150n {vdd} 150.1n 0)
-vsearch src_search 0 pwl(0 {vdd} 132n {vdd} 132.1n 0)
+* The clock stays low until the captured lookup. It rises at 120 ns with search high, where the
+* hit at 15 moves five outputs, at 140 ns with search low, and at 160 ns with search high again
+* and the same key, a capture that moves nothing.
+vclk src_clk 0 pwl(0 0 120n 0 120.1n {vdd} 130n {vdd} 130.1n 0 140n 0 140.1n {vdd} 150n {vdd} 150.1n 0
++ 160n 0 160.1n {vdd} 170n {vdd} 170.1n 0)
+vsearch src_search 0 pwl(0 {vdd} 132n {vdd} 132.1n 0 153n 0 153.1n {vdd})
 vrst_n src_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 xclk_pin src_clk 0 0 vdd_pins vdd_pins clk sky130_fd_sc_hd__buf_2
 xsearch_pin src_search 0 0 vdd_pins vdd_pins search sky130_fd_sc_hd__buf_2
@@ -145,12 +148,13 @@ xload_multi_hit multi_hit 0 0 vdd_pins vdd_pins multi_hit_b sky130_fd_sc_hd__inv
 .save v(xrows.match_e14_b3) v(xrows.match_e14_b2) v(xrows.match_e14_b1) v(xrows.match_e14_b0)
 .save v(xenc.hit_next) v(xenc.multi_next) v(xenc.index_next3) v(xenc.index_next2)
 .save v(xenc.index_next1) v(xenc.index_next0)
-.save i(vcol) i(vcell) i(vtree) i(venc)
+.save i(vcol) i(vcell) i(vtree15) i(vtree14) i(venc)
+.save v(hit) v(hit_index3) v(hit_index2) v(hit_index1) v(hit_index0) v(multi_hit)
 
 
 .control
 set num_threads=1
-tran 0.1n 155n 0 2n
+tran 0.1n 176n 0 2n
 
 let supply = v(vdd_pins)[0]
 let half = supply / 2
@@ -289,25 +293,64 @@ end
 * Column: the bit 0 flip (3.9 to 6.4 ns) and its return (6.4 to 8.9 ns). The driver's supply
 * carries both lines and the lumped gates. The tile's supply carries the match nodes of the two
 * bit 0 cells and the tile's share of the lines, and is counted once for each of the eight tiles
-* of a column. The encoder's captured lookup runs from 114 to 134 ns and its idle cycle from 134
-* to 154 ns.
+* of a column. In the same window entry 14's match node toggles twice with its ematch held low
+* (match), while entry 15's moves ematch15 and the encoder's logic behind it (ematch).
+* Captures: 119 to 134 ns moves five outputs, 156 to 176 ns none; the idle cycle is 134 to 152 ns.
+* The captured windows start after the encoder has settled on the key edge at 115 ns.
 let q_col = integ(-i(vcol))
 let q_cell = integ(-i(vcell))
-let q_tree = integ(-i(vtree))
+let q_tree15 = integ(-i(vtree15))
+let q_tree14 = integ(-i(vtree14))
 let q_enc = integ(-i(venc))
 meas tran col_begin find q_col at=3.9n
 meas tran col_end find q_col at=8.9n
 meas tran cell_begin find q_cell at=3.9n
 meas tran cell_end find q_cell at=8.9n
-meas tran tree_begin find q_tree at=3.9n
-meas tran tree_end find q_tree at=8.9n
-meas tran enc_begin find q_enc at=114n
-meas tran enc_middle find q_enc at=134n
-meas tran enc_end find q_enc at=154n
+meas tran tree15_begin find q_tree15 at=3.9n
+meas tran tree15_end find q_tree15 at=8.9n
+meas tran tree14_begin find q_tree14 at=3.9n
+meas tran tree14_end find q_tree14 at=8.9n
+meas tran enc_toggle_begin find q_enc at=3.9n
+meas tran enc_toggle_end find q_enc at=8.9n
+meas tran enc_capture_begin find q_enc at=119n
+meas tran enc_capture_end find q_enc at=134n
+meas tran enc_idle_end find q_enc at=152n
+meas tran enc_still_begin find q_enc at=156n
+meas tran enc_still_end find q_enc at=176n
 let column_pj = supply * ((col_end - col_begin) + 8 * (cell_end - cell_begin)) / 2 * 1e12
-let ematch_pj = supply * (tree_end - tree_begin) / 2 * 1e12
-let capture_pj = supply * (enc_middle - enc_begin) * 1e12
-let idle_clock_pj = supply * (enc_end - enc_middle) * 1e12
+let match_pj = supply * (tree14_end - tree14_begin) / 2 * 1e12
+let ematch_pj = supply * ((tree15_end - tree15_begin) + (enc_toggle_end - enc_toggle_begin)) / 2 * 1e12 - match_pj
+let capture_clock_pj = supply * (enc_still_end - enc_still_begin) * 1e12
+let capture_output_pj = (supply * (enc_capture_end - enc_capture_begin) * 1e12 - capture_clock_pj) / 5
+let idle_clock_pj = supply * (enc_idle_end - enc_capture_end) * 1e12
+
+* The capture at 120 ns must register hit at 15 (five outputs up) and the one at 160 ns the same.
+foreach output hit hit_index3 hit_index2 hit_index1 hit_index0
+  meas tran level_moved find v($output) at=128n
+  meas tran level_still find v($output) at=174n
+  let low = (level_moved lt 0.9 * supply) + (level_still lt 0.9 * supply)
+  if low > 0
+    let failed = failed + 1
+    echo "capture: $output is not high after the captures"
+  end
+end
+meas tran level_moved find v(multi_hit) at=128n
+meas tran level_still find v(multi_hit) at=174n
+let high = (level_moved gt 0.1 * supply) + (level_still gt 0.1 * supply)
+if high > 0
+  let failed = failed + 1
+  echo "capture: multi_hit is not low after the captures"
+end
+
+* Idle currents, from 107 to 113 ns while no input moves and the clock is low: 16 search-line
+* drivers, the encoder, and entry 14's tree, whose match nodes hold still (ematch low). The
+* encoder's current is still settling from its inputs at 96 ns there, so its figure is high.
+meas tran idle_col avg i(vcol) from=107n to=113n
+meas tran idle_tree14 avg i(vtree14) from=107n to=113n
+meas tran idle_enc avg i(venc) from=107n to=113n
+let sldrv_leakage_na = -idle_col / 16 * 1e9
+let tree_leakage_na = -idle_tree14 * 1e9
+let encoder_leakage_na = -idle_enc * 1e9
 
 echo "sldrv_rise_ns = $&sldrv_rise_ns"
 echo "sldrv_fall_ns = $&sldrv_fall_ns"
@@ -317,29 +360,35 @@ echo "tree_rise_ns = $&tree_rise_ns"
 echo "tree_fall_ns = $&tree_fall_ns"
 echo "encoder_ns = $&encoder_ns"
 echo "column_pj = $&column_pj"
+echo "match_pj = $&match_pj"
 echo "ematch_pj = $&ematch_pj"
-echo "capture_pj = $&capture_pj"
+echo "capture_clock_pj = $&capture_clock_pj"
+echo "capture_output_pj = $&capture_output_pj"
+echo "sldrv_leakage_na = $&sldrv_leakage_na"
+echo "tree_leakage_na = $&tree_leakage_na"
+echo "encoder_leakage_na = $&encoder_leakage_na"
 echo "idle_clock_pj = $&idle_clock_pj"
 set failed_search = "$&failed"
 
 * Write and held cells
 * Two copies of the write bench's site, one written from 0 to 1 and one from 1 to 0, each with
-* the decoder and the bit column on their own supplies: wdata moves at 20 ns and wen is high from
-* 21 to 27 ns. One entry's write is the decoder's share plus eight bits that change. Two cells
-* hold 1 and 0 on their own supplies for the leakage.
+* the decoder, the bit-line driver and the bit column on their own supplies: wdata moves at 20 ns
+* and wen is high from 21 to 27 ns. One entry's write is the decoder's share plus eight bits that
+* change. The decoder's and driver's idle currents are read from 5 to 19 ns. Two cells hold 1
+* and 0 on their own supplies for the leakage.
 circbyline sigtag model: write and held cells
 circbyline .include header.spice
 circbyline .include cells.spice
 circbyline .include $ROOT/spice/sigtag_bldrv.sp
 circbyline .include $ROOT/spice/sigtag_decoder.sp
 circbyline vpins vdd_pins 0 {vdd}
-circbyline .subckt write_site wdata_src wen_src vdd_dec vdd_bit vdd_pins vss
+circbyline .subckt write_site wdata_src wen_src vdd_dec vdd_drv vdd_bit vdd_pins vss
 circbyline xwen_pin wen_src vss vss vdd_pins vdd_pins wen sky130_fd_sc_hd__buf_2
 circbyline xwdata_pin wdata_src vss vss vdd_pins vdd_pins wdata sky130_fd_sc_hd__buf_2
 circbyline xaddr_pin vdd_pins vss vss vdd_pins vdd_pins waddr sky130_fd_sc_hd__buf_2
 circbyline xdecoder waddr waddr waddr waddr wen wl wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3
 circbyline + wl2 wl1 wl0 vdd_dec vss sigtag_decoder
-circbyline xbldrv wdata bl blb vdd_bit vss sigtag_bldrv
+circbyline xbldrv wdata bl blb vdd_drv vss sigtag_bldrv
 circbyline xsl_drv vdd_pins sl vdd_pins vss sigtag_inv_4
 circbyline xslb_drv vss slb vdd_pins vss sigtag_inv_4
 circbyline xcell wl bl blb sl slb match vdd_bit vss sigtag_cell
@@ -353,19 +402,22 @@ circbyline cblb blb vss 38.4f
 circbyline .ends write_site
 circbyline vdec1 vdd_dec1 0 {vdd}
 circbyline vbit1 vdd_bit1 0 {vdd}
+circbyline vdrv1 vdd_drv1 0 {vdd}
 circbyline vdec0 vdd_dec0 0 {vdd}
 circbyline vbit0 vdd_bit0 0 {vdd}
+circbyline vdrv0 vdd_drv0 0 {vdd}
 circbyline vwdata1 wdata1_src 0 pwl(0 0 20n 0 20.1n {vdd})
 circbyline vwdata0 wdata0_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 circbyline vwen wen_src 0 pwl(0 0 21n 0 21.1n {vdd} 27n {vdd} 27.1n 0)
-circbyline xwrite1 wdata1_src wen_src vdd_dec1 vdd_bit1 vdd_pins 0 write_site
-circbyline xwrite0 wdata0_src wen_src vdd_dec0 vdd_bit0 vdd_pins 0 write_site
+circbyline xwrite1 wdata1_src wen_src vdd_dec1 vdd_drv1 vdd_bit1 vdd_pins 0 write_site
+circbyline xwrite0 wdata0_src wen_src vdd_dec0 vdd_drv0 vdd_bit0 vdd_pins 0 write_site
 circbyline .ic v(xwrite1.xcell.a)=0 v(xwrite1.xcell.b)={vdd} v(xwrite1.xcell.c)=0 v(xwrite1.xcell.d)={vdd}
 circbyline .ic v(xwrite0.xcell.a)={vdd} v(xwrite0.xcell.b)=0 v(xwrite0.xcell.c)={vdd} v(xwrite0.xcell.d)=0
+circbyline * word line low, bl low and blb high (wdata 0), key 0, as the leakage deck holds the array
 circbyline .subckt held_cell vdd_cell vdd_pins vss
 circbyline xwl_drv vdd_pins wl vdd_pins vss sigtag_inv_8
 circbyline xbl_drv vdd_pins bl vdd_pins vss sigtag_inv_8
-circbyline xblb_drv vdd_pins blb vdd_pins vss sigtag_inv_8
+circbyline xblb_drv vss blb vdd_pins vss sigtag_inv_8
 circbyline xsl_drv vdd_pins sl vdd_pins vss sigtag_inv_4
 circbyline xslb_drv vss slb vdd_pins vss sigtag_inv_4
 circbyline xcell wl bl blb sl slb match vdd_cell vss sigtag_cell
@@ -377,7 +429,7 @@ circbyline xheld1 vdd_leak1 vdd_pins 0 held_cell
 circbyline xheld0 vdd_leak0 vdd_pins 0 held_cell
 circbyline .ic v(xheld1.xcell.a)={vdd} v(xheld1.xcell.b)=0 v(xheld1.xcell.c)={vdd} v(xheld1.xcell.d)=0
 circbyline .ic v(xheld0.xcell.a)=0 v(xheld0.xcell.b)={vdd} v(xheld0.xcell.c)=0 v(xheld0.xcell.d)={vdd}
-circbyline .save v(vdd_pins) i(vdec1) i(vdec0) i(vbit1) i(vbit0) i(vleak1) i(vleak0)
+circbyline .save v(vdd_pins) i(vdec1) i(vdec0) i(vdrv1) i(vdrv0) i(vbit1) i(vbit0) i(vleak1) i(vleak0)
 circbyline .end
 tran 0.1n 40n 0 2n
 let supply = v(vdd_pins)[0]
@@ -385,6 +437,8 @@ let q_dec1 = integ(-i(vdec1))
 let q_dec0 = integ(-i(vdec0))
 let q_bit1 = integ(-i(vbit1))
 let q_bit0 = integ(-i(vbit0))
+let q_drv1 = integ(-i(vdrv1))
+let q_drv0 = integ(-i(vdrv0))
 meas tran dec1_begin find q_dec1 at=19.5n
 meas tran dec1_end find q_dec1 at=32n
 meas tran dec0_begin find q_dec0 at=19.5n
@@ -393,14 +447,26 @@ meas tran bit1_begin find q_bit1 at=19.5n
 meas tran bit1_end find q_bit1 at=32n
 meas tran bit0_begin find q_bit0 at=19.5n
 meas tran bit0_end find q_bit0 at=32n
+meas tran drv1_begin find q_drv1 at=19.5n
+meas tran drv1_end find q_drv1 at=32n
+meas tran drv0_begin find q_drv0 at=19.5n
+meas tran drv0_end find q_drv0 at=32n
 meas tran leak1 avg i(vleak1) from=5n to=40n
 meas tran leak0 avg i(vleak0) from=5n to=40n
+meas tran idle_dec1 avg i(vdec1) from=5n to=19n
+meas tran idle_dec0 avg i(vdec0) from=5n to=19n
+meas tran idle_drv1 avg i(vdrv1) from=5n to=19n
+meas tran idle_drv0 avg i(vdrv0) from=5n to=19n
 let decoder_charge = ((dec1_end - dec1_begin) + (dec0_end - dec0_begin)) / 2
-let bit_charge = ((bit1_end - bit1_begin) + (bit0_end - bit0_begin)) / 2
+let bit_charge = ((bit1_end - bit1_begin) + (bit0_end - bit0_begin) + (drv1_end - drv1_begin) + (drv0_end - drv0_begin)) / 2
 let write_pj = supply * (decoder_charge + 8 * bit_charge) * 1e12
 let cell_leakage_na = -(leak1 + leak0) / 2 * 1e9
+let decoder_leakage_na = -(idle_dec1 + idle_dec0) / 2 * 1e9
+let bldrv_leakage_na = -(idle_drv1 + idle_drv0) / 2 * 1e9
 echo "write_pj = $&write_pj"
 echo "cell_leakage_na = $&cell_leakage_na"
+echo "decoder_leakage_na = $&decoder_leakage_na"
+echo "bldrv_leakage_na = $&bldrv_leakage_na"
 
 * Register setup
 * The search bench's sweep of the encoder's flip-flop, read by the rule of tools/search_delay.py:
