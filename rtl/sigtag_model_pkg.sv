@@ -10,21 +10,39 @@ package sigtag_model_pkg;
 
     // A line counts only where its entry is valid; the lowest such index wins, and multi is set
     // where two or more count. With no hit the index reads 0.
+    //
+    // An unknown line (or valid flag) makes an output X exactly where its value could change the
+    // output: hit where no definite hit exists, the index where the unknown entry sits below the
+    // lowest definite hit, multi where the count could fall on either side of two.
     function automatic lookup_t lookup(input logic [15:0] ematch, input logic [15:0] valid);
         lookup_t result;
         logic [15:0] counted;
-        int count;
+        int definite, unknown, unknown_below;
         counted = ematch & valid;
         result = '0;
-        count = 0;
-        for (int entry = 15; entry >= 0; entry--) begin
-            if (counted[entry]) begin
-                result.index = 4'(entry);
-                count++;
+        definite = 0;
+        unknown = 0;
+        unknown_below = 0;
+        for (int entry = 0; entry < 16; entry++) begin
+            if (counted[entry] === 1'b1) begin
+                if (definite == 0) begin
+                    result.index = 4'(entry);
+                    unknown_below = unknown;
+                end
+                definite++;
+            end else if (counted[entry] !== 1'b0) begin
+                unknown++;
             end
         end
-        result.hit = count > 0;
-        result.multi = count > 1;
+
+        if (definite > 0) result.hit = 1'b1;
+        else if (unknown > 0) result.hit = 1'bx;
+
+        if (definite > 0 && unknown_below > 0) result.index = 'x;
+        else if (definite == 0 && unknown > 0) result.index = 'x;
+
+        if (definite >= 2) result.multi = 1'b1;
+        else if (definite + unknown >= 2) result.multi = 1'bx;
         return result;
     endfunction
 

@@ -1,6 +1,5 @@
-// Bench of the sigtag model: replays a scenario's pin events (+events=FILE, from
-// tools/model_cases.py), checks every registered lookup and prints its delay, then runs the strike
-// cases (+strikes=FILE) on one cell and reads each cell back through a lookup.
+// Bench of the sigtag model: replays pin events (+events=FILE) and checks every registered
+// lookup, and runs strike cases (+strikes=FILE) on one cell.
 `timescale 1ns / 1ps
 
 module sigtag_model_tb;
@@ -19,9 +18,9 @@ module sigtag_model_tb;
     // scenario replay
 
     task automatic replay(input string path);
-        int file, hit_expected, index_expected, multi_expected, entry;
+        int file, hit_expected, index_expected, multi_expected, entry, bit_index;
         string text;
-        real time_ns;
+        real time_ns, charge_a, charge_b, charge_c, charge_d;
         logic [15:0] tag;
         logic [15:0] key_now, valid_now, wdata_now;
         logic [3:0] waddr_now;
@@ -42,12 +41,16 @@ module sigtag_model_tb;
                 lookups++;
                 if ({hit, hit_index, multi_hit} !== {1'(hit_expected), 4'(index_expected), 1'(multi_expected)}) begin
                     failures++;
-                    $display("FAIL lookup %0d at %.3f ns: hit %b index %0d multi %b, expected %0d %0d %0d",
+                    $display("FAIL lookup %0d at %.3f ns: hit %b index %b multi %b, expected %0d %0d %0d",
                              lookups, time_ns, hit, hit_index, multi_hit, hit_expected, index_expected,
                              multi_expected);
                 end
                 $display("lookup %0d delay_ns %.4f", lookups, dut.lookup_delay_ns);
                 if (dut.lookup_delay_ns > worst_delay_ns) worst_delay_ns = dut.lookup_delay_ns;
+            end else if ($sscanf(text, "strike %f %d %d %f %f %f %f", time_ns, entry, bit_index, charge_a,
+                                 charge_b, charge_c, charge_d) == 7) begin
+                #(time_ns - $realtime);
+                dut.strike(entry, bit_index, charge_a, charge_b, charge_c, charge_d);
             end else if (text != "\n") begin
                 $fatal(1, "%s: unreadable line %s", path, text);
             end
@@ -59,45 +62,47 @@ module sigtag_model_tb;
 
     localparam logic [15:0] STRIKE_TAG = 16'h5a3c;
 
-    task automatic clock_cycle();
-        #10 clk = 1'b1;
-        #10 clk = 1'b0;
-    endtask
-
-    // Lines: "strike NAME STATE CHARGE_A CHARGE_B CHARGE_C CHARGE_D flip|hold". The cell is bit 0
-    // of entry 0; the other entries are invalid, so the lookup with the stored tag hits only if
-    // the cell holds.
+    // The struck cell is bit 0 of entry 0, and the other entries are invalid, so a lookup of the
+    // tag hits only where the cell still holds.
     task automatic strike_cases_from(input string path);
-        int file, state;
-        string text, name, expected, behaved;
-        real charge_a, charge_b, charge_c, charge_d, wait_ns;
+        int file, state, count;
+        string text, name, expected, behaved, extra;
+        real charge [4], second [4], delay_ns;
         logic [15:0] tag;
+        bit again;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open %s", path);
         while ($fgets(text, file)) begin
-            if (text == "\n") continue;
-            if ($sscanf(text, "strike %s %d %f %f %f %f %s", name, state, charge_a, charge_b, charge_c,
-                        charge_d, expected) != 7 || !(expected == "flip" || expected == "hold") || !(state == 0 || state == 1))
+            if (text == "\n" || text.substr(0, 0) == "#") continue;
+            count = $sscanf(text, "strike %s %d %f %f %f %f %f %f %f %f %f %s %s", name, state,
+                            charge[0], charge[1], charge[2], charge[3], delay_ns,
+                            second[0], second[1], second[2], second[3], expected, extra);
+            if (count != 12 || !(expected == "flip" || expected == "hold") || !(state == 0 || state == 1)
+                || delay_ns < 0)
                 $fatal(1, "%s: unreadable line %s", path, text);
             strike_cases++;
             tag = {STRIKE_TAG[15:1], 1'(state)};
             {wen, search, valid, key} = {1'b0, 1'b0, 16'h0001, tag};
             dut.stored[0] = tag;
             #20;
-            dut.strike(0, 0, charge_a, charge_b, charge_c, charge_d);
+
+            dut.strike(0, 0, charge[0], charge[1], charge[2], charge[3]);
+            again = 0;
+            foreach (second[node]) if (second[node] != 0) again = 1;
+            if (again) begin
+                #(delay_ns);
+                dut.strike(0, 0, second[0], second[1], second[2], second[3]);
+            end
 
             // read back once the longest recovery is over
-            wait_ns = 0;
-            for (int s = 0; s < 2; s++)
-                for (int g = 1; g <= 2; g++)
-                    if (dut.recovery_ns[s][g] > wait_ns) wait_ns = dut.recovery_ns[s][g];
-            #(wait_ns + 1.0);
-            if (dut.disturbed_cell(0, 0)) $display("strike %s: cell still disturbed after %.3f ns", name, wait_ns);
+            #(dut.longest_recovery_ns() + 1.0);
             search = 1'b1;
-            clock_cycle();
+            #10 clk = 1'b1;
+            #10 clk = 1'b0;
             search = 1'b0;
             behaved = hit === 1'b1 ? "hold" : hit === 1'b0 ? "flip" : "unknown";
-            if (behaved != expected || dut.disturbed_cell(0, 0)) begin
+            if (dut.disturbed[0][0]) behaved = "stay disturbed";
+            if (behaved != expected) begin
                 strike_errors++;
                 $display("FAIL strike %s: the model's cell did %s, expected %s", name, behaved, expected);
             end else begin
@@ -107,18 +112,45 @@ module sigtag_model_tb;
         $fclose(file);
     endtask
 
+    // energy window
+
+    real energy_from_ns, energy_to_ns, energy_at_from, energy_at_to;
+    bit window = 0, window_done = 0;
+
+    initial begin
+        bit from_given, to_given;
+        from_given = $value$plusargs("energy_from_ns=%f", energy_from_ns);
+        to_given = $value$plusargs("energy_to_ns=%f", energy_to_ns);
+        if (from_given != to_given) $fatal(1, "+energy_from_ns and +energy_to_ns go together");
+        if (from_given) begin
+            if (!(energy_to_ns > energy_from_ns && energy_from_ns >= 0))
+                $fatal(1, "energy window %g to %g ns is empty", energy_from_ns, energy_to_ns);
+            window = 1;
+            #(energy_from_ns);
+            energy_at_from = dut.event_energy_pj;
+            #(energy_to_ns - energy_from_ns);
+            energy_at_to = dut.event_energy_pj;
+            window_done = 1;
+        end
+    end
+
     initial begin
         string events, strikes;
         {key, valid, wdata, waddr, search, clk, rst_n, wen} = '0;
         if ($value$plusargs("events=%s", events)) begin
             replay(events);
+            if (window) wait (window_done);
             $display("lookups = %0d", lookups);
             $display("lookup_failures = %0d", failures);
+            $display("unknown_lookups = %0d", dut.unknown_lookups);
+            $display("pin_violations = %0d", dut.pin_violations);
             $display("setup_violations = %0d", dut.setup_violations);
             $display("write_violations = %0d", dut.write_violations);
             $display("search_delay_ns = %.4f", worst_delay_ns);
-            $display("energy_pj = %.4f", dut.total_energy_pj());
-            $display("duration_ns = %.3f", $realtime);
+            if (window)
+                $display("energy_window_pj = %.4f", energy_at_to - energy_at_from
+                         + dut.leakage_pj(energy_from_ns, energy_to_ns));
+            $display("leakage_na = %.4f", dut.leakage_na());
         end
         if ($value$plusargs("strikes=%s", strikes)) begin
             #100;
@@ -126,6 +158,8 @@ module sigtag_model_tb;
             strike_cases_from(strikes);
             $display("strike_cases = %0d", strike_cases);
             $display("strike_errors = %0d", strike_errors);
+            $display("strikes = %0d", dut.strikes);
+            $display("flips = %0d", dut.flips);
         end
         $finish;
     end
