@@ -188,6 +188,9 @@ module sigtag_model (
             end else if (seen[found]) begin
                 $display("sigtag_model: %s: %s given twice", path, name);
                 errors++;
+            end else if (value < 0 || (name == "vdd" && value == 0)) begin
+                $display("sigtag_model: %s: %s cannot be %g", path, name, value);
+                errors++;
             end else begin
                 seen[found] = 1;
                 set_scalar(found, value);

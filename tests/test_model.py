@@ -185,7 +185,7 @@ def test_model_parameters_write_every_block_figure_and_need_each():
             model_parameters(figures)
 
 
-@pytest.mark.parametrize("change", ["missing", "unknown", "twice", "garbled", "trailing", "absent file"])
+@pytest.mark.parametrize("change", ["missing", "unknown", "twice", "garbled", "trailing", "negative", "absent file"])
 def test_a_bad_parameter_file_is_fatal(tmp_path, change):
     lines = model_parameters(BLOCKS).splitlines()
     if change == "missing":
@@ -198,6 +198,9 @@ def test_a_bad_parameter_file_is_fatal(tmp_path, change):
         lines = [line.replace("xor_fall_ns 0.13", "xor_fall_ns 0.1x3") for line in lines]
     elif change == "trailing":
         lines = [line.replace("vdd 1.8", "vdd 1.8 V") for line in lines]
+    elif change == "negative":
+        lines = [line.replace("match_pj 0.013", "match_pj -0.013") for line in lines]
+    assert lines != model_parameters(BLOCKS).splitlines() or change == "absent file"
     params = "\n".join(lines) + "\n"
     if change == "absent file":
         compile_model(tmp_path)
@@ -235,6 +238,7 @@ def test_a_bad_boundary_file_is_fatal(tmp_path, change):
         assert "recovery 1 1 150 1,45" in lines
     elif change == "unknown item":
         lines.append("group 0 1 -1 0.6")
+    assert lines != boundary_lines()
     failed, output = run_model(tmp_path, [], boundary=lines)
     assert failed and "sigtag_model:" in output
 

@@ -9,18 +9,182 @@ is timed block by block:
     register inputs settle = last ematch or valid change + encoder
     search delay  = register inputs settle - key edge + setup
 
-A capture edge that comes less than setup after the register inputs moved loads X and counts a
-setup violation. A write takes wdata into the entry at the rising edge of wen and loads X where
-waddr or wdata moves less than 1 ns before wen rises, while wen is high, or less than 2 ns after
-it falls. Energy is counted per key bit toggle (column_pj), per ematch toggle, per captured or
-idle clock edge and per write, and the array leakage (256 cells) is added over time.
+A capture edge that comes less than setup_ns after the register inputs moved loads X and counts a
+setup violation. The model never turns an unknown into a definite result: a struck cell that has
+not recovered, an entry written with bad timing and a pin that moves inside its window all end in
+X on the outputs, and the bench counts them.
 
-strike() takes the charges on nodes a, b, c and d of one cell. Each charge moves its node through
-the group whose drain can move it (a through group 1, c through group 2, b and d through group 1
-or 2 by the level they hold). Two nodes struck in different groups flip the cell where the pair's
-critical charge is reached on both; one group flips it only at or above its own critical charge,
-which the clean cell does not have up to 1500 fC. Otherwise the cell reads X for its recovery
-time and then holds its value again.
+## Parameters
+
+The model reads two files of one corner. Either can be given alone.
+
+| Plusarg | Contents | Without it |
+|---|---|---|
+| +sigtag_params=FILE | the block scalars below, "NAME VALUE" a line | the model runs untimed (zero block delays, no energy) and says so once |
+| +sigtag_boundary=FILE | the strike boundary of one cell (next section) | a strike is a fatal error |
+
+| Name | Unit | Meaning |
+|---|---|---|
+| sldrv_rise_ns, sldrv_fall_ns | ns | key pin to search line |
+| xor_rise_ns, xor_fall_ns | ns | search line to match node (the cell's tristate XOR output) |
+| tree_rise_ns, tree_fall_ns | ns | match node to ematch |
+| encoder_ns | ns | ematch or valid to the register inputs |
+| setup_ns | ns | register setup |
+| column_pj | pJ | one search-line toggle |
+| match_pj | pJ | tree energy of one match node toggle, the entry's ematch not moving |
+| ematch_pj | pJ | the extra for a toggle of ematch |
+| capture_clock_pj | pJ | a capture that moves no output |
+| capture_output_pj | pJ | the extra for each registered output that toggles |
+| idle_clock_pj | pJ | a rising clk with search low |
+| write_pj | pJ | one write |
+| cell_leakage_na | nA | one cell |
+| sldrv_leakage_na, bldrv_leakage_na | nA | the drivers of one column |
+| tree_leakage_na | nA | the tree of one entry |
+| decoder_leakage_na, encoder_leakage_na | nA | the whole block |
+| vdd | V | supply |
+
+tools/model_cases.py writes the parameter file from the block decks' figures and refuses to write
+it with one missing. A missing, unknown, repeated or unreadable item in either file stops the
+model with a fatal error, and so does a file that cannot be opened. Blank lines and lines starting
+with # are skipped.
+
+The boundary file holds, for each state S (a = c = S) and group, the charges that flip the cell.
+Charges are in fC and times in ns.
+
+| Line | Meaning |
+|---|---|
+| equal S X Y HOLD FLIP | X, a movable node of group 1, and Y, one of group 2, struck with the same charge |
+| boundary S G FIRST NODE HOLD FLIP | every movable node of group G struck with FIRST (20, 50, 150 and 1000 fC), and NODE of the other group at the same moment with a second charge |
+| recovery S G CHARGE NS | every movable node of group G struck with CHARGE (50, 150 and 1000 fC) alone, and the time until all four nodes are back within 10% of their rails |
+
+FLIP is -1 where nothing up to the top of the search flipped, and HOLD is -1 where even the
+lowest charge tried flipped. The movable nodes are a and d in group 1 and c and b in group 2 for
+state 0, and a and b in group 1 and c and d in group 2 for state 1. Every line must be there
+exactly once, with its node movable by the right group and its hold below its flip.
+
+## Strikes
+
+strike(entry, bit, qa, qb, qc, qd) takes simultaneous charges on the four nodes of one cell.
+Each group's first charge Q is the largest charge on its movable nodes in the state the cell
+holds. The cell flips where either of these is true:
+
+- For a group taken as the first, a movable node of the other group carries at least
+  B(S, group, Q, node). B is the boundary's FLIP interpolated linearly in Q between the
+  characterised first charges and held at the end points, so a first charge above 1 pC uses the
+  1 pC figure. A FLIP of -1 never flips, and between a -1 point and its neighbour only the
+  neighbour's own charge can flip.
+- Both nodes of an equal pair carry at least that pair's FLIP.
+
+Both groups are tried as the first, but a group whose charge is below 20 fC (the lowest
+characterised first charge) is not taken as the first. Held down from 20 fC, the boundary would
+read a few fC on one node as 20 fC on both nodes of that group, and the cell would flip where the
+characterisation saw it hold. For example, with 150 fC on a and d, 5 fC on c and a 10 fC boundary
+at 20 fC for group 2, the cell holds. Such a group still counts as the second group, and in the
+equal pairs.
+
+A cell that does not flip is disturbed until it recovers. Its recovery time is R(S, group, Q),
+interpolated over the recovery charges in the same way, and the longer of the two groups' times
+where both were struck. A second strike on a disturbed cell is judged on the same boundary with
+the larger of the old and new charge on each node, so the earlier first-group charge still
+counts. It either flips the cell or extends its recovery, and never leaves a lasting X. A strike
+on a cell that holds X leaves it X. strikes and flips are counted.
+
+As an example, take 100 fC on group 1 of a cell in state 0 with recovery points of 0.8 ns at
+50 fC and 1.2 ns at 150 fC. The cell is disturbed for 1.0 ns, and a strike on c 0.97 ns later is
+judged together with the 100 fC on a and d.
+
+## Unknown results
+
+A disturbed cell, or any cell of an entry that holds X, makes that entry's match line X at once
+and for as long as it lasts. The X skips the block delays, because a delayed X could land after a
+definite value that was scheduled earlier. After recovery the line is definite again at once.
+
+A lookup registers from the valid entries (an entry with an X valid flag counts as unknown):
+
+| Output | 1 or index | X | 0 |
+|---|---|---|---|
+| hit | a definite hit exists | no definite hit, an unknown entry | otherwise |
+| hit_index | the lowest definite hit, with no unknown entry below it | otherwise, where any entry hits or is unknown | no hit and no unknown entry |
+| multi_hit | two definite hits | definite and unknown entries add up to two or more | fewer than two together |
+
+Every capture that registers an X on any output, whatever the cause, is counted as an unknown
+lookup. The encoder's bench uses the same function (sigtag_model_pkg::lookup) on definite inputs.
+
+## Pin timing
+
+| Pins | Rule | A violation |
+|---|---|---|
+| key, valid, search | stable from 5 ns before to 2 ns after a capturing clk edge (a rising clk with search high) | all three registered outputs X, one pin_violations count for each pin and edge |
+| wen | pulse at least 5 ns wide | the addressed entry X |
+| waddr | set up 1 ns before wen rises and held until 2 ns after it falls | every entry that agrees with the old and the new address on the bits that did not change |
+| wdata | set up 1 ns before wen rises and held until 2 ns after it falls | the addressed entry X |
+
+Every write violation counts once in write_violations. For a moving address we X each entry that
+a word line may have opened: waddr moving from 3 to 5 while wen is high opens 1, 3, 5 and 7. A
+change exactly at a limit (key 5.000 ns before the edge) is legal. The register setup check on
+the internal path (setup_violations, above) is separate from the pin checks.
+
+## Energy and leakage
+
+Nothing is counted before rst_n first rises, and an edge out of X or into X costs nothing. The
+event energies are:
+
+| Event | Energy |
+|---|---|
+| search-line toggle | column_pj |
+| match node toggle | match_pj |
+| ematch toggle | ematch_pj on top of its match node toggles |
+| rising clk with search high | capture_clock_pj + capture_output_pj for each of hit, hit_index[3:0] and multi_hit that toggles |
+| rising clk with search low | idle_clock_pj |
+| wen pulse | write_pj |
+
+The idle current is 256 cells, 16 columns of search-line and bit-line drivers, 16 trees, the
+decoder and the encoder:
+
+    leakage_na = 256 cell + 16 (sldrv + bldrv + tree) + decoder + encoder
+
+It is drawn at vdd from the reset release on. With +energy_from_ns=T1 +energy_to_ns=T2 the bench
+prints energy_window_pj, the event energy between T1 and T2 plus the leakage over the same span.
+The energy per lookup is left to the bench that runs the model, which knows the lookup count of
+its window.
+
+## Testbench
+
+benches/model/sigtag_model_tb.sv replays an events file (+events=FILE) and runs strike cases
+(+strikes=FILE). An events file holds these lines, in time order after the presets:
+
+| Line | Meaning |
+|---|---|
+| preset ENTRY TAG | the entry's contents at time 0 |
+| pins TIME KEY VALID WDATA WADDR SEARCH CLK RST_N WEN | every input from TIME on (hex buses, x allowed) |
+| expect TIME HIT INDEX MULTI | the registered outputs at TIME |
+| strike TIME ENTRY BIT QA QB QC QD | a strike on one cell |
+
+tools/model_cases.py writes the presets, pins and expectations from a macro scenario. A lookup
+that registers X fails its expectation, so it counts in lookup_failures as well as in
+unknown_lookups. The replay prints:
+
+| Figure | Meaning |
+|---|---|
+| lookups, lookup_failures | expectations checked and missed |
+| unknown_lookups | captures that registered an X |
+| pin_violations, setup_violations, write_violations | as above |
+| search_delay_ns | worst register-input settle time after the key, plus setup |
+| energy_window_pj | only with both window plusargs |
+| leakage_na | idle current |
+
+A strike case is one line:
+
+    strike NAME STATE QA QB QC QD DELAY_NS QA2 QB2 QC2 QD2 flip|hold
+
+Bit 0 of entry 0 is set to STATE and struck with QA to QD, then DELAY_NS later with QA2 to QD2
+(all zero for no second strike). After the longest recovery in the boundary file the cell is read
+through a lookup of its tag with only entry 0 valid. The case fails where the cell did other than
+expected, read back X or is still disturbed. The bench prints strike_cases, strike_errors,
+strikes and flips.
+
+The replays of tests/cases/search.txt, energy.txt and model_path.txt keep every pin rule with the
+stimulus timing of tools/stimulus.py (0 pin and write violations, tests/test_model.py).
 
 ## Bench
 
