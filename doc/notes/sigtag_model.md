@@ -71,8 +71,8 @@ holds. The cell flips where either of these is true:
 - For a group taken as the first, a movable node of the other group carries at least
   B(S, group, Q, node). B is the boundary's FLIP interpolated linearly in Q between the
   characterised first charges and held at the end points, so a first charge above 1 pC uses the
-  1 pC figure. A FLIP of -1 never flips, and between a -1 point and its neighbour only the
-  neighbour's own charge can flip.
+  1 pC figure. A FLIP of -1 never flips. Between a -1 point and a finite one, B takes the
+  finite figure at that point's own first charge and is never reached elsewhere.
 - Both nodes of an equal pair carry at least that pair's FLIP.
 
 Both groups are tried as the first, but a group whose charge is below 20 fC (the lowest
