@@ -613,3 +613,13 @@ def test_leakage_adds_the_periphery_to_the_array(tmp_path):
     assert figures["leakage_na"] == pytest.approx(current, abs=1e-3)
     # 200 ns at 1.8 V
     assert figures["energy_window_pj"] == pytest.approx(current * 1e-9 * 1.8 * 200e-9 * 1e12, abs=1e-4)
+
+
+def test_register_inputs_settling_inside_setup_register_x(tmp_path):
+    pins = Pins(TAGS)
+    pins.lookup(30.0, TAGS[6], 0xffff, (1, 6, 0))
+    # the register inputs settle 1.48 ns after the key, 3.52 ns before the edge
+    for setup_ns, violations in ((3.45, 0), (3.6, 1)):
+        figures, output = model_figures(tmp_path, [pins.write(tmp_path)], params={**BLOCKS, "setup_ns": setup_ns})
+        assert figures["setup_violations"] == violations
+        assert figures["unknown_lookups"] == violations
