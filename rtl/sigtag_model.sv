@@ -382,6 +382,11 @@ module sigtag_model (
                + decoder_leakage_na + encoder_leakage_na;
     endfunction
 
+    // the array supply of the leakage deck: 256 cells and the 16 match trees
+    function automatic real array_leakage_na();
+        return ENTRIES * BITS * cell_leakage_na + ENTRIES * tree_leakage_na;
+    endfunction
+
     function automatic real leakage_pj(input realtime from_ns, input realtime to_ns);
         realtime start;
         if (!counting) return 0;

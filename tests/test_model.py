@@ -611,6 +611,8 @@ def test_leakage_adds_the_periphery_to_the_array(tmp_path):
     current = (256 * BLOCKS["cell_leakage_na"] + 16 * (BLOCKS["sldrv_leakage_na"] + BLOCKS["bldrv_leakage_na"]
                + BLOCKS["tree_leakage_na"]) + BLOCKS["decoder_leakage_na"] + BLOCKS["encoder_leakage_na"])
     assert figures["leakage_na"] == pytest.approx(current, abs=1e-3)
+    # the leakage deck's array supply holds the cells and the trees alone: 69.12 + 0.8 nA
+    assert figures["array_leakage_na"] == pytest.approx(69.92, abs=1e-3)
     # 200 ns at 1.8 V
     assert figures["energy_window_pj"] == pytest.approx(current * 1e-9 * 1.8 * 200e-9 * 1e12, abs=1e-4)
 

@@ -1,28 +1,34 @@
 #!/usr/bin/env python3
-"""Datasheet tables from a signoff run of the macro: the model's search delay split and the
-upset node pairs of the cell, at each corner, as the model bench printed them."""
+"""Datasheet tables from a signoff run of the macro: the model's search delay split, and the
+strike boundary, sharing margin and recovery of the cell at each corner, as the model and
+model_strike benches printed them."""
 
 import argparse
 import csv
 import pathlib
 import sys
 
-from model_cases import MOVABLE, read_figures
+from model_cases import read_figures
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+FIRST_CHARGES = (20, 50, 150, 1000)
+RECOVERY_CHARGES = (50, 150, 1000)
+
+# nodes that a strike on each group can move, by stored bit (a = c = bit)
+MOVABLE = {0: {1: "ad", 2: "cb"}, 1: {1: "ab", 2: "cd"}}
 
 
 class TableError(Exception):
     pass
 
 
-def model_figures(spec, corner):
-    path = pathlib.Path(spec) / "model" / corner / "command.log"
+def bench_figures(spec, bench, corner, complete):
+    path = pathlib.Path(spec) / bench / corner / "command.log"
     if not path.is_file():
         raise TableError(f"{path} is missing")
     figures = read_figures(path.read_text())
-    if "strike_errors" not in figures:
-        raise TableError(f"{path} holds no complete model run")
+    if complete not in figures:
+        raise TableError(f"{path} holds no complete {bench} run")
     return figures
 
 
@@ -58,34 +64,53 @@ def delay_table(spec, runs):
 
 
 def charge(value):
-    return "none up to 1500" if value < 0 else f"{value:.1f}"
+    if value < 0:
+        return "none"
+    return f"{value:.1f}" if value < 100 else f"{value:.0f}"
 
 
-def upset_table(runs):
-    out = ["| Corner | stored bit (a, c) | nodes struck (group 1, group 2) | flips at (fC) | held at (fC) |",
-           "|---|---|---|---|---|"]
-    for corner, figures in runs.items():
-        for state in (0, 1):
-            for x in MOVABLE[state][1]:
-                for y in MOVABLE[state][2]:
-                    name = f"pair_s{state}_{x}{y}"
-                    flip = need(figures, f"{name}_flip_fc", corner)
-                    hold = need(figures, f"{name}_hold_fc", corner)
-                    held = "below 10" if hold < 0 else f"{hold:.1f}"
-                    out.append(f"| {corner} | {state} | {x}, {y} | {charge(flip)} | {held} |")
-    return "\n".join(out)
-
-
-def group_table(runs):
-    out = ["| Corner | stored bit | group | flips at (fC) | recovery after 150 fC (ns) |",
-           "|---|---|---|---|---|"]
+def boundary_table(runs):
+    """Least charge on one node of the second group that flips the cell, against the charge on
+    every movable node of the first group, struck at the same moment."""
+    out = ["| Corner | stored bit | first group (nodes) | second node | "
+           + " | ".join(f"{q} fC" if q < 1000 else "1 pC" for q in FIRST_CHARGES) + " |",
+           "|---|---|---|---|" + "---|" * len(FIRST_CHARGES)]
     for corner, figures in runs.items():
         for state in (0, 1):
             for group in (1, 2):
-                name = f"group_s{state}_g{group}"
-                out.append(f"| {corner} | {state} | {group} ({', '.join(MOVABLE[state][group])}) "
-                           f"| {charge(need(figures, name + '_flip_fc', corner))} "
-                           f"| {need(figures, name + '_recovery_ns', corner):.3f} |")
+                for node in MOVABLE[state][3 - group]:
+                    flips = [charge(need(figures, f"boundary_s{state}_g{group}_{q}_{node}_flip_fc", corner))
+                             for q in FIRST_CHARGES]
+                    out.append(f"| {corner} | {state} | {group} ({', '.join(MOVABLE[state][group])}) | {node} | "
+                               + " | ".join(flips) + " |")
+    return "\n".join(out)
+
+
+def equal_table(runs):
+    out = ["| Corner | stored bit | pair 1 | pair 2 | pair 3 | pair 4 |", "|---|---|---|---|---|---|"]
+    for corner, figures in runs.items():
+        for state in (0, 1):
+            cells = []
+            for x in MOVABLE[state][1]:
+                for y in MOVABLE[state][2]:
+                    flip = need(figures, f"equal_s{state}_{x}{y}_flip_fc", corner)
+                    cells.append(f"{x}, {y}: {charge(flip)}")
+            out.append(f"| {corner} | {state} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def margin_table(runs):
+    out = ["| Corner | sharing margin at 150 fC (fC) | at 1 pC (fC) | recovery after "
+           + ", ".join(f"{q} fC" if q < 1000 else "1 pC" for q in RECOVERY_CHARGES) + " (ns, worst of both bits and groups) |",
+           "|---|---|---|---|"]
+    for corner, figures in runs.items():
+        recovery = []
+        for q in RECOVERY_CHARGES:
+            worst = max(need(figures, f"recovery_s{state}_g{group}_{q}_ns", corner)
+                        for state in (0, 1) for group in (1, 2))
+            recovery.append(f"{worst:.3f}")
+        out.append(f"| {corner} | {need(figures, 'sharing_margin_fc', corner):.1f} "
+                   f"| {need(figures, 'sharing_margin_1pc_fc', corner):.1f} | {', '.join(recovery)} |")
     return "\n".join(out)
 
 
@@ -94,13 +119,16 @@ def main():
     parser.add_argument("spec", help="spec folder of a signoff run of signoff/sigtag.toml")
     args = parser.parse_args()
     try:
-        runs = {corner: model_figures(args.spec, corner) for corner in CORNERS}
+        model = {corner: bench_figures(args.spec, "model", corner, "search_delay_ns") for corner in CORNERS}
+        strike = {corner: bench_figures(args.spec, "model_strike", corner, "strike_errors") for corner in CORNERS}
         print("Search delay split (ns), model\n")
-        print(delay_table(args.spec, runs))
-        print("\nUpset node pairs, struck together with equal charge\n")
-        print(upset_table(runs))
-        print("\nOne group struck alone\n")
-        print(group_table(runs))
+        print(delay_table(args.spec, model))
+        print("\nStrike boundary: least second-group charge that flips (fC)\n")
+        print(boundary_table(strike))
+        print("\nEqual charge on one node of each group: least charge that flips (fC)\n")
+        print(equal_table(strike))
+        print("\nSharing margin and recovery\n")
+        print(margin_table(strike))
     except (OSError, TableError, KeyError, ValueError) as error:
         sys.exit(f"datasheet_tables: {error}")
 

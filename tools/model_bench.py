@@ -165,11 +165,12 @@ def main():
     for name in ("lookup_failures", "unknown_lookups"):
         if energy_figures.get(name) != 0:
             raise BenchError(f"the model's energy run gave {name} = {energy_figures.get(name)}")
-    for name in ("energy_window_pj", "leakage_na"):
+    for name in ("energy_window_pj", "leakage_na", "array_leakage_na"):
         if name not in energy_figures:
             raise BenchError(f"the model's energy run printed no {name}")
     print(f"energy_per_lookup_pj = {energy_figures['energy_window_pj'] / float(window['lookups']):.4f}")
     print(f"leakage_na = {energy_figures['leakage_na']:.3f}")
+    print(f"array_leakage_na = {energy_figures['array_leakage_na']:.3f}")
 
     # agreement with the extracted transistor search path
     if corner == "tt":

@@ -151,6 +151,7 @@ module sigtag_model_tb;
                 $display("energy_window_pj = %.4f", energy_at_to - energy_at_from
                          + dut.leakage_pj(energy_from_ns, energy_to_ns));
             $display("leakage_na = %.4f", dut.leakage_na());
+            $display("array_leakage_na = %.4f", dut.array_leakage_na());
         end
         if ($value$plusargs("strikes=%s", strikes)) begin
             #100;
