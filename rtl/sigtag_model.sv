@@ -37,6 +37,10 @@ module sigtag_model (
     // a check through rounding.
     localparam real SLACK_NS = 1e-6;
 
+    // A recovery timer's delay is rounded to the 1 ps precision, so it may wake up to half a step
+    // early and must still clear the cell.
+    localparam real TIMER_SLACK_NS = 1e-3;
+
     localparam real NEVER_FC = 1e30;
 
     // cell nodes
@@ -632,6 +636,7 @@ module sigtag_model (
                           input real charge_b_fc, input real charge_c_fc, input real charge_d_fc);
         real charge [4];
         real first_fc [1:2];
+        real peak_fc [1:2];
         logic state;
         bit flip;
         real recovery;
@@ -650,10 +655,16 @@ module sigtag_model (
                 if (strike_memory_fc[entry][bit_index][node] > charge[node])
                     charge[node] = strike_memory_fc[entry][bit_index][node];
 
-        first_fc = '{0.0, 0.0};
-        foreach (charge[node])
-            if (charge[node] > first_fc[movable_group(node, state)]) first_fc[movable_group(node, state)] = charge[node];
-        if (first_fc[1] == 0 && first_fc[2] == 0) return;
+        // The boundary was measured with both movable nodes of the first group struck, so a
+        // group's first charge is the smaller of its two; a single node is left to the equal pairs.
+        first_fc = '{NEVER_FC, NEVER_FC};
+        peak_fc = '{0.0, 0.0};
+        foreach (charge[node]) begin
+            int group = movable_group(node, state);
+            if (charge[node] < first_fc[group]) first_fc[group] = charge[node];
+            if (charge[node] > peak_fc[group]) peak_fc[group] = charge[node];
+        end
+        if (peak_fc[1] == 0 && peak_fc[2] == 0) return;
 
         // Either group as the first, against each movable node of the other. A group below the
         // lowest characterised first charge is not taken as the first: the boundary held down
@@ -685,8 +696,8 @@ module sigtag_model (
 
         recovery = 0;
         for (int group = 1; group <= 2; group++)
-            if (first_fc[group] > 0 && recovery_time_ns(state, group, first_fc[group]) > recovery)
-                recovery = recovery_time_ns(state, group, first_fc[group]);
+            if (peak_fc[group] > 0 && recovery_time_ns(state, group, peak_fc[group]) > recovery)
+                recovery = recovery_time_ns(state, group, peak_fc[group]);
         if (!disturbed[entry][bit_index] || $realtime + recovery > recovered_at[entry][bit_index])
             recovered_at[entry][bit_index] = $realtime + recovery;
         foreach (charge[node]) strike_memory_fc[entry][bit_index][node] = charge[node];
@@ -694,7 +705,7 @@ module sigtag_model (
         fork
             begin
                 #(recovered_at[entry][bit_index] - $realtime);
-                if (disturbed[entry][bit_index] && $realtime >= recovered_at[entry][bit_index] - SLACK_NS) begin
+                if (disturbed[entry][bit_index] && $realtime >= recovered_at[entry][bit_index] - TIMER_SLACK_NS) begin
                     disturbed[entry][bit_index] = 1'b0;
                     for (int node = 0; node < 4; node++) strike_memory_fc[entry][bit_index][node] = 0;
                 end

@@ -357,6 +357,36 @@ def test_a_group_below_the_first_point_is_not_taken_as_the_first(tmp_path):
     assert figures["strike_errors"] == 0, outcomes
 
 
+def test_the_first_charge_is_the_smaller_of_its_group_in_either_order(tmp_path):
+    # 575 fC on one movable node of group 1 and 1500 fC on the other: the boundary at 575 fC is
+    # 12 fC on c (8 fC at 1 pC), whichever node carries the larger charge
+    cases = []
+    for big, small in (("a", "d"), ("d", "a")):
+        cases.append(strike_line(f"{big}_large_at", 0, {big: 1500, small: 575, "c": 12}, "flip"))
+        cases.append(strike_line(f"{big}_large_below", 0, {big: 1500, small: 575, "c": 11.9}, "hold"))
+    outcomes, figures = strike_outcomes(tmp_path, cases)
+    assert figures["strike_errors"] == 0, outcomes
+
+
+def test_one_node_of_a_group_is_left_to_the_equal_pairs(tmp_path):
+    # 150 fC on a alone and 30 fC on c: below the equal pair's 40 fC, so the cell holds although
+    # 30 fC is far over the 16 fC boundary of a two-node strike of 150 fC
+    cases = [strike_line("single_node", 0, {"a": 150, "c": 30}, "hold"),
+             strike_line("single_node_s1", 1, {"b": 150, "d": 30}, "hold")]
+    outcomes, figures = strike_outcomes(tmp_path, cases)
+    assert figures["strike_errors"] == 0, outcomes
+
+
+def test_a_recovery_off_the_picosecond_grid_still_ends(tmp_path):
+    lines = [line for line in boundary_lines() if not line.startswith("recovery")]
+    lines += [f"recovery {state} {group} {charge} {recovery(state, group, charge) + 0.0004:g}"
+              for state in (0, 1) for group in (1, 2) for charge in (50, 150, 1000)]
+    cases = [strike_line(f"alone_s{state}_g{group}", state, first_group(state, group, 120), "hold")
+             for state in (0, 1) for group in (1, 2)]
+    outcomes, figures = strike_outcomes(tmp_path, cases, boundary=lines)
+    assert figures["strike_errors"] == 0, outcomes
+
+
 def test_a_zero_boundary_flips_a_cell_struck_on_one_group(tmp_path):
     def weak(state, group, first, node):
         return 0 if (state, group) == (0, 1) and first >= 50 else boundary_flip(state, group, first, node)

@@ -65,8 +65,9 @@ exactly once, with its node movable by the right group and its hold below its fl
 ## Strikes
 
 strike(entry, bit, qa, qb, qc, qd) takes simultaneous charges on the four nodes of one cell.
-Each group's first charge Q is the largest charge on its movable nodes in the state the cell
-holds. The cell flips where either of these is true:
+Each group's first charge Q is the smaller of the charges on its two movable nodes in the state
+the cell holds, because the boundary was measured with both of them struck. The cell flips where
+either of these is true:
 
 - For a group taken as the first, a movable node of the other group carries at least
   B(S, group, Q, node). B is the boundary's FLIP interpolated linearly in Q between the
@@ -75,19 +76,23 @@ holds. The cell flips where either of these is true:
   finite figure at that point's own first charge and is never reached elsewhere.
 - Both nodes of an equal pair carry at least that pair's FLIP.
 
-Both groups are tried as the first, but a group whose charge is below 20 fC (the lowest
-characterised first charge) is not taken as the first. Held down from 20 fC, the boundary would
+Both groups are tried as the first, but a group whose first charge is below 20 fC (the lowest
+characterised first charge) is not taken as the first. A strike on one movable node of a group
+alone is left to the equal pairs, since nothing between the equal-charge thresholds and the
+two-node boundary was characterised. Held down from 20 fC, the boundary would
 read a few fC on one node as 20 fC on both nodes of that group, and the cell would flip where the
 characterisation saw it hold. For example, with 150 fC on a and d, 5 fC on c and a 10 fC boundary
 at 20 fC for group 2, the cell holds. Such a group still counts as the second group, and in the
 equal pairs.
 
 A cell that does not flip is disturbed until it recovers. Its recovery time is R(S, group, Q),
-interpolated over the recovery charges in the same way, and the longer of the two groups' times
+with Q the largest charge on the group's movable nodes, interpolated over the recovery charges in
+the same way, and the longer of the two groups' times
 where both were struck. A second strike on a disturbed cell is judged on the same boundary with
 the larger of the old and new charge on each node, so the earlier first-group charge still
 counts. It either flips the cell or extends its recovery, and never leaves a lasting X. A strike
-on a cell that holds X leaves it X. strikes and flips are counted.
+on a cell that holds X leaves it X. strikes and flips are counted. A recovery timer's delay is
+rounded to the model's 1 ps precision, so it clears the cell from half a step before its time.
 
 As an example, take 100 fC on group 1 of a cell in state 0 with recovery points of 0.8 ns at
 50 fC and 1.2 ns at 150 fC. The cell is disturbed for 1.0 ns, and a strike on c 0.97 ns later is
@@ -192,16 +197,48 @@ The command bench model (tools/model_bench.py) runs at every corner in signoff's
 
 | Step | What runs | Output |
 |---|---|---|
-| benches/model/timing.sp | block delays, energies and leakage on transistors: the critical rows (extracted tiles of entries 14 and 15) with their drivers, trees and the flow's encoder, a write site and two held cells | sldrv, xor, tree, encoder and setup delays; column, ematch, capture, idle clock and write energies; cell leakage |
-| benches/model/strike.sp | one schematic cell with lumped loads, both states side by side; 150 fC on each group, then bisection of the flip charge of each group and each node pair between 10 and 1500 fC (seven steps) | recovery after 150 fC, flip and hold charges |
-| the model in Icarus | the search case set, the energy case set and the strike cases | search delay, energy per lookup, strike_errors |
+| benches/model/timing.sp | block delays, energies and idle currents on transistors: the critical rows (extracted tiles of entries 14 and 15, each tree on its own supply) with their drivers, trees and the flow's encoder, a write site with the decoder and bit-line driver on their own supplies, and two held cells | sldrv, xor, tree, encoder and setup delays; column, match, ematch, capture clock, capture output, idle clock and write energies; idle current of the cell, search-line driver, bit-line driver, tree, decoder and encoder |
+| the model in Icarus | the search case set, and the energy case set over the energy bench's own window (25 to 345 ns, read from its stimulus) | search delay, energy per lookup, idle currents |
 | benches/model/path.sp (tt) | entries 14 and 15 as extracted tiles with all 16 search-line drivers, both trees, the flow's encoder and its register setup sweep, over the nine lookups of tests/cases/model_path.txt | each lookup's delay (tools/path_delay.py), and delay_error_pct against the model on the same lookups |
 
-The strike cases are taken from the transistor runs and from the specification. A 150 fC strike on
-one group must recover. A node pair struck on both groups must flip at the least charge that
-flipped the transistor cell, hold at the largest charge that it held, and do at 1.5 times the
-flip charge what the transistor cell did there. strike_errors counts the cases in which the model
-does otherwise.
+Any lookup failure, unknown lookup, pin, setup or write violation in the search and energy
+replays fails the bench.
+
+The strike side has a bench of its own, model_strike (tools/model_strike.py). It characterises
+the strike boundary on one cell and the recovery against charge on the extracted tile, writes the
+boundary file and runs the model's strike cases (cell notes, strike boundary).
+
+Where each energy comes from in the timing deck:
+
+| Parameter | Window | Supply |
+|---|---|---|
+| column_pj | bit 0 flips and returns (3.9 to 8.9 ns), half of it | search-line drivers and lumped gates, plus eight times the tiles' supply |
+| match_pj | same window, half of it | entry 14's tree, whose match node toggles while its ematch stays low |
+| ematch_pj | same window, half of it, less match_pj | entry 15's tree and the encoder, which follow ematch15 |
+| capture_clock_pj | a capture with search high that moves nothing (156 to 176 ns) | encoder |
+| capture_output_pj | the capture of the hit at 15 (119 to 134 ns), less capture_clock_pj, over its five rising outputs | encoder |
+| idle_clock_pj | a clock edge with search low (134 to 152 ns) | encoder |
+
+The tree's idle current is read from entry 14's tree, whose inputs hold still. The encoder's is
+read from 107 to 113 ns and still carries some settling from its inputs at 96 ns (18.7 nA there
+against 29.7 nA from 100 ns at tt), so it reads high. It adds 6 fJ to a lookup of the energy case
+set.
+
+## Energy and leakage against the transistors
+
+`make model-energy` runs the model bench, the energy bench and the leakage bench at tt and prints
+the model's error on both. On commit b5d3fdd (the tiles extracted, the rest schematic):
+
+| Figure | Model | Transistors | Error |
+|---|---|---|---|
+| energy per lookup, energy case set (pJ) | 6.662 | 5.928 | +12.4% |
+| array leakage, 256 cells and 16 trees (nA) | 65.11 | 69.43 | -6.2% |
+
+The leakage bench senses the array's own supply, which holds the cells and the 16 match trees,
+so the model's array figure adds 16 trees to its 256 cells. The model's whole idle current, with
+the drivers, decoder and encoder, is 137.7 nA at tt. The cell's idle current on the one-cell deck
+(0.222 nA) matches that of a cell of the drawn tile in the same state (0.222 nA, a run of the
+timing deck with one held tile added, at tt).
 
 ## Results
 
@@ -234,6 +271,14 @@ cell, cell notes), so the model flips the cell under a 150 fC one-group strike a
 fails. The fault's CI run had not finished when this note was written.
 
 ## Design failures
+
+- The first model_strike runs (cell notes, strike boundary) found 14 to 24 strike errors a
+  corner, from two faults of the model. A recovery timer whose delay was rounded down to the 1 ps
+  step woke a fraction of a step early and never cleared the cell, so the next case began on a
+  disturbed cell. And the first charge of a group was its largest node charge, so 78.7 fC on a
+  and c in state 0 at tt, which holds on transistors, was read as a two-node strike on group 1 and
+  flipped. Fix: the timer clears the cell from half a step early, and the first charge is the
+  smaller of the group's two node charges. Each has a known-answer test.
 
 - The first CI run with the model (clean clone of 3394410) failed the model bench at ss: the timing
   deck read the register inputs only up to 2.45 ns after each key edge, and with the flow's
