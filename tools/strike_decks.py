@@ -316,6 +316,161 @@ def tile_seu_deck(tile, nodes):
     return "\n".join(out) + "\n", "\n".join(windows) + "\n"
 
 
+RECOVERY_CHARGES_FC = (50, 150, 1000)
+RECOVERY_STRIKE_NS = 1.0
+RECOVERY_STOP_NS = 8.0
+
+RECOVERY_MEASURE = """\
+  * Judge each case
+  * The cell has held where all four nodes end the run within 10% of their own rails and flipped
+  * where all four end within 10% of the other rails; anything else is a failed measure. Recovery
+  * runs from the strike to the last sample outside 10% of the rail, interpolated toward the band
+  * edge on the side the node comes back from (a struck node can overshoot its rail), and a flipped
+  * cell reports the whole window.
+  let supply = v(vdd)[0]
+  let band = 0.1 * supply
+  let last = length(time) - 1
+  let places = vector(length(time))
+  let after = time ge strike_at
+  let before = vecmax((time lt strike_at) * places)
+  let place = 0
+  foreach case {cases}
+    let place = place + 1
+    set label = $labels[$&place]
+    let back = strike_at
+    let held = 1
+    let flipped = 1
+    let index = 0
+    foreach node a b c d
+      let rail = rail_{{$case}}[index] * supply
+      let wave = v(x{{$case}}.xtile.{cell}_{{$node}})
+      if abs(wave[before] - rail) > band
+        let failures = failures + 1
+        echo "recovery: {{$case}} node {{$node}} is not at its rail before the strike"
+      end
+      let held = held * (abs(wave[last] - rail) lt band)
+      let flipped = flipped * (abs(wave[last] + rail - supply) lt band)
+      let outside = vecmax((abs(wave - rail) gt band) * after * places)
+      if outside = last
+        let back = stop
+      end
+      if outside > 0 & outside < last
+        let value = wave[outside]
+        let next = wave[outside + 1]
+        let edge = rail + band * ((value gt rail) * 2 - 1)
+        let share = (value - edge) / (value - next)
+        let share = share * (share gt 0) * (share le 1) + (share gt 1)
+        let returned = time[outside] + (time[outside + 1] - time[outside]) * share
+        if returned > back
+          let back = returned
+        end
+      end
+      let index = index + 1
+    end
+    if held + flipped < 1
+      let failures = failures + 1
+      echo "recovery: {{$case}} settled on neither side after $&charge fC"
+    end
+    let recovery = (back - strike_at) * 1e9
+    echo "recovery_{{$label}}_{{$charge_word}}_ns = $&recovery"
+    echo "recovery_{{$label}}_{{$charge_word}}_flipped = $&flipped"
+  end
+"""
+
+
+def recovery_deck(tile, nodes):
+    if SITE_CELL not in tile.spacing:
+        raise StrikeError(f"the drain list has no cell {SITE_CELL}")
+    charges = " ".join(f"{charge:g}" for charge in RECOVERY_CHARGES_FC)
+    out = ["* sigtag recovery: 50, 150 and 1000 fC on every movable drain of one group",
+           HEADER.format(nodes=nodes),
+           "*",
+           "* A deck of the model_strike bench, which replaces $ROOT and runs it in a folder that",
+           "* holds header.spice and cells.spice. Four copies of the far corner of the array",
+           f"* (benches/seu_site.inc), struck on its cell {SITE_CELL} as in the seu deck: state 0",
+           "* (a = c = 0, b = d = 1) and state 1, each on group 1 or group 2, on every net with a",
+           "* drain in the struck group that the strike can move, toward the other rail. The drains",
+           "* of each group come from the drawn tile. One transient for each charge, all four cases",
+           "* side by side; every strike is the unit double exponential (5 ps rise, 150 ps fall)",
+           "* times the charge in fC that the control source vcharge holds.",
+           ".include header.spice",
+           ".include cells.spice",
+           ".include $ROOT/spice/sigtag_sldrv.sp",
+           ".include $ROOT/spice/sigtag_bldrv.sp",
+           ".include $ROOT/spice/sigtag_matchtree.sp",
+           ".include $ROOT/benches/seu_site.inc",
+           "",
+           f".param strike_at = {RECOVERY_STRIKE_NS:g}n",
+           ".csparam strike_at = {strike_at}",
+           ".param amps_per_fc = {1f / (150p - 5p)}",
+           "vsupply vdd 0 {vdd}",
+           "vhigh high 0 {vdd}",
+           f"vshape shape 0 exp(0 1 {{strike_at}} {RISE_PS:g}p {{strike_at}} {FALL_PS:g}p)",
+           "vcharge charge 0 0",
+           ""]
+    cases = []
+    strikes = []
+    struck = []
+    for state in (0, 1):
+        key = "high" if state else "0"
+        wdata = "0" if state else "high"
+        for group in GROUPS:
+            site = f"xs{state}g{group}"
+            case = f"s{state}g{group}"
+            cases.append((case, site, state, group))
+            out.append(f"{site} {key} {wdata} vdd 0 seu_site")
+            moved = tile.strikes(SITE_CELL, group, state)
+            moved_storage(tile, SITE_CELL, group, state)
+            strikes.append(f"* state {state}, group {group}: "
+                           + ", ".join(f"{net} {'falls' if way == 'fall' else 'rises'}"
+                                       for net, way in moved))
+            for net, way in moved:
+                path = node(site, SITE_CELL, net)
+                plus, minus = (path, "0") if way == "fall" else ("0", path)
+                strikes.append(f"b{case}_{net} {plus} {minus} i = {{amps_per_fc}} * v(shape)"
+                               " * v(charge)")
+                struck.append((f"{case}_{net}", path, way))
+    out.append("")
+    for case, site, state, _ in cases:
+        out += presets(site, tile.cells, state)
+    out.append("")
+    out += strikes
+    out += ["", ".control", "set num_threads=1", "save v(vdd)"]
+    for case, site, _, _ in cases:
+        out.append("+ " + " ".join(f"v({node(site, SITE_CELL, net)})" for net in STORAGE_NETS))
+    out += [f"+ v({path})" for label, path, _ in struck
+            if label.rsplit("_", 1)[1] not in STORAGE_NETS]
+    out += ["set wr_singlescale", "set wr_vecnames", ""]
+    for case, _, state, _ in cases:
+        rails = "1 0 1 0" if state else "0 1 0 1"
+        out.append(f"compose rail_{case} values {rails}")
+    out += ["set labels = ( " + " ".join(f"s{state}_g{group}" for _, _, state, group in cases)
+            + " )",
+            f"compose charges values {charges}",
+            f"set charge_words = ( {charges} )",
+            f"let stop = {RECOVERY_STOP_NS:g}e-9",
+            f"let max_step = {MAX_STEP_PS:g}e-12",
+            "let failures = 0",
+            "let run = 0",
+            "",
+            f"repeat {len(RECOVERY_CHARGES_FC)}",
+            "  let run = run + 1",
+            "  let charge = charges[run - 1]",
+            "  set charge_word = $charge_words[$&run]",
+            "  alter vcharge dc = $&charge",
+            "  tran 5p $&stop 0 $&max_step",
+            "",
+            "  * the first, smallest charge shows that every strike reached its net",
+            "  if run = 1"]
+    out += ["    " + line for line in strike_record(struck)]
+    out += ["  end", ""]
+    out += RECOVERY_MEASURE.format(cases=" ".join(case for case, _, _, _ in cases),
+                                   cell=SITE_CELL).splitlines()
+    out += ["  destroy all", "end", "", 'echo "measure_failures = $&failures"',
+            "rusage all > rusage_recovery.txt", ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("nodes", help="drain groups written by the layout script")
@@ -326,6 +481,7 @@ def main(argv=None):
         seu = seu_deck(tile, args.nodes)
         glitch = glitch_deck(tile, args.nodes)
         tile_seu, windows = tile_seu_deck(tile, args.nodes)
+        recovery = recovery_deck(tile, args.nodes)
     except (DrainGroupError, StrikeError) as error:
         print(f"strike_decks: {error}", file=sys.stderr)
         return 1
@@ -335,6 +491,7 @@ def main(argv=None):
     (folder / "glitch.sp").write_text(glitch)
     (folder / "tile_seu.sp").write_text(tile_seu)
     (folder / "tile_seu.cases").write_text(windows)
+    (folder / "recovery.sp").write_text(recovery)
     return 0
 
 
