@@ -322,11 +322,11 @@ RECOVERY_STOP_NS = 8.0
 
 RECOVERY_MEASURE = """\
   * Judge each case
-  * The cell has held where all four nodes end the run within 10% of their own rails and flipped
-  * where all four end within 10% of the other rails; anything else is a failed measure. Recovery
-  * runs from the strike to the last sample outside 10% of the rail, interpolated toward the band
-  * edge on the side the node comes back from (a struck node can overshoot its rail), and a flipped
-  * cell reports the whole window.
+  * The cell has held where all four nodes end the run within 10% of their own rails, and is
+  * upset (flipped, or stuck between the two states) otherwise. Recovery runs from the strike to
+  * the last sample outside 10% of the rail, interpolated toward the band edge on the side the node
+  * comes back from (a struck node can overshoot its rail), and an upset cell reports the whole
+  * window.
   let supply = v(vdd)[0]
   let band = 0.1 * supply
   let last = length(time) - 1
@@ -339,7 +339,6 @@ RECOVERY_MEASURE = """\
     set label = $labels[$&place]
     let back = strike_at
     let held = 1
-    let flipped = 1
     let index = 0
     foreach node a b c d
       let rail = rail_{{$case}}[index] * supply
@@ -349,7 +348,6 @@ RECOVERY_MEASURE = """\
         echo "recovery: {{$case}} node {{$node}} is not at its rail before the strike"
       end
       let held = held * (abs(wave[last] - rail) lt band)
-      let flipped = flipped * (abs(wave[last] + rail - supply) lt band)
       let outside = vecmax((abs(wave - rail) gt band) * after * places)
       if outside = last
         let back = stop
@@ -367,10 +365,7 @@ RECOVERY_MEASURE = """\
       end
       let index = index + 1
     end
-    if held + flipped < 1
-      let failures = failures + 1
-      echo "recovery: {{$case}} settled on neither side after $&charge fC"
-    end
+    let flipped = 1 - held
     let recovery = (back - strike_at) * 1e9
     echo "recovery_{{$label}}_{{$charge_word}}_ns = $&recovery"
     echo "recovery_{{$label}}_{{$charge_word}}_flipped = $&flipped"

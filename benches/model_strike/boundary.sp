@@ -112,6 +112,7 @@ let bottom = 0.5
 let equal_top = 1500
 let boundary_top = 300
 let runs = 0
+let stuck = 0
 let failures = 0
 let case = 0
 
@@ -224,9 +225,10 @@ repeat 20
       let runs = runs + 1
 
       * Judge each state
-      * The cell has held where all four nodes end the run within 10% of their own rails and
-      * flipped where all four end within 10% of the other rails. A cell settled on neither side
-      * is a failed measure, never a guess.
+      * The cell has held where all four nodes end the run within 10% of their own rails, and is
+      * upset otherwise. Most upsets flip the cell (all four nodes within 10% of the other rails),
+      * but within a few percent of a pair's threshold at ss the cell can also stay stuck between
+      * the two, unchanged from 4 ns to 16 ns. Such a run counts as an upset and is counted.
       let supply = v(vdd)[0]
       let band = 0.1 * supply
       let last = length(time) - 1
@@ -262,11 +264,15 @@ repeat 20
           end
           let index = index + 1
         end
-        if held + flipped < 1
-          let failures = failures + 1
-          echo "boundary: {$state} settled on neither side in run $&run of case $&case"
+        let act = active_{$state}
+        if held < 1
+          if act < 1
+            let failures = failures + 1
+            echo "boundary: {$state} did not hold without a strike in run $&run of case $&case"
+          end
         end
-        let flipped_{$state} = flipped
+        let stuck = stuck + act * ((held + flipped) lt 1)
+        let flipped_{$state} = 1 - held
       end
 
       * Book the results
@@ -313,6 +319,7 @@ repeat 20
 end
 
 echo "strike_runs = $&runs"
+echo "strike_stuck = $&stuck"
 echo "measure_failures = $&failures"
 rusage all > rusage_boundary.txt
 .endc
