@@ -245,8 +245,9 @@ def run_model(folder, boundary, cases):
                                  capture_output=True, text=True)
     if compile_log.returncode != 0:
         raise BenchError(f"iverilog failed:\n{compile_log.stdout}{compile_log.stderr}")
-    result = subprocess.run(["vvp", "-n", "model.vvp", f"+sigtag_boundary={boundary}",
-                             f"+strikes={cases}"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", "model.vvp", f"+sigtag_boundary={boundary.resolve()}",
+                             f"+strikes={cases.resolve()}"], cwd=folder, capture_output=True,
+                            text=True)
     output = result.stdout + result.stderr
     (folder / "model_strikes.log").write_text(output)
     if result.returncode != 0 or "$finish called" not in output:
