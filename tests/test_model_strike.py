@@ -212,11 +212,12 @@ def test_recovery_deck_follows_the_drain_list():
     lines = deck.splitlines()
     assert ".include header.spice" in lines and ".include cells.spice" in lines
     assert ".include $ROOT/benches/seu_site.inc" in lines
-    sources = [line for line in lines if line.startswith("bs")]
+    sources = [line for line in lines if line.startswith("is")]
     # four movable nets for each of the four cases, as the seu deck strikes them
     assert len(sources) == 16
-    assert "bs0g1_a 0 xs0g1.xtile.xe1_b3_a i = {amps_per_fc} * v(shape) * v(charge)" in lines
-    assert "bs1g2_c xs1g2.xtile.xe1_b3_c 0 i = {amps_per_fc} * v(shape) * v(charge)" in lines
+    assert "is0g1_a 0 xs0g1.xtile.xe1_b3_a exp(0 {ipeak} 1n 5p 1n 150p)" in lines
+    assert "is1g2_c xs1g2.xtile.xe1_b3_c 0 exp(0 {ipeak} 1n 5p 1n 150p)" in lines
+    assert ".param charge_fc = 50" in lines and "    alterparam charge_fc = $&charge" in lines
     assert "compose charges values 50 150 1000" in lines
     assert any("strike_fall_s1g1_down1" in line and line.strip().startswith("wrdata strikes.txt")
                for line in lines)
@@ -228,4 +229,4 @@ def test_recovery_deck_strikes_a_slipped_drain_with_its_row():
     # b's n+ drain of xe1_b3 drawn in group 1: state 0 group 1 then pulls b down as well
     text = listing().replace("drain xe1_b3 1 d n\n", "drain xe1_b3 1 d n\ndrain xe1_b3 1 b n\n")
     deck = strike_decks.recovery_deck(drain_groups.parse(text), "tile.nodes")
-    assert "bs0g1_b xs0g1.xtile.xe1_b3_b 0 i = {amps_per_fc} * v(shape) * v(charge)" in deck
+    assert "is0g1_b xs0g1.xtile.xe1_b3_b 0 exp(0 {ipeak} 1n 5p 1n 150p)" in deck

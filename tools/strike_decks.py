@@ -386,8 +386,10 @@ def recovery_deck(tile, nodes):
            "* (a = c = 0, b = d = 1) and state 1, each on group 1 or group 2, on every net with a",
            "* drain in the struck group that the strike can move, toward the other rail. The drains",
            "* of each group come from the drawn tile. One transient for each charge, all four cases",
-           "* side by side; every strike is the unit double exponential (5 ps rise, 150 ps fall)",
-           "* times the charge in fC that the control source vcharge holds.",
+           "* side by side, each strike a double exponential (5 ps rise, 150 ps fall) of that charge.",
+           "* The charge is a parameter that alterparam and reset change between runs: a behavioural",
+           "* source scaled by a control voltage instead left the operating point to source stepping",
+           "* at sf (380 s of CPU for the three runs).",
            ".include header.spice",
            ".include cells.spice",
            ".include $ROOT/spice/sigtag_sldrv.sp",
@@ -397,11 +399,10 @@ def recovery_deck(tile, nodes):
            "",
            f".param strike_at = {RECOVERY_STRIKE_NS:g}n",
            ".csparam strike_at = {strike_at}",
-           ".param amps_per_fc = {1f / (150p - 5p)}",
+           f".param charge_fc = {RECOVERY_CHARGES_FC[0]:g}",
+           ".param ipeak = {charge_fc * 1f / (150p - 5p)}",
            "vsupply vdd 0 {vdd}",
            "vhigh high 0 {vdd}",
-           f"vshape shape 0 exp(0 1 {{strike_at}} {RISE_PS:g}p {{strike_at}} {FALL_PS:g}p)",
-           "vcharge charge 0 0",
            ""]
     cases = []
     strikes = []
@@ -420,11 +421,9 @@ def recovery_deck(tile, nodes):
                            + ", ".join(f"{net} {'falls' if way == 'fall' else 'rises'}"
                                        for net, way in moved))
             for net, way in moved:
-                path = node(site, SITE_CELL, net)
-                plus, minus = (path, "0") if way == "fall" else ("0", path)
-                strikes.append(f"b{case}_{net} {plus} {minus} i = {{amps_per_fc}} * v(shape)"
-                               " * v(charge)")
-                struck.append((f"{case}_{net}", path, way))
+                strikes.append(source(f"i{case}_{net}", node(site, SITE_CELL, net), way,
+                                      RECOVERY_STRIKE_NS))
+                struck.append((f"{case}_{net}", node(site, SITE_CELL, net), way))
     out.append("")
     for case, site, state, _ in cases:
         out += presets(site, tile.cells, state)
@@ -452,7 +451,10 @@ def recovery_deck(tile, nodes):
             "  let run = run + 1",
             "  let charge = charges[run - 1]",
             "  set charge_word = $charge_words[$&run]",
-            "  alter vcharge dc = $&charge",
+            "  if run > 1",
+            "    alterparam charge_fc = $&charge",
+            "    reset",
+            "  end",
             "  tran 5p $&stop 0 $&max_step",
             "",
             "  * the first, smallest charge shows that every strike reached its net",
