@@ -221,6 +221,211 @@ a strike raises b, which makes the bc pair harder to flip. A group 2 strike ther
 now turns Pc off, so c comes back later. The other pair figures move by at most one bisection step. The patched runs made 47
 or 49 transients, in 4.7 to 5.1 s of CPU a corner.
 
+## Strike boundary for the model
+
+The model decides whether a strike flips a cell from the strike boundary, which the model_strike
+bench (tools/model_strike.py) measures at every corner. Two decks feed it. The boundary deck
+(benches/model_strike/boundary.sp) holds the one-cell site of the earlier strike deck, with the
+schematic cell and the same lumped loads, again in both states side by side. The recovery deck
+(build/strikes/recovery.sp, written by `make strikes`) holds four copies of the seu site, so the
+struck cell xe1_b3 sits in the extracted tile and is struck on every drain of one group that the
+layout script reads back, as in the seu deck. The bench then writes the boundary file and the
+strike cases and runs the model on them in Icarus (the model's notes cover the file format and the
+strike rule) and prints the strike errors.
+
+### Searches
+
+The boundary deck runs 20 searches for each state, all by geometric bisection:
+
+| Search | Struck at once | Searched charge | Range |
+|---|---|---|---|
+| equal pair | one movable node of each group | both nodes, equal | 0.5 to 1500 fC |
+| boundary | both movable nodes of the first group with 20, 50, 150 or 1000 fC | one movable node of the other group | 0.5 to 300 fC |
+
+Run 1 of a search tries the top of its range and ends the search where the cell holds (flip charge
+-1). Run 2 tries 0.5 fC. Where that already flips, an equal search ends (hold charge -1), and a
+boundary search tries 0 fC once, which is the first group alone. Runs 4 to 13 bisect, so every
+bracket ends under 1% wide (0.79% at most in the runs below). A state whose search is over takes
+no strike. On the clean cell no search needs the 0 fC run, so a corner takes 12 runs a search and
+240 transients, about 30 s of CPU.
+
+A strike is the seu bench's double exponential (5 ps rise, 150 ps fall) at 0.2 ns, and a run ends
+at 4 ns. The cell has held where all four nodes end within 10% of their own rails, and is upset
+otherwise. Every node must sit at its rail before the strike. A node struck with 300 fC or more
+must also be driven past the other rail by 10% of the supply, which only its own strike can do.
+We need that second check because a strike source on a misnamed node gets a floating node of its
+own, while the named node still swings rail to rail through the other struck node. A copy of the
+deck with node a of state 0 misnamed passed the old 10% movement check and fails this one.
+
+The recovery deck makes one transient for each charge (50, 150 and 1000 fC), with the four cases
+(both states, both groups) side by side and the strike at 1 ns of an 8 ns window. Recovery runs
+from the strike to the last time any of the four nodes is outside 10% of its rail, and an upset
+cell reports the whole window (7 ns). The first transient writes strikes.txt, and the bench fails
+where a struck net moved by less than 10% of the supply (tools/strike_check.py). The charge is a
+deck parameter changed by alterparam and reset. A behavioural source scaled by a control voltage
+did the same job first, but at sf its operating point fell back to source stepping and the three
+transients took 384 s of CPU instead of 52 s.
+
+### Figures
+
+From `signoff sim signoff/sigtag.toml model_strike --corner C` on c0073f1 (boundary on the
+schematic cell, recovery on the extracted tile). Flip charges in fC, the least charge that upset
+the cell; the largest that held is under 1% below it.
+
+Equal-charge pairs:
+
+| Pair | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| s0 ac | 79.3 | 68.4 | 89.9 | 81.2 | 55.4 |
+| s0 ab | 15.2 | 9.17 | 22.9 | 9.17 | 12.8 |
+| s0 dc | 15.1 | 9.02 | 23.1 | 9.02 | 12.8 |
+| s0 db | 21 | 15.7 | 29.2 | 14.3 | 19.6 |
+| s1 ac | 21 | 15.7 | 29.2 | 14.3 | 19.6 |
+| s1 ad | 15.4 | 9.09 | 23.2 | 9.09 | 13 |
+| s1 bc | 15.1 | 9.09 | 22.7 | 9.09 | 12.7 |
+| s1 bd | 79.3 | 68.4 | 89.9 | 81.2 | 55.4 |
+
+The sharing margin is the least second charge that flips the cell while both movable nodes of one
+group carry 150 fC, over both states, both groups and both nodes. It is the charge that a particle
+may leave on the far group without a flip:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| sharing margin, 150 fC on the first group | 3.67 fC | 2.77 fC | 3.95 fC | 2.47 fC | 3.10 fC |
+| the same with 1000 fC on the first group | 3.69 fC | 2.72 fC | 3.71 fC | 2.44 fC | 3.10 fC |
+| least second charge at any first charge | 3.67 fC | 2.47 fC (50 fC first) | 3.71 fC | 2.09 fC (50 fC first) | 3.10 fC |
+
+Note that 50 fC on the first group can leave the cell more exposed than 150 fC (2.09 fC against
+2.47 fC at sf). The boundary from 50 fC up is nearly flat. Below it, 20 fC on the first group
+needs 2.4 to 33 fC on the second, so the boundary is steep there.
+
+Second charge that flips, by first group, first charge and second node:
+
+| First group, charge | Node | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| s0 g1, 20 fC | c | 5.34 | 2.75 | 32.7 | 2.37 | 4.89 |
+| s0 g1, 20 fC | b | 13.7 | 6.2 | 23.5 | 6.4 | 9.66 |
+| s0 g1, 50 fC | c | 4.08 | 2.47 | 4.31 | 2.09 | 4.16 |
+| s0 g1, 50 fC | b | 4.4 | 3.04 | 9.36 | 3.3 | 3.28 |
+| s0 g1, 150 fC | c | 4.31 | 2.77 | 3.95 | 2.47 | 4.23 |
+| s0 g1, 150 fC | b | 3.67 | 3 | 4.05 | 3.2 | 3.1 |
+| s0 g1, 1000 fC | c | 3.76 | 2.72 | 3.81 | 2.44 | 3.81 |
+| s0 g1, 1000 fC | b | 3.69 | 3 | 3.71 | 3.2 | 3.1 |
+| s0 g2, 20 fC | a | 5.97 | 3.34 | 31.9 | 2.89 | 5.54 |
+| s0 g2, 20 fC | d | 13.6 | 5.82 | 23.7 | 6.05 | 9.48 |
+| s0 g2, 50 fC | a | 4.74 | 3.04 | 5.01 | 2.59 | 4.83 |
+| s0 g2, 50 fC | d | 4.29 | 2.98 | 9.02 | 3.24 | 3.4 |
+| s0 g2, 150 fC | a | 4.98 | 3.3 | 4.83 | 2.95 | 4.89 |
+| s0 g2, 150 fC | d | 3.74 | 2.97 | 4.29 | 3.18 | 3.28 |
+| s0 g2, 1000 fC | a | 4.37 | 3.26 | 4.45 | 2.91 | 4.48 |
+| s0 g2, 1000 fC | d | 3.78 | 2.95 | 3.93 | 3.16 | 3.24 |
+| s1 g1, 20 fC | c | 13.6 | 6.12 | 23.3 | 6.36 | 9.48 |
+| s1 g1, 20 fC | d | 6.08 | 3.28 | 33.3 | 2.82 | 5.61 |
+| s1 g1, 50 fC | c | 4.42 | 3.1 | 9.3 | 3.38 | 3.36 |
+| s1 g1, 50 fC | d | 4.74 | 2.98 | 4.98 | 2.52 | 4.8 |
+| s1 g1, 150 fC | c | 3.76 | 3.08 | 4.21 | 3.3 | 3.24 |
+| s1 g1, 150 fC | d | 4.92 | 3.22 | 4.62 | 2.86 | 4.83 |
+| s1 g1, 1000 fC | c | 3.81 | 3.08 | 3.9 | 3.28 | 3.22 |
+| s1 g1, 1000 fC | d | 4.31 | 3.16 | 4.29 | 2.82 | 4.37 |
+| s1 g2, 20 fC | a | 13.8 | 5.93 | 24 | 6.12 | 9.78 |
+| s1 g2, 20 fC | b | 5.17 | 2.8 | 31.1 | 2.41 | 4.8 |
+| s1 g2, 50 fC | a | 4.4 | 3 | 9.25 | 3.28 | 3.38 |
+| s1 g2, 50 fC | b | 4.05 | 2.54 | 4.29 | 2.12 | 4.13 |
+| s1 g2, 150 fC | a | 3.74 | 2.98 | 4.23 | 3.2 | 3.22 |
+| s1 g2, 150 fC | b | 4.29 | 2.8 | 4.08 | 2.51 | 4.21 |
+| s1 g2, 1000 fC | a | 3.78 | 2.97 | 3.86 | 3.18 | 3.2 |
+| s1 g2, 1000 fC | b | 3.74 | 2.77 | 3.76 | 2.47 | 3.81 |
+
+Recovery of the cell in the extracted tile against charge on one group (ns). No case upset:
+
+| State, group | Charge | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| s0 g1 | 50 fC | 0.711 | 0.996 | 0.546 | 1.063 | 0.687 |
+| s0 g1 | 150 fC | 0.870 | 1.142 | 0.721 | 1.218 | 0.844 |
+| s0 g1 | 1000 fC | 1.135 | 1.386 | 0.997 | 1.448 | 1.120 |
+| s0 g2 | 50 fC | 0.689 | 0.921 | 0.540 | 1.008 | 0.664 |
+| s0 g2 | 150 fC | 0.843 | 1.065 | 0.711 | 1.154 | 0.824 |
+| s0 g2 | 1000 fC | 1.125 | 1.323 | 0.999 | 1.428 | 1.106 |
+| s1 g1 | 50 fC | 0.730 | 1.065 | 0.549 | 1.128 | 0.717 |
+| s1 g1 | 150 fC | 0.906 | 1.215 | 0.739 | 1.277 | 0.878 |
+| s1 g1 | 1000 fC | 1.180 | 1.477 | 1.019 | 1.528 | 1.157 |
+| s1 g2 | 50 fC | 0.615 | 0.824 | 0.487 | 0.859 | 0.598 |
+| s1 g2 | 150 fC | 0.770 | 0.981 | 0.650 | 1.016 | 0.756 |
+| s1 g2 | 1000 fC | 1.051 | 1.265 | 0.933 | 1.296 | 1.040 |
+
+The 150 fC figures match the seu bench (0.906 ns at tt and 1.277 ns at sf, the seu deck on the
+same tile). Even 1000 fC on one group recovers within 1.53 ns at every corner.
+
+CPU time of the decks (ngspice rusage, seconds):
+
+| Deck | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| boundary (240 transients) | 31.9 | 28.0 | 27.9 | 28.2 | 28.6 |
+| recovery (3 transients) | 52.5 | 46.5 | 48.7 | 52.1 | 43.0 |
+
+### A cell stuck between its states
+
+At ss and sf many runs near a pair threshold leave the cell neither held nor flipped (119 runs at
+ss and 114 at sf, none at the other corners). In state 0 at ss, for example, 9.17 fC on a and b
+ended with a at 0.94 V, b at 0.30 V, c at 0.03 V and d at 1.20 V, and a copy of the deck run to
+16 ns found the same levels there. In that state Pd fights Nd and Pc fights Nc, and a and b sit
+between the rails, so it is most likely a DC state of the cold, slow-PMOS cell rather than a slow
+recovery. The deck books it as an upset, which is the side that the model must take, and counts
+it as strike_stuck.
+
+### A second strike during recovery
+
+The model adds the charge of a strike to that of an earlier strike still recovering, as if both
+had landed at once. A copy of the boundary deck with the second charge 0.3 ns after the first
+group's (`.param second_delay = 0.3n`, tt, schematic cell, 29 s of CPU) checks that this is the
+safe side. With 150 fC on the first group, the second charge that flips is:
+
+| First group | Second node | At once | 0.3 ns later |
+|---|---|---|---|
+| s0 g1 | c | 4.31 fC | 4.31 fC |
+| s0 g1 | b | 3.67 fC | 8.37 fC |
+| s0 g2 | a | 4.98 fC | 4.95 fC |
+| s0 g2 | d | 3.74 fC | 8.26 fC |
+| s1 g1 | c | 3.76 fC | 8.21 fC |
+| s1 g1 | d | 4.92 fC | 4.92 fC |
+| s1 g2 | a | 3.74 fC | 8.58 fC |
+| s1 g2 | b | 4.29 fC | 4.31 fC |
+
+A late strike that raises a low node flips the cell at the same charge as at once, while one that
+pulls a high node down needs more than twice the charge by then. The only entry below its
+simultaneous figure, s0 g2 a, lies one bisection step away from it, so counting the earlier charge
+as simultaneous keeps the model on the safe side at 0.3 ns.
+
+### Strike cases and the model
+
+The bench writes 68 cases a corner from the boundary: each group alone at 150 fC, which must hold
+whatever was characterised; both groups at once with 50 and 150 fC on the first group and the
+second node at its hold and its flip charge; every equal pair at its hold and flip charge; and a
+second strike 0.3 ns after 150 fC on one group, at the simultaneous hold and flip charge of that
+node. A case is dropped only where its charge is -1.
+
+The model at c0073f1 gives strike_errors 24 at tt, 21 at ss, 14 at ff, 18 at sf and 20 at fs, so
+the row model_strike is not met yet. Two faults of the model cause all of them. First, a cell that
+holds stays disturbed for good when its recovery time does not fall on the model's 1 ps time
+step. The recovery timer's delay is rounded to the step, and where it rounds down the timer wakes
+more than its allowance of 1e-6 ns before the exact time and never clears the cell. The testbench
+then starts the next case on that cell, with the earlier charges still counted. With the allowance raised to 1e-3 ns in a
+scratch copy of the model (not committed), only the equal pairs at their hold charge remain (4 at
+tt, 2 at ss, 8 at ff, 2 at sf, 2 at fs). Second, the model takes a single struck node of one group
+as that group's first strike and applies the boundary, which was measured with both movable nodes
+of the first group struck. So 78.7 fC on a and c in state 0 at tt, which holds on transistors,
+flips the model: 78.7 fC on a alone is far above every boundary of a 4 fC second charge.
+
+### Planted fault: Pc gated by d
+
+With tests/faults/circuit_pc_gated_by_d.patch applied to a copy of c0073f1 (`make -B netlists
+layout strikes`, then the same bench at tt), one group flips the cell. Both boundary searches of
+state 0 with 150 fC on group 1 flip at 0 fC (the first group alone), the sharing margins fall to
+0 fC, and the recovery deck upsets state 0 group 1 at 50, 150 and 1000 fC (7 ns). The model flips
+the case group_s0_g1_150, which must hold, so strike_errors is 9 of 62 cases. That case fails
+through the boundary alone (a flip at 0 fC), and the scratch copy with the timer mended gives the
+same 9 errors. On the clean tree, in that copy, the case holds at every corner.
+
 ## Failures met and their fixes
 
 - None in the storage: the seu and write decks passed at every corner they ran at, first time.
