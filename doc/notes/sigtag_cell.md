@@ -363,6 +363,14 @@ CPU time of the decks (ngspice rusage, seconds):
 | boundary (240 transients) | 31.9 | 28.0 | 27.9 | 28.2 | 28.6 |
 | recovery (3 transients) | 52.5 | 46.5 | 48.7 | 52.1 | 43.0 |
 
+### Time-step convergence of the boundary
+
+A copy of the boundary deck with gear integration and a maximum step of 4 ps, against the
+trapezoidal integration and 20 ps step of the deck itself (tt, schematic cell, on c0073f1), moved
+the 40 flip charges by -3.7% to +2.5%, more than the bracket of one search but less than a
+fifteenth of any gap between the model's cases. The sharing margin at tt read 3.74 fC against
+3.67 fC. The fine copy took 106 s of CPU against 32 s.
+
 ### A cell stuck between its states
 
 At ss and sf many runs near a pair threshold leave the cell neither held nor flipped (119 runs at
