@@ -367,9 +367,9 @@ CPU time of the decks (ngspice rusage, seconds):
 
 A copy of the boundary deck with gear integration and a maximum step of 4 ps, against the
 trapezoidal integration and 20 ps step of the deck itself (tt, schematic cell, on c0073f1), moved
-the 40 flip charges by -3.7% to +2.5%, more than the bracket of one search but less than a
-fifteenth of any gap between the model's cases. The sharing margin at tt read 3.74 fC against
-3.67 fC. The fine copy took 106 s of CPU against 32 s.
+the 40 flip charges by -3.7% to +2.5%. That is wider than the bracket of a search (under 1%), so
+the boundary is known to a few percent, not to its bracket. The sharing margin at tt read 3.74 fC
+against 3.67 fC. The fine copy took 106 s of CPU against 32 s.
 
 ### A cell stuck between its states
 
