@@ -225,7 +225,7 @@ or 49 transients, in 4.7 to 5.1 s of CPU a corner.
 
 The model decides whether a strike flips a cell from the strike boundary, which the model_strike
 bench (tools/model_strike.py) measures at every corner. Two decks feed it. The boundary deck
-(benches/model_strike/boundary.sp) holds the one-cell site of the earlier strike deck, with the
+(benches/model_strike/boundary.sp) holds the one-cell site of benches/model/strike.sp, with the
 schematic cell and the same lumped loads, again in both states side by side. The recovery deck
 (build/strikes/recovery.sp, written by `make strikes`) holds four copies of the seu site, so the
 struck cell xe1_b3 sits in the extracted tile and is struck on every drain of one group that the
@@ -417,12 +417,13 @@ the row model_strike is not met yet. Two faults of the model cause all of them. 
 holds stays disturbed for good when its recovery time does not fall on the model's 1 ps time
 step. The recovery timer's delay is rounded to the step, and where it rounds down the timer wakes
 more than its allowance of 1e-6 ns before the exact time and never clears the cell. The testbench
-then starts the next case on that cell, with the earlier charges still counted. With the allowance raised to 1e-3 ns in a
-scratch copy of the model (not committed), only the equal pairs at their hold charge remain (4 at
-tt, 2 at ss, 8 at ff, 2 at sf, 2 at fs). Second, the model takes a single struck node of one group
+then starts the next case on that cell, with the earlier charges still counted. With the allowance
+raised to 1e-3 ns in a scratch copy of the model (not committed), only the equal pairs at their
+hold charge remain (4 at tt, 2 at ss, 8 at ff, 2 at sf, 2 at fs). Second, the model takes a single struck node of one group
 as that group's first strike and applies the boundary, which was measured with both movable nodes
 of the first group struck. So 78.7 fC on a and c in state 0 at tt, which holds on transistors,
-flips the model: 78.7 fC on a alone is far above every boundary of a 4 fC second charge.
+flips the model: it reads 78.7 fC on a as a group 1 strike, and c then carries far more than that
+boundary's 4 fC.
 
 ### Planted fault: Pc gated by d
 
