@@ -412,18 +412,12 @@ second node at its hold and its flip charge; every equal pair at its hold and fl
 second strike 0.3 ns after 150 fC on one group, at the simultaneous hold and flip charge of that
 node. A case is dropped only where its charge is -1.
 
-The model at c0073f1 gives strike_errors 24 at tt, 21 at ss, 14 at ff, 18 at sf and 20 at fs, so
-the row model_strike is not met yet. Two faults of the model cause all of them. First, a cell that
-holds stays disturbed for good when its recovery time does not fall on the model's 1 ps time
-step. The recovery timer's delay is rounded to the step, and where it rounds down the timer wakes
-more than its allowance of 1e-6 ns before the exact time and never clears the cell. The testbench
-then starts the next case on that cell, with the earlier charges still counted. With the allowance
-raised to 1e-3 ns in a scratch copy of the model (not committed), only the equal pairs at their
-hold charge remain (4 at tt, 2 at ss, 8 at ff, 2 at sf, 2 at fs). Second, the model takes a single struck node of one group
-as that group's first strike and applies the boundary, which was measured with both movable nodes
-of the first group struck. So 78.7 fC on a and c in state 0 at tt, which holds on transistors,
-flips the model: it reads 78.7 fC on a as a group 1 strike, and c then carries far more than that
-boundary's 4 fC.
+On 89dd08d the model gives strike_errors 0 of 68 cases at every corner (`signoff sim
+signoff/sigtag.toml model_strike --corner C`, each corner; 76 to 86 s of CPU a corner with the
+machine shared). The first runs, on c0073f1, gave 14 to 24 errors a corner from two faults of the
+model, both mended since (model notes, design failures): a recovery timer that woke a fraction of
+a picosecond early and never cleared the cell, and a first-group charge taken from a single struck
+node, so that 78.7 fC on a and c in state 0 at tt, which holds on transistors, flipped the model.
 
 ### Planted fault: Pc gated by d
 
