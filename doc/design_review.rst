@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), and a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
+The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5), and a fourth, after the whole specification stood, added eleven on the strike tolerance, the model and the steps beyond (R4-1 to R4-11). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,35 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - medium
      - The flow's netlist keeps vdd and vss as ports of the encoder's subcircuit, and a short check fails a netlist without them.
      - tools/encoder_netlist.py puts vdd and vss on the encoder's ports, ties every cell's VPWR and VPB to vdd and VGND and VNB to vss, and fails a netlist without them (tests/test_encoder_netlist.py). macro 17 of 17 at every corner and power 6.890 uW at tt with the flow's netlist (.ci/run on a clean clone of 2ea61bf).
+   * - R4-1
+     - 150 fC on every movable drain of one group plus a simultaneous strike on one node of the other group flips the extracted cell at 6 fC at ss, sf and fs and 12 fC at tt and ff, while the model flipped a cell only where both charges reached one equal-charge threshold and the datasheet said a flip needs tens of fC on each group.
+     - high
+     - The strike boundary (least charge on each movable node of the second group that flips the cell, against 20, 50, 150 and 1000 fC on the first group) is bisected on one cell at every corner by the model_strike bench, and the model flips a cell at the interpolated boundary. The sharing margin is printed beside the group spacing, and a row of the project's own holds the extracted tile at 3 fC.
+     - model_strike: 0 errors in 68 cases at every corner, among them the second node at its hold and flip charge with 50 and 150 fC on the first group, both groups first, and sharing margin 2.47 fC (sf) to 3.95 fC (ff) on the schematic cell (.ci/run on a clean clone of CIHASH). share_no_flip: no upset on the extracted tile with 150 fC on one group and 3 fC on each movable node of the other, at every corner (same run). `make share` bisects the margin on the extracted tile (cell notes).
+   * - R4-2
+     - After a write violation or during a strike's recovery the model registered a definite miss or a wrong index.
+     - high
+     - A disturbed cell or an X entry makes its entry's match line X, and a lookup that reads an unknown valid match line registers X on the outputs it could change and is counted as an unknown lookup.
+     - tests/test_model.py in Icarus: a lookup during recovery registers X and is counted, an unknown line below a definite hit makes hit_index and multi_hit X but not hit; the model bench fails on any unknown lookup in its search and energy replays (0 at every corner, .ci/run on a clean clone of CIHASH).
+   * - R4-3
+     - The model's energy was 7.93 pJ against 5.93 pJ on transistors at tt, from charging edges out of X, a 360 ns window divided by 16, every capture as one that moves five outputs and no tree switching; its leakage left out part of the array supply.
+     - high
+     - Energy from reset release, nothing for an edge out of X, the energy bench's own window, captures split into a clock part and a part per output that toggles, match-node and ematch toggles charged apart, and each periphery block's idle current from the timing deck. The array leakage adds the 16 match trees that share the array's supply in the leakage deck.
+     - `make model-energy` at tt on b5d3fdd: energy per lookup 6.662 pJ (model) against 5.928 pJ (energy bench), +12.4%; array leakage 65.11 nA against 69.43 nA (leakage bench), -6.2% (model notes).
+   * - R4-4
+     - The model accepted key changes inside the setup window, a 1 ns wen pulse and waddr moving while wen is high, and used the one-cell recovery at 150 fC for every charge.
+     - medium
+     - key, valid and search must be stable from 5 ns before to 2 ns after a capturing edge, a wen pulse must last 5 ns, and waddr and wdata must hold through it; a violation makes the affected outputs or every entry the word lines may have opened X. Recovery is interpolated over 50, 150 and 1000 fC from the extracted tile.
+     - tests/test_model.py: each violation (key 1 ns before and after an edge, a 3 ns pulse, waddr 3 to 5 inside a pulse making exactly entries 1, 3, 5 and 7 X, wdata 1 ns after wen falls). model_strike prints recovery against charge on the extracted tile: 0.906, 1.180 ns at tt after 150 fC and 1 pC, 1.277 and 1.528 ns at sf (.ci/run on a clean clone of CIHASH).
+   * - R4-6
+     - The tile notes gave the layout fault one upset and 60 s of CPU where it has two upsets at each corner and 168 s, called a diffusion spacing a drain spacing, and CI took 9,190 s against a budget of 9,000 s with the Pc fault rerunning the whole model bench.
+     - medium
+     - Notes corrected from a run, the spacing named as the groups' diffusion spacing with the storage pairs' drain spacing read back beside it, and model_strike made a bench of its own at which the Pc fault aims.
+     - Tile notes (signoff run of the tile configuration); .ci/run on a clean clone of CIHASH: CIFIGURES.
+   * - R4-11
+     - The boundary below 150 fC rested only on the equal-charge threshold, bisected upward from 10 fC, so at ss and sf it read "10 or less", and a 50 fC strike with a few fC on the other group was never compared.
+     - medium
+     - The second charge is bisected from 0.5 fC (0 fC tried where 0.5 fC flips), the first group is sampled at 20, 50, 150 and 1000 fC, and model_strike has 50 fC cases.
+     - model_strike at every corner: every bracket under 1%; the least second charge is 2.09 fC at sf with 50 fC on the first group (.ci/run on a clean clone of CIHASH).
+
+The later steps of the plan carry R4-5 (a tile that abuts), R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries), R4-9 (page size written with every tag) and R4-10 (the split tree dropped, compensation in the tree kept). None of them is covered yet.

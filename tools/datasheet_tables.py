@@ -66,6 +66,8 @@ def delay_table(spec, runs):
 def charge(value):
     if value < 0:
         return "none"
+    if value < 10:
+        return f"{value:.2f}"
     return f"{value:.1f}" if value < 100 else f"{value:.0f}"
 
 
@@ -109,8 +111,8 @@ def margin_table(runs):
             worst = max(need(figures, f"recovery_s{state}_g{group}_{q}_ns", corner)
                         for state in (0, 1) for group in (1, 2))
             recovery.append(f"{worst:.3f}")
-        out.append(f"| {corner} | {need(figures, 'sharing_margin_fc', corner):.1f} "
-                   f"| {need(figures, 'sharing_margin_1pc_fc', corner):.1f} | {', '.join(recovery)} |")
+        out.append(f"| {corner} | {need(figures, 'sharing_margin_fc', corner):.2f} "
+                   f"| {need(figures, 'sharing_margin_1pc_fc', corner):.2f} | {', '.join(recovery)} |")
     return "\n".join(out)
 
 
