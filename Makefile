@@ -17,7 +17,7 @@ LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: help all netlists generated encoder stimulus layout strikes tile-png test signoff converge crossings \
-        power-long plots clean
+        power-long plots share clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -35,6 +35,7 @@ help:
 	@echo "make signoff         signoff run on $(CONFIG)"
 	@echo "make converge        search, write and seu with gear and a finer step, against the sign-off settings"
 	@echo "make crossings       each block's shortest bench at the corner crossings, and macro slow and hot"
+	@echo "make share           the sharing margin of the extracted tile at every corner (make -j2 share)"
 
 all: netlists generated encoder stimulus layout strikes
 
@@ -203,6 +204,29 @@ crossings: all
 	done; \
 	mv $(CROSSINGS)/summary.new $(CROSSINGS)/summary.txt; \
 	cat $(CROSSINGS)/summary.txt; exit $$status
+
+# Sharing margin, outside CI: the least charge on one storage node of the other group that flips the
+# struck cell under 150 fC on the first group, searched on the extracted tile at every corner. A run
+# with an undecided search or a failed measure fails.
+SHARE        := $(BUILD)/share
+SHARE_CORNERS := tt ss ff sf fs
+
+share: $(SHARE_CORNERS:%=share-%)
+	@for corner in $(SHARE_CORNERS); do \
+	    echo "$$corner: $$(grep -h "^margin_fc = " $(SHARE)/$$corner.txt)," \
+	        "$$(grep -h "^Total elapsed" $(BUILD)/signoff/share_margin_$$corner/spec/share_margin/$$corner/rusage.txt \
+	            | awk '{print $$NF}') s of CPU"; \
+	    grep -h "_margin_fc = \|_held_fc = " $(SHARE)/$$corner.txt | tr '\n' ' '; echo; \
+	done
+
+share-%: all
+	@mkdir -p $(SHARE)
+	signoff sim $(CONFIG) share_margin --corner $* --out $(BUILD)/signoff/share_margin_$*
+	@log=$(BUILD)/signoff/share_margin_$*/spec/share_margin/$*/run.log; \
+	grep "^[a-z0-9_]* = [-0-9.e+]*$$" $$log > $(SHARE)/$*.txt; \
+	grep -q "^undecided = 0$$" $(SHARE)/$*.txt && grep -q "^measure_failures = 0$$" $(SHARE)/$*.txt \
+	    && grep -q "^margin_fc = " $(SHARE)/$*.txt \
+	    || { grep "share_margin:" $$log; echo "share_margin at $*: undecided or failed, see $$log"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -323,6 +323,7 @@ proc readBack {drcCount} {
     set layer {}
     set outline {1e9 1e9 -1e9 -1e9}
     set diffusion {}
+    set terminals {}
     foreach line [split [read $file] \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {$layer eq "checkpaint" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
@@ -331,6 +332,7 @@ proc readBack {drcCount} {
         set outline [list [expr {min($ox1, [lindex $box 0])}] [expr {min($oy1, [lindex $box 1])}] \
             [expr {max($ox2, [lindex $box 2])}] [expr {max($oy2, [lindex $box 3])}]]
         if {$layer in {ndiff pdiff ndiffc pdiffc}} {
+            lappend terminals [list $layer $box]
             set place [placeOf [expr {([lindex $box 0] + [lindex $box 2]) / 2}] [expr {([lindex $box 1] + [lindex $box 3]) / 2}]]
             if {$place ne ""} { dict lappend diffusion $place $box }
         }
@@ -338,6 +340,23 @@ proc readBack {drcCount} {
     close $file
     lassign $outline ox1 oy1 ox2 oy2
     set area [expr {($ox2 - $ox1) * ($oy2 - $oy1)}]
+
+    # Source and drain pieces by net and diffusion type. The channels are nmos and pmos paint, so
+    # each diffusion rectangle lies in one terminal, and Magic names its net.
+    set pieces {}
+    foreach terminal $terminals {
+        lassign $terminal layer box
+        lassign $box x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        set y [expr {($y1 + $y2) / 2}]
+        box values {*}[lmap value [list [expr {$x - 0.005}] [expr {$y - 0.005}] [expr {$x + 0.005}] \
+            [expr {$y + 0.005}]] { format %.3f $value }]
+        select area $layer
+        set net [lindex [getnode] 0]
+        set type [expr {[string index $layer 0] eq "n" ? "n" : "p"}]
+        dict lappend pieces [list $net $type] $box
+    }
+    select clear
 
     # Each device record gives its model, the corner of its gate and its terminal nets.
     set drains {}
@@ -384,8 +403,27 @@ proc readBack {drcCount} {
             foreach a [dict get $diffusion [list $entry 1 $bit]] {
                 foreach b [dict get $diffusion [list $entry 2 $bit]] { set least [expr {min($least, [gap $a $b])}] }
             }
-            lappend lines [format "spacing %s %.3f" $cell $least]
-            set summary [format "%s spacing %.3f um" $cell $least]
+            lappend lines [format "diffusion_spacing %s %.3f" $cell $least]
+            set summary [format "%s diffusion spacing %.3f um, drain spacing" $cell $least]
+
+            # storage pairs, a to c and b to d, by diffusion type
+            foreach {pair first second} {ac a c bd b d} {
+                foreach type {n p} {
+                    set from [list ${cell}_$first $type]
+                    set to [list ${cell}_$second $type]
+                    if {![dict exists $pieces $from] || ![dict exists $pieces $to]} {
+                        lappend warnings "$cell has no $type+ drain on $first or on $second"
+                        continue
+                    }
+                    set least 1e9
+                    foreach a [dict get $pieces $from] {
+                        foreach b [dict get $pieces $to] { set least [expr {min($least, [gap $a $b])}] }
+                    }
+                    lappend lines [format "drain_spacing %s %s %s %.3f" $cell $pair $type $least]
+                    append summary [format " %s %s+ %.3f" $pair $type $least]
+                }
+            }
+            append summary " um"
             foreach group {1 2} {
                 set held {}
                 foreach net {a b c d match up1 down1 up2 down2} {

@@ -19,7 +19,10 @@ def listing(slip=None, drop=None):
     """A drain list as the correct tile gives it. slip moves b's n+ drain of xe0_b0 into group 1
     (the access device of b in the wrong row); drop leaves one record out."""
     lines = [HEADER, "area_um2 250.00"]
-    lines += [f"spacing {cell} 4.500" for cell in CELLS]
+    lines += [f"diffusion_spacing {cell} 4.500" for cell in CELLS]
+    for cell in CELLS:
+        lines += [f"drain_spacing {cell} ac n 15.850", f"drain_spacing {cell} ac p 8.620",
+                  f"drain_spacing {cell} bd n 7.790", f"drain_spacing {cell} bd p 16.180"]
     for cell in CELLS:
         first, second = list(GROUP1), list(GROUP2)
         if slip and cell == "xe0_b0":
@@ -36,6 +39,8 @@ def listing(slip=None, drop=None):
 def test_known_tile_strikes_match_the_cell():
     tile = drain_groups.parse(listing())
     assert tile.area_um2 == 250.0 and tile.spacing["xe1_b3"] == 4.5
+    assert tile.drain_spacing["xe0_b2"] == {("ac", "n"): 15.85, ("ac", "p"): 8.62,
+                                            ("bd", "n"): 7.79, ("bd", "p"): 16.18}
     assert tile.strikes("xe1_b3", 1, 0) == [("a", "rise"), ("d", "fall"), ("match", "fall"),
                                             ("up1", "rise")]
     assert tile.strikes("xe1_b3", 2, 0) == [("b", "fall"), ("c", "rise"), ("match", "fall"),
@@ -57,19 +62,53 @@ def test_slipped_access_device_is_struck_with_its_row():
     assert tile.strikes("xe0_b1", 1, 0, nets=storage) == [("a", "rise"), ("d", "fall")]
 
 
+ONE_CELL = ("diffusion_spacing xe0_b0 1\ndrain_spacing xe0_b0 ac n 9\ndrain_spacing xe0_b0 ac p 8\n"
+            "drain_spacing xe0_b0 bd n 9\ndrain_spacing xe0_b0 bd p 8\n")
+
+
+def test_one_cell_reads():
+    tile = drain_groups.parse(HEADER + "\narea_um2 1\n" + ONE_CELL
+                              + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n")
+    assert tile.cells == ["xe0_b0"] and tile.drain_spacing["xe0_b0"][("bd", "p")] == 8.0
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "area_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
-    HEADER + "\nspacing xe0_b0 1\ndrain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    "area_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\n" + ONE_CELL + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
     HEADER + "\narea_um2 1\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 3 a n\ndrain xe0_b0 2 c n\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 1 a x\ndrain xe0_b0 2 c n\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 1 vdd n\ndrain xe0_b0 2 c n\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 1 a n\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 one\ndrain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 1 a\ndrain xe0_b0 2 c n\n",
-    HEADER + "\narea_um2 1\nspacing xe0_b0 1\ndrain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n"
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 3 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a x\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 vdd n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("spacing xe0_b0 1", "spacing xe0_b0 one")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n"
     "drain xe1_b0 1 a n\n",
+    # the old record name, and a record nobody writes
+    HEADER + "\narea_um2 1\nspacing xe0_b0 1\n" + ONE_CELL.split("\n", 1)[1]
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n"
+    "well_spacing xe0_b0 2\n",
+    # drain spacings: one missing, a repeat, an unknown pair or type, a garbled or negative value,
+    # and one for a cell without a diffusion spacing
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("drain_spacing xe0_b0 bd p 8\n", "")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain_spacing xe0_b0 ac n 7\n"
+    "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("bd p", "ab p")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("bd p", "bd x")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("bd p 8", "bd p eight")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("bd p 8", "bd p -8")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL.replace("bd p 8", "bd p")
+    + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n",
+    HEADER + "\narea_um2 1\n" + ONE_CELL + "drain xe0_b0 1 a n\ndrain xe0_b0 2 c n\n"
+    "drain_spacing xe1_b0 ac n 9\n",
 ])
 def test_garbled_lists_fail(text):
     with pytest.raises(drain_groups.DrainGroupError):
@@ -209,3 +248,52 @@ def test_every_strike_is_recorded(tmp_path):
         assert text.count(" exp(0 {ipeak}") == count
         assert text.count("let strike_") == count
         assert "wrdata strikes.txt vdd strike_" in text
+
+
+def test_share_decks_strike_the_other_group(tmp_path):
+    nodes = tmp_path / "tile.nodes"
+    nodes.write_text(listing())
+    assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
+    share = (tmp_path / "share.sp").read_text()
+    # state 0, group 1 struck: a rises and d falls at 150 fC, b falls or c rises by 3 fC
+    assert share.count(" seu_site\n") == 8
+    assert "is0g1b_a 0 xs0g1b.xtile.xe1_b3_a exp(0 {ipeak} 1n 5p 1n 150p)" in share
+    assert "is0g1b_share xs0g1b.xtile.xe1_b3_b 0 exp(0 {ishare} 1n 5p 1n 150p)" in share
+    assert "is0g1c_share 0 xs0g1c.xtile.xe1_b3_c exp(0 {ishare} 1n 5p 1n 150p)" in share
+    # state 1, group 2 struck: c falls and d rises, a falls or b rises
+    assert "is1g2a_share xs1g2a.xtile.xe1_b3_a 0 exp(0 {ishare} 1n 5p 1n 150p)" in share
+    assert "is1g2b_share 0 xs1g2b.xtile.xe1_b3_b exp(0 {ishare} 1n 5p 1n 150p)" in share
+    assert ".param qshare = 3f" in share and ".param qstrike = 150f" in share
+    assert share.count(" exp(0 {ipeak}") == 32 and share.count(" exp(0 {ishare}") == 8
+    assert share.count("let strike_") == 32 and share.count("let reach = ") == 8
+    assert "wrdata seu.txt vdd s0g1b_a s0g1b_b s0g1b_c s0g1b_d s0g1c_a" in share
+
+    margin = (tmp_path / "share_margin.sp").read_text()
+    assert margin.count(" seu_site\n") == 8 and margin.count("_share xs") + margin.count("_share 0 xs") == 8
+    assert "is0g2d_share xs0g2d.xtile.xe1_b3_d 0 exp(0 0 1n 5p 1n 150p)" in margin
+    assert "alter @i{$case}_share[exp] = [ 0 $&peak 1n 5p 1n 150p ]" in margin
+    # rails a b c d of each state, and the nodes that move: group 1 a and d, then b
+    assert "compose rail_s0g1b values 0 1 0 1" in margin
+    assert "compose rail_s1g2a values 1 0 1 0" in margin
+    assert "compose moves_s0g1b values 1 1 0 1" in margin
+    assert "compose moves_s1g2a values 1 0 1 1" in margin
+    assert "repeat 10\n" in margin and "let low_s1g1d = 0.5" in margin
+
+
+def test_share_decks_follow_a_slip(tmp_path):
+    # b's access device in the group 1 row: in state 0 group 1 then pulls b down itself, and group
+    # 2 still moves b and c, so the sites are unchanged in number but b is struck twice in s0g1b
+    nodes = tmp_path / "tile.nodes"
+    nodes.write_text(listing().replace("drain xe1_b3 2 b n", "drain xe1_b3 2 b n\ndrain xe1_b3 1 b n"))
+    assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
+    share = (tmp_path / "share.sp").read_text()
+    assert "is0g1b_b xs0g1b.xtile.xe1_b3_b 0 exp(0 {ipeak}" in share
+    assert "is0g1b_share xs0g1b.xtile.xe1_b3_b 0 exp(0 {ishare}" in share
+
+
+@pytest.mark.parametrize("deck", ["share_deck", "share_margin_deck"])
+def test_share_decks_need_two_movable_nodes_in_each_group(deck):
+    # without c's p+ drain, a group 2 strike in state 0 moves b alone
+    tile = drain_groups.parse(listing(drop="drain xe1_b3 2 c p"))
+    with pytest.raises(strike_decks.StrikeError):
+        getattr(strike_decks, deck)(tile, "tile.nodes")

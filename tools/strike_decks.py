@@ -316,6 +316,274 @@ def tile_seu_deck(tile, nodes):
     return "\n".join(out) + "\n", "\n".join(windows) + "\n"
 
 
+# sharing margin: 150 fC on one group and a small charge at the same moment on one node of the other
+SHARE_CHARGE = "3f"
+SHARE_REACH_MV = 10
+SHARE_STEPS = 8
+SHARE_LOW_FC = 0.5
+SHARE_HIGH_FC = 150.0
+
+
+def share_cases(tile):
+    """(case, site, state, group, net, way) for every movable storage node of the other group,
+    each in a site of its own."""
+    if SITE_CELL not in tile.spacing:
+        raise StrikeError(f"the drain list has no cell {SITE_CELL}")
+    cases = []
+    for state in (0, 1):
+        for group in GROUPS:
+            other = 3 - group
+            moved_storage(tile, SITE_CELL, group, state)
+            for net, way in moved_storage(tile, SITE_CELL, other, state):
+                case = f"s{state}g{group}{net}"
+                cases.append((case, f"x{case}", state, group, net, way))
+    return cases
+
+
+def share_sites(tile, cases):
+    out = []
+    for case, site, state, _, _, _ in cases:
+        key, wdata = ("high", "0") if state else ("0", "high")
+        out.append(f"{site} {key} {wdata} vdd 0 seu_site")
+    out.append("")
+    for case, site, state, _, _, _ in cases:
+        out += presets(site, tile.cells, state)
+    out.append("")
+    return out
+
+
+def share_first_group(tile, case, site, state, group):
+    moved = tile.strikes(SITE_CELL, group, state)
+    lines = [f"* {case}: group {group} "
+             + ", ".join(f"{net} {'falls' if way == 'fall' else 'rises'}" for net, way in moved)]
+    struck = []
+    for net, way in moved:
+        lines.append(source(f"i{case}_{net}", node(site, SITE_CELL, net), way, SEU_STRIKE_NS))
+        struck.append((f"{case}_{net}", node(site, SITE_CELL, net), way))
+    return lines, struck
+
+
+def share_deck(tile, nodes):
+    cases = share_cases(tile)
+    out = ["* sigtag share: 150 fC on one group and 3 fC on one node of the other group, at once",
+           HEADER.format(nodes=nodes),
+           "*",
+           f"* Copies of the far corner of the array (benches/seu_site.inc), struck on its cell {SITE_CELL}",
+           "* as in the seu deck: state 0 (a = c = 0, b = d = 1) or state 1, 150 fC on every net that",
+           "* a drain of the struck group can move. At the same moment one storage node of the other",
+           "* group that its drains can move takes 3 fC, toward the other rail. Each such node has a",
+           "* copy of its own. The drains of each group come from the drawn tile.",
+           ".include spice/sigtag_sldrv.sp",
+           ".include spice/sigtag_bldrv.sp",
+           ".include spice/sigtag_matchtree.sp",
+           ".include benches/seu_site.inc",
+           "",
+           *supplies("150f"),
+           f".param qshare = {SHARE_CHARGE}",
+           ".param ishare = {qshare / (150p - 5p)}",
+           ""]
+    out += share_sites(tile, cases)
+    struck = []
+    shared = []
+    for case, site, state, group, net, way in cases:
+        lines, first = share_first_group(tile, case, site, state, group)
+        out += lines
+        struck += first
+        path = node(site, SITE_CELL, net)
+        out.append(source(f"i{case}_share", path, way, SEU_STRIKE_NS).replace("{ipeak}", "{ishare}"))
+        shared.append((case, path, way))
+    out += ["", ".control", "save v(vdd)"]
+    for case, site, _, _, _, _ in cases:
+        out.append("+ " + " ".join(f"v({node(site, SITE_CELL, net)})" for net in STORAGE_NETS))
+    out += [f"+ v({path})" for label, path, _ in struck if label.rsplit("_", 1)[1] not in STORAGE_NETS]
+    out += [f"tran 5p {SEU_STOP_NS:g}n 0 {MAX_STEP_PS:g}p", "set wr_singlescale", "set wr_vecnames"]
+    columns = []
+    for case, site, _, _, _, _ in cases:
+        for net in STORAGE_NETS:
+            out.append(f"let {case}_{net} = v({node(site, SITE_CELL, net)})")
+            columns.append(f"{case}_{net}")
+    out += ["wrdata seu.txt vdd " + " ".join(columns)]
+    out += strike_record(struck)
+
+    # A 3 fC strike moves its node by well under the 10% that tools/strike_check.py asks of a
+    # 150 fC one, so it is checked here: a source on a misnamed node moves that node by microvolts.
+    out += ["", "* reach of the small strikes", "let unreached = 0"]
+    for case, path, way in shared:
+        moved = (f"vecmax(v({path})) - v({path})[0]" if way == "rise"
+                 else f"v({path})[0] - vecmin(v({path}))")
+        out += [f"let reach = ({moved}) * 1000",
+                f"if reach < {SHARE_REACH_MV}",
+                "  let unreached = unreached + 1",
+                f"  echo \"share: the {SHARE_CHARGE}C strike of {case} moved {path} by $&reach mV\"",
+                "end"]
+    out += [RUSAGE,
+            "if unreached > 0",
+            "  quit 1",
+            "end",
+            ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def share_margin_deck(tile, nodes):
+    cases = share_cases(tile)
+    names = " ".join(case for case, *_ in cases)
+    out = ["* sigtag share_margin: least charge on one node of the other group that flips a cell",
+           HEADER.format(nodes=nodes),
+           "*",
+           "* The sites of the share deck: 150 fC on every net that a drain of the struck group of",
+           f"* {SITE_CELL} can move, and at the same moment a charge on one movable storage node of the",
+           "* other group, each such node in a copy of its own. The loop below sets the peak of that",
+           "* strike for each copy, and all copies are searched side by side.",
+           ".include spice/sigtag_sldrv.sp",
+           ".include spice/sigtag_bldrv.sp",
+           ".include spice/sigtag_matchtree.sp",
+           ".include benches/seu_site.inc",
+           "",
+           *supplies("150f"),
+           ""]
+    out += share_sites(tile, cases)
+    first_struck = {}
+    for case, site, state, group, net, way in cases:
+        lines, first = share_first_group(tile, case, site, state, group)
+        out += lines
+        first_struck[case] = [(label.rsplit("_", 1)[1], way) for label, _, way in first
+                              if label.rsplit("_", 1)[1] in STORAGE_NETS]
+        out.append(source(f"i{case}_share", node(site, SITE_CELL, net), way, SEU_STRIKE_NS)
+                   .replace("{ipeak}", "0"))
+    out += ["", ".control", "save v(vdd)"]
+    for case, site, _, _, _, _ in cases:
+        out.append("+ " + " ".join(f"v({node(site, SITE_CELL, net)})" for net in STORAGE_NETS))
+
+    out += ["",
+            "* Search plan",
+            f"* Run 1 puts {SHARE_HIGH_FC:g} fC on the node of the other group, which must flip the cell, and",
+            f"* run 2 puts {SHARE_LOW_FC:g} fC there, which must not. Runs 3 to {SHARE_STEPS + 2} bisect between",
+            "* them on a log scale. A case whose ends do not bracket a flip is undecided and prints",
+            "* no margin.",
+            f"let strike_at = {SEU_STRIKE_NS:g}e-9",
+            f"let stop = {SEU_STOP_NS:g}e-9",
+            f"let max_step = {MAX_STEP_PS:g}e-12",
+            "let amps_per_fc = 1e-15 / (150e-12 - 5e-12)",
+            "let measure_failures = 0",
+            "let runs = 0"]
+    for case, _, state, _, net, way in cases:
+        out += [f"let low_{case} = {SHARE_LOW_FC:g}", f"let high_{case} = {SHARE_HIGH_FC:g}",
+                f"let charge_{case} = 0", f"let bracket_{case} = 0"]
+        # level of a, b, c, d in this state, then the struck nodes that must move
+        levels = " ".join(str(state if net_name in "ac" else 1 - state) for net_name in STORAGE_NETS)
+        out.append(f"compose rail_{case} values {levels}")
+        moving = [*first_struck[case], (net, way)]
+        masks = " ".join(str(int(any(name == moved for moved, _ in moving))) for name in STORAGE_NETS)
+        out.append(f"compose moves_{case} values {masks}")
+    out += ["let run = 0",
+            "* ngspice reads a repeat count when it parses the block, so the count is written out.",
+            f"repeat {SHARE_STEPS + 2}",
+            "  let run = run + 1",
+            f"  foreach case {names}",
+            "    if run = 1",
+            "      let charge_{$case} = high_{$case}",
+            "    end",
+            "    if run = 2",
+            "      let charge_{$case} = low_{$case}",
+            "    end",
+            "    if run > 2",
+            "      let charge_{$case} = sqrt(low_{$case} * high_{$case})",
+            "    end",
+            "    let peak = charge_{$case} * amps_per_fc",
+            f"    alter @i{{$case}}_share[exp] = [ 0 $&peak {SEU_STRIKE_NS:g}n {RISE_PS:g}p"
+            f" {SEU_STRIKE_NS:g}n {FALL_PS:g}p ]",
+            "  end",
+            "  tran 5p $&stop 0 $&max_step",
+            "  let runs = runs + 1",
+            "",
+            "  * Judge each case",
+            "  * A cell flips when any of its nodes ends the window on the far side of half supply.",
+            "  * Every node must sit within 10% of its rail before the strike and at the end, and in",
+            "  * run 1 every struck node must move by 10% of the supply toward the other rail.",
+            "  let supply = v(vdd)[0]",
+            "  let band = 0.1 * supply",
+            "  let last = length(time) - 1",
+            "  let places = vector(length(time))",
+            "  let after = time ge strike_at",
+            "  let before = vecmax((time lt strike_at) * places)"]
+    out.append(f"  foreach case {names}")
+    out += ["    let upset = 0",
+            "    let index = 0",
+            "    foreach net a b c d",
+            "      let rail = rail_{$case}[index] * supply",
+            f"      let wave = v(x{{$case}}.xtile.{SITE_CELL}_{{$net}})",
+            "      if abs(wave[before] - rail) > band",
+            "        let measure_failures = measure_failures + 1",
+            "        echo \"share_margin: {$case} node {$net} is off its rail before the strike\"",
+            "      end",
+            "      if abs(wave[last] - rail) > supply / 2",
+            "        let upset = 1",
+            "      end",
+            "      if (abs(wave[last] - rail) > band) & (abs(wave[last] - rail) < supply - band)",
+            "        let measure_failures = measure_failures + 1",
+            "        echo \"share_margin: {$case} node {$net} has not settled at the end of run $&run\"",
+            "      end",
+            "      if run = 1",
+            "        let moved = vecmax(abs(wave - rail) * after)",
+            "        let moving = moves_{$case}[index]",
+            "        if moving & (moved < band)",
+            "          let measure_failures = measure_failures + 1",
+            "          echo \"share_margin: {$case} node {$net} did not move under its strike\"",
+            "        end",
+            "      end",
+            "      let index = index + 1",
+            "    end",
+            "",
+            "    * Book the result",
+            "    let charge = charge_{$case}",
+            "    echo \"share_margin: run $&run, {$case} at $&charge fC, upset $&upset\"",
+            "    if run = 1",
+            "      let bracket_{$case} = upset",
+            "    end",
+            "    if run = 2",
+            "      let bracket_{$case} = bracket_{$case} * (1 - upset)",
+            "    end",
+            "    if run > 2",
+            "      if upset",
+            "        let high_{$case} = charge_{$case}",
+            "      else",
+            "        let low_{$case} = charge_{$case}",
+            "      end",
+            "    end",
+            "  end",
+            "  destroy all",
+            "end",
+            "",
+            "* Report",
+            "* The margin of a case is the least charge that flipped its cell, the held charge the",
+            "* largest that did not.",
+            "let undecided = 0",
+            f"let margin = {SHARE_HIGH_FC:g}",
+            f"foreach case {names}",
+            "  let bracketed = bracket_{$case}",
+            "  if bracketed",
+            "    let held = low_{$case}",
+            "    let flipped = high_{$case}",
+            "    echo \"{$case}_held_fc = $&held\"",
+            "    echo \"{$case}_margin_fc = $&flipped\"",
+            "    if flipped < margin",
+            "      let margin = flipped",
+            "    end",
+            "  else",
+            "    let undecided = undecided + 1",
+            f"    echo \"share_margin: {{$case}} does not flip at {SHARE_HIGH_FC:g} fC or flips at {SHARE_LOW_FC:g} fC\"",
+            "  end",
+            "end",
+            "echo \"runs = $&runs\"",
+            "echo \"undecided = $&undecided\"",
+            "echo \"measure_failures = $&measure_failures\"",
+            "if undecided = 0",
+            "  echo \"margin_fc = $&margin\"",
+            "end",
+            RUSAGE, ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("nodes", help="drain groups written by the layout script")
@@ -326,6 +594,8 @@ def main(argv=None):
         seu = seu_deck(tile, args.nodes)
         glitch = glitch_deck(tile, args.nodes)
         tile_seu, windows = tile_seu_deck(tile, args.nodes)
+        share = share_deck(tile, args.nodes)
+        share_margin = share_margin_deck(tile, args.nodes)
     except (DrainGroupError, StrikeError) as error:
         print(f"strike_decks: {error}", file=sys.stderr)
         return 1
@@ -335,6 +605,8 @@ def main(argv=None):
     (folder / "glitch.sp").write_text(glitch)
     (folder / "tile_seu.sp").write_text(tile_seu)
     (folder / "tile_seu.cases").write_text(windows)
+    (folder / "share.sp").write_text(share)
+    (folder / "share_margin.sp").write_text(share_margin)
     return 0
 
 
