@@ -278,6 +278,7 @@ def test_share_decks_strike_the_other_group(tmp_path):
     assert "compose moves_s0g1b values 1 1 0 1" in margin
     assert "compose moves_s1g2a values 1 0 1 1" in margin
     assert "repeat 10\n" in margin and "let low_s1g1d = 0.5" in margin
+    assert "let upset = upset or unsettled" in margin
 
 
 def test_share_decks_follow_a_slip(tmp_path):
