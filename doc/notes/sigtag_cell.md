@@ -86,6 +86,79 @@ The strike decks on the extracted tile step at most 20 ps, and the recovery meas
 node's return into its band between time points. The same comparison against gear and a 4 ps
 step, on c638d8c at tt, gave 0.906 ns and 0.902 ns (extracted tile, 13 s and 31 s of CPU).
 
+## Sharing margin
+
+A DICE cell holds against any charge on the nodes of one group, because the other group restores
+them. A particle track that also reaches a drain of the other group can flip it with much less
+charge there. We call the least such charge the sharing margin: with the seu bench's 150 fC on
+every movable drain of one group, it is the least charge that flips the cell when it lands at the
+same moment on one movable storage node of the other group. In state 0, for example, a group 1
+strike raises a and pulls d down, and the other group's movable nodes are b (n+ drains, pulled
+down) and c (p+ drains, raised).
+
+Two decks are generated from the tile's drain groups by tools/strike_decks.py, each with one copy
+of the seu site for every state, struck group and movable node of the other group (eight copies,
+named after the case, s0g1b for state 0, group 1 struck, b taking the second charge):
+
+| Bench | Second charge | Judged by | Run |
+|---|---|---|---|
+| share | 3 fC | tools/strike_check.py and tools/seu_recovery.py, as seu, against row share_no_flip (0 upsets) | signoff run, every corner |
+| share_margin | searched from 0.5 to 150 fC | its own control section, no row | `make share` (or `make -j2 share`), every corner |
+
+With the first group's strike beside it, a 3 fC strike moves its node by 90 to 416 mV at tt, often
+under the 10% of the supply that tools/strike_check.py asks of a 150 fC strike. The share deck
+therefore checks its small strikes itself: one that moves its node by less than 10 mV fails the
+run. In a small test deck, the same current source on a node that nothing else touches moved it by
+17 uV.
+
+The search deck puts 150 fC on the node of the other group in its first run and 0.5 fC in its
+second, and a case that does not flip at the first or flips at the second is undecided and fails.
+Eight bisection steps on a log scale follow, all eight copies side by side, which leaves a bracket
+of 2.2%. A run ends 7 ns after the strike. Near the margin at ss and sf the cell can still be
+outside 10% of its rails then, and such a run is counted as a flip, so the margin errs low.
+
+### Figures
+
+From `signoff sim signoff/sigtag.toml share --corner C` with the share deck of 9035b44 (extracted
+tile; the deck is unchanged since):
+
+| Corner | Upsets | Worst recovery | CPU |
+|---|---|---|---|
+| tt | 0 | 1.078 ns | 54 s |
+| ss | 0 | 2.004 ns | 53 s |
+| ff | 0 | 0.785 ns | 53 s |
+| sf | 0 | 2.457 ns | 59 s |
+| fs | 0 | 1.013 ns | 50 s |
+
+Every case holds at every corner. Note that the second charge slows recovery: the worst case
+(s0g1c, c raised by 3 fC while group 1 raises a) comes back in 2.457 ns at sf and 2.004 ns at ss,
+beyond the 2 ns that seu_recovery allows a one-group strike. No row judges the recovery of the
+share bench.
+
+From `make share-C` for each corner (the targets that `make share` runs) on d1ada11, extracted
+tile. Each entry is the largest charge that held and the least that flipped, in fC. Every search
+was decided and no measure failed:
+
+| Case | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| s0g1b | 9.68 / 9.90 | 8.10 / 8.28 | 11.07 / 11.31 | 8.66 / 8.86 | 8.10 / 8.28 |
+| s0g1c | 7.75 / 7.92 | 4.85 / 4.96 | 7.92 / 8.10 | 4.15 / 4.25 | 7.75 / 7.92 |
+| s0g2a | 13.52 / 13.83 | 9.05 / 9.26 | 14.46 / 14.78 | 8.10 / 8.28 | 13.83 / 14.14 |
+| s0g2d | 8.10 / 8.28 | 6.20 / 6.34 | 9.68 / 9.90 | 6.93 / 7.09 | 6.78 / 6.93 |
+| s1g1c | 6.93 / 7.09 | 5.42 / 5.55 | 7.92 / 8.10 | 5.80 / 5.93 | 5.80 / 5.93 |
+| s1g1d | 11.83 / 12.10 | 7.58 / 7.75 | 11.83 / 12.10 | 6.63 / 6.78 | 11.31 / 11.57 |
+| s1g2a | 10.58 / 10.82 | 7.41 / 7.58 | 12.10 / 12.37 | 8.28 / 8.47 | 8.86 / 9.05 |
+| s1g2b | 12.10 / 12.37 | 7.58 / 7.75 | 12.37 / 12.65 | 6.78 / 6.93 | 11.57 / 11.83 |
+| Sharing margin | 7.09 fC | 4.96 fC | 8.10 fC | 4.25 fC | 5.93 fC |
+| Runs of a case ending off the rails, of 80 | 0 | 24 | 0 | 22 | 0 |
+| CPU | 457 s | 504 s | 516 s | 502 s | 494 s |
+
+The least margin falls on node c at every corner (s0g1c or s1g1c). Of the four storage nodes, c
+carries the least wire, since it stays in its group 2 row (3.58 fF against 5.84 to 6.54 fF on a,
+b and d, from the Figures section of "Design notes: sigtag_tile"). The margin is lowest at the
+cold, low-supply corners, sf and ss, and only there did runs near the margin end with the cell
+still off its rails.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
