@@ -318,7 +318,7 @@ def tile_seu_deck(tile, nodes):
 
 RECOVERY_CHARGES_FC = (50, 150, 1000)
 RECOVERY_STRIKE_NS = 1.0
-RECOVERY_STOP_NS = 8.0
+RECOVERY_STOP_NS = 4.5
 
 RECOVERY_MEASURE = """\
   * Judge each case
@@ -470,6 +470,7 @@ def recovery_deck(tile, nodes):
 
 # sharing margin: 150 fC on one group and a small charge at the same moment on one node of the other
 SHARE_CHARGE = "3f"
+SHARE_STOP_NS = 5.5
 SHARE_REACH_MV = 10
 SHARE_STEPS = 8
 SHARE_LOW_FC = 0.5
@@ -548,7 +549,7 @@ def share_deck(tile, nodes):
     for case, site, _, _, _, _ in cases:
         out.append("+ " + " ".join(f"v({node(site, SITE_CELL, net)})" for net in STORAGE_NETS))
     out += [f"+ v({path})" for label, path, _ in struck if label.rsplit("_", 1)[1] not in STORAGE_NETS]
-    out += [f"tran 5p {SEU_STOP_NS:g}n 0 {MAX_STEP_PS:g}p", "set wr_singlescale", "set wr_vecnames"]
+    out += [f"tran 5p {SHARE_STOP_NS:g}n 0 {MAX_STEP_PS:g}p", "set wr_singlescale", "set wr_vecnames"]
     columns = []
     for case, site, _, _, _, _ in cases:
         for net in STORAGE_NETS:

@@ -120,7 +120,8 @@ outside 10% of its rails then, and such a run is counted as a flip, so the margi
 ### Figures
 
 From `signoff sim signoff/sigtag.toml share --corner C` with the share deck of 9035b44 (extracted
-tile; the deck is unchanged since):
+tile). The deck now ends 4.5 ns after the strike instead of 7 ns, which gave the same figures at
+tt and sf in 47 and 51 s of CPU:
 
 | Corner | Upsets | Worst recovery | CPU |
 |---|---|---|---|
@@ -331,9 +332,10 @@ own, while the named node still swings rail to rail through the other struck nod
 deck with node a of state 0 misnamed passed the old 10% movement check and fails this one.
 
 The recovery deck makes one transient for each charge (50, 150 and 1000 fC), with the four cases
-(both states, both groups) side by side and the strike at 1 ns of an 8 ns window. Recovery runs
+(both states, both groups) side by side and the strike at 1 ns of a 4.5 ns window. Recovery runs
 from the strike to the last time any of the four nodes is outside 10% of its rail, and an upset
-cell reports the whole window (7 ns). The first transient writes strikes.txt, and the bench fails
+cell reports the whole window (3.5 ns). An 8 ns window gave the same figures at tt and sf and
+took 49 and 52 s of CPU against 40 and 42 s. The first transient writes strikes.txt, and the bench fails
 where a struck net moved by less than 10% of the supply (tools/strike_check.py). The charge is a
 deck parameter changed by alterparam and reset. A behavioural source scaled by a control voltage
 did the same job first, but at sf its operating point fell back to source stepping and the three
