@@ -123,8 +123,9 @@ window of a capturing edge.
 
 The drawn tile alone (its own sign-off in the same run): zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and no upset of its 32 cells
-under 150 fC on either group at tt, ss and ff. It measures 27.18 x 25.515 um (693.50 um2), and the
-drains of a cell's two groups lie at least 7.78 um apart.
+under 150 fC on either group at tt, ss and ff. It measures 27.18 x 25.515 um (693.50 um2). The
+diffusions of a cell's two groups lie at least 7.78 um apart, and the drains of each storage pair
+(a and c, b and d) at least 7.79 um (n+) and 8.62 um (p+).
 
 ### Model figures
 
@@ -166,92 +167,130 @@ the model charges.
 
 ## Radiation hardening
 
-A particle strike is modelled as a double-exponential current (5 ps rise, 150 ps fall) on the
+A particle strike is modelled as a double-exponential current (5 ps rise, 150 ps fall) on every
 struck drain, toward the other rail. A strike on one group of a cell can move only one node of
 each pair that holds the same level, and the other group restores it. With 150 fC on both
-movable drains of one group, no cell flips at any corner and all four nodes are back within 10%
-of their rails in at most 1.277 ns (sf, seu bench, extracted tile).
+movable drains of one group no cell flips at any corner, and all four nodes are back within 10%
+of their rails in at most 1.277 ns (sf, seu bench, extracted tile). Nodes a and c hold the stored
+bit, b and d its complement. Group 1 can move a and whichever of b and d it holds a drain of at
+the right level, group 2 c and the other.
 
-A cell can flip only when both groups are struck at once. The table lists, for each corner and
-stored value, the node pairs whose simultaneous strike flips the cell and the least charge on each
-node that did so, from the model bench's bisection on one cell (schematic, seven steps between
-10 and 1500 fC, so each figure lies within 4% above the true threshold). "held at" is the
-largest charge that left the cell intact. Nodes a and c hold the stored bit, b and d its
-complement. Group 1 can move a and whichever of b and d is reached through its drains, group 2
-c and the other.
+Recovery grows with the charge on the struck group. Each figure is the worst of both stored
+values and both groups, with the struck cell inside the extracted tile (model_strike bench,
+recovery deck). No case flipped:
 
-| Corner | stored bit (a, c) | nodes struck (group 1, group 2) | flips at (fC) | held at (fC) |
-|---|---|---|---|---|
-| tt | 0 | a, c | 79.6 | 76.6 |
-| tt | 0 | a, b | 15.4 | 14.8 |
-| tt | 0 | d, c | 15.4 | 14.8 |
-| tt | 0 | d, b | 21.0 | 20.2 |
-| tt | 1 | a, c | 21.0 | 20.2 |
-| tt | 1 | a, d | 15.4 | 14.8 |
-| tt | 1 | b, c | 15.4 | 14.8 |
-| tt | 1 | b, d | 79.6 | 76.6 |
-| ss | 0 | a, c | 70.8 | 68.1 |
-| ss | 0 | a, b | 10.0 | below 10 |
-| ss | 0 | d, c | 10.0 | below 10 |
-| ss | 0 | d, b | 16.0 | 15.4 |
-| ss | 1 | a, c | 16.0 | 15.4 |
-| ss | 1 | a, d | 10.0 | below 10 |
-| ss | 1 | b, c | 10.0 | below 10 |
-| ss | 1 | b, d | 70.8 | 68.1 |
-| ff | 0 | a, c | 89.5 | 86.1 |
-| ff | 0 | a, b | 22.8 | 21.9 |
-| ff | 0 | d, c | 23.7 | 22.8 |
-| ff | 0 | d, b | 29.9 | 28.8 |
-| ff | 1 | a, c | 29.9 | 28.8 |
-| ff | 1 | a, d | 23.7 | 22.8 |
-| ff | 1 | b, c | 22.8 | 21.9 |
-| ff | 1 | b, d | 89.5 | 86.1 |
-| sf | 0 | a, c | 82.8 | 79.6 |
-| sf | 0 | a, b | 10.0 | below 10 |
-| sf | 0 | d, c | 10.0 | below 10 |
-| sf | 0 | d, b | 14.8 | 14.2 |
-| sf | 1 | a, c | 14.8 | 14.2 |
-| sf | 1 | a, d | 10.0 | below 10 |
-| sf | 1 | b, c | 10.0 | below 10 |
-| sf | 1 | b, d | 82.8 | 79.6 |
-| fs | 0 | a, c | 56.0 | 53.8 |
-| fs | 0 | a, b | 13.2 | 12.6 |
-| fs | 0 | d, c | 13.2 | 12.6 |
-| fs | 0 | d, b | 20.2 | 19.5 |
-| fs | 1 | a, c | 19.5 | 18.7 |
-| fs | 1 | a, d | 13.2 | 12.6 |
-| fs | 1 | b, c | 12.6 | 12.2 |
-| fs | 1 | b, d | 56.0 | 53.8 |
+| Corner | 50 fC | 150 fC | 1 pC |
+|---|---|---|---|
+| tt | 0.730 ns | 0.906 ns | 1.180 ns |
+| ss | 1.065 ns | 1.215 ns | 1.477 ns |
+| ff | 0.549 ns | 0.739 ns | 1.019 ns |
+| sf | 1.128 ns | 1.277 ns | 1.528 ns |
+| fs | 0.717 ns | 0.878 ns | 1.157 ns |
 
-One group struck alone, at the same corners:
+### Strike boundary
 
-| Corner | stored bit | group | flips at (fC) | recovery after 150 fC (ns) |
-|---|---|---|---|---|
-| tt | 0 | 1 (a, d) | none up to 1500 | 0.638 |
-| tt | 0 | 2 (c, b) | none up to 1500 | 0.635 |
-| tt | 1 | 1 (a, b) | none up to 1500 | 0.639 |
-| tt | 1 | 2 (c, d) | none up to 1500 | 0.634 |
-| ss | 0 | 1 (a, d) | none up to 1500 | 0.779 |
-| ss | 0 | 2 (c, b) | none up to 1500 | 0.775 |
-| ss | 1 | 1 (a, b) | none up to 1500 | 0.787 |
-| ss | 1 | 2 (c, d) | none up to 1500 | 0.770 |
-| ff | 0 | 1 (a, d) | none up to 1500 | 0.555 |
-| ff | 0 | 2 (c, b) | none up to 1500 | 0.552 |
-| ff | 1 | 1 (a, b) | none up to 1500 | 0.555 |
-| ff | 1 | 2 (c, d) | none up to 1500 | 0.552 |
-| sf | 0 | 1 (a, d) | none up to 1500 | 0.798 |
-| sf | 0 | 2 (c, b) | none up to 1500 | 0.795 |
-| sf | 1 | 1 (a, b) | none up to 1500 | 0.805 |
-| sf | 1 | 2 (c, d) | none up to 1500 | 0.791 |
-| fs | 0 | 1 (a, d) | none up to 1500 | 0.644 |
-| fs | 0 | 2 (c, b) | none up to 1500 | 0.640 |
-| fs | 1 | 1 (a, b) | none up to 1500 | 0.645 |
-| fs | 1 | 2 (c, d) | none up to 1500 | 0.640 |
+A cell flips only when both groups collect charge at once, and the charge that the second group
+needs is small. The table gives, for 20, 50, 150 and 1000 fC on both movable drains of the first
+group, the least charge on one movable node of the other group, at the same moment, that flips
+the cell. It comes from the model_strike bench's bisection on one schematic cell with its real
+loads (12 runs a search, brackets under 1%; a finer time step moved the figures by -3.7% to
++2.5% at tt, cell notes). "none" means no flip up to 300 fC.
 
-The model takes these charges as its critical charges: a strike on both groups of a listed pair
-at or above the charge flips the model's cell, and a strike on one group recovers after the
-group's recovery time. The model bench checks 24 to 28 such cases at every corner against the
-transistor verdicts and the specification, with no errors.
+| Corner | stored bit | first group (nodes) | second node | 20 fC | 50 fC | 150 fC | 1 pC |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1 (a, d) | c | 5.34 | 4.08 | 4.31 | 3.76 |
+| tt | 0 | 1 (a, d) | b | 13.7 | 4.40 | 3.67 | 3.69 |
+| tt | 0 | 2 (c, b) | a | 5.97 | 4.74 | 4.98 | 4.37 |
+| tt | 0 | 2 (c, b) | d | 13.6 | 4.29 | 3.74 | 3.78 |
+| tt | 1 | 1 (a, b) | c | 13.6 | 4.42 | 3.76 | 3.81 |
+| tt | 1 | 1 (a, b) | d | 6.08 | 4.74 | 4.92 | 4.31 |
+| tt | 1 | 2 (c, d) | a | 13.8 | 4.40 | 3.74 | 3.78 |
+| tt | 1 | 2 (c, d) | b | 5.17 | 4.05 | 4.29 | 3.74 |
+| ss | 0 | 1 (a, d) | c | 2.75 | 2.47 | 2.77 | 2.72 |
+| ss | 0 | 1 (a, d) | b | 6.20 | 3.04 | 3.00 | 3.00 |
+| ss | 0 | 2 (c, b) | a | 3.34 | 3.04 | 3.30 | 3.26 |
+| ss | 0 | 2 (c, b) | d | 5.82 | 2.98 | 2.97 | 2.95 |
+| ss | 1 | 1 (a, b) | c | 6.12 | 3.10 | 3.08 | 3.08 |
+| ss | 1 | 1 (a, b) | d | 3.28 | 2.98 | 3.22 | 3.16 |
+| ss | 1 | 2 (c, d) | a | 5.93 | 3.00 | 2.98 | 2.97 |
+| ss | 1 | 2 (c, d) | b | 2.80 | 2.54 | 2.80 | 2.77 |
+| ff | 0 | 1 (a, d) | c | 32.7 | 4.31 | 3.95 | 3.81 |
+| ff | 0 | 1 (a, d) | b | 23.5 | 9.36 | 4.05 | 3.71 |
+| ff | 0 | 2 (c, b) | a | 31.9 | 5.01 | 4.83 | 4.45 |
+| ff | 0 | 2 (c, b) | d | 23.7 | 9.02 | 4.29 | 3.93 |
+| ff | 1 | 1 (a, b) | c | 23.3 | 9.30 | 4.21 | 3.90 |
+| ff | 1 | 1 (a, b) | d | 33.3 | 4.98 | 4.62 | 4.29 |
+| ff | 1 | 2 (c, d) | a | 24.0 | 9.25 | 4.23 | 3.86 |
+| ff | 1 | 2 (c, d) | b | 31.1 | 4.29 | 4.08 | 3.76 |
+| sf | 0 | 1 (a, d) | c | 2.37 | 2.09 | 2.47 | 2.44 |
+| sf | 0 | 1 (a, d) | b | 6.40 | 3.30 | 3.20 | 3.20 |
+| sf | 0 | 2 (c, b) | a | 2.89 | 2.59 | 2.95 | 2.91 |
+| sf | 0 | 2 (c, b) | d | 6.05 | 3.24 | 3.18 | 3.16 |
+| sf | 1 | 1 (a, b) | c | 6.36 | 3.38 | 3.30 | 3.28 |
+| sf | 1 | 1 (a, b) | d | 2.82 | 2.52 | 2.86 | 2.82 |
+| sf | 1 | 2 (c, d) | a | 6.12 | 3.28 | 3.20 | 3.18 |
+| sf | 1 | 2 (c, d) | b | 2.41 | 2.12 | 2.51 | 2.47 |
+| fs | 0 | 1 (a, d) | c | 4.89 | 4.16 | 4.23 | 3.81 |
+| fs | 0 | 1 (a, d) | b | 9.66 | 3.28 | 3.10 | 3.10 |
+| fs | 0 | 2 (c, b) | a | 5.54 | 4.83 | 4.89 | 4.48 |
+| fs | 0 | 2 (c, b) | d | 9.48 | 3.40 | 3.28 | 3.24 |
+| fs | 1 | 1 (a, b) | c | 9.48 | 3.36 | 3.24 | 3.22 |
+| fs | 1 | 1 (a, b) | d | 5.61 | 4.80 | 4.83 | 4.37 |
+| fs | 1 | 2 (c, d) | a | 9.78 | 3.38 | 3.22 | 3.20 |
+| fs | 1 | 2 (c, d) | b | 4.80 | 4.13 | 4.21 | 3.81 |
+
+Above 50 fC on the first group the boundary is nearly flat: the first group has already pulled
+its nodes across, and the second group decides the outcome with a few fC. At 20 fC the first
+group's nodes are only partly moved, so the second needs more, most at ff.
+
+The same strike with equal charge on one node of each group (no other drain struck) needs far
+more:
+
+| Corner | stored bit | pair 1 | pair 2 | pair 3 | pair 4 |
+|---|---|---|---|---|---|
+| tt | 0 | a, c: 79.3 | a, b: 15.2 | d, c: 15.1 | d, b: 21.0 |
+| tt | 1 | a, c: 21.0 | a, d: 15.4 | b, c: 15.1 | b, d: 79.3 |
+| ss | 0 | a, c: 68.4 | a, b: 9.17 | d, c: 9.02 | d, b: 15.7 |
+| ss | 1 | a, c: 15.7 | a, d: 9.09 | b, c: 9.09 | b, d: 68.4 |
+| ff | 0 | a, c: 89.9 | a, b: 22.9 | d, c: 23.1 | d, b: 29.2 |
+| ff | 1 | a, c: 29.2 | a, d: 23.2 | b, c: 22.7 | b, d: 89.9 |
+| sf | 0 | a, c: 81.2 | a, b: 9.17 | d, c: 9.02 | d, b: 14.3 |
+| sf | 1 | a, c: 14.3 | a, d: 9.09 | b, c: 9.09 | b, d: 81.2 |
+| fs | 0 | a, c: 55.4 | a, b: 12.8 | d, c: 12.8 | d, b: 19.6 |
+| fs | 1 | a, c: 19.6 | a, d: 13.0 | b, c: 12.7 | b, d: 55.4 |
+
+The model flips a cell where the second group's charge reaches the boundary, interpolated between
+these first charges, or where both nodes of a pair reach its equal-charge figure, and the
+model_strike bench checks 68 such cases a corner on both sides of every figure with 50 and 150 fC
+on the first group, both groups first, both stored values, and a second strike 0.3 ns into the
+recovery of the first (model notes).
+
+### Sharing margin
+
+The sharing margin is the least charge on one node of the other group that flips the cell while
+the struck group carries 150 fC, the seu bench's charge. On the extracted tile, whose nodes carry
+their drawn wiring, it is higher than on the schematic cell (`make share`, a bisection
+with the struck cell inside the tile, cell notes):
+
+| Corner | one cell, 150 fC first (fC) | one cell, 1 pC first (fC) | extracted tile, 150 fC first (fC) |
+|---|---|---|---|
+| tt | 3.67 | 3.69 | 7.09 |
+| ss | 2.77 | 2.72 | 4.96 |
+| ff | 3.95 | 3.71 | 8.10 |
+| sf | 2.47 | 2.44 | 4.25 |
+| fs | 3.10 | 3.10 | 5.93 |
+
+The two groups of a cell lie at least 7.78 um apart, diffusion to diffusion (entry 0 of the tile;
+7.79 um in entry 1), and the drains of the storage pairs a and c, and b and d, at least 7.79 um
+(n+) and 8.62 um (p+), as the layout script reads them back from the drawn geometry.
+
+What the margin means: a particle that leaves 150 fC on the drains of one group still flips the
+cell if the drains of the other group, 7.8 um away, collect more than 4.25 fC at sf (8.10 fC at
+ff) on one node at the same moment. How much of a track's charge spreads over that distance
+depends on the particle, its angle and the substrate, which none of these benches model, so the
+tolerance of a real strike is known only where its charge at the far group can be bounded below
+the margin. A row of the project's own, share_no_flip, holds the extracted tile at 3 fC on the
+second group at every corner so that a later change cannot lower the margin unnoticed.
 
 ## Plots
 
