@@ -63,14 +63,15 @@ The drawn tile, judged alone in signoff/sigtag_tile.toml:
 | LVS | matched against spice/sigtag_tile.sp (160 devices, 28 ports) | layout |
 | seu_no_flip (tile_seu) | 0 upsets of 32 struck cells at tt, ss and ff, worst recovery 0.919, 1.238 and 0.747 ns | extracted tile |
 | area (reported, not bound) | 693.50 um2 (27.18 x 25.515 um) | layout |
-| least drain spacing between a cell's two groups | 7.780 um (entry 0), 7.790 um (entry 1) | layout, read back by the layout script |
+| least diffusion spacing between a cell's two groups | 7.780 um (entry 0), 7.790 um (entry 1) | layout, read back by the layout script |
+| least drain spacing of the storage pairs a-c and b-d | n+ 15.850 um and p+ 8.620 um (entry 0), n+ 7.790 um and p+ 16.180 um (entry 1) | layout, read back by the layout script |
 
 The planted faults, each a patch under tests/faults/ that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | nb_gated_by_a | Nb gated by a instead of c, in the cell's schematic and the layout script alike | seu_no_flip |
-| pc_gated_by_d | Pc gated by d instead of b, in the cell's schematic and the layout script alike; the cell then flips under 15 to 30 fC on one group | model_strike |
+| pc_gated_by_d | Pc gated by d instead of b, in the cell's schematic and the layout script alike; one group then flips the cell with nothing on the other | model_strike (the model_strike bench) |
 | logic_multi_pair_dropped | the term for hits in groups 0 and 1 left out of the encoder's multi-hit OR | logic_bench (encoder_sim) |
 | access_b_in_group1 | the access device of b drawn in the group 1 row of one cell | the tile's seu_no_flip, through the drain groups that the layout script reads back |
 
@@ -103,10 +104,11 @@ lookups and a window of idle clocking; `make power-long` runs the full 8.5 us ti
 gave 5.950 uW against 5.978 uW for the composed deck on the schematic before the tiles
 (periphery notes).
 
-Three check decks without a row of their own sit in the macro's configuration, and `signoff run`
+Four check decks without a row of their own sit in the macro's configuration, and `signoff run`
 does not run them, since no row names them: decoder (word-line timing, the address setup the
-decoder needs, and the hold), sldrv (the skew of sl against slb) and encoder_check (the
-encoder netlist on extracted kit cells). Their figures are in the design notes under
+decoder needs, and the hold), sldrv (the skew of sl against slb), encoder_check (the
+encoder netlist on extracted kit cells) and share_margin (the sharing margin search of
+`make share`). Their figures are in the design notes under
 doc/notes/, and `make bench-NAME` runs them.
 
 The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
@@ -135,6 +137,8 @@ make test
 | `make converge` | search, write and seu with gear integration and a five times finer step, against the sign-off settings |
 | `make crossings` | each block's shortest bench at ss 105 C, ff 1.62 V and ff -40 C, and the function deck at ss 105 C |
 | `make tile-png` | doc/sigtag_tile.png from the drawn tile's GDS, with KLayout's Python |
+| `make model-energy` | the model bench, the energy bench and the leakage bench at tt, and the model's error on energy per lookup and array leakage |
+| `make share` | the sharing margin on the extracted tile, bisected at every corner (the share_margin deck) |
 | `make plots PLOT_BUILD=DIR` | the datasheet's lookup and strike plots from the runs under DIR (a CI clone's build folder); it installs matplotlib into a virtual environment under build/ |
 
 ## Layout of the tree

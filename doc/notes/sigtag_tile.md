@@ -183,7 +183,7 @@ cell holds.
 
 ## Planted faults
 
-Both are patches under tests/faults/, applied with `patch -p1` on a clone of this branch and
+Both are patches under tests/faults/, applied with `patch -p1` on a copy of the tree and
 checked there with the commands above.
 
 | Patch | Slip | DRC, LVS | Drain list of xe0_b0 |
