@@ -19,13 +19,12 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2ea61bf on this
-8-core machine. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF PASS
-(spec 16 of 16, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
-fault caught). The whole of `.ci/run`, build and 140 tests included, took 60 minutes and 9,190 s
-of CPU, over the budget of 9,000 s (pending row ci_cpu_budget). The bench times below are from
-the run on 3394410, whose benches were the same but whose model bench failed at ss. The datasheet (doc/datasheet.md) gives the same figures for a user of the
-macro.
+The figures below come from one run of `.ci/run` on a clean clone of commit 979be41 on this
+8-core machine, with an empty HOME. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF PASS
+(spec 17 of 17, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
+fault caught). The whole of `.ci/run`, build and 232 tests included, took 52 minutes and 8,493 s
+of CPU (user 8,267 s, system 226 s), within the budget of 10,000 s. Later commits change
+documents only. The datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
 holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
@@ -50,7 +49,8 @@ below says what each figure rests on.
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.296 ns, fs 0.219 ns (worst of 40) | met | schematic |
 | strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.523 ns | ss 1.011, ff 0, sf 0.931, fs 0.630 ns | unmet at ss and sf, listed | extracted tile |
 | model_agreement | model.delay_error_pct | at most 15% (tt) | 1.52% (model 1.766 ns, path 1.740 ns) | | met | model against the extracted path of entries 14 and 15 |
-| model_strike | model.strike_errors | 0 | 0 of 28 cases | 0 at ss (24 cases), ff, sf and fs | met | model, charges from one schematic cell |
+| model_strike | model_strike.strike_errors | 0 | 0 of 68 cases | 0 of 68 at ss, ff, sf and fs | met | model, with the strike boundary of one schematic cell and the recovery of the extracted tile |
+| share_no_flip (the project's own) | share.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | extracted tile, 150 fC on one group and 3 fC on one node of the other |
 | logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | met | Icarus on the source and the flow's netlist |
 | logic_setup_slack, logic_hold_slack | encoder_flow | at least 0 (tt) | 0.97 ns, 0.47 ns | | met | flow, slow and fast Liberty with 5% derate |
 | logic_routing | encoder_flow.route_violations | 0 (tt) | 0 | | met | flow |
@@ -80,23 +80,33 @@ before (1.439 ns at tt and 2.324 ns at ss in the run on 0dda7a8), because the fl
 slower from ematch to the register inputs (1.83 ns at the slow corner in OpenSTA, against about
 1.15 ns) and adds a clock tree (encoder notes).
 
-Run time of each bench in the run on 3394410, as each ngspice run recorded it (`rusage`; one thread
-with a core of its own, so about its CPU time):
+Run time of each bench in that run, as each ngspice run recorded it (`rusage`; one thread with a
+core of its own, so about its CPU time; the model and model_strike benches record their wall
+time), and the largest "Maximum ngspice program size" of its runs. A whole-macro deck's resident
+size seen with ps runs about 1 GB above its program size, so three side by side stay under the
+machine's 23.5 GiB.
 
-| Bench | Runs | CPU |
-|---|---|---|
-| search | 5 | 2,476 s |
-| macro | 5 | 2,120 s |
-| macro_full | 1 | 582 s |
-| model | 4 of 5 (ss failed there) | 570 s |
-| power | 1 | 429 s |
-| energy | 1 | 273 s |
-| leakage | 2 | 258 s |
-| write | 80 | 207 s |
-| seu | 5 | 74 s |
-| glitch | 5 | 53 s |
-| tile_seu | 3 | 52 s |
+| Bench | Runs | CPU | Peak program size |
+|---|---|---|---|
+| search | 5 | 2,600 s | 6,875 MB |
+| macro | 5 | 2,256 s | 5,678 MB |
+| macro_full | 1 | 608 s | 5,679 MB |
+| power | 1 | 451 s | 5,678 MB |
+| leakage | 2 | 367 s | 5,023 MB |
+| energy | 1 | 270 s | 5,678 MB |
+| model_strike | 5 | 276 s (boundary deck 24 to 26 s and recovery deck 28 to 31 s a corner) | |
+| share | 5 | 246 s | 2,289 MB |
+| model | 1 (tt) | 239 s (timing deck 141 s, path deck 97 s) | |
+| write | 80 | 237 s | |
+| seu | 5 | 80 s | 1,159 MB |
+| glitch | 5 | 80 s | |
+| tile_seu | 3 | 65 s | |
 
+The fifteen whole-macro runs (search, macro, macro_full, power, leakage, energy) take 6,551 s of
+it. The fault stage took 333 s of wall time for the macro (pc_gated_by_d reruns model_strike at
+five corners, 305 s of CPU; nb_gated_by_a reruns seu, 96 s) and 38 s for the tile. The model bench now
+runs at tt alone, since its only row is there; its block figures at the other corners come from
+`make bench-model CORNER=ss` and the like.
 
 The rest went to the fault runs, signoff's own checks (DRC, LVS, extraction) and the build, the
 encoder's flow among it (about 75 s). The power bench is composed from a window of its eight
