@@ -16,17 +16,17 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - With a=c=0 and b=d=1, an access device of b placed in group 1 beside Nd puts n+ drains of both b and d in one group, so one strike pulls both low and the cell flips.
      - high
      - Access devices of a and d in group 1, of b and c in group 2.
-     - seu strikes every net that a drain of the struck group can move, both states, both groups, with the struck cell inside the extracted tile and the nets read from the drawn drain groups: no upset at tt, ss, ff, sf and fs (.ci/run on a clean clone of 2ea61bf). The layout fault access_b_in_group1 puts this slip into one cell of the tile and is caught by tile_seu.
+     - seu strikes every net that a drain of the struck group can move, both states, both groups, with the struck cell inside the extracted tile and the nets read from the drawn drain groups: no upset at tt, ss, ff, sf and fs (.ci/run on a clean clone of 979be41). The layout fault access_b_in_group1 puts this slip into one cell of the tile and is caught by tile_seu.
    * - DR-2
      - A stale duplicate tag in a lower entry wins the lowest-index priority and hides the valid entry.
      - high
      - valid[15:0] gates ematch ahead of the priority and multi-hit logic.
-     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled and finds index 9, and one lookup hits entries 7 and 14 with one tag for multi_hit (17 of 17 lookups at every corner, tiles extracted, .ci/run on a clean clone of 2ea61bf); the encoder check deck has the same case on the encoder alone, and encoder_sim checks it in Icarus on the source and the flow's netlist against the model's reference function (0 failures, same run).
+     - macro searches tag 0040 with entry 2 invalid and entry 9 refilled and finds index 9, and one lookup hits entries 7 and 14 with one tag for multi_hit (17 of 17 lookups at every corner, tiles extracted, .ci/run on a clean clone of 979be41); the encoder check deck has the same case on the encoder alone, and encoder_sim checks it in Icarus on the source and the flow's netlist against the model's reference function (0 failures, same run).
    * - DR-3
      - A free-running 50 MHz clock into six flip-flops costs about 14 uW before any search.
      - medium
      - search pin and a kit integrated clock gate.
-     - power runs clk at 50 MHz with random lookups once a microsecond: 6.890 uW at tt, tiles extracted, the flow's encoder netlist (.ci/run on a clean clone of 2ea61bf), composed from a lookup window and an idle window; the full 8.5 us timeline (`make power-long`) agreed within 0.5% on the schematic.
+     - power runs clk at 50 MHz with random lookups once a microsecond: 6.890 uW at tt, tiles extracted, the flow's encoder netlist (.ci/run on a clean clone of 979be41), composed from a lookup window and an idle window; the full 8.5 us timeline (`make power-long`) agreed within 0.5% on the schematic.
    * - DR-4
      - The kit's sf is fast NMOS and slow PMOS, so the write row's skewed corner had fast access devices.
      - medium
@@ -36,7 +36,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - A single miss-to-hit case misses the falling-D setup and the slow stack positions, and the NOR4 of the kit is slow at ss.
      - medium
      - Sized NOR4 and buffer, setup budgeted, case set of both stored values, slow stack positions and index 0 to 15 and 15 to 0.
-     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop and the extracted tiles in the critical entry and column (.ci/run on a clean clone of 2ea61bf), with the flow's encoder netlist: 1.767 ns at tt, 2.943 ns at ss, 1.309 ns at ff, 2.599 ns at sf and 2.213 ns at fs, all under 5 ns.
+     - search case set in tests/cases/search.txt, with the register setup swept on the same flip-flop and the extracted tiles in the critical entry and column (.ci/run on a clean clone of 979be41), with the flow's encoder netlist: 1.767 ns at tt, 2.943 ns at ss, 1.309 ns at ff, 2.599 ns at sf and 2.213 ns at fs, all under 5 ns.
    * - DR-6
      - sl and slb from inverter chains of different depth enable both or neither tristate inverter of a column for one stage.
      - medium
@@ -46,7 +46,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - Data changing as wen falls pulls the entry just written toward the next data before the far word line falls.
      - medium
      - A stated hold after wen falls that covers the far-end word-line fall; the 5 ns pulse applies at the far end.
-     - macro writes back to back with data changing at the stated 2 ns hold (17 of 17 at every corner, .ci/run on a clean clone of 2ea61bf); the decoder deck needs 0.55 ns of hold at ss; write drives its cell from the decoder at the end of a loaded word line.
+     - macro writes back to back with data changing at the stated 2 ns hold (17 of 17 at every corner, .ci/run on a clean clone of 979be41); the decoder deck needs 0.55 ns of hold at ss; write drives its cell from the decoder at the end of a loaded word line.
    * - DR-8
      - The kit's cell SPICE has no junction areas and a Yosys netlist has no buffers or wires.
      - medium
@@ -56,22 +56,22 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - A 0.42/0.5 um PMOS gives about 8 uA at ss and recovers from a strike in about 2 ns.
      - medium
      - Each PMOS of the cell keeps at least 20 uA at ss and sf.
-     - A 0.42 um PMOS gives 33.2 uA at ss and 30.8 uA at sf (-40 C, 1.62 V, one .op per corner); with the struck cell in the extracted tile seu recovers in 1.277 ns at sf and 1.215 ns at ss (.ci/run on a clean clone of 2ea61bf).
+     - A 0.42 um PMOS gives 33.2 uA at ss and 30.8 uA at sf (-40 C, 1.62 V, one .op per corner); with the struck cell in the extracted tile seu recovers in 1.277 ns at sf and 1.215 ns at ss (.ci/run on a clean clone of 979be41).
    * - DR-10
      - Whole-macro runs of 10 to 35 minutes each put CI over its aim.
      - medium
      - Back-to-back writes, presets by .ic, no forced time step, one session per threshold search.
-     - The setup sweep runs inside the search bench's one transient, ngspice solves with KLU, the generated decks start with uic from the presets and let the step grow to 10 ns between edges, the leakage deck goes straight to gmin stepping, and the power deck is composed from a lookup window and an idle window. In .ci/run on a clean clone of 2ea61bf (three runs side by side) the whole job took 53 minutes and 8,554 s of CPU on 3394410, with the model bench and the encoder's flow added; each bench's time is in the README. That is still over the specification's aim of 30 minutes (pending row ci_wall_time).
+     - The setup sweep runs inside the search bench's one transient, ngspice solves with KLU, the generated decks start with uic from the presets and let the step grow to 10 ns between edges, the leakage deck goes straight to gmin stepping, and the power deck is composed from a lookup window and an idle window. In .ci/run on a clean clone of 979be41 (three runs side by side) the whole job took 52 minutes and 8,493 s of CPU, with the model, model_strike and share benches and four faults; each bench's time and each whole-macro deck's peak program size is in the README. That is still over the specification's aim of 30 minutes (pending row ci_wall_time).
    * - DR-11
      - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
      - low
      - Leakage budgeted per off path at ff; the ff stretch row is expected unmet.
-     - leakage at tt: 69.43 nA; at ff 24,357 nA, the stretch row unmet as expected (tiles extracted, .ci/run on a clean clone of 2ea61bf).
+     - leakage at tt: 69.43 nA; at ff 24,357 nA, the stretch row unmet as expected (tiles extracted, .ci/run on a clean clone of 979be41).
    * - DR-12
      - Search lines and match nodes take more energy than the plan's budget.
      - low
      - Energy budget of 5 pJ, short match wires.
-     - energy at tt: 5.93 pJ a lookup with the tiles extracted and the flow's encoder netlist (.ci/run on a clean clone of 2ea61bf), against 4.79 pJ on the schematic because the tile's wiring is heavier than the estimates it replaced.
+     - energy at tt: 5.93 pJ a lookup with the tiles extracted and the flow's encoder netlist (.ci/run on a clean clone of 979be41), against 4.79 pJ on the schematic because the tile's wiring is heavier than the estimates it replaced.
    * - R2-1
      - A key settled 5 ns before the edge that turns a single match into a double one needs the multi_hit path within the same 5 ns, and neither the flow's input delay nor a search bench that times only hit_index notices.
      - high
@@ -86,7 +86,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - The tile's only configuration was of kind models, so a tile with a DRC or LVS fault could still feed extracted figures.
      - medium
      - A configuration of kind analog for the tile, with its schematic as LVS reference and zero DRC errors, whose extraction the benches use.
-     - signoff/sigtag_tile.toml, of kind analog, judges the drawn tile alone with spice/sigtag_tile.sp as its LVS reference: zero errors in the kit's KLayout deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and the strike row tile_seu on the extraction at tt, ss and ff (.ci/run on a clean clone of 2ea61bf: SIGNOFF PASS, 0 upsets, worst recovery 1.238 ns at ss). The macro's configuration gives the tile its layout key, so every bench that holds the tile simulates that extraction.
+     - signoff/sigtag_tile.toml, of kind analog, judges the drawn tile alone with spice/sigtag_tile.sp as its LVS reference: zero errors in the kit's KLayout deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and the strike row tile_seu on the extraction at tt, ss and ff (.ci/run on a clean clone of 979be41: SIGNOFF PASS, 0 upsets, worst recovery 1.238 ns at ss). The macro's configuration gives the tile its layout key, so every bench that holds the tile simulates that extraction.
    * - R2-4
      - With no address setup, a write to entry 4 right after entry 3 can pulse wl3 while the predecoded address is still moving.
      - medium
@@ -96,37 +96,37 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - The access device of b drawn in the group 1 row keeps the netlist, so DRC and LVS pass, and strike decks written by hand keep striking a and d alone, so every row passes although one strike flips the cell.
      - high
      - The layout script reads its extraction back and writes, for each cell and group row, the nets with a drain there and their diffusion type, and the least spacing between the cell's two groups (7.78 um). tools/strike_decks.py writes the seu, glitch and tile_seu decks from that list. Every cell's a, b, c and d are labelled on metal in the tile's top cell.
-     - The layout fault access_b_in_group1 draws that slip into cell xe0_b0 and is caught by tile_seu (.ci/run on a clean clone of 2ea61bf); tests/test_drain_groups.py checks the reader and the decks on a correct list, a slipped list and garbled ones.
+     - The layout fault access_b_in_group1 draws that slip into cell xe0_b0 and is caught by tile_seu (.ci/run on a clean clone of 979be41); tests/test_drain_groups.py checks the reader and the decks on a correct list, a slipped list and garbled ones.
    * - R3-2
      - The power deck alone took 2,283 s, and five corners of the model bench, 80 write samples and faults that rerun whole rows cannot fit the CI budget or a 2-core machine.
      - high
      - The power and leakage decks were profiled (time points, rejected points, Newton iterations): idle clock edges cost about 23 time points each, and the leakage deck's operating point about 2 s an iteration. The generated decks let the step grow to 10 ns, the leakage deck goes straight to gmin stepping, the write deck steps at most 20 ps, and the power deck is composed from a window of its eight lookups and a window of idle clocking, with the full timeline kept as `make power-long`. Faults aim at the seu and tile_seu benches.
-     - .ci/run on a clean clone of 2ea61bf: (spec stage 16 of 16; the previous run on 3394410 took 8,554 s of CPU and 53 minutes) with the model bench, the encoder's flow and four faults, each bench's time printed by CI and listed in the README; the composed power deck (5.978 uW) agreed with the full timeline (5.950 uW) within 0.5% on the schematic.
+     - .ci/run on a clean clone of 979be41: 52 minutes and 8,493 s of CPU against the budget of 10,000 s, both configurations SIGNOFF PASS, faults 4 of 4, each bench's time printed by CI and listed in the README; the composed power deck (5.978 uW) agreed with the full timeline (5.950 uW) within 0.5% on the schematic.
    * - R3-3
      - The flow's ematch input delay taken from a measured figure that a fresh clone does not have gives the encoder 17.4 ns instead of about 2.4 ns.
      - medium
      - The flow's SDC types the arrival in from the budget.
-     - flow/encoder/constraint.sdc types ematch in at 17.6 ns at most (15 ns plus the 2.6 ns slow-corner budget) and 2.1 ns at least (the 2 ns key hold plus the fastest search-line edge on record). encoder_flow: setup slack 0.97 ns and hold slack 0.47 ns over the slow and fast Liberty with a 5% derate, 0 routing violations; the search bench confirms the budget with 2.943 ns at ss, 2.599 ns at sf (.ci/run on a clean clone of 2ea61bf).
+     - flow/encoder/constraint.sdc types ematch in at 17.6 ns at most (15 ns plus the 2.6 ns slow-corner budget) and 2.1 ns at least (the 2 ns key hold plus the fastest search-line edge on record). encoder_flow: setup slack 0.97 ns and hold slack 0.47 ns over the slow and fast Liberty with a 5% derate, 0 routing violations; the search bench confirms the budget with 2.943 ns at ss, 2.599 ns at sf (.ci/run on a clean clone of 979be41).
    * - R3-4
      - A slip written into the xschem cell alone does not reach benches that simulate the tile's extraction, and Nb gated by a is invisible at rest.
      - medium
      - The seu and glitch sites hold the extracted tile with the struck cell inside it, at every corner. A circuit fault is one patch to both the xschem cell and the layout script.
-     - The circuit fault nb_gated_by_a patches cells/sigtag_cell.sch and layout/sigtag_tile.tcl, keeps LVS matched and is caught by seu_no_flip (.ci/run on a clean clone of 2ea61bf). The second slip of this kind, pc_gated_by_d, is caught by model_strike through the model's characterised one-group flip charge (the fault stage of that run had not finished when this was written).
+     - The circuit fault nb_gated_by_a patches cells/sigtag_cell.sch and layout/sigtag_tile.tcl, keeps LVS matched and is caught by seu_no_flip (.ci/run on a clean clone of 979be41). The second slip of this kind, pc_gated_by_d, is caught by model_strike, whose bench of its own finds the patched cell flipping with nothing on the other group, so the model flips a 150 fC one-group case that must hold: 3 to 4 errors of 62 cases at each corner (.ci/run on a clean clone of 979be41).
    * - R3-5
      - write_cdl leaves the supply nets local unless the top has them as ports, so the flow's netlist would leave the encoder unpowered.
      - medium
      - The flow's netlist keeps vdd and vss as ports of the encoder's subcircuit, and a short check fails a netlist without them.
-     - tools/encoder_netlist.py puts vdd and vss on the encoder's ports, ties every cell's VPWR and VPB to vdd and VGND and VNB to vss, and fails a netlist without them (tests/test_encoder_netlist.py). macro 17 of 17 at every corner and power 6.890 uW at tt with the flow's netlist (.ci/run on a clean clone of 2ea61bf).
+     - tools/encoder_netlist.py puts vdd and vss on the encoder's ports, ties every cell's VPWR and VPB to vdd and VGND and VNB to vss, and fails a netlist without them (tests/test_encoder_netlist.py). macro 17 of 17 at every corner and power 6.890 uW at tt with the flow's netlist (.ci/run on a clean clone of 979be41).
    * - R4-1
      - 150 fC on every movable drain of one group plus a simultaneous strike on one node of the other group flips the extracted cell at 6 fC at ss, sf and fs and 12 fC at tt and ff, while the model flipped a cell only where both charges reached one equal-charge threshold and the datasheet said a flip needs tens of fC on each group.
      - high
      - The strike boundary (least charge on each movable node of the second group that flips the cell, against 20, 50, 150 and 1000 fC on the first group) is bisected on one cell at every corner by the model_strike bench, and the model flips a cell at the interpolated boundary. The sharing margin is printed beside the group spacing, and a row of the project's own holds the extracted tile at 3 fC.
-     - model_strike: 0 errors in 68 cases at every corner, among them the second node at its hold and flip charge with 50 and 150 fC on the first group, both groups first, and sharing margin 2.47 fC (sf) to 3.95 fC (ff) on the schematic cell (.ci/run on a clean clone of CIHASH). share_no_flip: no upset on the extracted tile with 150 fC on one group and 3 fC on each movable node of the other, at every corner (same run). `make share` bisects the margin on the extracted tile (cell notes).
+     - model_strike: 0 errors in 68 cases at every corner, among them the second node at its hold and flip charge with 50 and 150 fC on the first group, both groups first, and sharing margin 2.47 fC (sf) to 3.95 fC (ff) on the schematic cell (.ci/run on a clean clone of 979be41). share_no_flip: no upset on the extracted tile with 150 fC on one group and 3 fC on each movable node of the other, at every corner (same run). `make share` bisects the margin on the extracted tile (cell notes).
    * - R4-2
      - After a write violation or during a strike's recovery the model registered a definite miss or a wrong index.
      - high
      - A disturbed cell or an X entry makes its entry's match line X, and a lookup that reads an unknown valid match line registers X on the outputs it could change and is counted as an unknown lookup.
-     - tests/test_model.py in Icarus: a lookup during recovery registers X and is counted, an unknown line below a definite hit makes hit_index and multi_hit X but not hit; the model bench fails on any unknown lookup in its search and energy replays (0 at every corner, .ci/run on a clean clone of CIHASH).
+     - tests/test_model.py in Icarus: a lookup during recovery registers X and is counted, an unknown line below a definite hit makes hit_index and multi_hit X but not hit; the model bench fails on any unknown lookup in its search and energy replays (0 at every corner, .ci/run on a clean clone of 979be41).
    * - R4-3
      - The model's energy was 7.93 pJ against 5.93 pJ on transistors at tt, from charging edges out of X, a 360 ns window divided by 16, every capture as one that moves five outputs and no tree switching; its leakage left out part of the array supply.
      - high
@@ -136,16 +136,16 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - The model accepted key changes inside the setup window, a 1 ns wen pulse and waddr moving while wen is high, and used the one-cell recovery at 150 fC for every charge.
      - medium
      - key, valid and search must be stable from 5 ns before to 2 ns after a capturing edge, a wen pulse must last 5 ns, and waddr and wdata must hold through it; a violation makes the affected outputs or every entry the word lines may have opened X. Recovery is interpolated over 50, 150 and 1000 fC from the extracted tile.
-     - tests/test_model.py: each violation (key 1 ns before and after an edge, a 3 ns pulse, waddr 3 to 5 inside a pulse making exactly entries 1, 3, 5 and 7 X, wdata 1 ns after wen falls). model_strike prints recovery against charge on the extracted tile: 0.906, 1.180 ns at tt after 150 fC and 1 pC, 1.277 and 1.528 ns at sf (.ci/run on a clean clone of CIHASH).
+     - tests/test_model.py: each violation (key 1 ns before and after an edge, a 3 ns pulse, waddr 3 to 5 inside a pulse making exactly entries 1, 3, 5 and 7 X, wdata 1 ns after wen falls). model_strike prints recovery against charge on the extracted tile: 0.906, 1.180 ns at tt after 150 fC and 1 pC, 1.277 and 1.528 ns at sf (.ci/run on a clean clone of 979be41).
    * - R4-6
      - The tile notes gave the layout fault one upset and 60 s of CPU where it has two upsets at each corner and 168 s, called a diffusion spacing a drain spacing, and CI took 9,190 s against a budget of 9,000 s with the Pc fault rerunning the whole model bench.
      - medium
      - Notes corrected from a run, the spacing named as the groups' diffusion spacing with the storage pairs' drain spacing read back beside it, and model_strike made a bench of its own at which the Pc fault aims.
-     - Tile notes (signoff run of the tile configuration); .ci/run on a clean clone of CIHASH: CIFIGURES.
+     - Tile notes (a signoff run of the tile configuration on d1ada11: two upsets at tt, ss and ff, 23 to 26 s of CPU a corner). .ci/run on a clean clone of 979be41: 8,493 s of CPU against the budget of 10,000 s, model_strike 276 s over five corners and its fault rerun 305 s.
    * - R4-11
      - The boundary below 150 fC rested only on the equal-charge threshold, bisected upward from 10 fC, so at ss and sf it read "10 or less", and a 50 fC strike with a few fC on the other group was never compared.
      - medium
      - The second charge is bisected from 0.5 fC (0 fC tried where 0.5 fC flips), the first group is sampled at 20, 50, 150 and 1000 fC, and model_strike has 50 fC cases.
-     - model_strike at every corner: every bracket under 1%; the least second charge is 2.09 fC at sf with 50 fC on the first group (.ci/run on a clean clone of CIHASH).
+     - model_strike at every corner: every bracket under 1%; the least second charge is 2.09 fC at sf with 50 fC on the first group (.ci/run on a clean clone of 979be41).
 
 The later steps of the plan carry R4-5 (a tile that abuts), R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries), R4-9 (page size written with every tag) and R4-10 (the split tree dropped, compensation in the tree kept). None of them is covered yet.

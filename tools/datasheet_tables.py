@@ -121,7 +121,10 @@ def main():
     parser.add_argument("spec", help="spec folder of a signoff run of signoff/sigtag.toml")
     args = parser.parse_args()
     try:
-        model = {corner: bench_figures(args.spec, "model", corner, "search_delay_ns") for corner in CORNERS}
+        # the model bench runs at tt in signoff run, where its row is; other corners come from
+        # signoff sim runs copied into the same folder, when there are any
+        model = {corner: bench_figures(args.spec, "model", corner, "search_delay_ns") for corner in CORNERS
+                 if corner == "tt" or (pathlib.Path(args.spec) / "model" / corner).is_dir()}
         strike = {corner: bench_figures(args.spec, "model_strike", corner, "strike_errors") for corner in CORNERS}
         print("Search delay split (ns), model\n")
         print(delay_table(args.spec, model))

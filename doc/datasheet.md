@@ -81,8 +81,8 @@ then finds entry 3's new tag).
 
 ## Figures
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2ea61bf, in which
-`signoff run` judged the transistor benches, the model bench and the encoder's flow against the
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 979be41, in which
+`signoff run` judged the transistor benches, the model benches and the encoder's flow against the
 specification. Its Source column says what each figure rests on:
 
 - extracted: the transistor bench simulates the drawn tile from its extraction where the figure
@@ -109,7 +109,8 @@ their layouts.
 | write time, worst of 40 mismatch samples (ns) | at most 5 | | 0.296 | | | 0.219 | schematic |
 | glitch at the entry's match output after 50 fC (ns, stretch) | at most 0.8 | 0.523 | 1.011 | 0 | 0.931 | 0.630 | extracted |
 | model search delay against the extracted path (%) | at most 15 | 1.52 | | | | | model and extracted |
-| model strike cases that behave otherwise | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| model strike cases that behave otherwise, of 68 | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| upsets after 150 fC on one group and 3 fC on one node of the other (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | encoder setup slack at 50 MHz, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.97 | | | | | flow |
 | encoder hold slack (ns) | at least 0 | 0.47 | | | | | flow |
 | encoder detailed-routing violations | 0 | 0 | | | | | flow |
@@ -129,16 +130,27 @@ diffusions of a cell's two groups lie at least 7.78 um apart, and the drains of 
 
 ### Model figures
 
-| Figure | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| search delay over the search case set (ns) | 1.766 | 3.009 | 1.299 | 2.653 | 2.191 |
-| energy a lookup over the energy case set, clocking and leakage included (pJ) | 7.93 | 6.25 | 12.35 | 6.16 | 7.52 |
-| array leakage, 256 cells (nA) | 56.9 | 4.2 | 18,429 | 4.1 | 11,333 |
-| energy of one write (pJ) | 3.81 | 2.98 | 5.12 | 2.79 | 3.28 |
+The model bench characterises the blocks at tt in CI, where its row is; at the other corners it
+runs with `make bench-model CORNER=ss` and the like. At tt, in the same run:
 
-The model's energy is higher than the transistor figure (7.93 against 5.93 pJ at tt) because it
-charges every key bit toggle with a whole column's energy, in which the match nodes of all 16
-cells move. The model's leakage counts the cells alone and leaves out the drivers and the encoder.
+| Figure | Model | Transistors |
+|---|---|---|
+| search delay, worst of the path deck's lookups (ns) | 1.766 | 1.740 (extracted path of entries 14 and 15) |
+| search delay over the search case set (ns) | 1.766 | 1.767 (search bench) |
+| energy a lookup over the energy case set (pJ) | 6.662 | 5.928 (energy bench) |
+| array leakage, 256 cells and 16 match trees (nA) | 65.11 | 69.43 (leakage bench) |
+| idle current of the whole macro (nA) | 137.7 | not run |
+| energy of one write (pJ) | 3.81 | |
+
+The model counts energy from the release of rst_n over the energy bench's own window (25 to
+345 ns), and divides it by the same 16 lookups. It charges a search-line toggle with a column's
+energy, a match-node toggle with its tree's share and an ematch toggle with the rest of the tree
+and the encoder's logic behind it, a capture with its clock part and a part for each registered
+output that moves, and an idle clock edge with the gated clock's own energy. An edge out of an
+unknown value costs nothing. Its leakage adds the idle current of every periphery block, each
+read from the model bench's timing deck. The 12.4% by which its energy exceeds the transistors'
+is not yet traced; the leakage bench senses the array's own supply (cells and trees) and the
+model reads 6.2% below it.
 
 ## Search delay
 
@@ -147,7 +159,9 @@ the register setup. The model times every lookup as the sum of its blocks, each 
 its own transistor bench with its real load at the corner (the model bench's block deck):
 the search-line driver for the key edge, the tristate XOR of the cell, the match tree (NAND4,
 NOR4 and buffer) and the encoder. A miss-to-hit lookup takes the rising edges of the XOR and the
-tree, and a hit-to-miss lookup the falling ones.
+tree, and a hit-to-miss lookup the falling ones. The tt row is from the run named above. The model
+bench ran at every corner only in the earlier CI run on 2ea61bf, whose block decks and model gave
+the same tt figures, so the other rows are from that run.
 
 | Corner | search-line driver, key rise / fall | XOR, match rise / fall | tree, ematch rise / fall | encoder | setup | model search delay | transistor search delay |
 |---|---|---|---|---|---|---|---|
@@ -175,9 +189,10 @@ of their rails in at most 1.277 ns (sf, seu bench, extracted tile). Nodes a and 
 bit, b and d its complement. Group 1 can move a and whichever of b and d it holds a drain of at
 the right level, group 2 c and the other.
 
-Recovery grows with the charge on the struck group. Each figure is the worst of both stored
-values and both groups, with the struck cell inside the extracted tile (model_strike bench,
-recovery deck). No case flipped:
+The figures of this section come from the model_strike bench in the run named above, except the
+extracted tile's sharing margin, which `make share` bisects outside CI. Recovery grows with the
+charge on the struck group. Each figure is the worst of both stored values and both groups, with
+the struck cell inside the extracted tile (the bench's recovery deck). No case flipped:
 
 | Corner | 50 fC | 150 fC | 1 pC |
 |---|---|---|---|
@@ -270,7 +285,7 @@ recovery of the first (model notes).
 The sharing margin is the least charge on one node of the other group that flips the cell while
 the struck group carries 150 fC, the seu bench's charge. On the extracted tile, whose nodes carry
 their drawn wiring, it is higher than on the schematic cell (`make share`, a bisection
-with the struck cell inside the tile, cell notes):
+with the struck cell inside the tile, on d1ada11, cell notes):
 
 | Corner | one cell, 150 fC first (fC) | one cell, 1 pC first (fC) | extracted tile, 150 fC first (fC) |
 |---|---|---|---|

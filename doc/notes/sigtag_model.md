@@ -242,8 +242,12 @@ timing deck with one held tile added, at tt).
 
 ## Results
 
-From `.ci/run` on a clean clone of 2ea61bf (the flow's encoder netlist, tiles and kit cells
-extracted, the cell of the strike deck and the leaf gates schematic):
+From `.ci/run` on a clean clone of 979be41 (the flow's encoder netlist, tiles and kit cells
+extracted, the held cells and the leaf gates schematic), at tt: search delay 1.766 ns over the
+search case set, 1.766 ns against 1.740 ns on the path deck (1.52%), energy 6.662 pJ a lookup,
+array leakage 65.11 nA, whole idle current 137.7 nA. The model bench runs at tt alone in CI now,
+since its only row is there. The table below is from the run on 2ea61bf, in which it ran at every
+corner; its tt column equals that of 979be41 to the digits shown.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -254,7 +258,7 @@ extracted, the cell of the strike deck and the leaf gates schematic):
 | setup (ns) | 0.102 | 0.194 | 0.063 | 0.243 | 0.116 |
 | model search delay (ns) | 1.766 | 3.009 | 1.299 | 2.653 | 2.191 |
 | transistor search delay, search bench (ns) | 1.767 | 2.943 | 1.309 | 2.599 | 2.213 |
-| strike cases, errors | 28, 0 | 24, 0 | 28, 0 | 24, 0 | 28, 0 |
+
 
 At tt the path deck and the model agree on the worst of the nine lookups within 1.52% (1.740 ns
 against 1.766 ns). The model takes the slowest input position of the tree and the slowest encoder
@@ -265,10 +269,10 @@ it out would move the model's worst lookup 23% above the path on the earlier Yos
 of the timing deck without it, on that netlist). It stays in, because the model must time every
 lookup of the macro, not only those of the path deck.
 
-The Pc-gated-by-d fault (tests/faults/circuit_pc_gated_by_d.patch) makes the one-group flip
-charge of state 0, group 1 fall to 14.8 to 29.9 fC over the corners (strike deck on the patched
-cell, cell notes), so the model flips the cell under a 150 fC one-group strike and model_strike
-fails. The fault's CI run had not finished when this note was written.
+The Pc-gated-by-d fault (tests/faults/circuit_pc_gated_by_d.patch) now aims at the model_strike
+bench. The patched cell flips with 150 fC on group 1 of state 0 and nothing on the other group,
+so the boundary there is 0 fC and the model flips a one-group case that must hold: 3 to 4 errors
+of 62 cases at each corner in the fault stage of that run (cell notes, strike boundary).
 
 ## Design failures
 
@@ -291,5 +295,7 @@ fails. The fault's CI run had not finished when this note was written.
 
 ## Run time
 
-The model bench took 735 s of CPU over its five corners in that run: the timing deck 100 to 162 s a
-corner, the strike deck about 4 s, the path deck 79 s at tt, and the model well under a second.
+The model bench took 239 s at tt in the run on 979be41: the timing deck 141 s, the path deck
+97 s and the model under a second. The timing deck's run is 176 ns long now, 21 ns more than
+before, for the capture that moves nothing. In the run on 2ea61bf the bench took 735 s
+over five corners, with the strike deck that model_strike has since taken over.
