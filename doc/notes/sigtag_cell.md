@@ -131,6 +131,9 @@ tt and sf in 47 and 51 s of CPU:
 | sf | 0 | 2.457 ns | 59 s |
 | fs | 0 | 1.013 ns | 50 s |
 
+In `.ci/run` on a clean clone of 979be41 (4.5 ns window) the share bench gave the same upsets and
+recoveries in 48.6, 50.4, 54.7, 46.9 and 45.3 s of CPU at tt, ss, ff, sf and fs.
+
 Every case holds at every corner. Note that the second charge slows recovery: the worst case
 (s0g1c, c raised by 3 fC while group 1 raises a) comes back in 2.457 ns at sf and 2.004 ns at ss,
 beyond the 2 ns that seu_recovery allows a one-group strike. No row judges the recovery of the
@@ -438,6 +441,16 @@ CPU time of the decks (ngspice rusage, seconds):
 | boundary (240 transients) | 31.9 | 28.0 | 27.9 | 28.2 | 28.6 |
 | recovery (3 transients) | 52.5 | 46.5 | 48.7 | 52.1 | 43.0 |
 
+In `.ci/run` on a clean clone of 979be41 every boundary, equal-charge, margin and recovery figure
+above came out the same, model_strike gave 0 errors of 68 cases at every corner, and with the
+recovery window cut to 4.5 ns the decks took, on a machine not shared with other work:
+
+| Deck | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| boundary | 26.2 | 25.9 | 23.8 | 24.9 | 25.6 |
+| recovery | 29.9 | 27.6 | 30.2 | 31.0 | 29.1 |
+| whole bench, model included | 56.5 | 53.8 | 54.3 | 56.3 | 55.1 |
+
 ### Time-step convergence of the boundary
 
 A copy of the boundary deck with gear integration and a maximum step of 4 ps, against the
@@ -503,6 +516,13 @@ state 0 with 150 fC on group 1 flip at 0 fC (the first group alone), the sharing
 the case group_s0_g1_150, which must hold, so strike_errors is 9 of 62 cases. That case fails
 through the boundary alone (a flip at 0 fC), and the scratch copy with the timer mended gives the
 same 9 errors. On the clean tree, in that copy, the case holds at every corner.
+
+With the mended model, the fault stage of `.ci/run` on a clean clone of 979be41 gave 4 errors of
+62 cases at tt, ss, sf and fs and 3 at ff, with sharing margins of 0 fC at every corner, so the
+fault is caught at every corner. At tt the failing cases are group_s0_g1_150 (150 fC on group 1
+alone, which the specification requires to hold) and three hold cases of state 1 with group 1
+first (boundary_s1_g1_50_c_hold, boundary_s1_g1_150_c_hold and later_s1_g1_c_hold), which the
+patched cell held and the model flips. We have not traced those three yet.
 
 ## Failures met and their fixes
 
