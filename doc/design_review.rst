@@ -131,7 +131,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - The model's energy was 7.93 pJ against 5.93 pJ on transistors at tt, from charging edges out of X, a 360 ns window divided by 16, every capture as one that moves five outputs and no tree switching; its leakage left out part of the array supply.
      - high
      - Energy from reset release, nothing for an edge out of X, the energy bench's own window, captures split into a clock part and a part per output that toggles, match-node and ematch toggles charged apart, and each periphery block's idle current from the timing deck. The array leakage adds the 16 match trees that share the array's supply in the leakage deck.
-     - `make model-energy` at tt on b5d3fdd: energy per lookup 6.662 pJ (model) against 5.928 pJ (energy bench), +12.4%; array leakage 65.11 nA against 69.43 nA (leakage bench), -6.2% (model notes).
+     - `make model-energy` at tt on 5b4a345: energy per lookup 6.662 pJ (model) against 5.928 pJ (energy bench), +12.4%; array leakage 65.11 nA against 69.43 nA (leakage bench), -6.2% (model notes).
    * - R4-4
      - The model accepted key changes inside the setup window, a 1 ns wen pulse and waddr moving while wen is high, and used the one-cell recovery at 150 fC for every charge.
      - medium

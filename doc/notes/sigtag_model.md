@@ -227,7 +227,7 @@ set.
 ## Energy and leakage against the transistors
 
 `make model-energy` runs the model bench, the energy bench and the leakage bench at tt and prints
-the model's error on both. On commit b5d3fdd (the tiles extracted, the rest schematic):
+the model's error on both. On commit 5b4a345 (the tiles extracted, the rest schematic):
 
 | Figure | Model | Transistors | Error |
 |---|---|---|---|
