@@ -153,6 +153,31 @@ prints energy_window_pj, the event energy between T1 and T2 plus the leakage ove
 The energy per lookup is left to the bench that runs the model, which knows the lookup count of
 its window.
 
+## A strike just before a capture
+
+benches/model/path_strike.sp is the path deck with 150 fC on every net that a drain of group 1 of
+entry 15, bit 15 can move (a and up1 pulled up, d and match pulled down, as the seu deck strikes),
+0.5, 1.0, 1.5 and 2.0 ns before the captures of the hit at 15 at 50, 90, 130 and 170 ns. It was run
+once with ngspice in the model bench's tt run folder of 5b4a345 (extracted tiles, the flow's
+encoder). The same strikes went into the model as strike lines of the path events, with the tt
+parameters and boundary file of the CI run on 979be41:
+
+| Strike before the edge | ematch15 below half supply | Registered on transistors | Registered by the model |
+|---|---|---|---|
+| 0.5 ns | 0.862 ns, from 0.18 ns before the edge | hit 1, index 14, multi 0 (wrong) | hit 1, index 15 (right) |
+| 1.0 ns | 0.859 ns, from 0.68 ns before | miss (wrong) | X, counted |
+| 1.5 ns | 0.854 ns, from 1.18 ns before | hit at 15 (right) | X, counted |
+| 2.0 ns | 0.842 ns, from 1.67 ns before | hit at 15 (right) | hit at 15 (right) |
+
+So a glitch at the match output that overlaps a capturing edge does reach the registers, and they
+register a definite wrong result, here a miss or, with the glitch starting just before the edge,
+a mixture of old and new index bits. The model is on the safe side for strikes 1.0 to 1.5 ns
+before the edge, but not for the one 0.5 ns before it: the model's register inputs turn X only
+encoder_ns after the strike, after the edge, while on transistors the fastest encoder paths move
+the flip-flops' inputs inside the clock tree's insertion delay and the flip-flops' hold. The model
+checks the register inputs' setup, not their hold after the edge, so this case stays open (pending
+row model_capture_hold) until a hold window is characterised and checked.
+
 ## Testbench
 
 benches/model/sigtag_model_tb.sv replays an events file (+events=FILE) and runs strike cases
