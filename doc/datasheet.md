@@ -186,8 +186,8 @@ struck drain, toward the other rail. A strike on one group of a cell can move on
 each pair that holds the same level, and the other group restores it. With 150 fC on both
 movable drains of one group no cell flips at any corner, and all four nodes are back within 10%
 of their rails in at most 1.277 ns (sf, seu bench, extracted tile). Nodes a and c hold the stored
-bit, b and d its complement. Group 1 can move a and whichever of b and d it holds a drain of at
-the right level, group 2 c and the other.
+bit, b and d its complement. Group 1 can move a and one of b and d, group 2 c and the
+other, depending on which drain of each node sits at the level that a strike can pull.
 
 The figures of this section come from the model_strike bench in the run named above, except the
 extracted tile's sharing margin, which `make share` bisects outside CI. Recovery grows with the
@@ -299,7 +299,7 @@ The two groups of a cell lie at least 7.78 um apart, diffusion to diffusion (ent
 7.79 um in entry 1), and the drains of the storage pairs a and c, and b and d, at least 7.79 um
 (n+) and 8.62 um (p+), as the layout script reads them back from the drawn geometry.
 
-What the margin means: a particle that leaves 150 fC on the drains of one group still flips the
+In practice a particle that leaves 150 fC on the drains of one group still flips the
 cell if the drains of the other group, 7.8 um away, collect more than 4.25 fC at sf (8.10 fC at
 ff) on one node at the same moment. How much of a track's charge spreads over that distance
 depends on the particle, its angle and the substrate, which none of these benches model, so the
