@@ -23,8 +23,10 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 979b
 8-core machine, with an empty HOME. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF PASS
 (spec 17 of 17, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
 fault caught). The whole of `.ci/run`, build and 232 tests included, took 52 minutes and 8,493 s
-of CPU (user 8,267 s, system 226 s), within the budget of 10,000 s. Later commits change
-documents only. The datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
+of CPU (user 8,267 s, system 226 s), within the budget of 10,000 s. A second run on a clean clone
+of 9754247, which adds documents, the pending row model_capture_hold and the model's one-off
+path_strike deck, ended the same way with the same figures in 56 minutes and 9,307 s of CPU (user
+9,076 s, system 231 s), so the CPU of one run varies by about 10%. The datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
 holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
