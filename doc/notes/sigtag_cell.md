@@ -110,6 +110,11 @@ under the 10% of the supply that tools/strike_check.py asks of a 150 fC strike. 
 therefore checks its small strikes itself: one that moves its node by less than 10 mV fails the
 run. In a small test deck, the same current source on a node that nothing else touches moved it by
 17 uV.
+Note that the check is weak in the share deck itself: the 150 fC strike on the first group also
+moves the node of the other group, so a 3 fC source on a misnamed node could still see its named
+node move by more than 10 mV. The small strikes are placed through the same node paths as the
+seu deck's 150 fC strikes, which tools/strike_check.py does hold to 10% of the supply. A copy of
+each site without the first group's strike would make the check sharp; it is not built yet.
 
 The search deck puts 150 fC on the node of the other group in its first run and 0.5 fC in its
 second, and a case that does not flip at the first or flips at the second is undecided and fails.
