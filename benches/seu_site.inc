@@ -11,7 +11,7 @@
 *   bit line: 28 off access drains (two a cell, W 1 each) and 168 um of wire (33.6 fF)
 *   word line: 12 x 4 access gates (W 1 each) and 2 x 72 um of wire (28.8 fF), held low by the
 *     decoder's inv_8
-*   search line: 14 tristate enable gates, NMOS W 0.42 and PMOS W 0.84, and 33.6 fF of wire
+*   search line: 14 tristate enable gates, NMOS W 0.42 and PMOS W 1.68, and 33.6 fF of wire
 *   match nodes: each entry's real match tree, its other 12 inputs held high (matching)
 .subckt seu_site key_src wdata_src vdd vss
 
@@ -51,18 +51,18 @@ xsl3_n vss sl3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052
 xsl2_n vss sl2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
 xsl1_n vss sl1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
 xsl0_n vss sl0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl3_p vdd sl3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
-xsl2_p vdd sl2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
-xsl1_p vdd sl1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
-xsl0_p vdd sl0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl3_p vdd sl3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
+xsl2_p vdd sl2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
+xsl1_p vdd sl1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
+xsl0_p vdd sl0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 xslb3_n vss slb3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
 xslb2_n vss slb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
 xslb1_n vss slb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
 xslb0_n vss slb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb3_p vdd slb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
-xslb2_p vdd slb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
-xslb1_p vdd slb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
-xslb0_p vdd slb0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb3_p vdd slb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
+xslb2_p vdd slb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
+xslb1_p vdd slb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
+xslb0_p vdd slb0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cbl3 bl3 vss 33.6f
 cbl2 bl2 vss 33.6f
 cbl1 bl1 vss 33.6f

@@ -52,18 +52,18 @@ C {devices/lab_pin.sym} 60 70 0 1 {name=lMXDb lab=vss}
 C {devices/lab_pin.sym} 60 100 0 1 {name=lMXDs lab=blb}
 T {access of d: as access of a} 120 60 0 0 0.2 0.2 {}
 T {group 1 tristate, enabled by sl, drives the bit from d (up) and b (down)} 700 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -580 0 0 {name=MT1PD L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -580 0 0 {name=MT1PD L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -610 0 1 {name=lMT1PDt lab=vdd}
 C {devices/lab_pin.sym} 720 -580 0 0 {name=lMT1PDg lab=d}
 C {devices/lab_pin.sym} 760 -580 0 1 {name=lMT1PDb lab=vdd}
 C {devices/lab_pin.sym} 760 -550 0 1 {name=lMT1PDs lab=up1}
 T {data up, gate d: a group 2 strike turns it off} 820 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -450 0 0 {name=MT1PE L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -450 0 0 {name=MT1PE L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -480 0 1 {name=lMT1PEt lab=up1}
 C {devices/lab_pin.sym} 720 -450 0 0 {name=lMT1PEg lab=slb}
 C {devices/lab_pin.sym} 760 -450 0 1 {name=lMT1PEb lab=vdd}
 C {devices/lab_pin.sym} 760 -420 0 1 {name=lMT1PEs lab=match}
-T {enable up: two PMOS in series, twice Wn} 820 -460 0 0 0.2 0.2 {}
+T {enable up: four times Wn, for the glitch row at ss and sf} 820 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -320 0 0 {name=MT1NE L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -350 0 1 {name=lMT1NEt lab=match}
 C {devices/lab_pin.sym} 720 -320 0 0 {name=lMT1NEg lab=sl}
@@ -114,13 +114,13 @@ C {devices/lab_pin.sym} 1460 70 0 1 {name=lMXCb lab=vss}
 C {devices/lab_pin.sym} 1460 100 0 1 {name=lMXCs lab=bl}
 T {access of c: as access of a} 1520 60 0 0 0.2 0.2 {}
 T {group 2 tristate, enabled by slb, drives the complement from a (up) and c (down)} 2100 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -580 0 0 {name=MT2PD L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -580 0 0 {name=MT2PD L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 -610 0 1 {name=lMT2PDt lab=vdd}
 C {devices/lab_pin.sym} 2120 -580 0 0 {name=lMT2PDg lab=a}
 C {devices/lab_pin.sym} 2160 -580 0 1 {name=lMT2PDb lab=vdd}
 C {devices/lab_pin.sym} 2160 -550 0 1 {name=lMT2PDs lab=up2}
 T {data up, gate a: a group 1 strike turns it off} 2220 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -450 0 0 {name=MT2PE L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -450 0 0 {name=MT2PE L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 -480 0 1 {name=lMT2PEt lab=up2}
 C {devices/lab_pin.sym} 2120 -450 0 0 {name=lMT2PEg lab=sl}
 C {devices/lab_pin.sym} 2160 -450 0 1 {name=lMT2PEb lab=vdd}

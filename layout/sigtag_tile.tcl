@@ -17,7 +17,7 @@ set group1 {
     }
     p {
         {1.375 0.42 a d vdd a b}
-        {4.535 0.84 match slb up1 d vdd}
+        {4.535 1.68 match slb up1 d vdd}
     }
 }
 set group2 {
@@ -29,7 +29,7 @@ set group2 {
     }
     p {
         {1.375 0.42 c b vdd c d}
-        {4.535 0.84 match sl up2 a vdd}
+        {4.535 1.68 match sl up2 a vdd}
     }
 }
 
@@ -48,7 +48,7 @@ set nTop 1.48
 set nLevel0 [expr {$nTop + 0.275}]
 set pLevel0 [expr {$nLevel0 + 0.4 * ($nLevels - 1) + 0.6 + 0.4 * ($pLevels - 1)}]
 set pBottom [expr {$pLevel0 + 0.32}]
-set rowHeight [expr {$pBottom + 0.84 + 0.475}]
+set rowHeight [expr {$pBottom + 1.68 + 0.475}]
 set rowGap 0.84
 set left -1.4
 set right [expr {4 * $bitPitch + 1.3}]

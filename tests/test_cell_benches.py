@@ -119,19 +119,51 @@ def test_write_refuses_a_word_line_that_never_rises(tmp_path):
     assert write_time.main(["--waves", str(path)]) == 1
 
 
+def figure(out, name):
+    values = [line.split(" = ")[1] for line in out.splitlines() if line.startswith(name + " = ")]
+    assert len(values) == 1
+    return float(values[0])
+
+
 def test_glitch_width_known_answer(tmp_path, capsys):
     path = tmp_path / "glitch.txt"
     glitch = ramp([(0, VDD), (1 * NS, VDD), (1.1 * NS, 0), (1.4 * NS, 0), (1.5 * NS, VDD)])
-    write(path, {"vdd": flat(VDD), "s0_ematch": glitch, "s1_ematch": flat(VDD)}, 4 * NS)
+    tree = ramp([(0, VDD), (2 * NS, VDD), (2.05 * NS, 0), (2.2 * NS, 0), (2.25 * NS, VDD)])
+    write(path, {"vdd": flat(VDD), "s0_ematch": glitch, "s1_ematch": flat(VDD),
+                 "tree_all_match_ematch": tree, "tree_ematch_ematch": flat(VDD)}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 0
     out = capsys.readouterr().out
-    assert float(out.split("width_ns = ")[1]) == pytest.approx(0.4, abs=0.01)
+    assert figure(out, "width_ns") == pytest.approx(0.4, abs=0.01)
+    assert figure(out, "tree_width_ns") == pytest.approx(0.2, abs=0.01)
+
+
+def test_glitch_widths_keep_cells_and_tree_apart(tmp_path, capsys):
+    # the longer glitch in either kind of column must not leak into the other figure
+    path = tmp_path / "glitch.txt"
+    short = ramp([(0, VDD), (1 * NS, VDD), (1.05 * NS, 0), (1.1 * NS, 0), (1.15 * NS, VDD)])
+    long = ramp([(0, VDD), (1 * NS, VDD), (1.05 * NS, 0), (1.9 * NS, 0), (1.95 * NS, VDD)])
+    for cell, tree, cell_ns, tree_ns in ((short, long, 0.1, 0.9), (long, short, 0.9, 0.1)):
+        write(path, {"vdd": flat(VDD), "s0_ematch": cell, "tree_group0_b_ematch": tree}, 4 * NS)
+        assert glitch_width.main(["--waves", str(path)]) == 0
+        out = capsys.readouterr().out
+        assert figure(out, "width_ns") == pytest.approx(cell_ns, abs=0.01)
+        assert figure(out, "tree_width_ns") == pytest.approx(tree_ns, abs=0.01)
 
 
 def test_glitch_with_no_dip_is_zero_and_a_miss_is_refused(tmp_path, capsys):
     path = tmp_path / "glitch.txt"
-    write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD)}, 4 * NS)
+    write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD), "tree_ematch_ematch": flat(VDD)}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 0
-    assert float(capsys.readouterr().out.split("width_ns = ")[1]) == 0.0
-    write(path, {"vdd": flat(VDD), "s0_ematch": flat(0.0)}, 4 * NS)
+    out = capsys.readouterr().out
+    assert figure(out, "width_ns") == 0.0
+    assert figure(out, "tree_width_ns") == 0.0
+    write(path, {"vdd": flat(VDD), "s0_ematch": flat(0.0), "tree_ematch_ematch": flat(VDD)}, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 1
+
+
+def test_glitch_refuses_a_file_without_tree_or_cell_columns(tmp_path):
+    path = tmp_path / "glitch.txt"
+    write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD)}, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 1
+    write(path, {"vdd": flat(VDD), "tree_ematch_ematch": flat(VDD)}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 1

@@ -243,7 +243,7 @@ def test_every_strike_is_recorded(tmp_path):
     nodes = tmp_path / "tile.nodes"
     nodes.write_text(listing())
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
-    for deck, count in (("seu.sp", 16), ("glitch.sp", 14), ("tile_seu.sp", 64)):
+    for deck, count in (("seu.sp", 16), ("glitch.sp", 21), ("tile_seu.sp", 64)):
         text = (tmp_path / deck).read_text()
         assert text.count(" exp(0 {ipeak}") == count
         assert text.count("let strike_") == count

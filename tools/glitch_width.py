@@ -3,8 +3,9 @@
 
 Every column named CASE_ematch must start above half supply (a matching search). The width of a
 glitch is the time between a fall through half supply and the next rise through it; a fall with
-no later rise counts to the end of the run. Prints each case and width_ns (the longest glitch,
-0 when ematch never falls).
+no later rise counts to the end of the run. Prints each case, width_ns (the longest glitch of the
+cell strikes, 0 when ematch never falls) and tree_width_ns (the same for the columns named
+tree_NET_ematch, whose strikes hit the match tree). Both kinds of column must be there.
 """
 
 import argparse
@@ -52,9 +53,16 @@ def main(argv=None):
     except (OSError, WaveError, GlitchError) as error:
         print(f"glitch_width: {error}", file=sys.stderr)
         return 1
+    cells = [width for name, width in results.items() if not name.startswith("tree_")]
+    trees = [width for name, width in results.items() if name.startswith("tree_")]
+    if not cells or not trees:
+        print(f"glitch_width: no {'cell' if not cells else 'tree'} ematch column in {waves}",
+              file=sys.stderr)
+        return 1
     for name, width in results.items():
         print(f"{name}: longest glitch {width * 1e9:.3f} ns")
-    print(f"width_ns = {max(results.values()) * 1e9:.3f}")
+    print(f"width_ns = {max(cells) * 1e9:.3f}")
+    print(f"tree_width_ns = {max(trees) * 1e9:.3f}")
     return 0
 
 

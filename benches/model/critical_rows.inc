@@ -1,7 +1,7 @@
 * Entries 14 and 15 across all 16 bits as the four drawn tiles, with the loads they see in the macro.
 * Shared by the model's timing and path decks.
 *
-* Each search line carries the enable gates of the other 14 entries (NMOS W 0.42 and PMOS W 0.84
+* Each search line carries the enable gates of the other 14 entries (NMOS W 0.42 and PMOS W 1.68
 * each), lumped into one device of each type, and 33.6 fF of wire outside the tile. Word lines are
 * held low and the bit lines hold wdata low, as between writes. Every match node goes to its entry's
 * match tree, whose ematch carries its 50 um route (10 fF) to the encoder outside.
@@ -28,100 +28,100 @@ xsldrv0 key0 sl0 slb0 vdd_col vss sigtag_sldrv
 
 * other 14 entries and the wire of each search line
 xsl15_n vss sl15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl15_p vdd_col sl15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl15_p vdd_col sl15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl15 sl15 vss 33.6f
 xslb15_n vss slb15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb15_p vdd_col slb15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb15_p vdd_col slb15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb15 slb15 vss 33.6f
 xsl14_n vss sl14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl14_p vdd_col sl14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl14_p vdd_col sl14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl14 sl14 vss 33.6f
 xslb14_n vss slb14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb14_p vdd_col slb14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb14_p vdd_col slb14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb14 slb14 vss 33.6f
 xsl13_n vss sl13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl13_p vdd_col sl13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl13_p vdd_col sl13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl13 sl13 vss 33.6f
 xslb13_n vss slb13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb13_p vdd_col slb13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb13_p vdd_col slb13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb13 slb13 vss 33.6f
 xsl12_n vss sl12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl12_p vdd_col sl12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl12_p vdd_col sl12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl12 sl12 vss 33.6f
 xslb12_n vss slb12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb12_p vdd_col slb12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb12_p vdd_col slb12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb12 slb12 vss 33.6f
 xsl11_n vss sl11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl11_p vdd_col sl11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl11_p vdd_col sl11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl11 sl11 vss 33.6f
 xslb11_n vss slb11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb11_p vdd_col slb11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb11_p vdd_col slb11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb11 slb11 vss 33.6f
 xsl10_n vss sl10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl10_p vdd_col sl10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl10_p vdd_col sl10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl10 sl10 vss 33.6f
 xslb10_n vss slb10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb10_p vdd_col slb10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb10_p vdd_col slb10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb10 slb10 vss 33.6f
 xsl9_n vss sl9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl9_p vdd_col sl9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl9_p vdd_col sl9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl9 sl9 vss 33.6f
 xslb9_n vss slb9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb9_p vdd_col slb9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb9_p vdd_col slb9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb9 slb9 vss 33.6f
 xsl8_n vss sl8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl8_p vdd_col sl8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl8_p vdd_col sl8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl8 sl8 vss 33.6f
 xslb8_n vss slb8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb8_p vdd_col slb8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb8_p vdd_col slb8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb8 slb8 vss 33.6f
 xsl7_n vss sl7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl7_p vdd_col sl7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl7_p vdd_col sl7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl7 sl7 vss 33.6f
 xslb7_n vss slb7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb7_p vdd_col slb7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb7_p vdd_col slb7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb7 slb7 vss 33.6f
 xsl6_n vss sl6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl6_p vdd_col sl6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl6_p vdd_col sl6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl6 sl6 vss 33.6f
 xslb6_n vss slb6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb6_p vdd_col slb6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb6_p vdd_col slb6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb6 slb6 vss 33.6f
 xsl5_n vss sl5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl5_p vdd_col sl5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl5_p vdd_col sl5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl5 sl5 vss 33.6f
 xslb5_n vss slb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb5_p vdd_col slb5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb5_p vdd_col slb5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb5 slb5 vss 33.6f
 xsl4_n vss sl4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl4_p vdd_col sl4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl4_p vdd_col sl4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl4 sl4 vss 33.6f
 xslb4_n vss slb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb4_p vdd_col slb4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb4_p vdd_col slb4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb4 slb4 vss 33.6f
 xsl3_n vss sl3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl3_p vdd_col sl3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl3_p vdd_col sl3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl3 sl3 vss 33.6f
 xslb3_n vss slb3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb3_p vdd_col slb3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb3_p vdd_col slb3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb3 slb3 vss 33.6f
 xsl2_n vss sl2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl2_p vdd_col sl2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl2_p vdd_col sl2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl2 sl2 vss 33.6f
 xslb2_n vss slb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb2_p vdd_col slb2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb2_p vdd_col slb2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb2 slb2 vss 33.6f
 xsl1_n vss sl1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl1_p vdd_col sl1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl1_p vdd_col sl1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl1 sl1 vss 33.6f
 xslb1_n vss slb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb1_p vdd_col slb1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb1_p vdd_col slb1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb1 slb1 vss 33.6f
 xsl0_n vss sl0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl0_p vdd_col sl0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xsl0_p vdd_col sl0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 csl0 sl0 vss 33.6f
 xslb0_n vss slb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb0_p vdd_col slb0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=11.76 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xslb0_p vdd_col slb0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
 cslb0 slb0 vss 33.6f
 
 * word lines low, bit lines low

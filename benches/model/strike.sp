@@ -24,9 +24,9 @@ cblb blb vss 38.4f
 xsl_drv vdd sl vdd vss sigtag_inv_8
 xslb_drv vss slb vdd vss sigtag_inv_8
 xsl_n vss sl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 ad=1.827 as=1.827 pd=21.46 ps=21.46
-xsl_p vdd sl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 ad=3.654 as=3.654 pd=34.32 ps=34.32
+xsl_p vdd sl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25.2 ad=7.308 as=7.308 pd=59.1 ps=59.1
 xslb_n vss slb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 ad=1.827 as=1.827 pd=21.46 ps=21.46
-xslb_p vdd slb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12.6 ad=3.654 as=3.654 pd=34.32 ps=34.32
+xslb_p vdd slb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25.2 ad=7.308 as=7.308 pd=59.1 ps=59.1
 csl sl vss 38.4f
 cslb slb vss 38.4f
 
