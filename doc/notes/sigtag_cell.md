@@ -11,7 +11,7 @@ beside it). Benches: seu, write and glitch, each on one cell with the loads it s
 | Pa, Pb, Pc, Pd | 0.42 / 0.15 | Minimum width. Each must keep at least 20 uA at ss and sf to pull a struck n+ node back up (DR-9): at Vgs = Vds = -1.62 V and -40 C a single 0.42 um device gives 33.2 uA at ss and 30.8 uA at sf (one ngspice .op per corner on the kit's sky130.lib.spice, run while writing this note). |
 | Na, Nb, Nc, Nd | 0.84 / 0.15 | Twice the PMOS, so the NMOS side wins the contention after a strike at fs. |
 | access of a, b, c, d | 1.0 / 0.15 | Wide for the write ratio against the minimum PMOS at fs; a in group 1 with d, b and c in group 2 (DR-1). |
-| tristate data and enable PMOS | 0.84 / 0.15 | Two in series; twice the NMOS. |
+| tristate data and enable PMOS | 1.68 / 0.15 | Two in series. They pull a struck match node back up during a matching search, and at 0.84 um the glitch row missed at ss and sf (see Glitch at the match output). |
 | tristate data and enable NMOS | 0.42 / 0.15 | Minimum, so each search line carries light gates. |
 
 Group 1 holds Nd, Pa, Na, Pb, the access devices of a and d and the sl-enabled tristate; group 2
@@ -168,6 +168,85 @@ b and d, from the Figures section of "Design notes: sigtag_tile"). The margin is
 cold, low-supply corners, sf and ss, and only there did runs near the margin end with the cell
 still off its rails.
 
+## Glitch at the match output
+
+The stretch row strike_glitch puts 50 fC on each movable net of the struck cell in turn, during a
+search that matches the whole entry, and takes the longest time that ematch spends below half
+supply. With the first cut's tristate PMOS of 0.84 um it missed at ss and sf (1.011 and 0.931 ns
+with the struck cell in the extracted tile). Only the strikes on the match node itself, and on the
+tristate node behind its conducting enable device (down2 in state 0, down1 in state 1), moved
+ematch.
+
+To see where the width came from, we copied the ss glitch deck and measured match and the tree
+nodes as well. After the n+ strike on match, match stayed below half supply for 0.888 ns and
+ematch for 1.011 ns. The tree therefore added only 0.12 ns, and the match node's own return was
+the problem. That return is the work of the enabled tristate's two series PMOS, which must carry
+off the tail of the strike current and then recharge the node from below ground, both slowly at
+low supply and cold. We then scaled the tristate PMOS of the struck cell alone in a copy of the
+extracted netlist (drain areas scaled with the width):
+
+| Tristate PMOS, data / enable (um) | match below half supply, ss | ematch glitch, ss | ematch glitch, sf |
+|---|---|---|---|
+| 0.84 / 0.84 (first cut) | 0.888 ns | 1.011 ns | 0.931 ns |
+| 1.26 / 1.26 | 0.660 ns | 0.714 ns | |
+| 0.84 / 1.68 | 0.780 ns | 0.863 ns | 0.796 ns |
+| 1.68 / 0.84 | 0.687 ns | 0.759 ns | 0.691 ns |
+| 1.68 / 1.68 | 0.487 ns | 0.356 ns | 0.406 ns |
+| 2.52 / 2.52 | 0.276 ns | no crossing | |
+
+Both devices must grow, because they are in series. At 1.68 um the glitch at ematch is shorter
+than the dip at match, because the tree no longer passes a dip that short whole.
+
+Attempt 2 of the row therefore widens both tristate PMOS of every cell to 1.68 um. It costs the
+following, each from a run made for this note on the tree of e4d6a5d:
+
+- The tile grows 0.84 um a row, from 693.50 to 784.82 um2 (tile notes).
+- Each search line carries 16 x 0.84 um more PMOS gate. The sl to slb skew of the sldrv check deck
+  went from 47 to 66 ps at ss (periphery notes).
+- The data PMOS gates add to a and d, so seu recovery at sf went from 1.277 to 1.352 ns.
+- Retention leakage went from 69.43 to 94.63 nA at tt (leakage bench). With key 0000 over random
+  contents, about half the cells mismatch, and in such a cell each tristate's PMOS stack has one
+  off device with the whole supply across it, now twice as wide.
+
+We also tried the tristate PMOS at L 0.18 um, whose off current at tt is about 60 times lower than
+at L 0.15 um (known off-current table). At W 1.68 um the glitch grew to 0.677 ns at ss and 0.655 ns
+at sf, and at W 2.1 um it was 0.314 and 0.426 ns. That choice also puts about half as much gate
+again on each search line, so it is left to the leakage work, which takes up every off path of the
+cell together.
+
+The glitch deck now also strikes the match tree. One more copy of spice/sigtag_matchtree.sp for
+each tree net that a strike can move in a matching search (the four NAND4 outputs and the
+inverter output rise, the NOR4 output and ematch fall) has its inputs at the supply, its ematch
+loaded with 10 fF as in the site, and takes 50 fC on that net at the first strike's time.
+tools/glitch_width.py prints the longest glitch of these copies as tree_width_ns, which the
+project's own stretch row tree_glitch holds to the same 0.8 ns. The tree is not drawn yet, so its
+list of nets comes from the schematic.
+
+From `signoff sim signoff/sigtag.toml glitch seu --corner C` on the tree of e4d6a5d (struck cell in
+the extracted tile, maximum step 20 ps), widths in ns:
+
+| Corner | Cell strikes | NOR4 output | Inverter output | NAND4 outputs, ematch | seu recovery | glitch CPU |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0.055 | 0 | 0.945 | 20.4 s |
+| ss | 0.291 | 0.499 | 0.315 | 0 | 1.281 | 23.8 s |
+| ff | 0 | 0 | 0 | 0 | 0.767 | 19.5 s |
+| sf | 0.391 | 0.451 | 0.091 | 0 | 1.352 | 23.2 s |
+| fs | 0 | 0.233 | 0.321 | 0 | 0.912 | 21.6 s |
+
+A zero means that ematch never fell through half supply. The same deck without the tree copies
+gave 0.314 ns at ss for the cell strikes. The copies change the time grid, and that moves the
+crossing by 23 ps, about one maximum step. The tree's widest glitch comes from its NOR4 output,
+whose four series PMOS restore it. A NAND4 output struck upward rises at most to 0.78 V at ss, and
+the NOR4's 0.42 um NMOS pass nothing of it through the NOR4's wide PMOS.
+
+The reference paper corrects a glitch in its match tree with a compensating device drawn beside
+the sensitive drain, which collects charge from the same track and pulls the gate output back
+(Section V). That acts while the strike current flows. The first cut's match node stayed low for
+about six times the current's 150 ps fall, and most of that time was the slow recharge after it,
+which a compensating device cannot shorten. The tree's own strikes now leave at most 0.499 ns,
+so no compensating device has been added, and the place for one would be fixed by the tree's
+layout, which is not drawn yet.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
@@ -175,23 +254,24 @@ allow three more crossings of process, supply and temperature, and `make crossin
 cell's short benches once at each, outside CI: ss at 105 C and 1.62 V (slow and hot), ff at
 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (fast and cold). Slow
 and cold is the sign-off ss corner itself. The write bench runs its nominal sample there, without
-mismatch. Every figure below is from one run of `make crossings`, on the schematic:
+mismatch. The seu and glitch decks hold the struck cell in the extracted tile, and the write deck
+is on the schematic. Every figure below is from one run of `make crossings` on the tree of
+e4d6a5d (tristate PMOS of 1.68 um):
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|
 | seu | upsets | 0 | 0 | 0 | 0 | met |
-| seu | recovery | 0.747 ns | 0.628 ns | 0.557 ns | 2 ns | met |
-| write | time | 0.253 ns | 0.166 ns | 0.109 ns | 5 ns | met |
-| glitch | width at ematch | 0.729 ns | 0.496 ns | 0.094 ns | 0.8 ns (stretch) | met |
+| seu | recovery | 1.137 ns | 0.884 ns | 0.793 ns | 2 ns | met |
+| write | time | 0.285 ns | 0.191 ns | 0.129 ns | 5 ns | met |
+| glitch | width at ematch, cell strikes | 0 | 0 | 0 | 0.8 ns (stretch) | met |
+| glitch | width at ematch, tree strikes | 0.392 ns | 0.180 ns | 0 | 0.8 ns (the project's stretch row) | met |
 
-The seu and glitch decks on the extracted tile (the sites above), at the same crossings, gave no
-upset and a recovery of 1.085 ns at ss 105 C, 0.851 ns at ff 1.62 V and 0.764 ns at ff -40 C, and
-glitch widths of 0.809, 0.565 and 0.222 ns (`signoff sim signoff/sigtag.toml seu glitch` with the
-crossing's --corner and --at, on c638d8c).
+The same run gave 17 of 17 lookups of the macro bench at ss and 105 C (452 s of CPU). With the
+first cut's tristate PMOS the extracted glitch deck gave 0.809 ns at ss and 105 C, just over the
+0.8 ns bar, and 0.565 and 0.222 ns at the other two crossings (`signoff sim signoff/sigtag.toml
+glitch` on c638d8c).
 
-The cell works at every crossing. The glitch row, which misses at ss and sf (both at -40 C), meets
-at ss and 105 C, most likely because the PMOS that restore the struck match node are faster hot
-than cold near 1.6 V. The wire loads in these benches are capacitors estimated from the pitch, not
+The cell works at every crossing. The wire loads in these benches are capacitors estimated from the pitch, not
 kit passives, so the crossing of passives against transistors does not apply as such. There is no
 kit resistor or capacitor in the macro whose own corner could move against that of the
 transistors.
@@ -568,4 +648,7 @@ patched cell held and the model flips. We have not traced those three yet.
   row is a stretch row and gates nothing; it stays listed until three attempts are recorded.
   With the struck cell inside the extracted tile the same first cut gives 1.011 ns at ss and
   0.931 ns at sf (.ci/run on clean clones of 74b3c66 and 0dda7a8), since the tile's match wire is heavier
-  than the 4.8 fF estimate it replaced. No design change has been tried yet.
+  than the 4.8 fF estimate it replaced.
+  Attempt 2: the tristate PMOS at 1.68 um instead of 0.84 um, after a probe of the match node
+  showed that its own return, not the tree, set the width (Glitch at the match output). The row
+  is met at every corner, 0.391 ns at worst (sf), on the tree of e4d6a5d.

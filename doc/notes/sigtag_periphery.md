@@ -51,24 +51,29 @@ against 0.55 ns needed at ss. The macro bench writes at both.
 
 The check deck benches/blocks/sldrv.sp (bench sldrv, no row) drives one search-line driver from
 a kit buf_2 and loads each line as in the macro: the enable gates of the column's 16 cells (NMOS
-W 0.42 and PMOS W 0.84 each, lumped into one device of each type) and 38.4 fF of wire. The skew
+W 0.42 and PMOS W 1.68 each, lumped into one device of each type) and 38.4 fF of wire. The skew
 is the time sl crosses half supply minus the time slb does, for a rising and a falling key. The
 delays are from the key pin (the buf_2 output). Figures from `signoff sim signoff/sigtag.toml
-sldrv --corner C`, schematic, about 3 s of CPU each:
+sldrv --corner C` on the tree of e4d6a5d, schematic, about 3 s of CPU each. The tristate PMOS of
+the cell grew from 0.84 to 1.68 um for the glitch row (cell notes), and the figures of the first
+load are in brackets:
 
 | Corner | sl rise | slb fall | skew, key rising | sl fall | slb rise | skew, key falling |
 |---|---|---|---|---|---|---|
-| tt | 0.168 ns | 0.156 ns | 12.2 ps | 0.146 ns | 0.160 ns | -13.6 ps |
-| ss | 0.264 ns | 0.216 ns | 47.4 ps | 0.203 ns | 0.240 ns | -36.7 ps |
-| ff | 0.131 ns | 0.134 ns | -3.3 ps | 0.118 ns | 0.129 ns | -11.4 ps |
-| sf | 0.241 ns | 0.197 ns | 44.0 ps | 0.178 ns | 0.225 ns | -47.3 ps |
-| fs | 0.195 ns | 0.200 ns | -5.6 ps | 0.182 ns | 0.183 ns | -1.0 ps |
+| tt | 0.191 ns (0.168) | 0.169 ns (0.156) | 22.4 ps (12.2) | 0.157 ns (0.146) | 0.177 ns (0.160) | -19.3 ps (-13.6) |
+| ss | 0.298 ns (0.264) | 0.232 ns (0.216) | 65.9 ps (47.4) | 0.215 ns (0.203) | 0.265 ns (0.240) | -49.8 ps (-36.7) |
+| ff | 0.148 ns (0.131) | 0.147 ns (0.134) | 0.9 ps (-3.3) | 0.129 ns (0.118) | 0.144 ns (0.129) | -14.6 ps (-11.4) |
+| sf | 0.272 ns (0.241) | 0.213 ns (0.197) | 58.8 ps (44.0) | 0.188 ns (0.178) | 0.249 ns (0.225) | -61.2 ps (-47.3) |
+| fs | 0.220 ns (0.195) | 0.218 ns (0.200) | 1.3 ps (-5.6) | 0.199 ns (0.182) | 0.201 ns (0.183) | -2.7 ps (-1.0) |
+
+The transmission gate was not resized for the heavier lines. Its PMOS carries most of the rising
+edge of sl, so the skew on a rising key grew most at ss and sf.
 
 A positive skew on a rising key, or a negative one on a falling key, means that both lines are
 low for that time. In the cell each line gates the enable NMOS of one tristate and the enable
 PMOS of the other, so with both lines low only the two pull-up halves are on and every match node
-of the column is pulled toward a match. With both lines high (ff and fs, rising key, 3 to 6 ps)
-only the pull-down halves are on and the match nodes are pulled toward a miss. Neither state
+of the column is pulled toward a match. With both lines high (ff and fs with the first load, rising
+key, 3 to 6 ps) only the pull-down halves are on and the match nodes are pulled toward a miss. Neither state
 connects vdd to vss through a cell, so the skew costs no crowbar current, only a short wrong pull
 on the match nodes, which the search bench's settle time already contains. The rise of sl leans on
 the transmission gate's PMOS, so it comes late where the PMOS is slow (ss and sf) and early where
@@ -181,7 +186,8 @@ ff at 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (
 the hold side of the decoder). Slow and cold is the sign-off ss corner itself. The decoder runs
 its check deck, the bit-line driver the write bench (nominal sample, no mismatch), the
 search-line driver the sldrv deck and the match tree the glitch bench. All figures are from one
-run of `make crossings`, on the schematic with estimated wire loads:
+run of `make crossings` on the tree of e4d6a5d (tristate PMOS of 1.68 um), on the schematic with
+estimated wire loads, except the glitch deck, whose struck cell sits in the extracted tile:
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|
@@ -191,14 +197,15 @@ run of `make crossings`, on the schematic with estimated wire loads:
 | decoder | hold needed after wen falls | 0.550 ns | 0.408 ns | 0.295 ns | 2 ns stated hold | met |
 | decoder | setup needed (predecode minus wen path) | 0.169 ns | 0.103 ns | 0.075 ns | 1 ns stated setup | met |
 | decoder | peak on the old word line | 0.52 mV | 0.61 mV | 0.44 mV | | |
-| write (bit-line driver and cell) | write time | 0.253 ns | 0.166 ns | 0.109 ns | 5 ns | met |
-| sldrv | skew, key rising | 13.3 ps | 2.1 ps | 8.3 ps | | |
-| sldrv | skew, key falling | -8.7 ps | -11.2 ps | -13.3 ps | | |
-| glitch (match tree) | glitch width at ematch | 0.729 ns | 0.496 ns | 0.094 ns | 0.8 ns (stretch) | met |
+| write (bit-line driver and cell) | write time | 0.285 ns | 0.191 ns | 0.129 ns | 5 ns | met |
+| sldrv | skew, key rising | 26.2 ps | 9.3 ps | 16.0 ps | | |
+| sldrv | skew, key falling | -13.6 ps | -15.4 ps | -18.6 ps | | |
+| glitch | width at ematch, 50 fC on a cell net | 0 | 0 | 0 | 0.8 ns (stretch) | met |
+| glitch | width at ematch, 50 fC on a net of the match tree | 0.392 ns | 0.180 ns | 0 | 0.8 ns (the project's stretch row) | met |
 
 The whole macro's function deck (bench macro, 17 lookups) also ran once at ss and 105 C, with
-every block on transistors together. All 17 lookups came out right, against the function row's
-minimum of 16 (schematic, 309 s of CPU).
+every block on transistors together and the critical tiles extracted. All 17 lookups came out
+right, against the function row's minimum of 16 (452 s of CPU).
 
 Every block works at every crossing, and none misses a limit there. The skew of the search-line
 driver stays within the range of the sign-off corners, with both lines low together on either
@@ -206,8 +213,8 @@ key edge. The wire loads are capacitors estimated from the pitch, not kit passiv
 crossing of passives against transistors does not apply as such. There is no kit resistor or
 capacitor in the macro whose own corner could move against that of the transistors.
 
-CPU time of each crossing run in the same `make crossings` run: decoder 39 to 47 s, write about
-8 s, sldrv about 3 s, glitch 21 to 23 s.
+CPU time of each crossing run in the same `make crossings` run: decoder 41 to 47 s, write about
+5 s, sldrv about 3 s, glitch 16 to 24 s, encoder_check 65 to 81 s.
 
 ## Measured run times (DR-10)
 
