@@ -106,11 +106,15 @@ $(BUILD)/stim/setup_sweep.inc: tools/setup_sweep.py
 # drawn tile
 layout: $(BUILD)/layout/sigtag_tile.gds
 
-$(BUILD)/layout/sigtag_tile.gds: layout/sigtag_tile.tcl
+# the tile, then four of them abutted at its pitch
+$(BUILD)/layout/sigtag_tile.gds: layout/sigtag_tile.tcl layout/sigtag_tile_2x2.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1 \
 	    || { rm -f $@; tail -n 5 $(@D)/magic.log; exit 1; }
 	@cat $(@D)/sigtag_tile.report
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sigtag_tile_2x2.tcl < /dev/null > $(@D)/magic_2x2.log 2>&1 \
+	    || { rm -f $@; tail -n 8 $(@D)/magic_2x2.log; exit 1; }
+	@cat $(@D)/2x2/sigtag_tile_2x2.report
 
 $(BUILD)/layout/sigtag_tile.nodes: $(BUILD)/layout/sigtag_tile.gds
 

@@ -6,49 +6,63 @@ cd $out
 foreach old [glob -nocomplain sigtag_tile.*] { file delete $old }
 
 # group rows
-# A strip is one diffusion: its left edge, its width, then nodes and gates in turn.
+# A strip is one diffusion: its left edge, its width, its channel length, then nodes and gates in turn.
 # Group 2 is group 1 with a and c and b and d exchanged, except for the tristate gates.
 set group1 {
     n {
-        {0.135 1.0  bl wl a}
-        {1.375 0.84 a b vss a d}
-        {3.295 1.0  d wl blb}
-        {4.535 0.42 match sl down1 b vss}
+        {0.135 1.0  0.15 bl wl a}
+        {1.375 0.84 0.15 a b vss a d}
+        {3.295 1.0  0.15 d wl blb}
+        {4.535 0.42 0.15 match sl down1 b vss}
     }
     p {
-        {1.375 0.42 a d vdd a b}
-        {4.535 1.68 match slb up1 d vdd}
+        {1.375 0.42 0.15 a d vdd a b}
+        {4.535 1.68 0.15 match slb up1 d vdd}
     }
 }
 set group2 {
     n {
-        {0.135 1.0  bl wl c}
-        {1.375 0.84 c d vss c b}
-        {3.295 1.0  b wl blb}
-        {4.535 0.42 match slb down2 c vss}
+        {0.135 1.0  0.15 bl wl c}
+        {1.375 0.84 0.15 c d vss c b}
+        {3.295 1.0  0.15 b wl blb}
+        {4.535 0.42 0.15 match slb down2 c vss}
     }
     p {
-        {1.375 0.42 c b vdd c d}
-        {4.535 1.68 match sl up2 a vdd}
+        {1.375 0.42 0.15 c b vdd c d}
+        {4.535 1.68 0.15 match sl up2 a vdd}
     }
 }
 
 # metal2 columns of a bit, from its left edge
-# a, b, d and match cross the other entry's row, so each entry has its own.
+# a, b, c, d and match cross the other entry's row, so each entry has its own. c has no terminal
+# in its group 1 row and only runs there to carry as much wire as a, b and d.
 set columns {
-    bl 0.23 c 0.70 d0 1.17 b0 1.64 d1 2.11 a0 2.58 b1 3.05 a1 3.52
-    blb 3.99 match0 4.46 match1 4.93 slb 5.40 sl 5.87
+    bl 0.23 c1 0.66 d0 1.09 c0 1.52 b0 1.95 d1 2.38 a0 2.81 b1 3.24 a1 3.67
+    blb 4.10 match0 4.53 match1 4.96 slb 5.39 sl 5.82
 }
+
+# How far c's column runs past a's via in the group 1 row, for entries 0 and 1. These set c's
+# capacitance level with a, b and d, which the read-back checks, and need retuning after a resize.
+set cReach {-1.45 2.6}
 
 # floor plan (um)
 set bitPitch 6.12
 set nLevels 4
 set pLevels 3
-set nTop 1.48
+
+# The row height follows the widest strip of each side, so resized devices move the rails.
+proc widest {side} {
+    set widths {}
+    foreach strips [list $::group1 $::group2] {
+        foreach strip [dict get $strips $side] { lappend widths [lindex $strip 1] }
+    }
+    tcl::mathfunc::max {*}$widths
+}
+set nTop [expr {0.48 + [widest n]}]
 set nLevel0 [expr {$nTop + 0.275}]
 set pLevel0 [expr {$nLevel0 + 0.4 * ($nLevels - 1) + 0.6 + 0.4 * ($pLevels - 1)}]
 set pBottom [expr {$pLevel0 + 0.32}]
-set rowHeight [expr {$pBottom + 1.68 + 0.475}]
+set rowHeight [expr {$pBottom + [widest p] + 0.475}]
 set rowGap 0.84
 set left -1.4
 set right [expr {4 * $bitPitch + 1.3}]
@@ -113,12 +127,12 @@ proc tileNet {net entry bit} {
 }
 
 proc columnOf {net entry} {
-    if {$net in {a b d match}} { set net $net$entry }
+    if {$net in {a b c d match}} { set net $net$entry }
     dict get $::columns $net
 }
 
 # One diffusion strip. Gates and contacted nodes that lead into the channel are added to terms.
-proc drawStrip {side x0 width items uses cell termsName} {
+proc drawStrip {side x0 width length items uses cell termsName} {
     upvar $termsName terms
     if {$side eq "n"} {
         lassign [list [expr {$::nTop - $width}] $::nTop ndiff ndiffc vss 0] y1 y2 diff contact rail railY
@@ -130,14 +144,16 @@ proc drawStrip {side x0 width items uses cell termsName} {
     set low [expr {$middle - 0.17 * ($count - 1)}]
     set high [expr {$middle + 0.17 * ($count - 1)}]
 
-    # A node between two gates that nothing else in the group uses needs no contact.
+    # A node between two gates that nothing else in the group uses needs no contact. A gate
+    # longer than 0.15 um pushes its neighbours out by half the extra length each side, so the
+    # gaps to the contacts and to a series gate stay as drawn at 0.15 um.
     set last [expr {[llength $items] - 1}]
     set x [expr {$x0 + 0.145}]
     set places {}
     for {set i 0} {$i <= $last} {incr i} {
         set node [expr {$i - $i % 2}]
         set open [expr {$node > 0 && $node < $last && [dict get $uses [lindex $items $node]] == 1}]
-        if {$i > 0} { set x [expr {$x + ($open ? 0.24 : 0.34)}] }
+        if {$i > 0} { set x [expr {$x + ($open ? 0.165 : 0.265) + $length / 2}] }
         lappend places [list [lindex $items $i] $x $open]
     }
     drawRect $diff $x0 $y1 [expr {$x + 0.145}] $y2
@@ -145,8 +161,8 @@ proc drawStrip {side x0 width items uses cell termsName} {
     for {set i 0} {$i <= $last} {incr i} {
         lassign [lindex $places $i] net x open
         if {$i % 2} {
-            drawRect poly [expr {$x - 0.075}] [expr {$y1 - 0.13}] [expr {$x + 0.075}] [expr {$y2 + 0.13}]
-            lappend terms [list $net $x gate $y1 $y2]
+            drawRect poly [expr {$x - $length / 2}] [expr {$y1 - 0.13}] [expr {$x + $length / 2}] [expr {$y2 + 0.13}]
+            lappend terms [list $net $x gate $y1 $y2 $length]
         } elseif {$open} {
             # no metal on this node, so its name goes on the diffusion
             drawLabel ${cell}_$net $diff $x $middle
@@ -195,14 +211,15 @@ proc routeSide {side entry bit terms} {
 }
 
 proc joinTerminal {side term y} {
-    lassign $term net x kind low high
+    lassign $term net x kind low high length
     set toward [expr {$side eq "n" ? 1 : -1}]
     if {$kind eq "contact"} {
         set end [expr {$side eq "n" ? $low : $high}]
         drawRect li [expr {$x - 0.085}] [expr {$end - 0.165 * $toward}] [expr {$x + 0.085}] [expr {$y + 0.085 * $toward}]
     } else {
         set edge [expr {$side eq "n" ? $high : $low}]
-        drawRect poly [expr {$x - 0.075}] $edge [expr {$x + 0.075}] $y
+        # the stem keeps the gate's length, since a narrower one leaves a notch under a long gate
+        drawRect poly [expr {$x - $length / 2}] $edge [expr {$x + $length / 2}] $y
         drawRect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
         drawRect li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
         drawCut polycont $x $y 0.085
@@ -215,13 +232,13 @@ proc drawGroup {entry bit strips} {
     set uses {}
     foreach side {n p} {
         foreach strip [dict get $strips $side] {
-            foreach item [lrange $strip 2 end] { dict incr uses $item }
+            foreach item [lrange $strip 3 end] { dict incr uses $item }
         }
     }
     foreach side {n p} {
         set terms {}
         foreach strip [dict get $strips $side] {
-            drawStrip $side {*}[lrange $strip 0 1] [lrange $strip 2 end] $uses $cell terms
+            drawStrip $side {*}[lrange $strip 0 2] [lrange $strip 3 end] $uses $cell terms
         }
         routeSide $side $entry $bit $terms
     }
@@ -250,7 +267,7 @@ proc drawTile {} {
         drawRails
         set x [lindex $wordJoins $entry]
         set y [channelLevel n 0]
-        drawRect m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {4 * $bitPitch - 0.1}] [expr {$y + 0.13}]
+        drawRect m1 $::left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
         drawCut via1 $x $y 0.13
         dict lappend ::points wl$entry [absolute $x $y]
         foreach name {vdd vss} y [list $rowHeight 0] {
@@ -278,13 +295,19 @@ proc drawTile {} {
         }
     }
 
-    # metal2 columns: bit and search lines run the whole height, the others span their vias
+    # metal2 columns: bit and search lines run from edge to edge, the others span their vias
+    # c reaches the row of a, b and d on its own column, to carry the same wire
     dict for {name places} $::points {
         set x [lindex $places 0 0]
         set ys [lmap place $places { lindex $place 1 }]
-        if {[regexp {^(bl|blb|sl|slb)\d$} $name]} { set ys [list -0.08 [expr {$top + 0.08}]] }
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
+        set reach 0
+        if {[regexp {^(xe(\d)_b\d)_c$} $name -> cell entry]} {
+            lappend ys {*}[lmap place [dict get $::points ${cell}_a] { lindex $place 1 }]
+            set reach [lindex $::cReach $entry]
+        }
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.16 - $reach}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+        if {[regexp {^(bl|blb|sl|slb)\d$} $name]} { lassign [list 0 $top] low high }
         drawRect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
         if {[string match xe* $name]} {
             drawLabel $name m2 $x [expr {$low + 0.05}]
@@ -313,6 +336,12 @@ proc gap {a b} {
     set dx [expr {max(0, max($ax1, $bx1) - min($ax2, $bx2))}]
     set dy [expr {max(0, max($ay1, $by1) - min($ay2, $by2))}]
     expr {hypot($dx, $dy)}
+}
+
+proc addCapacitance {name net value} {
+    upvar $name capacitance
+    if {[dict exists $capacitance $net]} { set value [expr {[dict get $capacitance $net] + $value}] }
+    dict set capacitance $net $value
 }
 
 proc readBack {drcCount} {
@@ -358,12 +387,22 @@ proc readBack {drcCount} {
     }
     select clear
 
-    # Each device record gives its model, the corner of its gate and its terminal nets.
+    # Each device record gives its model, the corner of its gate and its terminal nets. Node
+    # records carry the capacitance to substrate and cap records the coupling, both in aF.
     set drains {}
     set warnings {}
     set devices 0
+    set capacitance {}
     set file [open sigtag_tile.ext]
     foreach line [split [read $file] \n] {
+        if {[regexp {^node "([^"]+)" \S+ (\S+)} $line -> net value]} {
+            addCapacitance capacitance $net $value
+            continue
+        }
+        if {[regexp {^cap "([^"]+)" "([^"]+)" (\S+)} $line -> first second value]} {
+            foreach net [list $first $second] { addCapacitance capacitance $net $value }
+            continue
+        }
         if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+)} $line -> model gx gy]} continue
         incr devices
         lassign [lmap word [regexp -all -inline {"[^"]*"} $line] { string trim $word \" }] body gate source drain
@@ -395,7 +434,11 @@ proc readBack {drcCount} {
         [format "area_um2 %.2f" $area]]
     set report [list "sigtag_tile, read back from build/layout/sigtag_tile.mag and .ext" \
         [format "outline %.3f x %.3f um, area %.2f um2" [expr {$ox2 - $ox1}] [expr {$oy2 - $oy1}] $area] \
+        [format "pitch %.3f x %.3f um, abutted straight across and mirrored upward" \
+            [expr {$::right - $::left}] $::top] \
         "devices $devices" "Magic drc(full) errors $drcCount" ""]
+    set unbalanced {}
+    set worstTile 0
     foreach entry {0 1} {
         for {set bit 0} {$bit < 4} {incr bit} {
             set cell xe${entry}_b$bit
@@ -424,6 +467,27 @@ proc readBack {drcCount} {
                 }
             }
             append summary " um"
+
+            # node capacitance, every extracted capacitor on the net; c is to be within 10% of a, b and d
+            set node {}
+            foreach net {a b c d} {
+                if {![dict exists $capacitance ${cell}_$net]} {
+                    lappend warnings "the extraction has no node ${cell}_$net"
+                    dict set node $net 0
+                    continue
+                }
+                dict set node $net [expr {[dict get $capacitance ${cell}_$net] / 1000.0}]
+            }
+            set worst 0
+            foreach net {a b d} {
+                set other [dict get $node $net]
+                if {$other > 0} { set worst [expr {max($worst, abs([dict get $node c] / $other - 1))}] }
+            }
+            # Reported, not fatal: the planted faults move a gate between c and a and must still build.
+            if {$worst > 0.1} { lappend unbalanced $cell }
+            set worstTile [expr {max($worstTile, $worst)}]
+            append summary [format " | C a %.2f b %.2f c %.2f d %.2f fF, c within %.1f%%" \
+                {*}[dict values $node] [expr {100 * $worst}]]
             foreach group {1 2} {
                 set held {}
                 foreach net {a b c d match up1 down1 up2 down2} {
@@ -439,6 +503,8 @@ proc readBack {drcCount} {
             lappend report $summary
         }
     }
+    lappend report "" [format "node c against a, b and d: worst %.1f%%, %s" [expr {100 * $worstTile}] \
+        [expr {[llength $unbalanced] ? "outside 10% in [join $unbalanced {, }]" : "every cell within 10%"}]]
     lappend report {*}[lmap warning $warnings { string cat "warning: " $warning }]
 
     set file [open sigtag_tile.nodes w]
@@ -457,6 +523,12 @@ if {[catch {
     cellname rename (UNNAMED) sigtag_tile
     load sigtag_tile
     drawTile
+
+    # the abutment box, which the 2 x 2 check reads back for the pitch
+    box values $left 0 $right $top
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
     select top cell
     save sigtag_tile
     gds write sigtag_tile
