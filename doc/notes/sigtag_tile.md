@@ -4,9 +4,11 @@ The tile is the drawn unit of the array: two entries by four bits of sigtag_cell
 in all. It is drawn by one Magic Tcl script, layout/sigtag_tile.tcl, which `make layout` runs. The
 script paints the tile, writes build/layout/sigtag_tile.mag and .gds, counts the errors of Magic's
 full rules, extracts the tile and reads the extraction back to find which nodes of each cell have
-drains in each group row. Those drain groups go to build/layout/sigtag_tile.nodes, with a short
-report beside them. The LVS reference is spice/sigtag_tile.sp, and signoff/sigtag_tile.toml judges
-the GDS. `make tile-png` draws doc/sigtag_tile.png from the GDS.
+drains in each group row and how much capacitance each storage node carries. Those drain groups go
+to build/layout/sigtag_tile.nodes, with a short report beside them. `make layout` then runs
+layout/sigtag_tile_2x2.tcl, which abuts four tiles at the array pitch and fails unless they are
+clean and joined (below). The LVS reference is spice/sigtag_tile.sp, and signoff/sigtag_tile.toml
+judges the GDS. `make tile-png` draws doc/sigtag_tile.png from the GDS.
 
 ## Floor plan
 
@@ -24,39 +26,112 @@ sit in mirror places. Rows 0 and 1 share one n-well and vdd rail, and rows 2 and
 and vss rail. Rows 1 and 2 therefore meet with a p-tap facing an n-tap, and a 0.84 um gap keeps
 them apart.
 
-Bit 0 is the leftmost column, and each bit is 6.12 um wide. A bit has 13 metal2 columns. The bit
-and search lines (bl, blb, sl, slb) run from the bottom to the top of the tile. The nodes a, b, d
-and match of each cell run between the cell's two rows, entry 0 over row 1 and entry 1 over row 2,
-so each entry has a column of its own for them. The node c stays in its group 2 row.
+Bit 0 is the leftmost column, and each bit is 6.12 um wide. A bit has 14 metal2 columns on a
+0.43 um pitch:
 
-The word line runs on metal1 along the bottom of each row's wiring channel. wl0 of rows 0 and 2
-and wl1 of rows 1 and 3 are joined by a metal2 column each at the left edge, where the decoder
-sits. The match lines run on metal3 to the right edge, where the NAND4 of each entry sits, those of
-entry 0 over row 0 and those of entry 1 over row 3. The vdd and vss rails are metal1 over the taps
-at the row edges, joined by two metal2 straps at the right edge. Every row has its own taps, so the
-tile is clean on its own.
+| Column | bl | c1 | d0 | c0 | b0 | d1 | a0 | b1 | a1 | blb | match0 | match1 | slb | sl |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| x from the bit's edge (um) | 0.23 | 0.66 | 1.09 | 1.52 | 1.95 | 2.38 | 2.81 | 3.24 | 3.67 | 4.10 | 4.53 | 4.96 | 5.39 | 5.82 |
+
+The bit and search lines (bl, blb, sl, slb) run from the bottom edge of the tile to its top edge.
+The nodes a, b, d and match of each cell run between the cell's two rows, entry 0 over row 1 and
+entry 1 over row 2, so each entry has a column of its own for them (the digit in the table). The
+node c has no terminal in its group 1 row, but its column runs there all the same, so that c
+carries as much wire as a, b and d (Node capacitance, below).
+
+The word line runs on metal1 along the bottom of each row's wiring channel, from the left edge of
+the tile to its right edge. wl0 of rows 0 and 2 and wl1 of rows 1 and 3 are also joined by a
+metal2 column each at the left edge, where the decoder sits. The match lines run on metal3 to the
+right edge, those of entry 0 over row 0 and those of entry 1 over row 3. The vdd and vss rails are
+metal1 over the taps at the row edges, also from edge to edge, and are joined by two metal2 straps
+at the right edge. Every row has its own taps, so the tile is clean on its own.
+
+## Tiling
+
+The tile's abutment box runs from x = -1.4 um to the right edge and from the centre line of the
+bottom vss rail to the centre line of the top vdd rail. The script stores it as the cell's
+FIXED_BBOX, and the pitch is the size of that box:
+
+| Direction | Pitch | Placement |
+|---|---|---|
+| across (bits) | 27.180 um | straight, every tile the same way round |
+| upward (entries) | 28.160 um | mirrored, every second tile upside down |
+
+The 16 x 16 array is therefore 4 tiles of 108.72 um across and 8 tiles of 225.28 um upward, with
+no wire drawn between them. Mirrored upward, two tiles share their vdd rail at one edge and their
+vss rail at the next, with the n-wells and taps of the two rails overlapping exactly. Across,
+the word lines, rails and n-wells meet end to end. A straight stack upward does not work, because
+it puts a vss rail onto a vdd rail. The rails and the n-well stick out of the box by half a rail
+(0.33 um below, 0.385 um above), so the drawn outline is 27.180 x 28.875 um while the area in the
+array is 765.39 um2 per tile.
+
+Each tile's match lines end at its right edge on metal3, at least 5.76 um short of the first
+match line of the next tile at the same height, so they stay apart. Abutted tiles leave no room between them for
+the NAND4 of each 4-bit group, so the periphery has to pick the match lines up from above. That is
+not drawn yet.
+
+The row height follows the widest strip of each side, so the vertical pitch follows the devices:
+with the tristate PMOS at 3.4 um the rows grow by 1.72 um each and the pitch becomes 27.180 x
+35.040 um, and the 2 x 2 check reads the new pitch from the abutment box.
+
+### The 2 x 2 check
+
+layout/sigtag_tile_2x2.tcl reads the abutment box from build/layout/sigtag_tile.mag and places
+four tiles at the pitch, twice: once with the upright tiles below the mirrored ones (the vdd rail
+is shared) and once above them (the vss rail is shared), since the array has both edges. For each
+arrangement it counts the errors of Magic's drc(full) over the whole hierarchy and then extracts a
+flat copy, in which Magic names every label after its tile (t01.bl0 for bl0 of the tile in row 0,
+column 1). The joins are read from the extraction's equivalent names. Before the copy is
+extracted its taps are erased, because Magic's extraction joins every p-tap through the substrate
+and every n-tap through a shared n-well, which would join the rails whether their metal touched or
+not.
+
+The check fails (and so does `make layout`) unless every arrangement has zero DRC errors and:
+
+- bl, blb, sl and slb of every bit join between the tiles below and above each other,
+- wl0, wl1, vdd and vss join between the tiles side by side,
+- the shared rail (vdd or vss) joins between the tiles below and above each other,
+- no node holds two labelled nets, and no net of a cell (xe*, match_*) reaches another tile.
+
+From `make layout` on 5362f6d, both arrangements give zero errors and complete joins. As a check
+of the check, on scratch copies a straight stack gave 83 DRC errors, vss not joined upward and a
+node holding vdd and vss, and a 0.1 um gap upward gave 214 errors and none of the column lines
+joined.
 
 ## Inside a row
 
 A row has its n devices along the vss side, its p devices along the vdd side and a wiring channel
-between them. Devices that share a node share a diffusion strip:
+between them. Devices that share a node share a diffusion strip. Each strip is one line of the
+strip tables in the script, `{x0 width length items...}`: its left edge, its width and its channel
+length in um, then its nodes and gates in turn. Every length is 0.15 um, as in
+cells/sigtag_cell.sch.
 
-| Strip | Group 1 | Group 2 |
-|---|---|---|
-| n, 1.0 um | bl, MXA, a | bl, MXC, c |
-| n, 0.84 um | a, MNA, vss, MND, d | c, MNC, vss, MNB, b |
-| n, 1.0 um | d, MXD, blb | b, MXB, blb |
-| n, 0.42 um | match, MT1NE, down1, MT1ND, vss | match, MT2NE, down2, MT2ND, vss |
-| p, 0.42 um | a, MPA, vdd, MPB, b | c, MPC, vdd, MPD, d |
-| p, 1.68 um | match, MT1PE, up1, MT1PD, vdd | match, MT2PE, up2, MT2PD, vdd |
+| Strip | W (um) | L (um) | Group 1 | Group 2 |
+|---|---|---|---|---|
+| n | 1.0 | 0.15 | bl, MXA, a | bl, MXC, c |
+| n | 0.84 | 0.15 | a, MNA, vss, MND, d | c, MNC, vss, MNB, b |
+| n | 1.0 | 0.15 | d, MXD, blb | b, MXB, blb |
+| n | 0.42 | 0.15 | match, MT1NE, down1, MT1ND, vss | match, MT2NE, down2, MT2ND, vss |
+| p | 0.42 | 0.15 | a, MPA, vdd, MPB, b | c, MPC, vdd, MPD, d |
+| p | 1.68 | 0.15 | match, MT1PE, up1, MT1PD, vdd | match, MT2PE, up2, MT2PD, vdd |
 
 Every gate is contacted in the channel, every contacted node reaches the channel on local
 interconnect, and each net gets one metal1 track from its terminals to its metal2 column. The
 script packs those tracks onto four levels on the n side, of which the lowest is the word line, and
-three on the p side. A contact sits 0.34 um from its gates so that the local interconnect passes
-the gate contacts beside it. The series gates of the tristates have no contact between them and
-are 0.48 um apart. The strip tables in the script name each gate's net, so a gate slip in the cell
-is a one-word change there.
+three on the p side. At L = 0.15 um a contact sits 0.34 um from its gates so that the local
+interconnect passes the gate contacts beside it, and the series gates of the tristates, which have
+no contact between them, are 0.48 um apart. A longer gate moves its neighbours out by half the
+extra length on each side, so these gaps stay as they are and the strip grows instead. The poly
+stem from a gate to its contact is as wide as the gate, since a 0.15 um stem under a longer gate
+leaves a notch that poly.2 flags. The strip tables name each gate's net, so a gate slip in the
+cell is a one-word change there.
+
+A resize is an edit of the strip tables. The rows follow the widest strip, but the left edges are
+typed, and the n strips sit 0.27 um apart (the diffusion spacing), so a longer NMOS needs the
+strips to its right moved along. The p strips have room: on a scratch copy of 05ec3d7 we drew
+every PMOS at L = 0.25 um, the tristate PMOS at W = 3.4 um, and both together, and Magic's
+drc(full) gave zero errors on each (and the 2 x 2 check passed on the last). The NMOS at 0.25 um
+were not tried.
 
 The drain areas come out larger than the schematic's estimates because of the 0.34 um contact
 offset. The access device of a, for example, has ad = 0.41 um2 in the extraction against 0.29 um2
@@ -121,43 +196,70 @@ devices:
 
 ## Figures
 
-The tristate PMOS strips are 1.68 um wide since the glitch work on the cell (cell notes), twice
-the first drawing's 0.84 um, and each row is 0.84 um taller for them. From `make layout` on
-e4d6a5d, read back from the drawn layout, with the first drawing's figures (d93587d and 9035b44)
-beside them:
+From `make layout` on 5362f6d, read back from the drawn layout, with the previous drawing
+(e4d6a5d) beside them:
 
-| Figure | Entry 0 | Entry 1 | First drawing, entry 0 and entry 1 |
+| Figure | Entry 0 | Entry 1 | e4d6a5d, entry 0 and entry 1 |
 |---|---|---|---|
-| Outline | 27.180 x 28.875 um | | 27.180 x 25.515 um |
-| Area | 784.82 um2, equal to signoff's sigtag_tile.area_um2 | | 693.50 um2 |
-| Diffusion spacing between the groups of a cell (3 um target) | 8.620 um | 8.630 um | 7.780 and 7.790 um |
-| Drain spacing of a to c and of b to d, n+ | 18.370 um | 8.630 um | 15.850 and 7.790 um |
-| Drain spacing of a to c and of b to d, p+ | 11.140 um | 17.020 um | 8.620 and 16.180 um |
+| Outline | 27.180 x 28.875 um | | 27.180 x 28.875 um |
+| Pitch in the array | 27.180 x 28.160 um | | none (the tiles did not abut) |
+| Area | 784.82 um2, equal to signoff's sigtag_tile.area_um2 | | 784.82 um2 |
+| Diffusion spacing between the groups of a cell (3 um target) | 8.620 um | 8.630 um | 8.620 and 8.630 um |
+| Drain spacing of a to c and of b to d, n+ | 18.370 um | 8.630 um | 18.370 and 8.630 um |
+| Drain spacing of a to c and of b to d, p+ | 11.140 um | 17.020 um | 11.140 and 17.020 um |
 | Magic drc(full) errors | 0 | | 0 |
 
-Every cell of an entry gives the same figures. The two entries differ because their group rows are
-drawn the other way up: in entry 0 the p+ strips of rows 0 and 2 face each other across row 1, and
-in entry 1 the n+ strips of rows 1 and 3 face each other across row 2. Nodes a and c hold the
-same level, as do b and d, so one strike can move both nodes of a pair only through drains of one
-type, at least 7.79 um apart. A strike on one node of each level (a rising and b falling, say)
-reaches an n+ and a p+ drain of the two groups, which the diffusion spacing bounds. The taller
-rows moved the groups of a cell further apart, so every spacing grew.
+Every cell of an entry gives the same spacings. The two entries differ because their group rows
+are drawn the other way up: in entry 0 the p+ strips of rows 0 and 2 face each other across row
+1, and in entry 1 the n+ strips of rows 1 and 3 face each other across row 2. Nodes a and c hold
+the same level, as do b and d, so one strike can move both nodes of a pair only through drains of
+one type, at least 8.63 um apart. A strike on one node of each level (a rising and b falling, say)
+reaches an n+ and a p+ drain of the two groups, which the diffusion spacing bounds. Neither the
+new columns nor the abutment moved a diffusion, so the spacings are unchanged.
 
-From `signoff extract signoff/sigtag_tile.toml sigtag_tile` on e4d6a5d, the capacitance of the
-nodes of xe0_b0 in the extracted layout, summed over every capacitor of the extraction on the
-node, is 6.22 fF on a, 6.98 fF on b, 3.56 fF on c, 6.94 fF on d and 8.90 fF on match (5.84, 6.53,
-3.58, 6.54 and 8.25 fF in the first drawing, on d93587d). b and d, which both cross to the other
-group, see the same wire, and the taller rows lengthened it. a carries the extra run to MT2PD in
-group 2, which c has no counterpart for.
+### Node capacitance
+
+The report gives each storage node's capacitance as the sum of every capacitor of Magic's
+extraction on the net (to substrate and coupling alike), read from build/layout/sigtag_tile.ext.
+`signoff extract signoff/sigtag_tile.toml sigtag_tile` on 5362f6d gives the same sums within
+0.01 fF. The limit is that c is within 10% of each of a, b and d.
+
+| Cell | a (fF) | b (fF) | c (fF) | d (fF) | c against a, b and d, worst |
+|---|---|---|---|---|---|
+| xe0_b0 | 6.40 | 6.96 | 6.91 | 7.36 | 8.0% |
+| xe0_b1 | 6.44 | 6.98 | 6.93 | 7.41 | 7.7% |
+| xe0_b2 | 6.50 | 7.01 | 6.94 | 7.45 | 6.9% |
+| xe0_b3 | 6.55 | 7.07 | 6.94 | 7.52 | 7.7% |
+| xe1_b0 | 7.23 | 7.05 | 6.91 | 6.66 | 4.5% |
+| xe1_b1 | 7.28 | 7.12 | 7.03 | 6.72 | 4.6% |
+| xe1_b2 | 7.31 | 7.16 | 7.10 | 6.78 | 4.7% |
+| xe1_b3 | 7.36 | 7.20 | 7.17 | 6.82 | 5.1% |
+
+In e4d6a5d, c stayed in its group 2 row and carried 3.56 fF at xe0_b0 against 6.22, 6.98 and 6.94
+fF on a, b and d. c now has a column of its own in each entry, which runs down past the via of a
+in the group 1 row by a set reach (cReach in the script, -1.45 um for entry 0 and 2.6 um for
+entry 1). The reach is the knob: one um of it is about 0.25 fF. Most of each node's capacitance is
+coupling to the neighbouring columns, so the order of the columns matters as much. c1 sits next to
+bl, which runs the full height, and c0 between d0 and b0.
+
+The balance holds for the drawn sizes only. With the tristate PMOS at 3.4 um the worst cell went
+to 11.7%, so a resize needs the reach tuned again. The report flags a cell outside 10% but does
+not fail the build, because the planted circuit faults move a gate between c and a (and push c
+up to 15% off) and must still build.
 
 ## DRC and LVS
 
-| Command | Result | CPU time |
+| Command (on 5362f6d unless noted) | Result | CPU time |
 |---|---|---|
-| `make layout` (from an empty build/layout) | Magic drc(full): 0 errors | 12.9 s |
-| `signoff run signoff/sigtag_tile.toml --only drc,lvs` | drc passed with no violation in the kit's KLayout deck (sky130A_mr.drc with its FEOL, BEOL and off-grid rules) nor in Magic's full rules, and lvs passed with 160 devices and 28 ports matched | 5.8 s |
+| `make netlists layout` (from an empty build/, on 0695e2a) | netlists written, the old drawing's report | 13.9 s |
+| `make layout` (tile and 2 x 2 check) | Magic drc(full): 0 errors on the tile and on both 2 x 2 arrangements, joins complete | 14.8 s, of which 2.9 s the 2 x 2 check |
 | `signoff extract signoff/sigtag_tile.toml sigtag_tile` | match, build/extracted/sigtag_tile.spice written | 2.0 s |
-| `make tile-png` | doc/sigtag_tile.png, 94 kB | 0.2 s |
+| `signoff run signoff/sigtag_tile.toml --only drc,lvs` | drc passed with no violation in the kit's KLayout deck nor in Magic's full rules, and lvs passed | 7.1 s |
+| `make layout` on scratch copies: PMOS at L 0.25 um, tristate PMOS at W 3.4 um, both | 0 drc(full) errors each | 13.5, 19.0 and 18.8 s |
+| `make tile-png` | doc/sigtag_tile.png, 128 kB | 0.4 s |
+| `python3 -m pytest -q tests` | 234 passed | 13.9 s |
+
+The CPU times are user and system time from /usr/bin/time.
 
 ## Strikes on the tile
 
@@ -166,40 +268,50 @@ tile alone (state 0 or 1, struck on group 1 or group 2), its lines driven by inv
 inv_8 size and loaded with the other 14 entries, 12 bits and each match node's NAND4 input. The
 eight cells of a copy are struck one after another, 4 ns apart, each with 150 fC on every storage
 node that a drain of the struck group can move. tools/seu_recovery.py judges every cell in its own
-window, after tools/strike_check.py has seen every struck net move. The same list drives the seu and glitch decks of the macro's configuration, whose sites
-hold the extracted tile with the struck cell (entry 15, bit 15) inside it.
+window, after tools/strike_check.py has seen every struck net move. The same list drives the seu
+and glitch decks of the macro's configuration, whose sites hold the extracted tile with the struck
+cell (entry 15, bit 15) inside it.
 
-From `signoff run -j 1 signoff/sigtag_tile.toml` on d1ada11 (extracted tile): SIGNOFF PASS, zero
-DRC errors, LVS matched, and the figures below. The whole run took 173 s of CPU (167 s user, 6 s
-system, by /usr/bin/time) and 2 min 52 s of wall time.
+From `signoff run -j 1 signoff/sigtag_tile.toml` on 5362f6d (extracted tile): SIGNOFF PASS, zero
+DRC errors, LVS matched, and the figures below. The whole run took 152 s of CPU (144 s user, 8 s
+system, by /usr/bin/time) and 2 min 31 s of wall time.
 
 | Corner | tile_seu upsets, worst recovery | CPU | Layout fault: upsets | Layout fault: CPU |
 |---|---|---|---|---|
-| tt | 0 of 32, 0.919 ns | 23.5 s | 2 | 23.3 s |
-| ss | 0 of 32, 1.238 ns | 31.6 s | 2 | 26.2 s |
-| ff | 0 of 32, 0.747 ns | 21.3 s | 2 | 23.5 s |
+| tt | 0 of 32, 0.968 ns | 28.9 s | 2 | 21.8 s |
+| ss | 0 of 32, 1.323 ns | 18.6 s | 2 | 15.7 s |
+| ff | 0 of 32, 0.782 ns | 20.5 s | 2 | 19.5 s |
 
 The CPU of each deck is ngspice's own (rusage) in its run folder under build/signoff/sigtag_tile.
-The planted layout fault (below) is caught at every corner with two upsets, both in state 0 and
-both in xe0_b0. A group 1 strike now pulls b down together with d through b's access device, and
-a group 2 strike pulls d down together with b through d's access device, which the patch moved
-into the group 2 row. In state 1, b and d are low and their n+ drains cannot move them, so the
-cell holds.
+The recovery grew by about 0.05 ns at every corner against the previous drawing (0.919, 1.238 and
+0.747 ns on d1ada11). We have not separated the cause, but c now carries about 3.4 fF more than
+before. The planted layout fault (below)
+is caught at every corner with two upsets, both in state 0 and both in xe0_b0. A group 1 strike
+pulls b down together with d through b's access device, and a group 2 strike pulls d down
+together with b through d's access device, which the patch moved into the group 2 row. In state
+1, b and d are low and their n+ drains cannot move them, so the cell holds.
+
+The macro's configuration (signoff/sigtag.toml), whose decks hold the tile, was not run: its
+decks are whole-macro decks.
 
 ## Planted faults
 
-Both are patches under tests/faults/, applied with `patch -p1` on a copy of the tree and
-checked there with the commands above.
+All three are patches under tests/faults/, applied with `patch -p1` on a copy of the tree and
+checked there with the commands above. Their hunks were regenerated for the strip tables with a
+channel length, and each applies with `patch -p1 --dry-run` on 5362f6d.
 
 | Patch | Slip | DRC, LVS | Drain list of xe0_b0 |
 |---|---|---|---|
 | layout_access_b_in_group1.patch | the access devices of b and d of xe0_b0 trade rows, which puts b's access device in the group 1 row (DR-1) | clean, clean | group 1 gains b n, group 2 gains d n |
-| circuit_nb_gated_by_a.patch | Nb gated by a instead of c, in cells/sigtag_cell.sch and in the script (R3-4) | clean, clean | unchanged |
+| circuit_nb_gated_by_a.patch | Nb gated by a instead of c, in cells/sigtag_cell.sch and in the script (R3-4) | clean, match | unchanged |
+| circuit_pc_gated_by_d.patch | Pc gated by d instead of b, in the schematic and in the script | clean, match | unchanged |
 
-With the layout slip, the read-back gives xe0_b0 a b to d n+ drain spacing of 0.270 um (the
-access device of b now shares its row with Nd), while every other spacing stays as drawn
-(`make layout` on a copy of 9035b44 with the patch applied). The circuit slip changes gates only,
-and the same check on it gives the spacings of the correct tile.
+With the layout slip, `make layout` on a copy of 5362f6d gives xe0_b0 a b to d n+ drain spacing of
+0.270 um (the access device of b now shares its row with Nd), while every other spacing stays as
+drawn, and the 2 x 2 check still passes. The circuit slips change gates only. On copies with
+either circuit patch, `make netlists layout` gave zero errors and a passing 2 x 2 check, and
+`signoff extract` matched. The faults of the macro's configuration that use the circuit patches
+were not run.
 
 The layout slip trades b's access device with d's rather than with a's, because d's access device
 reaches blb as b's does. Traded with a's, it would have to reach blb from the place of bl's
@@ -217,3 +329,18 @@ contact, which the straight columns do not allow.
   so signoff's area was larger than the script's. The rails are now 0.66 um wide and cover it.
 - Labels placed on a via were moved by Magic to the via layer. They now sit on the column next to
   the via.
+- Packing 14 metal2 columns on a 0.44 um pitch left the metal1 track to sl of one bit 0.06 um
+  from the track to bl of the next, and met1.2 flagged 6 places. The pitch is now 0.43 um.
+- With c's column in the first free place (bl, c0, c1, d0, ...) c came out 10% above a in entry 0
+  and 15% below a in entry 1. Of four column orders tried, the one with c1 next to bl came
+  closest, and the reach of each entry's c column took it the rest of the way.
+- At L = 0.25 um the 0.15 um poly stem under the gate left a notch, and poly.2 flagged 40 places
+  on the p strips. The stem is now as wide as the gate.
+- The abutment box, converted with `cif scale out` before the first `gds write`, came out 200
+  times too large. The script now sets the box in microns and reads it back in internal units.
+- `getcell` with an orientation did not place the mirrored tile at the box. The 2 x 2 check
+  writes its arrangements as .mag files with the transforms instead.
+- The first 2 x 2 check read merges from a hierarchical extraction, where every vss is joined
+  through the substrate, so the vss join could not fail. It now extracts a flat copy without taps.
+- A hard limit of 10% on c failed the build of every planted fault, so the balance is reported
+  and flagged but does not stop `make layout`.
