@@ -255,7 +255,7 @@ up to 15% off) and must still build.
 | `make layout` (tile and 2 x 2 check) | Magic drc(full): 0 errors on the tile and on both 2 x 2 arrangements, joins complete | 14.8 s, of which 2.9 s the 2 x 2 check |
 | `signoff extract signoff/sigtag_tile.toml sigtag_tile` | match, build/extracted/sigtag_tile.spice written | 2.0 s |
 | `signoff run signoff/sigtag_tile.toml --only drc,lvs` | drc passed with no violation in the kit's KLayout deck nor in Magic's full rules, and lvs passed | 7.1 s |
-| `make layout` on scratch copies: PMOS at L 0.25 um, tristate PMOS at W 3.4 um, both | 0 drc(full) errors each | 13.5, 19.0 and 18.8 s |
+| the tile script on scratch copies of 05ec3d7: PMOS at L 0.25 um, tristate PMOS at W 3.4 um, both | 0 drc(full) errors each | 10.8, 19.3 and 16.5 s |
 | `make tile-png` | doc/sigtag_tile.png, 128 kB | 0.4 s |
 | `python3 -m pytest -q tests` | 234 passed | 13.9 s |
 
