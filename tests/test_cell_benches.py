@@ -125,45 +125,185 @@ def figure(out, name):
     return float(values[0])
 
 
+TREE_KINDS = ("tree_match_50fc_{net}_ematch", "tree_match_150fc_{net}_ematch",
+              "tree_miss_50fc_{net}_bit0_ematch", "tree_miss_150fc_{net}_bit0_ematch")
+TREE_FIGURES = ("tree_width_ns", "tree_width_150fc_ns", "tree_miss_width_ns",
+                "tree_miss_width_150fc_ns")
+
+
+def quiet_tree(net="ematch"):
+    """One flat column of each search and charge of the tree: high when matching, low when not."""
+    return {kind.format(net=net): flat(VDD if "_match_" in kind else 0.0) for kind in TREE_KINDS}
+
+
+def pulse(level, start, width):
+    """A node at level that crosses to the other rail at start for `width` at half supply."""
+    other = VDD - level
+    return ramp([(0, level), (start - 0.025 * NS, level), (start + 0.025 * NS, other),
+                 (start + width - 0.025 * NS, other), (start + width + 0.025 * NS, level)])
+
+
 def test_glitch_width_known_answer(tmp_path, capsys):
     path = tmp_path / "glitch.txt"
     glitch = ramp([(0, VDD), (1 * NS, VDD), (1.1 * NS, 0), (1.4 * NS, 0), (1.5 * NS, VDD)])
     tree = ramp([(0, VDD), (2 * NS, VDD), (2.05 * NS, 0), (2.2 * NS, 0), (2.25 * NS, VDD)])
     write(path, {"vdd": flat(VDD), "s0_ematch": glitch, "s1_ematch": flat(VDD),
-                 "tree_all_match_ematch": tree, "tree_ematch_ematch": flat(VDD)}, 4 * NS)
+                 **quiet_tree(), "tree_match_50fc_all_match_ematch": tree}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 0
     out = capsys.readouterr().out
     assert figure(out, "width_ns") == pytest.approx(0.4, abs=0.01)
     assert figure(out, "tree_width_ns") == pytest.approx(0.2, abs=0.01)
+    assert figure(out, "tree_miss_width_ns") == 0.0
 
 
-def test_glitch_widths_keep_cells_and_tree_apart(tmp_path, capsys):
-    # the longer glitch in either kind of column must not leak into the other figure
+def test_glitch_width_rising_glitch_on_a_missing_search(tmp_path, capsys):
+    # a low ematch that rises through half supply at 1.5 ns and falls back at 2.1 ns: a false hit
     path = tmp_path / "glitch.txt"
-    short = ramp([(0, VDD), (1 * NS, VDD), (1.05 * NS, 0), (1.1 * NS, 0), (1.15 * NS, VDD)])
-    long = ramp([(0, VDD), (1 * NS, VDD), (1.05 * NS, 0), (1.9 * NS, 0), (1.95 * NS, VDD)])
-    for cell, tree, cell_ns, tree_ns in ((short, long, 0.1, 0.9), (long, short, 0.9, 0.1)):
-        write(path, {"vdd": flat(VDD), "s0_ematch": cell, "tree_group0_b_ematch": tree}, 4 * NS)
-        assert glitch_width.main(["--waves", str(path)]) == 0
-        out = capsys.readouterr().out
-        assert figure(out, "width_ns") == pytest.approx(cell_ns, abs=0.01)
-        assert figure(out, "tree_width_ns") == pytest.approx(tree_ns, abs=0.01)
+    signals = {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}
+    signals["tree_miss_50fc_group0_b_bit3_ematch"] = pulse(0.0, 1.5 * NS, 0.6 * NS)
+    signals["tree_miss_150fc_all_match_b_bit0_ematch"] = pulse(0.0, 1.0 * NS, 1.3 * NS)
+    write(path, signals, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "tree_miss_width_ns") == pytest.approx(0.6, abs=0.01)
+    assert figure(out, "tree_miss_width_150fc_ns") == pytest.approx(1.3, abs=0.01)
+    assert figure(out, "tree_width_ns") == 0.0 and figure(out, "tree_width_150fc_ns") == 0.0
+    assert "missing search (bit 3), 50 fC on group0_b, ematch above half supply for 0.600 ns" in out
 
 
-def test_glitch_with_no_dip_is_zero_and_a_miss_is_refused(tmp_path, capsys):
+def test_glitch_width_rise_with_no_return_counts_to_the_end(tmp_path, capsys):
     path = tmp_path / "glitch.txt"
-    write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD), "tree_ematch_ematch": flat(VDD)}, 4 * NS)
+    signals = {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}
+    signals["tree_miss_150fc_ematch_bit0_ematch"] = ramp([(0, 0), (3 * NS, 0), (3.1 * NS, VDD)])
+    write(path, signals, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 0
+    assert figure(capsys.readouterr().out, "tree_miss_width_150fc_ns") == pytest.approx(0.95, abs=0.01)
+
+
+@pytest.mark.parametrize("order", ["wider first", "wider last"])
+def test_glitch_widths_pick_the_worst_of_each_kind(tmp_path, capsys, order):
+    # every figure gets a wider and a narrower case; none may leak into another figure
+    path = tmp_path / "glitch.txt"
+    cases = {"width_ns": ("s0_ematch", "s1_ematch", VDD, 0.7, 0.3)}
+    wide = {"tree_width_ns": 0.5, "tree_width_150fc_ns": 0.9, "tree_miss_width_ns": 0.4,
+            "tree_miss_width_150fc_ns": 1.1}
+    for kind, name in zip(TREE_KINDS, TREE_FIGURES):
+        level = VDD if "_match_" in kind else 0.0
+        cases[name] = (kind.format(net="group1_b"), kind.format(net="all_match"), level,
+                       wide[name], wide[name] / 2)
+    signals = {"vdd": flat(VDD)}
+    for first, second, level, wider, narrower in cases.values():
+        widths = (wider, narrower) if order == "wider first" else (narrower, wider)
+        signals[first] = pulse(level, 1 * NS, widths[0] * NS)
+        signals[second] = pulse(level, 1 * NS, widths[1] * NS)
+    write(path, signals, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 0
+    out = capsys.readouterr().out
+    for name, (_, _, _, wider, _) in cases.items():
+        assert figure(out, name) == pytest.approx(wider, abs=0.01)
+
+
+def test_glitch_with_no_dip_is_zero_and_a_wrong_start_is_refused(tmp_path, capsys):
+    path = tmp_path / "glitch.txt"
+    write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 0
     out = capsys.readouterr().out
     assert figure(out, "width_ns") == 0.0
-    assert figure(out, "tree_width_ns") == 0.0
-    write(path, {"vdd": flat(VDD), "s0_ematch": flat(0.0), "tree_ematch_ematch": flat(VDD)}, 4 * NS)
+    for name in TREE_FIGURES:
+        assert figure(out, name) == 0.0
+    write(path, {"vdd": flat(VDD), "s0_ematch": flat(0.0), **quiet_tree()}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 1
+    # a matching search that starts low, and a missing search that starts high
+    for name, level in (("tree_match_150fc_ematch_ematch", 0.0),
+                        ("tree_miss_50fc_ematch_bit0_ematch", VDD)):
+        signals = {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}
+        signals[name] = flat(level)
+        write(path, signals, 4 * NS)
+        assert glitch_width.main(["--waves", str(path)]) == 1
 
 
 def test_glitch_refuses_a_file_without_tree_or_cell_columns(tmp_path):
     path = tmp_path / "glitch.txt"
     write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD)}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 1
-    write(path, {"vdd": flat(VDD), "tree_ematch_ematch": flat(VDD)}, 4 * NS)
+    write(path, {"vdd": flat(VDD), **quiet_tree()}, 4 * NS)
     assert glitch_width.main(["--waves", str(path)]) == 1
+
+
+@pytest.mark.parametrize("kind", TREE_KINDS)
+def test_glitch_refuses_a_missing_kind_of_tree_column(tmp_path, kind):
+    path = tmp_path / "glitch.txt"
+    signals = {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}
+    del signals[kind.format(net="ematch")]
+    write(path, signals, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 1
+
+
+@pytest.mark.parametrize("name", [
+    "tree_group0_b_ematch",                 # the old name, without search or charge
+    "tree_hit_50fc_group0_b_ematch",        # unknown search
+    "tree_match_75fc_group0_b_ematch",      # a charge the bench does not strike
+    "tree_miss_50fc_group0_b_ematch",       # a missing search without its missing bit
+    "tree_match_50fc_group0_b_bit3_ematch",  # a matching search with a missing bit
+])
+def test_glitch_refuses_a_garbled_tree_column(tmp_path, name):
+    path = tmp_path / "glitch.txt"
+    signals = {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}
+    signals[name] = flat(0.0 if "_miss_" in name else VDD)
+    write(path, signals, 4 * NS)
+    assert glitch_width.main(["--waves", str(path)]) == 1
+
+
+def test_glitch_refuses_a_garbled_or_missing_file(tmp_path):
+    path = tmp_path / "glitch.txt"
+    write(path, {"vdd": flat(VDD), "s0_ematch": flat(VDD), **quiet_tree()}, 4 * NS)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split()[2], "1.8x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert glitch_width.main(["--waves", str(path)]) == 1
+    path.write_text("")
+    assert glitch_width.main(["--waves", str(path)]) == 1
+    assert glitch_width.main(["--waves", str(tmp_path / "absent.txt")]) == 1
+
+
+def passes_run(folder):
+    """Two runs as the glitch deck writes them: the cells and the matching search, then the rest."""
+    first = {"vdd": flat(VDD), "s0_ematch": flat(VDD)}
+    second = {"vdd": flat(VDD)}
+    for name, wave in quiet_tree().items():
+        (first if "_match_" in name else second)[name] = wave
+    second["tree_miss_150fc_ematch_bit0_ematch"] = pulse(0.0, 1 * NS, 0.8 * NS)
+    write(folder / "glitch.txt", first, 6 * NS)
+    write(folder / "glitch_pass2.txt", second, 3 * NS)
+    listing = folder / "glitch.passes"
+    listing.write_text("# runs\n"
+                       f"glitch.txt strikes.txt {' '.join(n for n in first if n.startswith('tree_'))}\n"
+                       f"glitch_pass2.txt strikes_pass2.txt {' '.join(n for n in second if n != 'vdd')}\n")
+    return listing
+
+
+def test_glitch_reads_every_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    listing = passes_run(tmp_path)
+    assert glitch_width.main(["--passes", str(listing)]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "tree_miss_width_150fc_ns") == pytest.approx(0.8, abs=0.01)
+    assert figure(out, "tree_width_ns") == 0.0
+
+
+def test_glitch_refuses_a_run_that_is_missing_or_short_of_its_columns(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    listing = passes_run(tmp_path)
+    text = listing.read_text()
+    # a listed column that the run did not write
+    listing.write_text(text.replace("strikes_pass2.txt", "strikes_pass2.txt tree_miss_50fc_x_bit1_ematch"))
+    assert glitch_width.main(["--passes", str(listing)]) == 1
+    # a column the list does not name
+    listing.write_text(text.replace(" tree_miss_150fc_ematch_bit0_ematch", ""))
+    assert glitch_width.main(["--passes", str(listing)]) == 1
+    # a garbled list, and a run whose wave file is gone
+    listing.write_text(text.replace("glitch_pass2.txt strikes_pass2.txt ", "glitch_pass2.txt "))
+    assert glitch_width.main(["--passes", str(listing)]) == 1
+    listing.write_text(text)
+    (tmp_path / "glitch_pass2.txt").unlink()
+    assert glitch_width.main(["--passes", str(listing)]) == 1

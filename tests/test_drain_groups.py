@@ -231,6 +231,36 @@ def test_strike_check_finds_a_strike_that_reached_nothing(tmp_path, capsys):
     assert "strike_fall_s0g1_d" not in err
 
 
+def test_strike_check_holds_a_driven_net_to_a_lower_bar(tmp_path, capsys):
+    import strike_check
+    waves = tmp_path / "strikes.txt"
+    lifted = ramp([(0, 0.0), (1 * NS, 0.0), (1.1 * NS, 0.12), (2 * NS, 0.0)])
+    write(waves, {"vdd": flat(VDD), "strike_held_rise_tree_miss_50fc_ematch_bit0": lifted}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 0
+    write(waves, {"vdd": flat(VDD), "strike_rise_tree_miss_50fc_ematch_bit0": lifted}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 1
+    nudged = ramp([(0, 0.0), (1 * NS, 0.0), (1.1 * NS, 0.02), (2 * NS, 0.0)])
+    write(waves, {"vdd": flat(VDD), "strike_held_rise_tree_miss_50fc_ematch_bit0": nudged}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 1
+
+
+def test_strike_check_reads_every_run(tmp_path, capsys, monkeypatch):
+    import strike_check
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    struck = ramp([(0, 0.0), (1 * NS, 0.0), (1.1 * NS, 0.9), (2 * NS, 0.0)])
+    write(tmp_path / "strikes.txt", {"vdd": flat(VDD), "strike_rise_a": struck}, 3 * NS)
+    write(tmp_path / "strikes_pass2.txt", {"vdd": flat(VDD), "strike_rise_b": struck}, 3 * NS)
+    runs = tmp_path / "glitch.passes"
+    runs.write_text("glitch.txt strikes.txt x_ematch\nglitch_pass2.txt strikes_pass2.txt y_ematch\n")
+    assert strike_check.main(["--passes", str(runs)]) == 0
+    assert "2 of 2 strikes" in capsys.readouterr().out
+    # a miss in the second run, and a second run whose file is gone
+    write(tmp_path / "strikes_pass2.txt", {"vdd": flat(VDD), "strike_rise_b": flat(0.0)}, 3 * NS)
+    assert strike_check.main(["--passes", str(runs)]) == 1
+    (tmp_path / "strikes_pass2.txt").unlink()
+    assert strike_check.main(["--passes", str(runs)]) == 1
+
+
 def test_strike_check_without_strikes_fails(tmp_path):
     import strike_check
     waves = tmp_path / "strikes.txt"
@@ -243,11 +273,38 @@ def test_every_strike_is_recorded(tmp_path):
     nodes = tmp_path / "tile.nodes"
     nodes.write_text(listing())
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
-    for deck, count in (("seu.sp", 16), ("glitch.sp", 21), ("tile_seu.sp", 64)):
+    # the glitch deck strikes 14 cell nets and, in its tree copies, 7 nets in a matching search
+    # and 22 in a missing one, each at 50 and 150 fC
+    for deck, cells, count in (("seu.sp", 16, 16), ("glitch.sp", 14, 14 + 2 * (7 + 22)),
+                               ("tile_seu.sp", 64, 64)):
         text = (tmp_path / deck).read_text()
-        assert text.count(" exp(0 {ipeak}") == count
+        assert text.count(" exp(0 {ipeak}") == cells
         assert text.count("let strike_") == count
         assert "wrdata strikes.txt vdd strike_" in text
+
+
+def test_glitch_deck_runs_every_tree_case_once(tmp_path):
+    nodes = tmp_path / "tile.nodes"
+    nodes.write_text(listing())
+    assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
+    deck = (tmp_path / "glitch.sp").read_text()
+    runs = [line.split() for line in (tmp_path / "glitch.passes").read_text().splitlines()
+            if not line.startswith("#")]
+    columns = [name for run in runs for name in run[2:]]
+    assert len(columns) == len(set(columns)) == 58
+    assert [run[:2] for run in runs][:2] == [["glitch.txt", "strikes.txt"],
+                                             ["glitch_pass2.txt", "strikes_pass2.txt"]]
+    for waves, strikes, *names in runs:
+        assert f"wrdata {waves} vdd " in deck and f"wrdata {strikes} vdd " in deck
+        for name in names:
+            assert f"let {name} = v(tree" in deck
+    assert deck.count(" sigtag_matchtree\n") == strike_decks.TREE_SLOTS
+    # a one-bit miss in the NAND4 of group 0: 50 fC on its output with bit 3 (input a) low,
+    # 150 fC with bit 0 (input d) low, and the stack node n2 with bit 1 below it low
+    for name in ("tree_miss_50fc_group0_b_bit3_ematch", "tree_miss_150fc_group0_b_bit0_ematch",
+                 "tree_miss_50fc_group0_n2_bit1_ematch", "tree_match_150fc_all_match_ematch"):
+        assert name in columns
+    assert "let strike_held_rise_tree_miss_50fc_ematch_bit0 = v(tree" in deck
 
 
 def test_share_decks_strike_the_other_group(tmp_path):

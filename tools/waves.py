@@ -85,3 +85,24 @@ def crossings(columns, name, level, start_s, stop_s):
             if start_s <= time <= stop_s:
                 found.append((time, 1 if after >= 0 else -1))
     return found
+
+
+def read_passes(path):
+    """Runs of a deck that writes one wave file and one strike file a run, from a list with one
+    line a run: wave file, strike file, then the columns that the wave file must hold."""
+    runs = []
+    seen = set()
+    for line_number, raw in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = raw.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) < 3:
+            raise WaveError(f"{path}:{line_number}: expected 'waves strikes column ...'")
+        repeated = seen.intersection(words)
+        if repeated or len(set(words)) != len(words):
+            raise WaveError(f"{path}:{line_number}: a file or column is named twice")
+        seen.update(words)
+        runs.append((words[0], words[1], words[2:]))
+    if not runs:
+        raise WaveError(f"{path}: no run")
+    return runs
