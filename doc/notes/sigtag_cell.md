@@ -247,6 +247,106 @@ which a compensating device cannot shorten. The tree's own strikes now leave at 
 so no compensating device has been added, and the place for one would be fixed by the tree's
 layout, which is not drawn yet.
 
+### Tree strikes in both searches
+
+The glitch bench now strikes every net of the tree that a drain can move, at 50 and 150 fC, in a
+matching search and in a search that misses one bit. In a matching search the four NAND4 outputs
+and all_match_b rise under a p+ strike, and all_match and ematch fall under an n+ strike. The
+stack nodes then sit at the rail that their own drains collect from, so they are not struck.
+
+In a missing search one bit is low, so one NAND4 output is high and all_match is low. Every strike
+that can lift ematch is taken: the high NAND4 output and each node of its NMOS stack above the off
+device fall, all_match and each node of the NOR4's PMOS stack below its off device rise,
+all_match_b falls and ematch rises. Each NAND4 is struck with the low bit in its own group, since a
+low bit elsewhere would only hold ematch down harder. Which bit of the group is worst depends on
+the charge. At 50 fC the struck node barely reaches the NOR4's threshold, so the bit that leaves
+the least capacitance on it wins (bit 3 for group0_b, input a, next to the output). At 150 fC the
+node is emptied either way, and the glitch lasts until the one conducting PMOS has recharged what
+hangs on it, so the bit at input d wins (bit 0 for group0_b), which hangs the whole stack on the
+output. We found this by striking every bit position in separate decks at ss:
+
+| Struck net, missing bit | 50 fC | 150 fC |
+|---|---|---|
+| group0_b, bit 3 (input a) | 0.416 ns | 0.743 ns |
+| group0_b, bit 0 (input d) | 0.184 ns | 0.924 ns |
+| group3_b, bit 15 (input a) | 0 | 1.027 ns |
+| group3_b, bit 12 (input d) | 0 | 1.220 ns |
+
+The same rule sets the bit for the stack nodes and the NOR4 side (tools/strike_decks.py,
+tree_cases). Bit 0 is used where the bit does not matter (all_match_b and ematch).
+
+That makes 58 strikes. A copy of the tree for each would double the deck's memory, so the deck
+holds 15 copies and runs four times. The first run is the old 36 ns run with the cell strikes and
+the first 15 tree cases. Before each later run the control block turns the cell strikes off,
+moves each copy's low bit and strike to its next case with alter, and runs 5 ns. Each copy still
+takes one strike a run, so every glitch belongs to one strike. Each run writes its own wave and
+strike files, listed in build/strikes/glitch.passes, and both tools refuse a run whose file or
+column is missing. Columns are named tree_SEARCH_CHARGEfc_NET_ematch, with _bitN for the missing
+bit (tree_miss_150fc_group3_b_bit12_ematch is 150 fC on group3_b with bit 12 missing).
+
+ematch in a missing search is held low by the inv_4's 1.68 um NMOS, and 50 fC lifts it by only
+123 mV at ss and 122 mV at ff, under the 10% of the supply that tools/strike_check.py asks. That
+strike is recorded as held and checked against 2% of the supply instead, which still catches a
+misnamed node.
+
+From `signoff sim signoff/sigtag.toml glitch --corner C` on the tree of 3cf9beb (struck cell in
+the extracted tile, tree from the schematic), widths in ns, the worst case in brackets:
+
+| Corner | Matching, 50 fC | Matching, 150 fC | Missing, 50 fC | Missing, 150 fC | Cell strikes | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.056 (all_match_b) | 0.514 (group3_b) | 0.189 (all_match_b) | 0.754 (group3_b, bit 12) | 0 | 54.6 s |
+| ss | 0.499 (all_match) | 0.728 (group3_b) | 0.422 (all_match_b) | 1.219 (group3_b, bit 12) | 0.286 | 65.1 s |
+| ff | 0 | 0.368 (group2_b) | 0 | 0.541 (group1_b, bit 4) | 0 | 51.6 s |
+| sf | 0.452 (all_match) | 0.658 (all_match) | 0.399 (all_match_b) | 1.123 (group3_b, bit 12) | 0.374 | 62.7 s |
+| fs | 0.322 (all_match_b) | 0.728 (group3_b) | 0.331 (all_match, bit 12) | 0.840 (all_match, bit 0) | 0 | 55.1 s |
+
+A zero means that ematch never crossed half supply. CPU is the user and system time of the whole
+command. ngspice's own record gives 48.6 s (ff) to 62.2 s (ss), against about 20 s before, and its
+resident size went from 0.84 to 1.14 GB. Every one of the 72 strikes reached its net at every
+corner. The cell strikes at ss give 0.286 ns against 0.291 ns before, because the new copies change
+the time grid.
+
+The rows are set from these figures. tree_glitch (matching, 50 fC) stays a stretch row, and
+tree_glitch_150fc joins it, met at every corner. A matching search that loses its hit reports a
+TLB miss, which costs the controller a page walk but no wrong translation. tree_false_hit
+(missing, 50 fC) gates, because a false hit returns a wrong translation, and it is met at every
+corner with 0.38 ns to spare at ss. tree_false_hit_150fc is a stretch row and stands in
+signoff/pending, unmet at ss, sf and fs.
+
+That miss is a design problem of the tree. A one-bit miss leaves exactly one 0.84 um PMOS holding
+its NAND4 output high, against 19.2 fF of wire on group3_b and, with bit 12 missing, the three
+stack nodes as well. 150 fC empties that node, and at ss the PMOS needs 1.2 ns to bring it back
+above the NOR4's threshold. A wider NAND4 PMOS, or a shorter group3_b wire, would shorten it. The
+tree is being resized separately, so the circuit is unchanged here.
+
+#### Can a tree glitch reach the encoder's registers
+
+The six dfrtp_1 registers take ematch through the encoder logic, at most 1.83 ns at ss (OpenSTA,
+ematch[10] to the D pin of hit_index[0], encoder notes), and are clocked only in a search cycle.
+The kit's Liberty gives the D pin, with sharp edges on D and clock, these windows:
+
+| Corner of the Liberty file | Setup, D rising / falling | Hold, D rising / falling |
+|---|---|---|
+| tt_025C_1v80 | 0.057 / 0.107 ns | -0.032 / -0.040 ns |
+| ss_n40C_1v60 | 0.128 / 0.352 ns | -0.060 / -0.093 ns |
+| ff_n40C_1v95 | 0.033 / 0.067 ns | -0.019 / -0.027 ns |
+
+D must therefore be steady for about 0.1 ns around the edge at tt and 0.3 ns at ss (more with slow
+edges on D). Every nonzero tree glitch in the table above is wider than that, so every one can be
+captured. We have not simulated how much the encoder's gates narrow a glitch, and take it to
+reach D whole, which errs toward capture. A glitch of width W is captured when its strike lands
+in a stretch of about W less the window, which lies one tree and encoder delay before the edge.
+At ss that is between about 0.3 and 3 ns before the clock reaches the registers, the 0.71 ns of
+clock latency included. A strike earlier than that has died out before the edge, and a later one
+arrives after the register has closed.
+
+In a matching search such a strike drops or garbles the hit of its entry. In a missing search it
+raises a false hit: hit set with the struck entry's index, or multi_hit when another entry hits
+as well. Through the registers, the glitch bench shows no tree strike of 50 fC reaching half
+supply at ematch at ff in either search, and the 50 fC false hit lasting at most 0.422 ns (ss).
+The 150 fC false hit of 1.219 ns at ss is the widest, and it gives the widest strike window, about
+0.9 ns in each search cycle.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)
