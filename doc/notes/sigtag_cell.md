@@ -342,8 +342,8 @@ arrives after the register has closed.
 
 In a matching search such a strike drops or garbles the hit of its entry. In a missing search it
 raises a false hit: hit set with the struck entry's index, or multi_hit when another entry hits
-as well. Through the registers, the glitch bench shows no tree strike of 50 fC reaching half
-supply at ematch at ff in either search, and the 50 fC false hit lasting at most 0.422 ns (ss).
+as well. As for tolerance, the glitch bench shows no tree strike of 50 fC taking ematch through half
+supply at ff in either search, and the 50 fC false hit lasting at most 0.422 ns (ss).
 The 150 fC false hit of 1.219 ns at ss is the widest, and it gives the widest strike window, about
 0.9 ns in each search cycle.
 
