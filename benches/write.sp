@@ -2,8 +2,8 @@
 *
 * Two copies, one written from 0 to 1 and one from 1 to 0. Each has the macro's own decoder
 * (entry 15 addressed through kit buffers) and bit-line driver. The word line carries its wire
-* (38.4 fF) and the access gates of the other 15 cells of its entry, lumped into one device of
-* their summed width; each bit line carries its wire (38.4 fF) and the 30 off access drains of
+* (43.5 fF) and the access gates of the other 15 cells of its entry, lumped into one device of
+* their summed width; each bit line carries its wire (53.5 fF) and the 30 off access drains of
 * the other 15 cells (two a cell). wen is high for 5 ns, the write data is set before it rises.
 * tools/write_time.py prints time_ns: from the word line crossing half supply at the cell until
 * all four nodes are within 10% of their new rails.
@@ -25,14 +25,14 @@ xsl_drv vdd sl vdd vss sigtag_inv_4
 xslb_drv vss slb vdd vss sigtag_inv_4
 
 xcell wl bl blb sl slb match vdd vss sigtag_cell
-cmatch match vss 4.8f
+cmatch match vss 5.4f
 
-xwl_load vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=154.8 ps=154.8
-cwl wl vss 38.4f
-xbl_load bl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-xblb_load blb vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-cbl bl vss 38.4f
-cblb blb vss 38.4f
+xwl_load vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 ad=34.8 as=34.8 pd=274.8 ps=274.8
+cwl wl vss 43.5f
+xbl_load bl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=137.4 ps=137.4
+xblb_load blb vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=137.4 ps=137.4
+cbl bl vss 53.5f
+cblb blb vss 53.5f
 .ends write_site
 
 vsupply vdd 0 {vdd}

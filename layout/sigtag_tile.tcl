@@ -10,26 +10,26 @@ foreach old [glob -nocomplain sigtag_tile.*] { file delete $old }
 # Group 2 is group 1 with a and c and b and d exchanged, except for the tristate gates.
 set group1 {
     n {
-        {0.135 1.0  0.15 bl wl a}
-        {1.375 0.84 0.15 a b vss a d}
-        {3.295 1.0  0.15 d wl blb}
+        {0.135 2.0  0.15 bl wl a}
+        {1.375 1.68 0.15 a b vss a d}
+        {3.295 2.0  0.15 d wl blb}
         {4.535 0.42 0.15 match sl down1 b vss}
     }
     p {
-        {1.375 0.42 0.15 a d vdd a b}
-        {4.535 1.68 0.15 match slb up1 d vdd}
+        {1.375 1.68 0.25 a d vdd a b}
+        {4.535 2.0  0.2  match slb up1 d vdd}
     }
 }
 set group2 {
     n {
-        {0.135 1.0  0.15 bl wl c}
-        {1.375 0.84 0.15 c d vss c b}
-        {3.295 1.0  0.15 b wl blb}
+        {0.135 2.0  0.15 bl wl c}
+        {1.375 1.68 0.15 c d vss c b}
+        {3.295 2.0  0.15 b wl blb}
         {4.535 0.42 0.15 match slb down2 c vss}
     }
     p {
-        {1.375 0.42 0.15 c b vdd c d}
-        {4.535 1.68 0.15 match sl up2 a vdd}
+        {1.375 1.68 0.25 c b vdd c d}
+        {4.535 2.0  0.2  match sl up2 a vdd}
     }
 }
 

@@ -244,6 +244,20 @@ def test_strike_check_holds_a_driven_net_to_a_lower_bar(tmp_path, capsys):
     assert strike_check.main(["--waves", str(waves)]) == 1
 
 
+def test_strike_check_holds_a_latched_node_struck_down_to_the_lower_bar(tmp_path, capsys):
+    import strike_check
+    waves = tmp_path / "strikes.txt"
+    # 140 mV down passes the 2% bar of a held node; the same dip upward, or 20 mV, does not
+    dipped = ramp([(0, VDD), (1 * NS, VDD), (1.1 * NS, VDD - 0.14), (2 * NS, VDD)])
+    write(waves, {"vdd": flat(VDD), "strike_held_fall_s0_b": dipped}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 0
+    write(waves, {"vdd": flat(VDD), "strike_held_rise_s0_b": dipped}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 1
+    nudged = ramp([(0, VDD), (1 * NS, VDD), (1.1 * NS, VDD - 0.02), (2 * NS, VDD)])
+    write(waves, {"vdd": flat(VDD), "strike_held_fall_s0_b": nudged}, 3 * NS)
+    assert strike_check.main(["--waves", str(waves)]) == 1
+
+
 def test_strike_check_reads_every_run(tmp_path, capsys, monkeypatch):
     import strike_check
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -312,7 +326,7 @@ def test_share_decks_strike_the_other_group(tmp_path):
     nodes.write_text(listing())
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
     share = (tmp_path / "share.sp").read_text()
-    # state 0, group 1 struck: a rises and d falls at 150 fC, b falls or c rises by 3 fC
+    # state 0, group 1 struck: a rises and d falls at 150 fC, b falls or c rises by 8 fC
     assert share.count(" seu_site\n") == 8
     assert "is0g1b_a 0 xs0g1b.xtile.xe1_b3_a exp(0 {ipeak} 1n 5p 1n 150p)" in share
     assert "is0g1b_share xs0g1b.xtile.xe1_b3_b 0 exp(0 {ishare} 1n 5p 1n 150p)" in share
@@ -320,7 +334,7 @@ def test_share_decks_strike_the_other_group(tmp_path):
     # state 1, group 2 struck: c falls and d rises, a falls or b rises
     assert "is1g2a_share xs1g2a.xtile.xe1_b3_a 0 exp(0 {ishare} 1n 5p 1n 150p)" in share
     assert "is1g2b_share 0 xs1g2b.xtile.xe1_b3_b exp(0 {ishare} 1n 5p 1n 150p)" in share
-    assert ".param qshare = 3f" in share and ".param qstrike = 150f" in share
+    assert ".param qshare = 8f" in share and ".param qstrike = 150f" in share
     assert share.count(" exp(0 {ipeak}") == 32 and share.count(" exp(0 {ishare}") == 8
     assert share.count("let strike_") == 32 and share.count("let reach = ") == 8
     assert "wrdata seu.txt vdd s0g1b_a s0g1b_b s0g1b_c s0g1b_d s0g1c_a" in share

@@ -13,9 +13,9 @@ import pathlib
 ENTRIES = 16
 BITS = 16
 
-# wire-load estimates
-BIT_PITCH_UM = 6.0
-ENTRY_PITCH_UM = 12.0
+# wire-load estimates, at the drawn tile's pitch (27.18 um for 4 bits, 33.44 um for 2 entries)
+BIT_PITCH_UM = 6.795
+ENTRY_PITCH_UM = 16.72
 WIRE_FF_PER_UM = 0.2
 TILE_BITS = 4
 TILE_ENTRIES = 2
@@ -112,7 +112,7 @@ def array_netlist():
            f" {WIRE_FF_PER_UM:g} fF per um of metal.",
            f"* Bit and search lines run {ENTRIES * ENTRY_PITCH_UM:g} um; each word line runs twice over"
            f" its {BITS * BIT_PITCH_UM:g} um row.",
-           "* Match wires run to the NAND4 at the end of their 4-bit group (1.2 to 4.8 fF), and each ematch",
+           "* Match wires run to the NAND4 at the end of their 4-bit group (1.4 to 5.4 fF), and each ematch",
            f"* route to the encoder is about {EMATCH_ROUTE_UM:g} um. Metal resistance is left out: about"
            " 170 ohm end to end on a",
            "* 0.14 um metal1 line, a few ps against the drivers' edges.",

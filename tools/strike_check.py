@@ -5,7 +5,7 @@ ngspice gives a current source on a misnamed node a node of its own, which the s
 by under a millivolt while the named net sits still. The strike decks therefore write the
 voltage of every struck net (columns strike_fall_NAME and strike_rise_NAME); each must move from
 its starting value by at least 10% of the supply, in the strike's direction. A net that a strong
-driver holds (strike_held_rise_NAME) must move by 2%, still far above the millivolt of a misnamed
+driver holds (strike_held_rise_NAME, strike_held_fall_NAME) must move by 2%, still far above the millivolt of a misnamed
 node. Prints each miss
 and exits 1 when there is one, or when a file holds no strike. A deck that runs more than once
 writes a strike file a run and lists them (--passes).
@@ -23,13 +23,14 @@ HELD_MOVE = 0.02
 
 def missed(columns, vdd):
     names = [name for name in columns
-             if name.startswith(("strike_fall_", "strike_rise_", "strike_held_rise_"))]
+             if name.startswith(("strike_fall_", "strike_rise_", "strike_held_rise_",
+                                 "strike_held_fall_"))]
     if not names:
         raise WaveError("no strike column")
     misses = []
     for name in names:
         values = columns[name]
-        if name.startswith("strike_fall_"):
+        if name.startswith(("strike_fall_", "strike_held_fall_")):
             moved = values[0] - min(values)
         else:
             moved = max(values) - values[0]

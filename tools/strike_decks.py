@@ -334,7 +334,9 @@ def glitch_deck(tile, nodes):
             start = GLITCH_FIRST_NS + place * GLITCH_SPACING_NS
             out.append(source(f"is{state}_{net}", node(site, SITE_CELL, net), moved[net], start))
             cell_sources.append((f"is{state}_{net}", start))
-            struck.append((f"s{state}_{net}", node(site, SITE_CELL, net), moved[net]))
+            # 50 fC moves a storage node by only about 140 mV at ss against its latch
+            way = f"held_{moved[net]}" if net in STORAGE_NETS else moved[net]
+            struck.append((f"s{state}_{net}", node(site, SITE_CELL, net), way))
             stop_ns = max(stop_ns, start + GLITCH_SPACING_NS)
     out += ["", "* match tree"] + tree_copies(passes)
 
@@ -355,10 +357,10 @@ def glitch_deck(tile, nodes):
     for number, run in enumerate(passes, 1):
         waves, strikes = (("glitch.txt", "strikes.txt") if number == 1
                           else (f"glitch_pass{number}.txt", f"strikes_pass{number}.txt"))
-        # The inv_4's 1.68 um NMOS holds ematch low in a missing search, and 50 fC lifts it
-        # by about 120 mV, under the 10% of the supply asked of other strikes.
+        # The ematch inverter holds ematch at either rail, and 50 fC moves it by about 120 mV
+        # (low, ss) to 170 mV (high, ff), under the 10% of the supply asked of other strikes.
         tree_struck = [(f"tree_{case}", tree_path(slot, net),
-                        "held_rise" if net == "ematch" and bit is not None else way)
+                        f"held_{way}" if net == "ematch" else way)
                        for slot, (case, bit, net, way) in enumerate(run)]
         columns = [f"tree_{case}_ematch" for case, *_ in run]
         out += ["", f"* run {number}"]
@@ -422,27 +424,27 @@ def tile_loads():
     # node's NAND4 input; wires outside the tile at 0.2 fF per um
     lines = []
     for entry in (1, 0):
-        lines.append(f"xwl{entry}_load vss wl{entry} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=48"
-                     " ad=13.92 as=13.92 pd=123.84 ps=123.84")
-        lines.append(f"cwl{entry} wl{entry} vss 28.8f")
+        lines.append(f"xwl{entry}_load vss wl{entry} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=96"
+                     " ad=27.84 as=27.84 pd=219.84 ps=219.84")
+        lines.append(f"cwl{entry} wl{entry} vss 32.6f")
     for bit in (3, 2, 1, 0):
         for line in ("bl", "blb"):
             lines.append(f"x{line}{bit}_load {line}{bit} vss vss vss sky130_fd_pr__nfet_01v8"
-                         " L=0.15 W=28 ad=8.12 as=8.12 pd=72.24 ps=72.24")
+                         " L=0.15 W=56 ad=16.24 as=16.24 pd=128.24 ps=128.24")
         for line in ("sl", "slb"):
             lines.append(f"x{line}{bit}_n vss {line}{bit} vss vss sky130_fd_pr__nfet_01v8 L=0.15"
                          " W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88")
-            lines.append(f"x{line}{bit}_p vdd {line}{bit} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15"
-                         " W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16")
+            lines.append(f"x{line}{bit}_p vdd {line}{bit} vdd vdd sky130_fd_pr__pfet_01v8 L=0.2"
+                         " W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12")
         for line in ("bl", "blb", "sl", "slb"):
-            lines.append(f"c{line}{bit} {line}{bit} vss 33.6f")
+            lines.append(f"c{line}{bit} {line}{bit} vss 46.8f")
     for entry in (1, 0):
         for bit in (3, 2, 1, 0):
             match = f"match_e{entry}_b{bit}"
             lines.append(f"x{match}_n vss {match} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26"
                          " ad=0.3654 as=0.3654 pd=3.1 ps=3.1")
-            lines.append(f"x{match}_p vdd {match} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84"
-                         " ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+            lines.append(f"x{match}_p vdd {match} vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=1.05"
+                         " ad=0.3045 as=0.3045 pd=2.68 ps=2.68")
     return "\n".join(lines)
 
 
@@ -643,8 +645,9 @@ def recovery_deck(tile, nodes):
             "  end",
             "  tran 5p $&stop 0 $&max_step",
             "",
-            "  * the first, smallest charge shows that every strike reached its net",
-            "  if run = 1"]
+            "  * 150 fC shows that every strike reached its net: 50 fC raises a storage node of the",
+            "  * resized latch by only about 125 mV, under the 10% that tools/strike_check.py asks",
+            "  if run = 2"]
     out += ["    " + line for line in strike_record(struck)]
     out += ["  end", ""]
     out += RECOVERY_MEASURE.format(cases=" ".join(case for case, _, _, _ in cases),
@@ -655,7 +658,7 @@ def recovery_deck(tile, nodes):
 
 
 # sharing margin: 150 fC on one group and a small charge at the same moment on one node of the other
-SHARE_CHARGE = "3f"
+SHARE_CHARGE = "8f"
 SHARE_STOP_NS = 5.5
 SHARE_REACH_MV = 10
 SHARE_STEPS = 8
@@ -704,13 +707,13 @@ def share_first_group(tile, case, site, state, group):
 
 def share_deck(tile, nodes):
     cases = share_cases(tile)
-    out = ["* sigtag share: 150 fC on one group and 3 fC on one node of the other group, at once",
+    out = ["* sigtag share: 150 fC on one group and 8 fC on one node of the other group, at once",
            HEADER.format(nodes=nodes),
            "*",
            f"* Copies of the far corner of the array (benches/seu_site.inc), struck on its cell {SITE_CELL}",
            "* as in the seu deck: state 0 (a = c = 0, b = d = 1) or state 1, 150 fC on every net that",
            "* a drain of the struck group can move. At the same moment one storage node of the other",
-           "* group that its drains can move takes 3 fC, toward the other rail. Each such node has a",
+           "* group that its drains can move takes 8 fC, toward the other rail. Each such node has a",
            "* copy of its own. The drains of each group come from the drawn tile.",
            ".include spice/sigtag_sldrv.sp",
            ".include spice/sigtag_bldrv.sp",
@@ -744,7 +747,7 @@ def share_deck(tile, nodes):
     out += ["wrdata seu.txt vdd " + " ".join(columns)]
     out += strike_record(struck)
 
-    # A 3 fC strike moves its node by well under the 10% that tools/strike_check.py asks of a
+    # An 8 fC strike need not move its node by the 10% that tools/strike_check.py asks of a
     # 150 fC one, so it is checked here: a source on a misnamed node moves that node by microvolts.
     out += ["", "* reach of the small strikes", "let unreached = 0"]
     for case, path, way in shared:

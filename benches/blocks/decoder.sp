@@ -2,13 +2,13 @@ sigtag_decoder check: word-line timing, address setup and wen hold
 
 .include spice/sigtag_decoder.sp
 
-* Stand-in word-line load until the match cell exists: 64 access gates (W 0.84, L 0.15), half of
+* Word-line load of a row of cells: 64 access gates (W 2, L 0.15), half of
 * them with both terminals low and half with both high, as in a row of cells during a write.
 .subckt access4 wl vdd vss
-xlow1 vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlow2 vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhigh1 vdd wl vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhigh2 vdd wl vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlow1 vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlow2 vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhigh1 vdd wl vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhigh2 vdd wl vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends access4
 
 .subckt word_load wl vdd vss
@@ -28,7 +28,7 @@ x13 wl vdd vss access4
 x14 wl vdd vss access4
 x15 wl vdd vss access4
 x16 wl vdd vss access4
-cwire wl vss 38.4f
+cwire wl vss 43.5f
 .ends word_load
 
 vsupply vdd 0 {vdd}

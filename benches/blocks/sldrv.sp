@@ -2,12 +2,12 @@ sigtag_sldrv check: sl to slb skew for both key directions
 
 .include spice/sigtag_sldrv.sp
 
-* Column load of one search line: the enable gates of 16 cells (NMOS W 0.42 and PMOS W 1.68
-* each), lumped into one device of each type of the summed width, and 192 um of wire.
+* Column load of one search line: the enable gates of 16 cells (NMOS W 0.42 and PMOS W 2
+* each, L 0.2), lumped into one device of each type of the summed width, and 268 um of wire.
 .subckt column_load line vdd vss
 xgate_n vss line vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
-xgate_p vdd line vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=26.88 ad=7.7952 as=7.7952 pd=63.04 ps=63.04
-cwire line vss 38.4f
+xgate_p vdd line vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=32 ad=9.28 as=9.28 pd=73.28 ps=73.28
+cwire line vss 53.5f
 .ends column_load
 
 vsupply vdd 0 {vdd}

@@ -1,8 +1,8 @@
 * Entries 14 and 15 across all 16 bits as the four drawn tiles, with the loads they see in the macro.
 * Shared by the model's timing and path decks.
 *
-* Each search line carries the enable gates of the other 14 entries (NMOS W 0.42 and PMOS W 1.68
-* each), lumped into one device of each type, and 33.6 fF of wire outside the tile. Word lines are
+* Each search line carries the enable gates of the other 14 entries (NMOS W 0.42 and PMOS W 2
+* at L 0.2 each), lumped into one device of each type, and 46.8 fF of wire outside the tile. Word lines are
 * held low and the bit lines hold wdata low, as between writes. Every match node goes to its entry's
 * match tree, whose ematch carries its 50 um route (10 fF) to the encoder outside.
 .subckt critical_rows key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2
@@ -28,101 +28,101 @@ xsldrv0 key0 sl0 slb0 vdd_col vss sigtag_sldrv
 
 * other 14 entries and the wire of each search line
 xsl15_n vss sl15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl15_p vdd_col sl15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl15 sl15 vss 33.6f
+xsl15_p vdd_col sl15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl15 sl15 vss 46.8f
 xslb15_n vss slb15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb15_p vdd_col slb15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb15 slb15 vss 33.6f
+xslb15_p vdd_col slb15 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb15 slb15 vss 46.8f
 xsl14_n vss sl14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl14_p vdd_col sl14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl14 sl14 vss 33.6f
+xsl14_p vdd_col sl14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl14 sl14 vss 46.8f
 xslb14_n vss slb14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb14_p vdd_col slb14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb14 slb14 vss 33.6f
+xslb14_p vdd_col slb14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb14 slb14 vss 46.8f
 xsl13_n vss sl13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl13_p vdd_col sl13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl13 sl13 vss 33.6f
+xsl13_p vdd_col sl13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl13 sl13 vss 46.8f
 xslb13_n vss slb13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb13_p vdd_col slb13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb13 slb13 vss 33.6f
+xslb13_p vdd_col slb13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb13 slb13 vss 46.8f
 xsl12_n vss sl12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl12_p vdd_col sl12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl12 sl12 vss 33.6f
+xsl12_p vdd_col sl12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl12 sl12 vss 46.8f
 xslb12_n vss slb12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb12_p vdd_col slb12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb12 slb12 vss 33.6f
+xslb12_p vdd_col slb12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb12 slb12 vss 46.8f
 xsl11_n vss sl11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl11_p vdd_col sl11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl11 sl11 vss 33.6f
+xsl11_p vdd_col sl11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl11 sl11 vss 46.8f
 xslb11_n vss slb11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb11_p vdd_col slb11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb11 slb11 vss 33.6f
+xslb11_p vdd_col slb11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb11 slb11 vss 46.8f
 xsl10_n vss sl10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl10_p vdd_col sl10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl10 sl10 vss 33.6f
+xsl10_p vdd_col sl10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl10 sl10 vss 46.8f
 xslb10_n vss slb10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb10_p vdd_col slb10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb10 slb10 vss 33.6f
+xslb10_p vdd_col slb10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb10 slb10 vss 46.8f
 xsl9_n vss sl9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl9_p vdd_col sl9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl9 sl9 vss 33.6f
+xsl9_p vdd_col sl9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl9 sl9 vss 46.8f
 xslb9_n vss slb9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb9_p vdd_col slb9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb9 slb9 vss 33.6f
+xslb9_p vdd_col slb9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb9 slb9 vss 46.8f
 xsl8_n vss sl8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl8_p vdd_col sl8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl8 sl8 vss 33.6f
+xsl8_p vdd_col sl8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl8 sl8 vss 46.8f
 xslb8_n vss slb8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb8_p vdd_col slb8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb8 slb8 vss 33.6f
+xslb8_p vdd_col slb8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb8 slb8 vss 46.8f
 xsl7_n vss sl7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl7_p vdd_col sl7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl7 sl7 vss 33.6f
+xsl7_p vdd_col sl7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl7 sl7 vss 46.8f
 xslb7_n vss slb7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb7_p vdd_col slb7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb7 slb7 vss 33.6f
+xslb7_p vdd_col slb7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb7 slb7 vss 46.8f
 xsl6_n vss sl6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl6_p vdd_col sl6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl6 sl6 vss 33.6f
+xsl6_p vdd_col sl6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl6 sl6 vss 46.8f
 xslb6_n vss slb6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb6_p vdd_col slb6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb6 slb6 vss 33.6f
+xslb6_p vdd_col slb6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb6 slb6 vss 46.8f
 xsl5_n vss sl5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl5_p vdd_col sl5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl5 sl5 vss 33.6f
+xsl5_p vdd_col sl5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl5 sl5 vss 46.8f
 xslb5_n vss slb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb5_p vdd_col slb5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb5 slb5 vss 33.6f
+xslb5_p vdd_col slb5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb5 slb5 vss 46.8f
 xsl4_n vss sl4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl4_p vdd_col sl4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl4 sl4 vss 33.6f
+xsl4_p vdd_col sl4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl4 sl4 vss 46.8f
 xslb4_n vss slb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb4_p vdd_col slb4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb4 slb4 vss 33.6f
+xslb4_p vdd_col slb4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb4 slb4 vss 46.8f
 xsl3_n vss sl3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl3_p vdd_col sl3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl3 sl3 vss 33.6f
+xsl3_p vdd_col sl3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl3 sl3 vss 46.8f
 xslb3_n vss slb3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb3_p vdd_col slb3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb3 slb3 vss 33.6f
+xslb3_p vdd_col slb3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb3 slb3 vss 46.8f
 xsl2_n vss sl2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl2_p vdd_col sl2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl2 sl2 vss 33.6f
+xsl2_p vdd_col sl2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl2 sl2 vss 46.8f
 xslb2_n vss slb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb2_p vdd_col slb2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb2 slb2 vss 33.6f
+xslb2_p vdd_col slb2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb2 slb2 vss 46.8f
 xsl1_n vss sl1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl1_p vdd_col sl1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl1 sl1 vss 33.6f
+xsl1_p vdd_col sl1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl1 sl1 vss 46.8f
 xslb1_n vss slb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb1_p vdd_col slb1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb1 slb1 vss 33.6f
+xslb1_p vdd_col slb1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb1 slb1 vss 46.8f
 xsl0_n vss sl0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xsl0_p vdd_col sl0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-csl0 sl0 vss 33.6f
+xsl0_p vdd_col sl0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+csl0 sl0 vss 46.8f
 xslb0_n vss slb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.88 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xslb0_p vdd_col slb0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.15 W=23.52 ad=6.8208 as=6.8208 pd=55.16 ps=55.16
-cslb0 slb0 vss 33.6f
+xslb0_p vdd_col slb0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 L=0.2 W=28 ad=8.12 as=8.12 pd=64.12 ps=64.12
+cslb0 slb0 vss 46.8f
 
 * word lines low, bit lines low
 xwl15_drv vdd_pins wl15 vdd_pins vss sigtag_inv_8

@@ -9,31 +9,31 @@ xcell wl bl blb sl slb match vdd vss sigtag_cell
 
 * word line held low by the decoder's inv_8, access gates of the other 15 cells
 xwl_drv vdd wl vdd vss sigtag_inv_8
-xwl_load vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=154.8 ps=154.8
-cwl wl vss 38.4f
+xwl_load vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 ad=34.8 as=34.8 pd=274.8 ps=274.8
+cwl wl vss 43.5f
 
 * bit lines, off access drains of the other 15 entries
 xbl_drv bl_in bl vdd vss sigtag_inv_8
 xblb_drv blb_in blb vdd vss sigtag_inv_8
-xbl_load bl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-xblb_load blb vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-cbl bl vss 38.4f
-cblb blb vss 38.4f
+xbl_load bl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=137.4 ps=137.4
+xblb_load blb vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=137.4 ps=137.4
+cbl bl vss 53.5f
+cblb blb vss 53.5f
 
 * idle search lines (key 0), tristate enables of the other 15 entries
 xsl_drv vdd sl vdd vss sigtag_inv_8
 xslb_drv vss slb vdd vss sigtag_inv_8
 xsl_n vss sl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 ad=1.827 as=1.827 pd=21.46 ps=21.46
-xsl_p vdd sl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25.2 ad=7.308 as=7.308 pd=59.1 ps=59.1
+xsl_p vdd sl vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=30 ad=8.7 as=8.7 pd=68.7 ps=68.7
 xslb_n vss slb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 ad=1.827 as=1.827 pd=21.46 ps=21.46
-xslb_p vdd slb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25.2 ad=7.308 as=7.308 pd=59.1 ps=59.1
-csl sl vss 38.4f
-cslb slb vss 38.4f
+xslb_p vdd slb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=30 ad=8.7 as=8.7 pd=68.7 ps=68.7
+csl sl vss 53.5f
+cslb slb vss 53.5f
 
 * match node into input a of its group's NAND4, the other inputs matching
 xgroup match vdd vdd vdd group_b vdd vss sigtag_nand4
-cmatch match vss 4.8f
-cgroup group_b vss 19.2f
+cmatch match vss 5.4f
+cgroup group_b vss 21.7f
 .ends strike_site
 
 vsupply vdd 0 {vdd}

@@ -392,13 +392,13 @@ circbyline xbldrv wdata bl blb vdd_drv vss sigtag_bldrv
 circbyline xsl_drv vdd_pins sl vdd_pins vss sigtag_inv_4
 circbyline xslb_drv vss slb vdd_pins vss sigtag_inv_4
 circbyline xcell wl bl blb sl slb match vdd_bit vss sigtag_cell
-circbyline cmatch match vss 4.8f
-circbyline xwl_load vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=154.8 ps=154.8
-circbyline cwl wl vss 38.4f
-circbyline xbl_load bl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-circbyline xblb_load blb vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-circbyline cbl bl vss 38.4f
-circbyline cblb blb vss 38.4f
+circbyline cmatch match vss 5.4f
+circbyline xwl_load vss wl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 ad=34.8 as=34.8 pd=274.8 ps=274.8
+circbyline cwl wl vss 43.5f
+circbyline xbl_load bl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=137.4 ps=137.4
+circbyline xblb_load blb vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 ad=17.4 as=17.4 pd=137.4 ps=137.4
+circbyline cbl bl vss 53.5f
+circbyline cblb blb vss 53.5f
 circbyline .ends write_site
 circbyline vdec1 vdd_dec1 0 {vdd}
 circbyline vbit1 vdd_bit1 0 {vdd}

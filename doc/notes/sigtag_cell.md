@@ -8,11 +8,15 @@ beside it). Benches: seu, write and glitch, each on one cell with the loads it s
 
 | Devices | W / L (um) | Why |
 |---|---|---|
-| Pa, Pb, Pc, Pd | 0.42 / 0.15 | Minimum width. Each must keep at least 20 uA at ss and sf to pull a struck n+ node back up (DR-9): at Vgs = Vds = -1.62 V and -40 C a single 0.42 um device gives 33.2 uA at ss and 30.8 uA at sf (one ngspice .op per corner on the kit's sky130.lib.spice, run while writing this note). |
-| Na, Nb, Nc, Nd | 0.84 / 0.15 | Twice the PMOS, so the NMOS side wins the contention after a strike at fs. |
-| access of a, b, c, d | 1.0 / 0.15 | Wide for the write ratio against the minimum PMOS at fs; a in group 1 with d, b and c in group 2 (DR-1). |
-| tristate data and enable PMOS | 1.68 / 0.15 | Two in series. They pull a struck match node back up during a matching search, and at 0.84 um the glitch row missed at ss and sf (see Glitch at the match output). |
+| Pa, Pb, Pc, Pd | 1.68 / 0.25 | L 0.25 because the off PMOS of the latch carried most of the array's leakage at ff and 105 C at L 0.15, and the kit's PMOS off current falls about 7,000 times from L 0.15 to L 0.25 there. W 1.68 keeps far more than the 20 uA that each must give at ss and sf to pull a struck n+ node back up (DR-9): 86.1 uA at ss and 80.2 uA at sf at Vgs = Vds = -1.62 V and -40 C. Four times the first cut's width, with the NMOS and access devices below, for the sharing margin and recovery (see Hot leakage, sharing margin and recovery). |
+| Na, Nb, Nc, Nd | 1.68 / 0.15 | As wide as the PMOS and about twice their drive, so the NMOS side wins the contention after a strike at fs. |
+| access of a, b, c, d | 2.0 / 0.15 | Wide for the write ratio against the PMOS at fs; a in group 1 with d, b and c in group 2 (DR-1). |
+| tristate data and enable PMOS | 2.0 / 0.2 | Two in series. They pull a struck match node back up during a matching search (see Glitch at the match output). L 0.2 because one of them is off with the whole supply across it in every cell whose key bit differs from its bit. A longer channel needs a wider gate for the same drive, which the search lines pay for in energy. |
 | tristate data and enable NMOS | 0.42 / 0.15 | Minimum, so each search line carries light gates. |
+
+The drive figures are from one ngspice .op per corner with signoff's header of that corner, a
+single device with ad = 0.29 um2 per um of width, run while writing this note. The same method
+gives 38.3 uA at ss and 34.0 uA at sf for the first cut's 0.42 / 0.15 um.
 
 Group 1 holds Nd, Pa, Na, Pb, the access devices of a and d and the sl-enabled tristate; group 2
 holds Nb, Pc, Nc, Pd, the access devices of b and c and the slb-enabled tristate. The tristate
