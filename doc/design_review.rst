@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5), and a fourth, after the whole specification stood, added eleven on the strike tolerance, the model and the steps beyond (R4-1 to R4-11). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
+The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5), a fourth, after the whole specification stood, added eleven on the strike tolerance, the model and the steps beyond (R4-1 to R4-11), and a fifth, after the hardening landing, added eleven on the steps that keep a strike out of the registered result (R5-1 to R5-11). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +137,27 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - medium
      - key, valid and search must be stable from 5 ns before to 2 ns after a capturing edge, a wen pulse must last 5 ns, and waddr and wdata must hold through it; a violation makes the affected outputs or every entry the word lines may have opened X. Recovery is interpolated over 50, 150 and 1000 fC from the extracted tile.
      - tests/test_model.py: each violation (key 1 ns before and after an edge, a 3 ns pulse, waddr 3 to 5 inside a pulse making exactly entries 1, 3, 5 and 7 X, wdata 1 ns after wen falls). model_strike prints recovery against charge on the extracted tile: 0.906, 1.180 ns at tt after 150 fC and 1 pC, 1.277 and 1.528 ns at sf (.ci/run on a clean clone of 979be41).
+   * - R4-5
+     - Stacked upright, the rails of two tiles sat 0.055 um apart, the column lines ended 0.235 um short of the next tile and the word lines 2.2 um short of the tile edge, so tiles did not abut into the array. Node c carried 24 to 38% less capacitance than a, b and d.
+     - medium
+     - The tile has an abutment box and tiles straight across and mirrored upward, sharing a rail at each horizontal edge. Word lines and rails reach both side edges, the column lines the top and bottom edges, and c runs on a metal2 column of its own in each entry.
+     - `make layout` builds two 2 x 2 arrangements (shared vdd rail, shared vss rail) at the pitch read from the tile, and fails unless Magic's full DRC of each is zero and bl, blb, sl, slb, both word lines and the rails join across the edges, read back from Magic's extraction of a flat copy: zero errors and every join at 27.18 x 33.44 um on 2585e73. On scratch copies a straight stack gave 83 errors and a 0.1 um gap 214 (tile notes). c is within 7.4% of a, b and d in every cell of the extraction (same run).
    * - R4-6
      - The tile notes gave the layout fault one upset and 60 s of CPU where it has two upsets at each corner and 168 s, called a diffusion spacing a drain spacing, and CI took 9,190 s against a budget of 9,000 s with the Pc fault rerunning the whole model bench.
      - medium
      - Notes corrected from a run, the spacing named as the groups' diffusion spacing with the storage pairs' drain spacing read back beside it, and model_strike made a bench of its own at which the Pc fault aims.
      - Tile notes (a signoff run of the tile configuration on d1ada11: two upsets at tt, ss and ff, 23 to 26 s of CPU a corner). .ci/run on a clean clone of 979be41: 8,493 s of CPU against the budget of 10,000 s, model_strike 276 s over five corners and its fault rerun 305 s.
+   * - R4-10
+     - A tree split by group with a keeper holds an earlier hit and registers a false hit on the next lookup.
+     - medium
+     - The split tree was dropped. The glitch row was met instead by widening the tristate PMOS that recharge a struck match node, after a probe of the match node showed that its own return, not the tree, set the width at ss (0.888 of 1.011 ns). The tree's own drains are struck too. Compensating devices were not added, because the tree is not drawn yet and its strikes at 50 fC stay under 0.8 ns.
+     - glitch at every corner on 2585e73: cell strikes 0 ns at tt, ss, ff and fs and 0.545 ns at sf (`signoff sim`, cell notes). Tree strikes at 50 and 150 fC in matching and one-bit missing searches; the project's own gating row tree_false_hit holds the 50 fC false hit to 0.8 ns, and the 150 fC false hit is a stretch row, unmet at tt, ss, sf and fs and listed in signoff/pending.
    * - R4-11
      - The boundary below 150 fC rested only on the equal-charge threshold, bisected upward from 10 fC, so at ss and sf it read "10 or less", and a 50 fC strike with a few fC on the other group was never compared.
      - medium
      - The second charge is bisected from 0.5 fC (0 fC tried where 0.5 fC flips), the first group is sampled at 20, 50, 150 and 1000 fC, and model_strike has 50 fC cases.
      - model_strike at every corner: every bracket under 1%; the least second charge is 2.09 fC at sf with 50 fC on the first group (.ci/run on a clean clone of 979be41).
 
-The later steps of the plan carry R4-5 (a tile that abuts), R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries), R4-9 (page size written with every tag) and R4-10 (the split tree dropped, compensation in the tree kept). None of them is covered yet.
+The later steps of the plan carry R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries) and R4-9 (page size written with every tag). None of them is covered yet.
+
+The fifth reading's findings (R5-1 to R5-11) are kept in the plan's review and are not yet covered here, with two partial exceptions. For R5-11, the glitch at ss and 105 C that missed 0.8 ns (0.809 ns) is now zero (`make crossings` on 2585e73). For R5-9, the reach check of the strike decks is no sharper: the 50 fC strikes of the glitch deck on the resized latch's storage nodes, and those on ematch, move their nets by only 120 to 170 mV, so they are held to 2% of the supply instead of 10%, which still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike.

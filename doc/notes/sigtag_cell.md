@@ -172,6 +172,92 @@ b and d, from the Figures section of "Design notes: sigtag_tile"). The margin is
 cold, low-supply corners, sf and ss, and only there did runs near the margin end with the cell
 still off its rails.
 
+## Hot leakage, sharing margin and recovery
+
+The first cut leaked 24,357 nA at ff and 105 C (the stretch row's 2,000 nA), flipped under 150 fC
+on one group with about 5 fC on one node of the other, and recovered in up to 1.277 ns. All three
+depend on the same devices, so they were resized together.
+
+### Where the leakage was
+
+benches/blocks/leakage_paths.sp (bench leakage_paths, no row) holds one cell in each state,
+with the word line low and write data 0 as in the leakage bench, and one match tree in each input
+pattern, each on its own supply. A cell whose key bit differs from its bit drives match low, so
+one device of each tristate's PMOS stack is off with the whole supply across it. From `signoff
+sim signoff/sigtag.toml leakage_paths --corner C`, about 1 s of CPU a run; the first cut's
+figures come from a worktree of 2b1a95a with the same deck copied in (nA):
+
+| Path | First cut, tt | First cut, ff | Resized, tt | Resized, ff |
+|---|---|---|---|---|
+| cell, key bit equal to its bit | 0.047 | 16.0 | 0.020 | 0.78 |
+| cell, key bit differing | 0.397 | 127.7 | 0.020 | 1.20 |
+| tree, every group missing a bit | 0.516 | 290.5 | 0.017 | 2.85 |
+| tree, one group missing a bit | 3.59 | 1,292.9 | 0.211 | 109.4 |
+| tree, every group matching | 4.12 | 1,276.4 | 0.285 | 81.9 |
+
+With random contents and key 0000, as the leakage bench holds them, half the cells differ from the
+key and nearly every tree misses in every group, so the first cut's array came to about 128 x 16 +
+128 x 128 + 16 x 290 nA, or 23 uA, against 24.4 uA measured. At ff and 105 C the kit's PMOS off
+current falls from 107 nA to 0.42 nA per um from L 0.15 to L 0.2, and to 15 pA at L 0.25, while
+the NMOS off current is about 0.1 nA per um at L 0.15 already (known off-current table, and a
+check of the same kind for L 0.2). Every PMOS that sits off with the supply across it therefore
+got a longer channel: the latch PMOS L 0.25, the tristate PMOS L 0.2, the NAND4 PMOS (all off in
+a matching group) L 0.2 and the ematch driver's PMOS (off in every miss) L 0.2, in a new leaf,
+sigtag_ematch_inv, since sigtag_inv_4 also serves the decoder and the drivers. Each is widened to
+keep its drive, except the NAND4 PMOS (below). The NMOS stay at L 0.15.
+
+The tristate PMOS keep L 0.2 rather than 0.25 because their enable gates load the search lines.
+Per toggling key bit, a copy of the sldrv check deck that integrates the driver's supply current
+(a scratch deck, not kept) gave 0.319 pJ with the first cut's load, 0.366 pJ with the tristate
+PMOS at 1.68 / 0.15 um, 0.405, 0.450 and 0.535 pJ at 2.0 / 0.2, 2.7 / 0.2 and 3.4 / 0.25 um, and
+0.057 pJ more for the longer line of the taller tile. With about eight toggling bits a lookup that
+is the largest part of the energy row.
+
+### Sharing margin and recovery
+
+In the sharing cases the node of the other group floats: the first group's strike has turned off
+the device that held it, so the charge it can take is about its capacitance times the swing that
+flips the latch. Scaling every latch and access device by k scales that capacitance and the
+currents that restore the struck group together, so the margin grows and recovery does not slow.
+We tried this on a scratch copy of the share deck with the tile replaced by a schematic tile of
+the resized cell, lumped wire on each node and c balanced to 6.9 fF, at sf:
+
+| Latch and access (um) | 6 fC | 8 fC | 9 fC | 10 fC | 12 fC | seu recovery |
+|---|---|---|---|---|---|---|
+| PMOS 0.84 / 0.25, NMOS 0.84, access 1.0 | flips | | | | | 1.419 ns |
+| PMOS 1.68 / 0.25, NMOS 1.68, access 2.0 | holds | holds | flips | flips | | 0.920 ns |
+| PMOS 2.52 / 0.25, NMOS 2.52, access 3.0 | | | | holds | flips | 0.816 ns |
+
+We kept twice the width (the second line): three times gains about 2 fC more at sf for another
+2 um of height a row, and the taller tile lengthens the search lines. The tile's node c was also
+given its own metal2 column so that it carries as much capacitance as a, b and d (tile notes),
+because it was the node with the least margin.
+
+From `make share-C` on the tree of 2585e73 (extracted tile), the least charge on the other group
+that flipped the cell and the largest that held, in fC, against the first cut on d1ada11:
+
+| Corner | Flipped | Held | Worst case | First cut, flipped |
+|---|---|---|---|---|
+| tt | 16.90 | 16.53 | s0g2d | 7.09 |
+| ss | 11.31 | 11.07 | s0g1c and s1g2b | 4.96 |
+| ff | 21.59 | 21.11 | s0g1c | 8.10 |
+| sf | 10.35 | 10.12 | s0g1c | 4.25 |
+| fs | 14.46 | 14.14 | s0g2d | 5.93 |
+
+Every search was decided and no measure failed. Runs that ended with the cell still off its rails
+were counted as flips (16, 29, 0, 27 and 12 of 80 at tt, ss, ff, sf and fs), so the margins err
+low. The sharing margin is now 10.35 fC at sf, against the aim of 20 fC. The row share_no_flip
+holds the extracted tile at 8 fC on the other group at every corner (it held 3 fC before). At
+9 fC sf still held, but 10 fC left s0g1c off its rails at the end of the share deck's 4.5 ns
+window, and 8 fC keeps about 20% below the bisected least charge for the bracket and the time
+step. With 8 fC the slowest case at sf came back in 2.484 ns (`signoff sim ... share --corner sf`
+on 2585e73), which no row judges.
+
+The wider latch recovers faster. From `signoff sim signoff/sigtag.toml seu --corner C` on the
+tree of 2585e73 (extracted tile), recovery after 150 fC is 0.687 ns at tt, 0.903 ns at ss,
+0.574 ns at ff, 0.919 ns at sf and 0.709 ns at fs, against 0.906, 1.215, 0.739, 1.277 and
+0.878 ns for the first cut, with no upset.
+
 ## Glitch at the match output
 
 The stretch row strike_glitch puts 50 fC on each movable net of the struck cell in turn, during a
@@ -215,8 +301,32 @@ following, each from a run made for this note on the tree of e4d6a5d:
 We also tried the tristate PMOS at L 0.18 um, whose off current at tt is about 60 times lower than
 at L 0.15 um (known off-current table). At W 1.68 um the glitch grew to 0.677 ns at ss and 0.655 ns
 at sf, and at W 2.1 um it was 0.314 and 0.426 ns. That choice also puts about half as much gate
-again on each search line, so it is left to the leakage work, which takes up every off path of the
-cell together.
+again on each search line, so it was left to the leakage work, which took up every off path of
+the cell together.
+
+### With the resized cell
+
+The leakage work (Hot leakage, sharing margin and recovery) moved the tristate PMOS to L 0.2 um,
+where the kit's off current at ff and 105 C is 0.42 nA per um against 5.8 nA at L 0.18 and 107 nA
+at L 0.15, and it doubled the latch and access devices. We set the tristate width on copies of the glitch deck with the tristate PMOS of the
+extracted tile scaled (all other sizes as committed in 2585e73, NAND4 PMOS 0.84 / 0.2 um):
+
+| Tristate PMOS (um, L 0.2) | ematch glitch, ss | ematch glitch, sf |
+|---|---|---|
+| 1.8 | 0.628 ns | 0.726 ns |
+| 2.0 | 0.236 ns | 0.587 ns |
+
+A first try at 2.4 um, with the NAND4 PMOS at 1.3 um and the wire at the pitch of that taller
+tile, met the glitch row with room to spare but took the energy row to 8.106 pJ at tt, over its
+8 pJ (`signoff sim ... energy --corner tt`). The enable gates of the tristates hang on the search
+lines, which toggle in every lookup, so 2.0 um it is, and the energy came back to 7.614 pJ. The
+NAND4 PMOS then went to 1.05 um for the tree's false-hit row (Tree strikes in both searches),
+which also put a little more load on match and moved the cell glitch at sf from 0.450 to
+0.545 ns.
+
+From `signoff sim signoff/sigtag.toml glitch --corner C` on the tree of 2585e73 (struck cell in
+the extracted tile), the cell strikes leave no glitch through half supply at tt, ss, ff and fs,
+and 0.545 ns at sf, where the first cut gave 0.523, 1.011, 0, 0.931 and 0.630 ns.
 
 The glitch deck now also strikes the match tree. One more copy of spice/sigtag_matchtree.sp for
 each tree net that a strike can move in a matching search (the four NAND4 outputs and the

@@ -6,29 +6,30 @@ their assumptions are written at the head of spice/sigtag_array.sp.
 
 ## Leaf gates and their sizes
 
-| Cell | NMOS / PMOS W (um), L 0.15 | Why |
+| Cell | NMOS / PMOS W (um), L 0.15 unless given | Why |
 |---|---|---|
 | sigtag_inv_1 | 0.42 / 0.84 | address complements, first buffer stage of the match tree |
-| sigtag_inv_4 | 1.68 / 3.36 | predecode lines, key and wen first stages, ematch driver |
+| sigtag_inv_4 | 1.68 / 3.36 | predecode lines, key and wen first stages |
+| sigtag_ematch_inv | 1.68 / 5.4 at L 0.2 | ematch driver of the match tree. Its PMOS is off in every entry that misses, and at L 0.15 it leaked 0.29 uA a tree at ff and 105 C. At L 0.2 it is 1.6 times as wide for the drive of the inv_4 it replaced |
 | sigtag_inv_8 | 3.36 / 6.72 | word lines, bit lines and search lines (about 70 to 135 fF each) |
 | sigtag_nand2 | see schematic | predecode |
 | sigtag_nand3 | see schematic | word-line gate; wen takes the input next to the output as it arrives last |
-| sigtag_nand4 | 1.26 series NMOS, 0.84 PMOS | one per four match nodes; NMOS 1.5 x for the four-high stack |
+| sigtag_nand4 | 1.26 series NMOS, 1.05 PMOS at L 0.2 | one per four match nodes; NMOS 1.5 x for the four-high stack. The four PMOS are off in every group that matches, so they take L 0.2 for hot leakage, at 1.25 times the width |
 | sigtag_nor4 | 0.42 NMOS, 3.36 series PMOS | four series PMOS at 8 x the NMOS, so the match rise is not the slow edge of the tree (DR-5) |
 | sigtag_tgate | 1.68 / 5.04 | non-inverting branch of the search-line driver, sized so that sl crosses with slb (DR-6) |
 
 ## Blocks
 
 - Decoder: waddr[1:0] and waddr[3:2] predecoded by NAND2 and inv_4 into two groups of four
-  lines, each carrying 38.4 fF of wire; one NAND3 per word line with wen on its fast input and
+  lines, each carrying 38.4 fF of wire (the first estimate, at 6 um a bit); one NAND3 per word line with wen on its fast input and
   an inv_8 driving the word line.
 - Bit-line driver: bl = wdata through inv_4 and inv_8, blb = !wdata through inv_1, inv_4 and
   inv_8, so both lines end on an inv_8.
 - Search-line driver: the key is buffered by inv_4 and inv_8; slb comes from an inv_8 and sl
   from an always-on transmission gate off the same node, so the two lines move together (DR-6).
 - Match tree: four NAND4 (farthest cell of each group on the input next to the output), the
-  group outputs on 4.8 to 19.2 fF of wire into one NOR4 whose slow input (next to vdd) takes the
-  group of bits 3..0, then inv_1 and inv_4 to ematch. A flip of bit 0 alone runs through both
+  group outputs on 5.4 to 21.7 fF of wire into one NOR4 whose slow input (next to vdd) takes the
+  group of bits 3..0, then inv_1 and the ematch inverter to ematch. A flip of bit 0 alone runs through both
   slow positions; the search case set has it, and a flip of bit 15 (the longest wires).
 
 ## Figures (schematic, first cut)
@@ -42,38 +43,45 @@ with its own stand-in word-line load), run with `signoff sim ... decoder --corne
 | ss | 0.435 ns | 0.481 ns | 0.550 ns | 0.153 ns | 0.32 mV |
 | fs | 0.365 ns | 0.389 ns | 0.467 ns | 0.145 ns | 0.64 mV |
 
+The word line now carries the cell's 2.0 um access gates, 64 of them, and 43.5 fF of wire at
+the drawn bit pitch of 6.795 um. The deck's load was updated to match, and `signoff sim ...
+decoder --corner C` on 2585e73 gives a word line rise of 0.350 ns and fall of 0.384 ns at tt, with
+0.482 ns of hold needed, and 0.517 ns, 0.543 ns and 0.650 ns at ss. The address setup needed
+stays 0.106 ns at tt and 0.153 ns at ss.
+
 So the write address needs at least 0.16 ns of setup before wen rises at these corners; the
 stated setup is 1 ns, and the deck's writes to entries 3, 4, 3 and 12 at that setup leave the
 previous word line under 1 mV. The stated hold of waddr and wdata after wen falls is 2 ns,
-against 0.55 ns needed at ss. The macro bench writes at both.
+against 0.55 ns needed at ss (0.65 ns with the resized cell). The macro bench writes at both.
 
 ### Search-line driver skew
 
 The check deck benches/blocks/sldrv.sp (bench sldrv, no row) drives one search-line driver from
 a kit buf_2 and loads each line as in the macro: the enable gates of the column's 16 cells (NMOS
-W 0.42 and PMOS W 1.68 each, lumped into one device of each type) and 38.4 fF of wire. The skew
-is the time sl crosses half supply minus the time slb does, for a rising and a falling key. The
-delays are from the key pin (the buf_2 output). Figures from `signoff sim signoff/sigtag.toml
-sldrv --corner C` on the tree of e4d6a5d, schematic, about 3 s of CPU each. The tristate PMOS of
-the cell grew from 0.84 to 1.68 um for the glitch row (cell notes), and the figures of the first
-load are in brackets:
+W 0.42 and PMOS W 2.0 at L 0.2 each, lumped into one device of each type) and 53.5 fF of wire
+(268 um at the drawn entry pitch of 16.72 um). The skew is the time sl crosses half supply minus
+the time slb does, for a rising and a falling key. The delays are from the key pin (the buf_2
+output). Figures from `signoff sim signoff/sigtag.toml sldrv --corner C` on 2585e73, schematic,
+about 3 s of CPU each, with those of the first cut's load (PMOS W 0.84 at L 0.15 and 38.4 fF) in
+brackets:
 
 | Corner | sl rise | slb fall | skew, key rising | sl fall | slb rise | skew, key falling |
 |---|---|---|---|---|---|---|
-| tt | 0.191 ns (0.168) | 0.169 ns (0.156) | 22.4 ps (12.2) | 0.157 ns (0.146) | 0.177 ns (0.160) | -19.3 ps (-13.6) |
-| ss | 0.298 ns (0.264) | 0.232 ns (0.216) | 65.9 ps (47.4) | 0.215 ns (0.203) | 0.265 ns (0.240) | -49.8 ps (-36.7) |
-| ff | 0.148 ns (0.131) | 0.147 ns (0.134) | 0.9 ps (-3.3) | 0.129 ns (0.118) | 0.144 ns (0.129) | -14.6 ps (-11.4) |
-| sf | 0.272 ns (0.241) | 0.213 ns (0.197) | 58.8 ps (44.0) | 0.188 ns (0.178) | 0.249 ns (0.225) | -61.2 ps (-47.3) |
-| fs | 0.220 ns (0.195) | 0.218 ns (0.200) | 1.3 ps (-5.6) | 0.199 ns (0.182) | 0.201 ns (0.183) | -2.7 ps (-1.0) |
+| tt | 0.233 ns (0.168) | 0.193 ns (0.156) | 40.1 ps (12.2) | 0.179 ns (0.146) | 0.208 ns (0.160) | -28.7 ps (-13.6) |
+| ss | 0.361 ns (0.264) | 0.264 ns (0.216) | 96.9 ps (47.4) | 0.244 ns (0.203) | 0.312 ns (0.240) | -67.8 ps (-36.7) |
+| ff | 0.180 ns (0.131) | 0.170 ns (0.134) | 10.4 ps (-3.3) | 0.148 ns (0.118) | 0.170 ns (0.129) | -22.1 ps (-11.4) |
+| sf | 0.329 ns (0.241) | 0.245 ns (0.197) | 84.3 ps (44.0) | 0.212 ns (0.178) | 0.294 ns (0.225) | -82.7 ps (-47.3) |
+| fs | 0.265 ns (0.195) | 0.250 ns (0.200) | 14.8 ps (-5.6) | 0.228 ns (0.182) | 0.235 ns (0.183) | -7.2 ps (-1.0) |
 
 The transmission gate was not resized for the heavier lines. Its PMOS carries most of the rising
-edge of sl, so the skew on a rising key grew most at ss and sf.
+edge of sl, so the skew on a rising key grew most at ss and sf, to 97 ps. A larger gate would
+pull it back, at the cost of more energy in every search.
 
 A positive skew on a rising key, or a negative one on a falling key, means that both lines are
 low for that time. In the cell each line gates the enable NMOS of one tristate and the enable
 PMOS of the other, so with both lines low only the two pull-up halves are on and every match node
 of the column is pulled toward a match. With both lines high (ff and fs with the first load, rising
-key, 3 to 6 ps) only the pull-down halves are on and the match nodes are pulled toward a miss. Neither state
+key, 3 to 6 ps; no longer with the present load) only the pull-down halves are on and the match nodes are pulled toward a miss. Neither state
 connects vdd to vss through a cell, so the skew costs no crowbar current, only a short wrong pull
 on the match nodes, which the search bench's settle time already contains. The rise of sl leans on
 the transmission gate's PMOS, so it comes late where the PMOS is slow (ss and sf) and early where

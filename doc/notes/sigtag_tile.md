@@ -55,24 +55,27 @@ FIXED_BBOX, and the pitch is the size of that box:
 | Direction | Pitch | Placement |
 |---|---|---|
 | across (bits) | 27.180 um | straight, every tile the same way round |
-| upward (entries) | 28.160 um | mirrored, every second tile upside down |
+| upward (entries) | 33.440 um | mirrored, every second tile upside down |
 
-The 16 x 16 array is therefore 4 tiles of 108.72 um across and 8 tiles of 225.28 um upward, with
+The 16 x 16 array is therefore 4 tiles of 108.72 um across and 8 tiles of 267.52 um upward, with
 no wire drawn between them. Mirrored upward, two tiles share their vdd rail at one edge and their
 vss rail at the next, with the n-wells and taps of the two rails overlapping exactly. Across,
 the word lines, rails and n-wells meet end to end. A straight stack upward does not work, because
 it puts a vss rail onto a vdd rail. The rails and the n-well stick out of the box by half a rail
-(0.33 um below, 0.385 um above), so the drawn outline is 27.180 x 28.875 um while the area in the
-array is 765.39 um2 per tile.
+(0.33 um below, 0.385 um above), so the drawn outline is 27.180 x 34.155 um while the area in the
+array is 908.90 um2 per tile.
 
 Each tile's match lines end at its right edge on metal3, at least 5.76 um short of the first
 match line of the next tile at the same height, so they stay apart. Abutted tiles leave no room between them for
 the NAND4 of each 4-bit group, so the periphery has to pick the match lines up from above. That is
 not drawn yet.
 
-The row height follows the widest strip of each side, so the vertical pitch follows the devices:
-with the tristate PMOS at 3.4 um the rows grow by 1.72 um each and the pitch becomes 27.180 x
-35.040 um, and the 2 x 2 check reads the new pitch from the abutment box.
+The row height follows the widest strip of each side, so the vertical pitch follows the devices.
+The tiling was first drawn with the cell of e4d6a5d at a pitch of 27.180 x 28.160 um. The resized
+cell of 2585e73 (cell notes) has 2.0 um strips on both sides, which makes each row 1.64 um taller
+and the pitch 27.180 x 33.440 um, and the 2 x 2 check reads the new pitch from the abutment box.
+The wire-load estimates of the benches (tools/gen_netlists.py and the strike and one-cell sites)
+now use that pitch: 6.795 um a bit and 16.72 um an entry, where they had 6 and 12 um.
 
 ### The 2 x 2 check
 
@@ -93,7 +96,8 @@ The check fails (and so does `make layout`) unless every arrangement has zero DR
 - the shared rail (vdd or vss) joins between the tiles below and above each other,
 - no node holds two labelled nets, and no net of a cell (xe*, match_*) reaches another tile.
 
-From `make layout` on 5362f6d, both arrangements give zero errors and complete joins. As a check
+From `make layout` on 5362f6d, and again on 2585e73 with the resized cell, both arrangements give
+zero errors and complete joins. As a check
 of the check, on scratch copies a straight stack gave 83 DRC errors, vss not joined upward and a
 node holding vdd and vss, and a 0.1 um gap upward gave 214 errors and none of the column lines
 joined.
@@ -103,17 +107,16 @@ joined.
 A row has its n devices along the vss side, its p devices along the vdd side and a wiring channel
 between them. Devices that share a node share a diffusion strip. Each strip is one line of the
 strip tables in the script, `{x0 width length items...}`: its left edge, its width and its channel
-length in um, then its nodes and gates in turn. Every length is 0.15 um, as in
-cells/sigtag_cell.sch.
+length in um, then its nodes and gates in turn, with the sizes of cells/sigtag_cell.sch:
 
 | Strip | W (um) | L (um) | Group 1 | Group 2 |
 |---|---|---|---|---|
-| n | 1.0 | 0.15 | bl, MXA, a | bl, MXC, c |
-| n | 0.84 | 0.15 | a, MNA, vss, MND, d | c, MNC, vss, MNB, b |
-| n | 1.0 | 0.15 | d, MXD, blb | b, MXB, blb |
+| n | 2.0 | 0.15 | bl, MXA, a | bl, MXC, c |
+| n | 1.68 | 0.15 | a, MNA, vss, MND, d | c, MNC, vss, MNB, b |
+| n | 2.0 | 0.15 | d, MXD, blb | b, MXB, blb |
 | n | 0.42 | 0.15 | match, MT1NE, down1, MT1ND, vss | match, MT2NE, down2, MT2ND, vss |
-| p | 0.42 | 0.15 | a, MPA, vdd, MPB, b | c, MPC, vdd, MPD, d |
-| p | 1.68 | 0.15 | match, MT1PE, up1, MT1PD, vdd | match, MT2PE, up2, MT2PD, vdd |
+| p | 1.68 | 0.25 | a, MPA, vdd, MPB, b | c, MPC, vdd, MPD, d |
+| p | 2.0 | 0.2 | match, MT1PE, up1, MT1PD, vdd | match, MT2PE, up2, MT2PD, vdd |
 
 Every gate is contacted in the channel, every contacted node reaches the channel on local
 interconnect, and each net gets one metal1 track from its terminals to its metal2 column. The
@@ -196,26 +199,26 @@ devices:
 
 ## Figures
 
-From `make layout` on 5362f6d, read back from the drawn layout, with the previous drawing
-(e4d6a5d) beside them:
+From `make layout` on 2585e73 (the resized cell), read back from the drawn layout, with the
+drawing of 5362f6d (the cell of e4d6a5d, first abutting) beside them:
 
-| Figure | Entry 0 | Entry 1 | e4d6a5d, entry 0 and entry 1 |
+| Figure | Entry 0 | Entry 1 | 5362f6d, entry 0 and entry 1 |
 |---|---|---|---|
-| Outline | 27.180 x 28.875 um | | 27.180 x 28.875 um |
-| Pitch in the array | 27.180 x 28.160 um | | none (the tiles did not abut) |
-| Area | 784.82 um2, equal to signoff's sigtag_tile.area_um2 | | 784.82 um2 |
-| Diffusion spacing between the groups of a cell (3 um target) | 8.620 um | 8.630 um | 8.620 and 8.630 um |
-| Drain spacing of a to c and of b to d, n+ | 18.370 um | 8.630 um | 18.370 and 8.630 um |
-| Drain spacing of a to c and of b to d, p+ | 11.140 um | 17.020 um | 11.140 and 17.020 um |
+| Outline | 27.180 x 34.155 um | | 27.180 x 28.875 um |
+| Pitch in the array | 27.180 x 33.440 um | | 27.180 x 28.160 um |
+| Area | 928.33 um2, equal to signoff's sigtag_tile.area_um2 | | 784.82 um2 |
+| Diffusion spacing between the groups of a cell (3 um target) | 9.940 um | 9.950 um | 8.620 and 8.630 um |
+| Drain spacing of a to c and of b to d, n+ | 20.330 um | 9.950 um | 18.370 and 8.630 um |
+| Drain spacing of a to c and of b to d, p+ | 10.580 um | 20.340 um | 11.140 and 17.020 um |
 | Magic drc(full) errors | 0 | | 0 |
 
 Every cell of an entry gives the same spacings. The two entries differ because their group rows
 are drawn the other way up: in entry 0 the p+ strips of rows 0 and 2 face each other across row
 1, and in entry 1 the n+ strips of rows 1 and 3 face each other across row 2. Nodes a and c hold
 the same level, as do b and d, so one strike can move both nodes of a pair only through drains of
-one type, at least 8.63 um apart. A strike on one node of each level (a rising and b falling, say)
-reaches an n+ and a p+ drain of the two groups, which the diffusion spacing bounds. Neither the
-new columns nor the abutment moved a diffusion, so the spacings are unchanged.
+one type, at least 9.95 um apart. A strike on one node of each level (a rising and b falling, say)
+reaches an n+ and a p+ drain of the two groups, which the diffusion spacing bounds. The taller
+rows of the resized cell moved the groups further apart.
 
 ### Node capacitance
 
@@ -226,14 +229,17 @@ extraction on the net (to substrate and coupling alike), read from build/layout/
 
 | Cell | a (fF) | b (fF) | c (fF) | d (fF) | c against a, b and d, worst |
 |---|---|---|---|---|---|
-| xe0_b0 | 6.40 | 6.96 | 6.91 | 7.36 | 8.0% |
-| xe0_b1 | 6.44 | 6.98 | 6.93 | 7.41 | 7.7% |
-| xe0_b2 | 6.50 | 7.01 | 6.94 | 7.45 | 6.9% |
-| xe0_b3 | 6.55 | 7.07 | 6.94 | 7.52 | 7.7% |
-| xe1_b0 | 7.23 | 7.05 | 6.91 | 6.66 | 4.5% |
-| xe1_b1 | 7.28 | 7.12 | 7.03 | 6.72 | 4.6% |
-| xe1_b2 | 7.31 | 7.16 | 7.10 | 6.78 | 4.7% |
-| xe1_b3 | 7.36 | 7.20 | 7.17 | 6.82 | 5.1% |
+| xe0_b0 | 7.26 | 7.81 | 7.80 | 8.26 | 7.4% |
+| xe0_b1 | 7.29 | 7.82 | 7.81 | 8.31 | 7.2% |
+| xe0_b2 | 7.32 | 7.84 | 7.82 | 8.33 | 6.8% |
+| xe0_b3 | 7.37 | 7.86 | 7.81 | 8.36 | 6.6% |
+| xe1_b0 | 8.45 | 8.10 | 7.90 | 7.65 | 6.5% |
+| xe1_b1 | 8.49 | 8.16 | 8.02 | 7.71 | 5.5% |
+| xe1_b2 | 8.52 | 8.21 | 8.08 | 7.77 | 5.2% |
+| xe1_b3 | 8.55 | 8.25 | 8.14 | 7.82 | 4.8% |
+
+These are from `make layout` on 2585e73. The cell of 5362f6d gave 6.40 to 7.52 fF with c at worst
+8.0% off (xe0_b0), with the same reach.
 
 In e4d6a5d, c stayed in its group 2 row and carried 3.56 fF at xe0_b0 against 6.22, 6.98 and 6.94
 fF on a, b and d. c now has a column of its own in each entry, which runs down past the via of a
@@ -243,7 +249,8 @@ coupling to the neighbouring columns, so the order of the columns matters as muc
 bl, which runs the full height, and c0 between d0 and b0.
 
 The balance holds for the drawn sizes only. With the tristate PMOS at 3.4 um the worst cell went
-to 11.7%, so a resize needs the reach tuned again. The report flags a cell outside 10% but does
+to 11.7% on a scratch copy, while the sizes of 2585e73 stayed within 7.4% with the reach
+unchanged. The report flags a cell outside 10% but does
 not fail the build, because the planted circuit faults move a gate between c and a (and push c
 up to 15% off) and must still build.
 
@@ -253,6 +260,7 @@ up to 15% off) and must still build.
 |---|---|---|
 | `make netlists layout` (from an empty build/, on 0695e2a) | netlists written, the old drawing's report | 13.9 s |
 | `make layout` (tile and 2 x 2 check) | Magic drc(full): 0 errors on the tile and on both 2 x 2 arrangements, joins complete | 14.8 s, of which 2.9 s the 2 x 2 check |
+| `make layout` on the resized cell (tree of 2585e73) | Magic drc(full): 0 errors on the tile and on both 2 x 2 arrangements, joins complete | 30.5 s |
 | `signoff extract signoff/sigtag_tile.toml sigtag_tile` | match, build/extracted/sigtag_tile.spice written | 2.0 s |
 | `signoff run signoff/sigtag_tile.toml --only drc,lvs` | drc passed with no violation in the kit's KLayout deck nor in Magic's full rules, and lvs passed | 7.1 s |
 | the tile script on scratch copies of 05ec3d7: PMOS at L 0.25 um, tristate PMOS at W 3.4 um, both | 0 drc(full) errors each | 10.8, 19.3 and 16.5 s |
@@ -272,33 +280,32 @@ window, after tools/strike_check.py has seen every struck net move. The same lis
 and glitch decks of the macro's configuration, whose sites hold the extracted tile with the struck
 cell (entry 15, bit 15) inside it.
 
-From `signoff run -j 1 signoff/sigtag_tile.toml` on 5362f6d (extracted tile): SIGNOFF PASS, zero
-DRC errors, LVS matched, and the figures below. The whole run took 152 s of CPU (144 s user, 8 s
-system, by /usr/bin/time) and 2 min 31 s of wall time.
+From `signoff run -j 3 signoff/sigtag_tile.toml` on the tree of 2585e73 (the resized cell,
+extracted tile): SIGNOFF PASS, zero DRC errors, LVS matched, the layout fault caught, and the
+figures below, with those of 5362f6d (the first abutting drawing, same cell as e4d6a5d) beside
+them:
 
-| Corner | tile_seu upsets, worst recovery | CPU | Layout fault: upsets | Layout fault: CPU |
+| Corner | tile_seu upsets, worst recovery | CPU | Layout fault: upsets | 5362f6d: worst recovery |
 |---|---|---|---|---|
-| tt | 0 of 32, 0.968 ns | 28.9 s | 2 | 21.8 s |
-| ss | 0 of 32, 1.323 ns | 18.6 s | 2 | 15.7 s |
-| ff | 0 of 32, 0.782 ns | 20.5 s | 2 | 19.5 s |
+| tt | 0 of 32, 0.696 ns | 30.2 s | 2 | 0.968 ns |
+| ss | 0 of 32, 0.924 ns | 30.1 s | 2 | 1.323 ns |
+| ff | 0 of 32, 0.579 ns | 23.5 s | 2 | 0.782 ns |
 
 The CPU of each deck is ngspice's own (rusage) in its run folder under build/signoff/sigtag_tile.
-The recovery grew by about 0.05 ns at every corner against the previous drawing (0.919, 1.238 and
-0.747 ns on d1ada11). We have not separated the cause, but c now carries about 3.4 fF more than
-before. The planted layout fault (below)
+The resized latch recovers faster (cell notes). On 5362f6d the recovery had grown by about
+0.05 ns at every corner against the drawing of d1ada11 (0.919, 1.238 and 0.747 ns), when c gained
+about 3.4 fF of wire. The planted layout fault (below)
 is caught at every corner with two upsets, both in state 0 and both in xe0_b0. A group 1 strike
 pulls b down together with d through b's access device, and a group 2 strike pulls d down
 together with b through d's access device, which the patch moved into the group 2 row. In state
 1, b and d are low and their n+ drains cannot move them, so the cell holds.
 
-The macro's configuration (signoff/sigtag.toml), whose decks hold the tile, was not run: its
-decks are whole-macro decks.
-
 ## Planted faults
 
 All three are patches under tests/faults/, applied with `patch -p1` on a copy of the tree and
 checked there with the commands above. Their hunks were regenerated for the strip tables with a
-channel length, and each applies with `patch -p1 --dry-run` on 5362f6d.
+channel length, and each applies with `patch -p1 --dry-run` on 5362f6d. The circuit patches were
+regenerated again for the resized strip tables of 2585e73.
 
 | Patch | Slip | DRC, LVS | Drain list of xe0_b0 |
 |---|---|---|---|
