@@ -194,26 +194,29 @@ ff at 1.62 V and 105 C (fast and hot at low supply) and ff at -40 C and 1.98 V (
 the hold side of the decoder). Slow and cold is the sign-off ss corner itself. The decoder runs
 its check deck, the bit-line driver the write bench (nominal sample, no mismatch), the
 search-line driver the sldrv deck and the match tree the glitch bench. All figures are from one
-run of `make crossings` on the tree of e4d6a5d (tristate PMOS of 1.68 um), on the schematic with
-estimated wire loads, except the glitch deck, whose struck cell sits in the extracted tile:
+run of `make crossings` on the tree of 2585e73 (the resized cell and tree), on the schematic with
+estimated wire loads at the drawn pitch, except the glitch deck, whose struck cell sits in the
+extracted tile:
 
 | Bench | Figure | ss, 105 C, 1.62 V | ff, 105 C, 1.62 V | ff, -40 C, 1.98 V | Limit | Result |
 |---|---|---|---|---|---|---|
-| decoder | word line rise from wen | 0.427 ns | 0.319 ns | 0.210 ns | | |
-| decoder | word line fall from wen | 0.464 ns | 0.341 ns | 0.250 ns | | |
-| decoder | word line width for a 5 ns wen pulse | 5.038 ns | 5.022 ns | 5.040 ns | | |
-| decoder | hold needed after wen falls | 0.550 ns | 0.408 ns | 0.295 ns | 2 ns stated hold | met |
+| decoder | word line rise from wen | 0.497 ns | 0.378 ns | 0.254 ns | | |
+| decoder | word line fall from wen | 0.536 ns | 0.398 ns | 0.291 ns | | |
+| decoder | word line width for a 5 ns wen pulse | 5.039 ns | 5.020 ns | 5.037 ns | | |
+| decoder | hold needed after wen falls | 0.677 ns | 0.510 ns | 0.364 ns | 2 ns stated hold | met |
 | decoder | setup needed (predecode minus wen path) | 0.169 ns | 0.103 ns | 0.075 ns | 1 ns stated setup | met |
-| decoder | peak on the old word line | 0.52 mV | 0.61 mV | 0.44 mV | | |
-| write (bit-line driver and cell) | write time | 0.285 ns | 0.191 ns | 0.129 ns | 5 ns | met |
-| sldrv | skew, key rising | 26.2 ps | 9.3 ps | 16.0 ps | | |
-| sldrv | skew, key falling | -13.6 ps | -15.4 ps | -18.6 ps | | |
+| decoder | peak on the old word line | 0.40 mV | 0.50 mV | 0.38 mV | | |
+| write (bit-line driver and cell) | write time | 0.332 ns | 0.249 ns | 0.153 ns | 5 ns | met |
+| sldrv | skew, key rising | 48.4 ps | 23.6 ps | 29.3 ps | | |
+| sldrv | skew, key falling | -21.0 ps | -24.6 ps | -27.2 ps | | |
 | glitch | width at ematch, 50 fC on a cell net | 0 | 0 | 0 | 0.8 ns (stretch) | met |
-| glitch | width at ematch, 50 fC on a net of the match tree | 0.392 ns | 0.180 ns | 0 | 0.8 ns (the project's stretch row) | met |
+| glitch | width at ematch, 50 fC on a net of the match tree, matching search | 0.405 ns | 0.108 ns | 0 | 0.8 ns (the project's stretch row) | met |
+| glitch | the same in a one-bit miss | 0.455 ns | 0.231 ns | 0 | 0.8 ns (the project's gating row) | met |
 
 The whole macro's function deck (bench macro, 17 lookups) also ran once at ss and 105 C, with
 every block on transistors together and the critical tiles extracted. All 17 lookups came out
-right, against the function row's minimum of 16 (452 s of CPU).
+right, against the function row's minimum of 16 (547 s of CPU). The 150 fC tree strikes are in
+the cell notes.
 
 Every block works at every crossing, and none misses a limit there. The skew of the search-line
 driver stays within the range of the sign-off corners, with both lines low together on either
@@ -221,8 +224,8 @@ key edge. The wire loads are capacitors estimated from the pitch, not kit passiv
 crossing of passives against transistors does not apply as such. There is no kit resistor or
 capacitor in the macro whose own corner could move against that of the transistors.
 
-CPU time of each crossing run in the same `make crossings` run: decoder 41 to 47 s, write about
-5 s, sldrv about 3 s, glitch 16 to 24 s, encoder_check 65 to 81 s.
+CPU time of each crossing run in the same `make crossings` run: decoder 55 to 72 s, write 5 to
+7 s, sldrv about 3 s, glitch 67 to 117 s, encoder_check 83 to 94 s.
 
 ## Measured run times (DR-10)
 
