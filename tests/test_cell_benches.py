@@ -291,6 +291,29 @@ def test_glitch_reads_every_run(tmp_path, capsys, monkeypatch):
     assert figure(out, "tree_width_ns") == 0.0
 
 
+def test_glitch_judges_the_cells_or_the_tree_alone(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    cells = tmp_path / "cells.txt"
+    dip = ramp([(0, VDD), (1 * NS, VDD), (1.1 * NS, 0), (1.4 * NS, 0), (1.5 * NS, VDD)])
+    write(cells, {"vdd": flat(VDD), "s0_ematch": dip, "s1_ematch": flat(VDD)}, 4 * NS)
+    assert glitch_width.main(["--waves", str(cells), "--only", "cells"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "width_ns") == pytest.approx(0.4, abs=0.01)
+    assert "tree_width_ns" not in out
+    # the same file is short of every tree column, and a tree run must not hold cell columns
+    assert glitch_width.main(["--waves", str(cells), "--only", "tree"]) == 1
+    listing = passes_run(tmp_path)
+    assert glitch_width.main(["--passes", str(listing), "--only", "tree"]) == 1
+    assert glitch_width.main(["--passes", str(listing), "--only", "cells"]) == 1
+    first = {name: wave for name, wave in quiet_tree().items() if "_match_" in name}
+    write(tmp_path / "glitch.txt", {"vdd": flat(VDD), **first}, 6 * NS)
+    capsys.readouterr()
+    assert glitch_width.main(["--passes", str(listing), "--only", "tree"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "tree_miss_width_150fc_ns") == pytest.approx(0.8, abs=0.01)
+    assert "\nwidth_ns" not in out and not out.startswith("width_ns")
+
+
 def test_glitch_refuses_a_run_that_is_missing_or_short_of_its_columns(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     listing = passes_run(tmp_path)

@@ -287,27 +287,30 @@ def test_every_strike_is_recorded(tmp_path):
     nodes = tmp_path / "tile.nodes"
     nodes.write_text(listing())
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
-    # the glitch deck strikes 14 cell nets and, in its tree copies, 7 nets in a matching search
-    # and 22 in a missing one, each at 50 and 150 fC
-    for deck, cells, count in (("seu.sp", 16, 16), ("glitch.sp", 14, 14 + 2 * (7 + 22)),
-                               ("tile_seu.sp", 64, 64)):
+    # the glitch deck strikes 14 cell nets; the tree deck, in its copies, 7 nets in a matching
+    # search and 22 in a missing one, each at 50 and 150 fC
+    for deck, cells, count in (("seu.sp", 16, 16), ("glitch.sp", 14, 14),
+                               ("glitch_tree.sp", 0, 2 * (7 + 22)), ("tile_seu.sp", 64, 64)):
         text = (tmp_path / deck).read_text()
         assert text.count(" exp(0 {ipeak}") == cells
         assert text.count("let strike_") == count
         assert "wrdata strikes.txt vdd strike_" in text
 
 
-def test_glitch_deck_runs_every_tree_case_once(tmp_path):
+def test_glitch_tree_deck_runs_every_tree_case_once(tmp_path):
     nodes = tmp_path / "tile.nodes"
     nodes.write_text(listing())
     assert strike_decks.main([str(nodes), "--out", str(tmp_path)]) == 0
-    deck = (tmp_path / "glitch.sp").read_text()
-    runs = [line.split() for line in (tmp_path / "glitch.passes").read_text().splitlines()
+    deck = (tmp_path / "glitch_tree.sp").read_text()
+    runs = [line.split() for line in (tmp_path / "glitch_tree.passes").read_text().splitlines()
             if not line.startswith("#")]
     columns = [name for run in runs for name in run[2:]]
     assert len(columns) == len(set(columns)) == 58
-    assert [run[:2] for run in runs][:2] == [["glitch.txt", "strikes.txt"],
-                                             ["glitch_pass2.txt", "strikes_pass2.txt"]]
+    assert [run[:2] for run in runs][:2] == [["glitch_tree.txt", "strikes.txt"],
+                                             ["glitch_tree_pass2.txt", "strikes_pass2.txt"]]
+    # the tree deck holds no cell site, and the cell deck no tree copy
+    assert "seu_site" not in deck
+    assert "xtree" not in (tmp_path / "glitch.sp").read_text()
     for waves, strikes, *names in runs:
         assert f"wrdata {waves} vdd " in deck and f"wrdata {strikes} vdd " in deck
         for name in names:
@@ -319,6 +322,7 @@ def test_glitch_deck_runs_every_tree_case_once(tmp_path):
                  "tree_miss_50fc_group0_n2_bit1_ematch", "tree_match_150fc_all_match_ematch"):
         assert name in columns
     assert "let strike_held_rise_tree_miss_50fc_ematch_bit0 = v(tree" in deck
+    assert "let strike_held_fall_tree_match_50fc_ematch = v(tree" in deck
 
 
 def test_share_decks_strike_the_other_group(tmp_path):

@@ -6,7 +6,8 @@ matches. A tree strike's column is named tree_SEARCH_CHARGEfc_NET_ematch: a matc
 (match) must start above half supply and a search that misses (miss) below it. A glitch is the
 time that ematch spends on the far side of half supply from where it started, to the end of the
 run when it never comes back. Prints each case, width_ns (the widest cell glitch), and for each
-search and charge of the tree its widest glitch. Every kind of column must be there.
+search and charge of the tree its widest glitch. Every kind of column must be there, or, with
+--only, every kind of the cell strikes or of the tree strikes.
 """
 
 import argparse
@@ -92,6 +93,8 @@ def main(argv=None):
     source.add_argument("--waves", help="one wrdata file (default: $SIGNOFF_DIR/glitch.txt)")
     source.add_argument("--passes", help="list of runs written with the deck, their wave files "
                         "in $SIGNOFF_DIR")
+    parser.add_argument("--only", choices=("cells", "tree"),
+                        help="judge the cell strikes or the tree strikes alone")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -110,9 +113,15 @@ def main(argv=None):
     for case, width in results.values():
         if case is not None:
             trees[case[:2]].append(width)
-    missing = ["cell strikes"] if not cells else []
-    missing += [f"{SEARCHES[search]} at {charge} fC" for (search, charge), found in trees.items()
-                if not found]
+    missing = ["cell strikes"] if not cells and args.only != "tree" else []
+    if args.only != "cells":
+        missing += [f"{SEARCHES[search]} at {charge} fC" for (search, charge), found in trees.items()
+                    if not found]
+    stray = (args.only == "cells" and any(trees.values())) or (args.only == "tree" and cells)
+    if stray:
+        print(f"glitch_width: {'tree' if args.only == 'cells' else 'cell'} columns in a run of the"
+              f" {args.only} strikes alone", file=sys.stderr)
+        return 1
     if missing:
         print(f"glitch_width: no ematch column for {', '.join(missing)}", file=sys.stderr)
         return 1
@@ -126,9 +135,11 @@ def main(argv=None):
             missing = f" (bit {bit})" if bit is not None else ""
             print(f"{name}: {SEARCHES[search]}{missing}, {charge} fC on {net}, ematch {side}"
                   f" half supply for {width * 1e9:.3f} ns")
-    print(f"width_ns = {max(cells) * 1e9:.3f}")
-    for key, figure in TREE_FIGURES.items():
-        print(f"{figure} = {max(trees[key]) * 1e9:.3f}")
+    if args.only != "tree":
+        print(f"width_ns = {max(cells) * 1e9:.3f}")
+    if args.only != "cells":
+        for key, figure in TREE_FIGURES.items():
+            print(f"{figure} = {max(trees[key]) * 1e9:.3f}")
     return 0
 
 

@@ -287,12 +287,8 @@ def tree_columns(run):
 
 
 def glitch_deck(tile, nodes):
-    """The glitch deck and its list of runs, one line a run: wave file, strike file and the
-    ematch columns of its tree cases."""
-    cases = tree_cases()
-    passes = tree_passes(cases)
-    out = ["* sigtag glitch: 50 fC on each movable net of a matching cell in turn, and 50 or 150 fC"
-           " on each movable net of the match tree, glitch width at ematch",
+    out = ["* sigtag glitch: 50 fC on each movable net of a matching cell in turn, glitch width at"
+           " its entry's ematch",
            HEADER.format(nodes=nodes),
            "*",
            "* Two copies of the far corner of the array (benches/seu_site.inc), in state 0 and",
@@ -301,15 +297,6 @@ def glitch_deck(tile, nodes):
            "* from 1 ns, by a 50 fC double exponential (5 ps rise, 150 ps fall) toward the other",
            "* rail. tools/glitch_width.py prints width_ns, the longest time ematch spends below half",
            "* supply.",
-           "*",
-           f"* The match tree is struck in {TREE_SLOTS} copies of spice/sigtag_matchtree.sp, each with its",
-           "* ematch loaded with 10 fF as in the site. Each copy takes one strike a run, 50 or 150 fC",
-           f"* at {TREE_FIRST_NS:g} ns on one net that a drain can move, during a matching search (every",
-           "* input high) or a search that misses one bit. The first run also carries the cell",
-           f"* strikes, and the later ones stop at {TREE_STOP_NS:g} ns with the cell strikes off. The",
-           "* ematch column of each case is named tree_SEARCH_CHARGEfc_NET[_bitN]_ematch, bitN being",
-           "* the missing bit, and tools/glitch_width.py prints the widest glitch of each search and",
-           "* charge. The runs and their columns are listed in glitch.passes.",
            ".include spice/sigtag_sldrv.sp",
            ".include spice/sigtag_bldrv.sp",
            ".include spice/sigtag_matchtree.sp",
@@ -321,7 +308,6 @@ def glitch_deck(tile, nodes):
     out += presets("xs0", tile.cells, 0) + presets("xs1", tile.cells, 1)
     stop_ns = 0.0
     struck = []
-    cell_sources = []
     for state in (0, 1):
         site = f"xs{state}"
         moved = {}
@@ -333,14 +319,44 @@ def glitch_deck(tile, nodes):
         for place, net in enumerate(net for net in CELL_NETS if net in moved):
             start = GLITCH_FIRST_NS + place * GLITCH_SPACING_NS
             out.append(source(f"is{state}_{net}", node(site, SITE_CELL, net), moved[net], start))
-            cell_sources.append((f"is{state}_{net}", start))
             # 50 fC moves a storage node by only about 140 mV at ss against its latch
             way = f"held_{moved[net]}" if net in STORAGE_NETS else moved[net]
             struck.append((f"s{state}_{net}", node(site, SITE_CELL, net), way))
             stop_ns = max(stop_ns, start + GLITCH_SPACING_NS)
-    out += ["", "* match tree"] + tree_copies(passes)
+    out += ["", ".control", "save v(vdd) v(xs0.ematch) v(xs1.ematch)"]
+    out += [f"+ v({path})" for _, path, _ in struck]
+    out += [f"tran 5p {stop_ns:g}n 0 {MAX_STEP_PS:g}p", "set wr_singlescale", "set wr_vecnames",
+            "let s0_ematch = v(xs0.ematch)", "let s1_ematch = v(xs1.ematch)",
+            "wrdata glitch.txt vdd s0_ematch s1_ematch"]
+    out += strike_record(struck) + [RUSAGE, ".endc", ".end"]
+    return "\n".join(out) + "\n"
 
-    saved = ["v(vdd)", "v(xs0.ematch)", "v(xs1.ematch)"]
+
+def glitch_tree_deck(nodes):
+    """The tree strike deck and its list of runs, one line a run: wave file, strike file and the
+    ematch columns of its tree cases."""
+    cases = tree_cases()
+    passes = tree_passes(cases)
+    out = ["* sigtag glitch_tree: 50 or 150 fC on each movable net of the match tree, glitch width"
+           " at ematch",
+           HEADER.format(nodes=nodes),
+           "*",
+           f"* The match tree is struck in {TREE_SLOTS} copies of spice/sigtag_matchtree.sp, each with its",
+           "* ematch loaded with 10 fF as in the seu site. Each copy takes one strike a run, 50 or",
+           f"* 150 fC at {TREE_FIRST_NS:g} ns on one net that a drain can move, during a matching search",
+           "* (every input high) or a search that misses one bit, and every run stops at",
+           f"* {TREE_STOP_NS:g} ns. The ematch column of each case is named",
+           "* tree_SEARCH_CHARGEfc_NET[_bitN]_ematch, bitN being the missing bit, and",
+           "* tools/glitch_width.py prints the widest glitch of each search and charge. The runs and",
+           "* their columns are listed in glitch_tree.passes. The tree is not drawn yet, so its nets",
+           "* come from the schematic and its wires are the estimates of spice/sigtag_matchtree.sp.",
+           ".include spice/sigtag_matchtree.sp",
+           "",
+           "vsupply vdd 0 {vdd}",
+           ""]
+    out += ["* match tree"] + tree_copies(passes)
+
+    saved = ["v(vdd)"]
     saved += [f"v(tree{slot}_ematch)" for slot in range(TREE_SLOTS)]
     for slot in range(TREE_SLOTS):
         for run in passes:
@@ -348,15 +364,14 @@ def glitch_deck(tile, nodes):
                 path = f"v({tree_path(slot, run[slot][2])})"
                 if path not in saved:
                     saved.append(path)
-    saved += [f"v({path})" for _, path, _ in struck]
     out += ["", ".control", "save " + " ".join(saved[:3])] + [f"+ {name}" for name in saved[3:]]
     out += ["set wr_singlescale", "set wr_vecnames", "let supply = @vsupply[dc]",
             "let amps_per_fc = 1e-15 / (150e-12 - 5e-12)"]
     listing = [HEADER.format(nodes=nodes).replace("*", "#", 1),
                "# one line a run: wave file, strike file, then the ematch columns of its tree cases"]
     for number, run in enumerate(passes, 1):
-        waves, strikes = (("glitch.txt", "strikes.txt") if number == 1
-                          else (f"glitch_pass{number}.txt", f"strikes_pass{number}.txt"))
+        waves, strikes = (("glitch_tree.txt", "strikes.txt") if number == 1
+                          else (f"glitch_tree_pass{number}.txt", f"strikes_pass{number}.txt"))
         # The ematch inverter holds ematch at either rail, and 50 fC moves it by about 120 mV
         # (low, ss) to 170 mV (high, ff), under the 10% of the supply asked of other strikes.
         tree_struck = [(f"tree_{case}", tree_path(slot, net),
@@ -364,23 +379,13 @@ def glitch_deck(tile, nodes):
                        for slot, (case, bit, net, way) in enumerate(run)]
         columns = [f"tree_{case}_ematch" for case, *_ in run]
         out += ["", f"* run {number}"]
-        if number == 1:
-            out += [f"tran 5p {stop_ns:g}n 0 {MAX_STEP_PS:g}p",
-                    "let s0_ematch = v(xs0.ematch)", "let s1_ematch = v(xs1.ematch)"]
-            out += tree_columns(run)
-            out += [f"wrdata {waves} vdd s0_ematch s1_ematch " + " ".join(columns)]
-            out += strike_record(struck + tree_struck)
-        else:
-            if number == 2:
-                shape = f"{RISE_PS:g}p"
-                out += [f"alter @{name}[exp] = [ 0 0 {start:g}n {shape} {start:g}n {FALL_PS:g}p ]"
-                        for name, start in cell_sources]
+        if number > 1:
             out += tree_setup(passes[number - 2], run)
-            out += [f"tran 5p {TREE_STOP_NS:g}n 0 {MAX_STEP_PS:g}p"]
-            out += tree_columns(run)
-            out += [f"wrdata {waves} vdd " + " ".join(columns)]
-            out += [line.replace("wrdata strikes.txt", f"wrdata {strikes}")
-                    for line in strike_record(tree_struck)]
+        out += [f"tran 5p {TREE_STOP_NS:g}n 0 {MAX_STEP_PS:g}p"]
+        out += tree_columns(run)
+        out += [f"wrdata {waves} vdd " + " ".join(columns)]
+        out += [line.replace("wrdata strikes.txt", f"wrdata {strikes}")
+                for line in strike_record(tree_struck)]
         listing.append(" ".join([waves, strikes] + columns))
     out += [RUSAGE, ".endc", ".end"]
     return "\n".join(out) + "\n", "\n".join(listing) + "\n"
@@ -941,7 +946,8 @@ def main(argv=None):
     try:
         tile = read(args.nodes)
         seu = seu_deck(tile, args.nodes)
-        glitch, glitch_passes = glitch_deck(tile, args.nodes)
+        glitch = glitch_deck(tile, args.nodes)
+        glitch_tree, glitch_tree_passes = glitch_tree_deck(args.nodes)
         tile_seu, windows = tile_seu_deck(tile, args.nodes)
         recovery = recovery_deck(tile, args.nodes)
         share = share_deck(tile, args.nodes)
@@ -953,7 +959,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "seu.sp").write_text(seu)
     (folder / "glitch.sp").write_text(glitch)
-    (folder / "glitch.passes").write_text(glitch_passes)
+    (folder / "glitch_tree.sp").write_text(glitch_tree)
+    (folder / "glitch_tree.passes").write_text(glitch_tree_passes)
     (folder / "tile_seu.sp").write_text(tile_seu)
     (folder / "tile_seu.cases").write_text(windows)
     (folder / "recovery.sp").write_text(recovery)
