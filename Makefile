@@ -184,7 +184,7 @@ converge: all
 # at low supply, fast and cold. Every run is kept, failed ones too, and listed in the summary.
 # A run is BENCH@NAME:OPTION:OPTION; write runs its nominal sample, without mismatch.
 CROSSINGS   := $(BUILD)/crossings
-CROSSING_BENCHES := seu write decoder sldrv glitch encoder_check
+CROSSING_BENCHES := seu write decoder sldrv glitch glitch_tree encoder_check
 CROSSING_CORNERS := ss_105C:--corner=ss:--at=temp=105 ff_1v62:--corner=ff:--at=vdd=1.62 \
                     ff_m40C:--corner=ff:--at=temp=-40
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench)@$(corner))) \

@@ -357,9 +357,9 @@ The reference paper corrects a glitch in its match tree with a compensating devi
 the sensitive drain, which collects charge from the same track and pulls the gate output back
 (Section V). That acts while the strike current flows. The first cut's match node stayed low for
 about six times the current's 150 ps fall, and most of that time was the slow recharge after it,
-which a compensating device cannot shorten. The tree's own strikes now leave at most 0.499 ns,
-so no compensating device has been added, and the place for one would be fixed by the tree's
-layout, which is not drawn yet.
+which a compensating device cannot shorten. The tree's own strikes of 50 fC leave at most
+0.555 ns with the resized tree, so no compensating device has been added, and the place for one
+would be fixed by the tree's layout, which is not drawn yet.
 
 ### Tree strikes in both searches
 
@@ -398,13 +398,15 @@ strike files, listed in build/strikes/glitch.passes, and both tools refuse a run
 column is missing. Columns are named tree_SEARCH_CHARGEfc_NET_ematch, with _bitN for the missing
 bit (tree_miss_150fc_group3_b_bit12_ematch is 150 fC on group3_b with bit 12 missing).
 
-ematch in a missing search is held low by the inv_4's 1.68 um NMOS, and 50 fC lifts it by only
-123 mV at ss and 122 mV at ff, under the 10% of the supply that tools/strike_check.py asks. That
-strike is recorded as held and checked against 2% of the supply instead, which still catches a
+ematch in a missing search is held low by its driver's 1.68 um NMOS, and 50 fC lifts it by only
+123 mV at ss and 122 mV at ff, under the 10% of the supply that tools/strike_check.py asks. With
+the resized tree the same holds for 50 fC on a high ematch at ff (173 mV), so every strike on
+ematch is recorded as held and checked against 2% of the supply instead, which still catches a
 misnamed node.
 
-From `signoff sim signoff/sigtag.toml glitch --corner C` on the tree of 3cf9beb (struck cell in
-the extracted tile, tree from the schematic), widths in ns, the worst case in brackets:
+From `signoff sim signoff/sigtag.toml glitch --corner C` on the tree of 3cf9beb (the cell of
+e4d6a5d, the first tree; struck cell in the extracted tile, tree from the schematic), widths in
+ns, the worst case in brackets:
 
 | Corner | Matching, 50 fC | Matching, 150 fC | Missing, 50 fC | Missing, 150 fC | Cell strikes | CPU |
 |---|---|---|---|---|---|---|
@@ -420,18 +422,31 @@ resident size went from 0.84 to 1.14 GB. Every one of the 72 strikes reached its
 corner. The cell strikes at ss give 0.286 ns against 0.291 ns before, because the new copies change
 the time grid.
 
+The same bench on the tree of 2585e73, with the resized cell, the NAND4 PMOS at 1.05 / 0.2 um, the
+ematch driver at L 0.2 and the group wires at the drawn pitch (21.7 fF on group3_b):
+
+| Corner | Matching, 50 fC | Matching, 150 fC | Missing, 50 fC | Missing, 150 fC | Cell strikes | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.524 (group2_b) | 0.122 (all_match_b) | 0.922 (group3_b, bit 12) | 0 | 51.0 s |
+| ss | 0.518 (all_match) | 0.757 (group3_b) | 0.555 (group0_b, bit 3) | 1.516 (group3_b, bit 12) | 0 | 75.7 s |
+| ff | 0 | 0.365 (group1_b) | 0 | 0.618 (group1_b, bit 4) | 0 | 56.3 s |
+| sf | 0.463 (all_match) | 0.671 (all_match) | 0.547 (group0_b, bit 3) | 1.456 (group3_b, bit 12) | 0.545 | 73.5 s |
+| fs | 0.291 (all_match_b) | 0.773 (group3_b) | 0.349 (all_match, bit 12) | 0.969 (group3_b, bit 12) | 0 | 57.8 s |
+
 The rows are set from these figures. tree_glitch (matching, 50 fC) stays a stretch row, and
 tree_glitch_150fc joins it, met at every corner. A matching search that loses its hit reports a
 TLB miss, which costs the controller a page walk but no wrong translation. tree_false_hit
-(missing, 50 fC) gates, because a false hit returns a wrong translation, and it is met at every
-corner with 0.38 ns to spare at ss. tree_false_hit_150fc is a stretch row and stands in
-signoff/pending, unmet at ss, sf and fs.
+(missing, 50 fC) gates, because a false hit returns a wrong translation. It is met at every
+corner, with 0.245 ns to spare at ss. tree_false_hit_150fc is a stretch row and stands in
+signoff/pending, unmet at tt, ss, sf and fs.
 
-That miss is a design problem of the tree. A one-bit miss leaves exactly one 0.84 um PMOS holding
-its NAND4 output high, against 19.2 fF of wire on group3_b and, with bit 12 missing, the three
-stack nodes as well. 150 fC empties that node, and at ss the PMOS needs 1.2 ns to bring it back
-above the NOR4's threshold. A wider NAND4 PMOS, or a shorter group3_b wire, would shorten it. The
-tree is being resized separately, so the circuit is unchanged here.
+That miss is a design problem of the tree. A one-bit miss leaves exactly one PMOS holding its
+NAND4 output high, against 21.7 fF of wire on group3_b and, with bit 12 missing, the three stack
+nodes as well. 150 fC empties that node, and at ss the PMOS needs 1.5 ns to bring it back above
+the NOR4's threshold. The hot-leakage work made it worse (attempt 2): at L 0.2 the 1.05 um PMOS
+has about 80% of the drive of the first tree's 0.84 um at L 0.15, and the wire grew with the
+pitch. A wider NAND4 PMOS, or a shorter group3_b wire, would shorten it, and either adds to the
+energy row through the match nodes or the tile's floor plan.
 
 #### Can a tree glitch reach the encoder's registers
 
@@ -457,9 +472,9 @@ arrives after the register has closed.
 In a matching search such a strike drops or garbles the hit of its entry. In a missing search it
 raises a false hit: hit set with the struck entry's index, or multi_hit when another entry hits
 as well. As for tolerance, the glitch bench shows no tree strike of 50 fC taking ematch through half
-supply at ff in either search, and the 50 fC false hit lasting at most 0.422 ns (ss).
-The 150 fC false hit of 1.219 ns at ss is the widest, and it gives the widest strike window, about
-0.9 ns in each search cycle.
+supply at ff in either search, and the 50 fC false hit lasting at most 0.555 ns (ss) on the tree of
+2585e73. The 150 fC false hit of 1.516 ns at ss is the widest, and it gives the widest strike
+window, about 1.2 ns in each search cycle.
 
 ## Crossing runs
 
