@@ -151,7 +151,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - A tree split by group with a keeper holds an earlier hit and registers a false hit on the next lookup.
      - medium
      - The split tree was dropped. The glitch row was met instead by widening the tristate PMOS that recharge a struck match node, after a probe of the match node showed that its own return, not the tree, set the width at ss (0.888 of 1.011 ns). The tree's own drains are struck too. Compensating devices were not added, because the tree is not drawn yet and its strikes at 50 fC stay under 0.8 ns.
-     - glitch at every corner on 2585e73: cell strikes 0 ns at tt, ss, ff and fs and 0.545 ns at sf (`signoff sim`, cell notes). Tree strikes at 50 and 150 fC in matching and one-bit missing searches; the project's own gating row tree_false_hit holds the 50 fC false hit to 0.8 ns, and the 150 fC false hit is a stretch row, unmet at tt, ss, sf and fs and listed in signoff/pending.
+     - glitch at every corner on 4633d43: cell strikes 0, 0.466, 0, 0.572 and 0 ns at tt, ss, ff, sf and fs (`signoff sim`, cell notes), against 0.8 ns. Tree strikes at 50 and 150 fC in matching and one-bit missing searches; the project's own gating row tree_false_hit holds the 50 fC false hit to 0.8 ns, and the 150 fC false hit is a stretch row, unmet at tt, ss, sf and fs and listed in signoff/pending.
    * - R4-11
      - The boundary below 150 fC rested only on the equal-charge threshold, bisected upward from 10 fC, so at ss and sf it read "10 or less", and a 50 fC strike with a few fC on the other group was never compared.
      - medium

@@ -116,12 +116,13 @@ lookups and a window of idle clocking; `make power-long` runs the full 8.5 us ti
 gave 5.950 uW against 5.978 uW for the composed deck on the schematic before the tiles
 (periphery notes).
 
-Four check decks without a row of their own sit in the macro's configuration, and `signoff run`
+Five check decks without a row of their own sit in the macro's configuration, and `signoff run`
 does not run them, since no row names them: decoder (word-line timing, the address setup the
 decoder needs, and the hold), sldrv (the skew of sl against slb), encoder_check (the
-encoder netlist on extracted kit cells) and share_margin (the sharing margin search of
-`make share`). Their figures are in the design notes under
-doc/notes/, and `make bench-NAME` runs them.
+encoder netlist on extracted kit cells), share_margin (the sharing margin search of
+`make share`) and leakage_paths (the idle current of one cell in each state and one match tree
+in each input pattern). Their figures are in the design notes under doc/notes/, and
+`make bench-NAME` runs them.
 
 The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
 hold at least 2 ns after it falls. The decoder needs 0.11 ns of address setup at tt and 0.15 ns
@@ -147,7 +148,7 @@ make test
 | `make bench-NAME CORNER=tt` | one bench at one corner through `signoff sim` |
 | `make power-long` | the power bench over its full 8.5 us timeline, the reference of the composed CI deck |
 | `make converge` | search, write and seu with gear integration and a five times finer step, against the sign-off settings |
-| `make crossings` | each block's shortest bench at ss 105 C, ff 1.62 V and ff -40 C, and the function deck at ss 105 C |
+| `make crossings` | each block's shortest bench at ss 105 C, ff 1.62 V and ff -40 C (seu, write, decoder, sldrv, glitch, glitch_tree, encoder_check), and the function deck at ss 105 C |
 | `make tile-png` | doc/sigtag_tile.png from the drawn tile's GDS, with KLayout's Python |
 | `make model-energy` | the model bench, the energy bench and the leakage bench at tt, and the model's error on energy per lookup and array leakage |
 | `make share` | the sharing margin on the extracted tile, bisected at every corner (the share_margin deck) |
@@ -159,10 +160,10 @@ make test
 |---|---|
 | cells/ | xschem leaf cells: the match cell and the periphery gates |
 | spice/ | hand-written SPICE above the leaves, the tile's LVS reference, and the generated array and top netlists |
-| layout/ | the Magic Tcl script of the 2 x 4 tile, which also reads its drain groups back from the drawn geometry, and the tile's picture script |
+| layout/ | the Magic Tcl script of the 2 x 4 tile, which also reads its drain groups and node capacitances back from the drawn geometry, the script of its 2 x 2 abutment check, and the tile's picture script |
 | rtl/ | the encoder in SystemVerilog, the macro's timed model (rtl/sigtag_model.sv) and its reference function of a lookup |
 | flow/encoder/ | the encoder's settings, constraints and scripts for the stock OpenROAD flow, which `make encoder` runs into build/flow |
-| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder, search-line driver and encoder check decks, benches/encoder_sim/ the encoder's Icarus benches, and benches/model/ the model bench's block decks and its Icarus bench. The seu, glitch and tile_seu decks are generated into build/strikes/ by tools/strike_decks.py |
+| benches/ | ngspice decks, one per bench of the limits file; benches/blocks/ holds the decoder, search-line driver, encoder and leakage-path check decks, benches/encoder_sim/ the encoder's Icarus benches, and benches/model/ the model bench's block decks and its Icarus bench. The seu, share, glitch, glitch_tree and tile_seu decks are generated into build/strikes/ by tools/strike_decks.py |
 | tools/ | stimulus and strike-deck generation and the bench measures, with tests in tests/ |
 | tests/cases/ | the scenarios of the whole-macro benches |
 | tests/faults/ | the patches of the planted faults |

@@ -322,11 +322,20 @@ tile, met the glitch row with room to spare but took the energy row to 8.106 pJ 
 lines, which toggle in every lookup, so 2.0 um it is, and the energy came back to 7.614 pJ. The
 NAND4 PMOS then went to 1.05 um for the tree's false-hit row (Tree strikes in both searches),
 which also put a little more load on match and moved the cell glitch at sf from 0.450 to
-0.545 ns.
+0.545 ns, on the deck that then held the tree copies as well.
 
-From `signoff sim signoff/sigtag.toml glitch --corner C` on the tree of 2585e73 (struck cell in
-the extracted tile), the cell strikes leave no glitch through half supply at tt, ss, ff and fs,
-and 0.545 ns at sf, where the first cut gave 0.523, 1.011, 0, 0.931 and 0.630 ns.
+The tree strikes later moved to a bench of their own, glitch_tree (Tree strikes in both
+searches), and the glitch deck went back to the two cell sites alone. From `signoff sim
+signoff/sigtag.toml glitch --corner C` on 4633d43 (struck cell in the extracted tile), the cell
+strikes leave 0, 0.466, 0, 0.572 and 0 ns at tt, ss, ff, sf and fs, where the first cut gave
+0.523, 1.011, 0, 0.931 and 0.630 ns. Each run took 9 to 12 s of CPU (ngspice's own record).
+
+At ss the dip at ematch lies close to half supply, so the reading depends on the time grid. With
+the tree copies in the same deck (2585e73) the same strike read 0 at ss, because the match node's
+dip came out 0.1 V shallower on that deck's grid and the NAND4 output stayed under the NOR4's
+threshold, while on its own deck ematch falls to -0.07 V for 0.466 ns. A copy of the deck run with
+gear integration and a 4 ps maximum step gives 0.378 ns (52 s of CPU), so the sign-off figure at
+ss errs long by about 0.09 ns, and the dip is a real one.
 
 The glitch deck now also strikes the match tree. One more copy of spice/sigtag_matchtree.sp for
 each tree net that a strike can move in a matching search (the four NAND4 outputs and the
@@ -423,15 +432,18 @@ corner. The cell strikes at ss give 0.286 ns against 0.291 ns before, because th
 the time grid.
 
 The same bench on the tree of 2585e73, with the resized cell, the NAND4 PMOS at 1.05 / 0.2 um, the
-ematch driver at L 0.2 and the group wires at the drawn pitch (21.7 fF on group3_b):
+ematch driver at L 0.2 and the group wires at the drawn pitch (21.7 fF on group3_b). The tree
+strikes have since moved to the bench glitch_tree, a deck of the tree copies alone without the
+two cell sites, which gives the same widths on 4633d43 in 5 to 6 s of CPU a corner instead of 51
+to 76 s:
 
-| Corner | Matching, 50 fC | Matching, 150 fC | Missing, 50 fC | Missing, 150 fC | Cell strikes | ngspice CPU |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0.524 (group2_b) | 0.122 (all_match_b) | 0.922 (group3_b, bit 12) | 0 | 51.0 s |
-| ss | 0.518 (all_match) | 0.757 (group3_b) | 0.555 (group0_b, bit 3) | 1.516 (group3_b, bit 12) | 0 | 75.7 s |
-| ff | 0 | 0.365 (group1_b) | 0 | 0.618 (group1_b, bit 4) | 0 | 56.3 s |
-| sf | 0.463 (all_match) | 0.671 (all_match) | 0.547 (group0_b, bit 3) | 1.456 (group3_b, bit 12) | 0.545 | 73.5 s |
-| fs | 0.291 (all_match_b) | 0.773 (group3_b) | 0.349 (all_match, bit 12) | 0.969 (group3_b, bit 12) | 0 | 57.8 s |
+| Corner | Matching, 50 fC | Matching, 150 fC | Missing, 50 fC | Missing, 150 fC | glitch_tree CPU |
+|---|---|---|---|---|---|
+| tt | 0 | 0.524 (group2_b) | 0.122 (all_match_b) | 0.922 (group3_b, bit 12) | 5.2 s |
+| ss | 0.518 (all_match) | 0.757 (group3_b) | 0.555 (group0_b, bit 3) | 1.516 (group3_b, bit 12) | 4.8 s |
+| ff | 0 | 0.365 (group1_b) | 0 | 0.618 (group1_b, bit 4) | 5.1 s |
+| sf | 0.463 (all_match) | 0.671 (all_match) | 0.547 (group0_b, bit 3) | 1.456 (group3_b, bit 12) | 6.2 s |
+| fs | 0.291 (all_match_b) | 0.773 (group3_b) | 0.349 (all_match, bit 12) | 0.969 (group3_b, bit 12) | 6.2 s |
 
 The rows are set from these figures. tree_glitch (matching, 50 fC) stays a stretch row, and
 tree_glitch_150fc joins it, met at every corner. A matching search that loses its hit reports a
@@ -887,7 +899,7 @@ patched cell held and the model flips. We have not traced those three yet.
   Attempt 2: the tristate PMOS at 1.68 um instead of 0.84 um, after a probe of the match node
   showed that its own return, not the tree, set the width (Glitch at the match output). The row
   is met at every corner, 0.391 ns at worst (sf), on the tree of e4d6a5d.
-  The resized cell of 2585e73 keeps it met, 0.545 ns at worst (sf).
+  The resized cell keeps it met, 0.572 ns at worst (sf, glitch deck of 4633d43).
 - The stretch row leakage_hot was missed by 12 times. Attempt 1 (the first cut): 24,357 nA at ff
   against 2,000 nA (.ci/run on a clean clone of 979be41). On e4d6a5d, whose tristate PMOS were
   twice as wide, it was worse again (the leakage bench gave 94.63 nA at tt against 69.43 nA; ff was
