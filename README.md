@@ -19,14 +19,19 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 979be41 on this
+The figures below come from one run of `.ci/run` on a clean clone of commit 750960e on this
 8-core machine, with an empty HOME. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF PASS
-(spec 17 of 17, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
-fault caught). The whole of `.ci/run`, build and 232 tests included, took 52 minutes and 8,493 s
-of CPU (user 8,267 s, system 226 s), within the budget of 10,000 s. A second run on a clean clone
-of 9754247, which adds documents, the pending row model_capture_hold and the model's one-off
-path_strike deck, ended the same way with the same figures in 56 minutes and 9,307 s of CPU (user
-9,076 s, system 231 s), so the CPU of one run varies by about 10%. The datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
+(spec 18 of 18, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
+fault caught). The whole of `.ci/run`, build and 254 tests included, took 53 minutes and 8,642 s
+of CPU (user 8,429 s, system 213 s), within the budget of 10,000 s. Earlier runs of the same CI
+took 8,493 s (979be41) and 9,307 s (9754247), so the CPU of one run varies by about 10%. The
+datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
+
+The cell was resized in this landing for hot leakage, the sharing margin, recovery and the strike
+glitch together (cell notes): every PMOS of the cell that can sit off with the supply across it
+has a longer channel, the latch and access devices are twice as wide, and the tile was redrawn to
+abut at a pitch of 27.18 x 33.44 um. The estimated wire loads of the benches now follow that
+pitch.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
 holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
@@ -35,52 +40,66 @@ the struck cell sits inside a tile. The rest of the array is the schematic with 
 loads. The encoder is the OpenROAD flow's routed netlist with its wire capacitance, on kit cells
 extracted from their layouts. signoff's own table labels every row of a configuration of kind
 models "on the schematic", although each run's netlist holds the extracted tile. The Source column
-below says what each figure rests on.
+below says what each figure rests on, and the margin is that of the worst corner against the
+limit.
 
-| Row | Figure | Limit | tt | Other corners | Status | Source |
+| Row | Figure | Limit | tt | Other corners | Margin | Source |
 |---|---|---|---|---|---|---|
-| function | macro.correct_searches | at least 16 | 17 of 17 | 17 of 17 at ss, ff, sf and fs | met | schematic, tiles extracted |
-| function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | met | schematic, tiles extracted |
-| search_delay | search.delay_ns | at most 5 ns | 1.767 ns | ss 2.943, ff 1.309, sf 2.599, fs 2.213 ns | met | extracted tiles in the critical entry and column |
-| search_energy | energy.search_pj | at most 8 pJ (tt) | 5.928 pJ | | met | schematic, tiles extracted |
-| average_power | power.average_uw | at most 10 uW (tt) | 6.890 uW | | met | schematic, tiles extracted |
-| retention_leakage | leakage.array_na | at most 200 nA (tt) | 69.43 nA | | met | schematic, tiles extracted |
-| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 24,357 nA | unmet, listed | schematic, tiles extracted |
-| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | extracted tile |
-| seu_recovery | seu.recovery_ns | at most 2 ns | 0.906 ns | ss 1.215, ff 0.739, sf 1.277, fs 0.878 ns | met | extracted tile |
-| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.296 ns, fs 0.219 ns (worst of 40) | met | schematic |
-| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0.523 ns | ss 1.011, ff 0, sf 0.931, fs 0.630 ns | unmet at ss and sf, listed | extracted tile |
-| model_agreement | model.delay_error_pct | at most 15% (tt) | 1.52% (model 1.766 ns, path 1.740 ns) | | met | model against the extracted path of entries 14 and 15 |
-| model_strike | model_strike.strike_errors | 0 | 0 of 68 cases | 0 of 68 at ss, ff, sf and fs | met | model, with the strike boundary of one schematic cell and the recovery of the extracted tile |
-| share_no_flip (the project's own) | share.upsets | 0 | 0 | 0 at ss, ff, sf and fs | met | extracted tile, 150 fC on one group and 3 fC on one node of the other |
-| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | met | Icarus on the source and the flow's netlist |
-| logic_setup_slack, logic_hold_slack | encoder_flow | at least 0 (tt) | 0.97 ns, 0.47 ns | | met | flow, slow and fast Liberty with 5% derate |
-| logic_routing | encoder_flow.route_violations | 0 (tt) | 0 | | met | flow |
+| function | macro.correct_searches | at least 16 | 17 of 17 | 17 of 17 at ss, ff, sf and fs | every lookup right | schematic, tiles extracted |
+| function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | every lookup right | schematic, tiles extracted |
+| search_delay | search.delay_ns | at most 5 ns | 2.002 ns | ss 3.310, ff 1.485, sf 2.926, fs 2.512 ns | 1.690 ns (34%) at ss | extracted tiles in the critical entry and column |
+| search_energy | energy.search_pj | at most 8 pJ (tt) | 7.614 pJ | | 0.386 pJ (4.8%) | schematic, tiles extracted |
+| average_power | power.average_uw | at most 10 uW (tt) | 8.317 uW | | 1.683 uW (17%) | schematic, tiles extracted |
+| retention_leakage | leakage.array_na | at most 200 nA (tt) | 5.498 nA | | 194.5 nA (97%) | schematic, tiles extracted |
+| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 305.1 nA | 1,695 nA (85%), met | schematic, tiles extracted |
+| seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | none flips; the sharing margin is 10.35 fC at sf (cell notes) | extracted tile |
+| seu_recovery | seu.recovery_ns | at most 2 ns | 0.687 ns | ss 0.903, ff 0.574, sf 0.919, fs 0.709 ns | 1.081 ns (54%) at sf | extracted tile |
+| write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.366 ns, fs 0.303 ns (worst of 40) | 4.634 ns (93%) at ss | schematic |
+| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0 | ss 0.466, ff 0, sf 0.572, fs 0 ns | 0.228 ns (29%) at sf, met | extracted tile |
+| model_agreement | model.delay_error_pct | at most 15% (tt) | 1.31% (model 2.038 ns, path 2.012 ns) | | 13.7 points | model against the extracted path of entries 14 and 15 |
+| model_strike | model_strike.strike_errors | 0 | 0 of 68 cases | 0 of 68 at ss, ff, sf and fs | none | model, with the strike boundary of one schematic cell and the recovery of the extracted tile |
+| share_no_flip (the project's own) | share.upsets | 0 | 0 | 0 at ss, ff, sf and fs | 8 fC held; the least charge that flips is 10.35 fC (sf) | extracted tile, 150 fC on one group and 8 fC on one node of the other |
+| tree_false_hit (the project's own) | glitch_tree.tree_miss_width_ns | at most 0.8 ns | 0.122 ns | ss 0.555, ff 0, sf 0.547, fs 0.349 ns | 0.245 ns (31%) at ss | schematic tree, 50 fC on a net of the tree in a one-bit miss |
+| tree_glitch (the project's own, stretch) | glitch_tree.tree_width_ns | at most 0.8 ns | 0 | ss 0.518, ff 0, sf 0.463, fs 0.291 ns | met | schematic tree, 50 fC in a matching search |
+| tree_glitch_150fc (the project's own, stretch) | glitch_tree.tree_width_150fc_ns | at most 0.8 ns | 0.524 ns | ss 0.757, ff 0.365, sf 0.671, fs 0.773 ns | met | schematic tree, 150 fC in a matching search |
+| tree_false_hit_150fc (the project's own, stretch) | glitch_tree.tree_miss_width_150fc_ns | at most 0.8 ns | 0.922 ns | ss 1.516, ff 0.618, sf 1.456, fs 0.969 ns | unmet at tt, ss, sf and fs, listed | schematic tree, 150 fC in a one-bit miss |
+| logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | none | Icarus on the source and the flow's netlist |
+| logic_setup_slack, logic_hold_slack | encoder_flow | at least 0 (tt) | 0.97 ns, 0.47 ns | | as the slacks | flow, slow and fast Liberty with 5% derate |
+| logic_routing | encoder_flow.route_violations | 0 (tt) | 0 | | none | flow |
 
-The drawn tile, judged alone in signoff/sigtag_tile.toml:
+The energy row has the least margin. The tristate PMOS that recharge a struck match node hang
+their enable gates on the search lines, and with the longer channels that hot leakage needs they
+cost about 0.09 pJ per toggling key bit more than the first cut, and the taller tile's longer
+lines about 0.06 pJ more (cell notes). The first cut gave 5.928 pJ (979be41).
+
+The drawn tile, judged alone in signoff/sigtag_tile.toml, and built by `make layout`:
 
 | Item | Figure | Source |
 |---|---|---|
 | DRC | zero errors in the kit's KLayout deck and in Magic's full rules | layout |
 | LVS | matched against spice/sigtag_tile.sp (160 devices, 28 ports) | layout |
-| seu_no_flip (tile_seu) | 0 upsets of 32 struck cells at tt, ss and ff, worst recovery 0.919, 1.238 and 0.747 ns | extracted tile |
-| area (reported, not bound) | 693.50 um2 (27.18 x 25.515 um) | layout |
-| least diffusion spacing between a cell's two groups | 7.780 um (entry 0), 7.790 um (entry 1) | layout, read back by the layout script |
-| least drain spacing of the storage pairs a-c and b-d | n+ 15.850 um and p+ 8.620 um (entry 0), n+ 7.790 um and p+ 16.180 um (entry 1) | layout, read back by the layout script |
+| seu_no_flip (tile_seu) | 0 upsets of 32 struck cells at tt, ss and ff, worst recovery 0.696, 0.924 and 0.579 ns | extracted tile |
+| area (reported, not bound) | 928.33 um2 (27.18 x 34.155 um outline) | layout |
+| tiling pitch | 27.18 um across (straight), 33.44 um upward (mirrored) | layout |
+| 2 x 2 abutment check (make) | zero Magic drc(full) errors and every column line, word line and rail joined, with the vdd rail shared and with the vss rail shared | layout, read back from Magic's extraction |
+| node c against a, b and d | within 7.4% in every cell (7.26 to 8.55 fF) | extracted layout |
+| least diffusion spacing between a cell's two groups | 9.940 um (entry 0), 9.950 um (entry 1) | layout, read back by the layout script |
+| least drain spacing of the storage pairs a-c and b-d | n+ 20.330 um and p+ 10.580 um (entry 0), n+ 9.950 um and p+ 20.340 um (entry 1) | layout, read back by the layout script |
 
 The planted faults, each a patch under tests/faults/ that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| nb_gated_by_a | Nb gated by a instead of c, in the cell's schematic and the layout script alike | seu_no_flip |
-| pc_gated_by_d | Pc gated by d instead of b, in the cell's schematic and the layout script alike; one group then flips the cell with nothing on the other | model_strike (the model_strike bench) |
-| logic_multi_pair_dropped | the term for hits in groups 0 and 1 left out of the encoder's multi-hit OR | logic_bench (encoder_sim) |
-| access_b_in_group1 | the access device of b drawn in the group 1 row of one cell | the tile's seu_no_flip, through the drain groups that the layout script reads back |
+| nb_gated_by_a | Nb gated by a instead of c, in the cell's schematic and the layout script alike | seu_no_flip (1 or 2 upsets at every corner) |
+| pc_gated_by_d | Pc gated by d instead of b, in the cell's schematic and the layout script alike; one group then flips the cell with nothing on the other | model_strike (3 or 4 errors at every corner) |
+| logic_multi_pair_dropped | the term for hits in groups 0 and 1 left out of the encoder's multi-hit OR | logic_bench (encoder_sim, 52 failures) |
+| access_b_in_group1 | the access device of b drawn in the group 1 row of one cell | the tile's seu_no_flip (2 upsets at tt, ss and ff), through the drain groups that the layout script reads back |
 
 The flow's encoder netlist made the search 0.2 to 0.6 ns slower than the Yosys netlist used
 before (1.439 ns at tt and 2.324 ns at ss in the run on 0dda7a8), because the flow's own mapping is
 slower from ematch to the register inputs (1.83 ns at the slow corner in OpenSTA, against about
-1.15 ns) and adds a clock tree (encoder notes).
+1.15 ns) and adds a clock tree (encoder notes). The resized cell added 0.2 to 0.4 ns more (2.943 ns
+at ss before, 3.310 ns now), through the larger match nodes and the heavier search lines.
 
 Run time of each bench in that run, as each ngspice run recorded it (`rusage`; one thread with a
 core of its own, so about its CPU time; the model and model_strike benches record their wall
@@ -90,25 +109,29 @@ machine's 23.5 GiB.
 
 | Bench | Runs | CPU | Peak program size |
 |---|---|---|---|
-| search | 5 | 2,600 s | 6,875 MB |
-| macro | 5 | 2,256 s | 5,678 MB |
-| macro_full | 1 | 608 s | 5,679 MB |
-| power | 1 | 451 s | 5,678 MB |
-| leakage | 2 | 367 s | 5,023 MB |
-| energy | 1 | 270 s | 5,678 MB |
-| model_strike | 5 | 276 s (boundary deck 24 to 26 s and recovery deck 28 to 31 s a corner) | |
-| share | 5 | 246 s | 2,289 MB |
-| model | 1 (tt) | 239 s (timing deck 141 s, path deck 97 s) | |
-| write | 80 | 237 s | |
-| seu | 5 | 80 s | 1,159 MB |
-| glitch | 5 | 80 s | |
-| tile_seu | 3 | 65 s | |
+| search | 5 | 2,785 s | 6,875 MB |
+| macro | 5 | 2,365 s | 5,678 MB |
+| macro_full | 1 | 648 s | 5,679 MB |
+| power | 1 | 448 s | 5,678 MB |
+| energy | 1 | 306 s | 5,678 MB |
+| model_strike | 5 | 272 s (boundary deck 23 to 29 s and recovery deck 19 to 32 s a corner) | |
+| leakage | 2 | 269 s | 5,023 MB |
+| model | 1 (tt) | 223 s (timing deck 137 s, path deck 86 s) | |
+| write | 80 | 219 s | |
+| share | 5 | 190 s | 2,289 MB |
+| seu | 5 | 64 s | 1,159 MB |
+| tile_seu | 3 | 66 s | |
+| glitch | 5 | 50 s | |
+| glitch_tree | 5 | 27 s | |
 
-The fifteen whole-macro runs (search, macro, macro_full, power, leakage, energy) take 6,551 s of
-it. The fault stage took 333 s of wall time for the macro (pc_gated_by_d reruns model_strike at
-five corners, 305 s of CPU; nb_gated_by_a reruns seu, 96 s) and 38 s for the tile. The model bench now
-runs at tt alone, since its only row is there; its block figures at the other corners come from
-`make bench-model CORNER=ss` and the like.
+The fifteen whole-macro runs (search, macro, macro_full, power, leakage, energy) take 6,821 s of
+it. The resize changed no device count, so the decks hold what they held before: at most
+6,875 MB of program size (search), and three side by side about 3 x 7.9 GB with the resident
+overhead. The fault stage took 302 s of wall time for the macro (pc_gated_by_d reruns
+model_strike at five corners, 260 s of CPU; nb_gated_by_a reruns seu, 77 s) and 50 s for the
+tile. The model bench runs at tt alone, since its only row is there; at ff and fs `signoff sim
+... model` gives the block figures of the datasheet, and at ss and sf it stops on a negative idle
+current (signoff/pending, model_cold_idle).
 
 The rest went to the fault runs, signoff's own checks (DRC, LVS, extraction) and the build, the
 encoder's flow among it (about 75 s). The power bench is composed from a window of its eight
@@ -126,7 +149,8 @@ in each input pattern). Their figures are in the design notes under doc/notes/, 
 
 The stated write timing at the pins: waddr and wdata settle at least 1 ns before wen rises and
 hold at least 2 ns after it falls. The decoder needs 0.11 ns of address setup at tt and 0.15 ns
-at ss and fs, and 0.55 ns of hold at ss (decoder check deck, `signoff sim` runs).
+at ss, and 0.65 ns of hold at ss and 0.68 ns at ss and 105 C, with the resized cell's access gates
+on the word line (decoder check deck, `signoff sim` and `make crossings` runs on 2585e73).
 
 ## Running it
 

@@ -23,9 +23,11 @@ multi_hit should never be set in a correct TLB. The encoder still returns the lo
 index, so the macro behaves deterministically, and the controller can treat multi_hit as a
 machine-check condition or flush the duplicates.
 
-Tags are never read back. A struck cell that recovers needs no scrubbing. A flip needs a strike
-on both groups of one cell at once with tens of fC each (see Radiation hardening), and the
-controller can repair it by rewriting the entry from its page tables.
+Tags are never read back. A struck cell that recovers needs no scrubbing. A flip needs charge on
+both groups of one cell at once: with 150 fC on one group, at least 10 fC on one node of the other
+at the slowest corner (the sharing margin, see Radiation hardening). The controller can repair a
+flipped tag by rewriting the entry from its page tables. A strike can still disturb a lookup that
+is being captured while the cell recovers, as the glitch figures below show.
 
 ## Function
 
@@ -65,13 +67,13 @@ All times are at the pins, at every corner of the supply and temperature range.
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
 | clk period | 20 | | ns | 50 MHz |
-| key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 2.943 ns (search bench, ss) |
+| key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 3.310 ns (search bench, ss) |
 | key hold after the capturing clk edge | 2 | | ns | as run in every transistor bench |
 | search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
 | search hold after the capturing clk edge | 2 | | ns | |
 | valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
 | waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, ss) |
-| waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.55 ns (decoder check deck, ss) |
+| waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.68 ns (decoder check deck, ss at 105 C) |
 | wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns |
 | rst_n low after power-up | 4 | | ns | as run in every bench; rst_n is released 6 ns before the first clk edge |
 

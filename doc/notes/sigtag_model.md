@@ -317,6 +317,16 @@ of 62 cases at each corner in the fault stage of that run (cell notes, strike bo
   the 84 ns bound read 2.12 ns at ss, the ematch0 case's own response, and was dropped.
 - In the same run signoff refused the fault pc_gated_by_d, because model_strike already failed
   without it.
+- With the resized cell and the search lines at the drawn pitch (tree of 750960e), `signoff sim
+  signoff/sigtag.toml model --corner ss` and `--corner sf` stop before the model runs: the timing
+  deck reads the search-line drivers' idle current as -0.044 nA a driver at ss, and the model
+  refuses a negative block figure. The window is 107 to 113 ns, 17 ns after the last key edge, and
+  at -40 C the true leakage is a few pA, so what is left of the heavier lines' settling current
+  outweighs it. ff and fs ran. The model bench runs at tt alone in CI, where the figure is
+  positive, so no row is affected, and the datasheet gives the block delays of the timing deck at
+  ss and sf without the model's total. Not fixed yet: a later or longer quiet window in the
+  timing deck would have to be checked against make model-energy at tt. Listed as model_cold_idle
+  in signoff/pending.
 
 ## Run time
 
