@@ -83,7 +83,7 @@ then finds entry 3's new tag).
 
 ## Figures
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 979be41, in which
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 750960e, in which
 `signoff run` judged the transistor benches, the model benches and the encoder's flow against the
 specification. Its Source column says what each figure rests on:
 
@@ -102,33 +102,35 @@ their layouts.
 |---|---|---|---|---|---|---|---|
 | lookups right after back-to-back writes (function) | at least 16 of 17 | 17 | 17 | 17 | 17 | 17 | extracted |
 | lookups of all 16 entries at 50 MHz (function_typical) | at least 20 | 20 | | | | | extracted |
-| search delay, key to register inputs plus setup (ns) | at most 5 | 1.767 | 2.943 | 1.309 | 2.599 | 2.213 | extracted |
-| search energy, 16 random keys with one hit (pJ a lookup) | at most 8 | 5.928 | | | | | extracted |
-| average power, 1 MHz lookups, clk at 50 MHz (uW) | at most 10 | 6.890 | | | | | extracted |
-| array retention leakage (nA) | at most 200 at tt | 69.43 | | 24,357 | | | extracted |
+| search delay, key to register inputs plus setup (ns) | at most 5 | 2.002 | 3.310 | 1.485 | 2.926 | 2.512 | extracted |
+| search energy, 16 random keys with one hit (pJ a lookup) | at most 8 | 7.614 | | | | | extracted |
+| average power, 1 MHz lookups, clk at 50 MHz (uW) | at most 10 | 8.317 | | | | | extracted |
+| array retention leakage (nA) | at most 200 at tt, 2,000 at ff (stretch) | 5.498 | | 305.1 | | | extracted |
 | upsets after 150 fC on one group | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| recovery after 150 fC on one group (ns) | at most 2 | 0.906 | 1.215 | 0.739 | 1.277 | 0.878 | extracted |
-| write time, worst of 40 mismatch samples (ns) | at most 5 | | 0.296 | | | 0.219 | schematic |
-| glitch at the entry's match output after 50 fC (ns, stretch) | at most 0.8 | 0.523 | 1.011 | 0 | 0.931 | 0.630 | extracted |
-| model search delay against the extracted path (%) | at most 15 | 1.52 | | | | | model and extracted |
+| recovery after 150 fC on one group (ns) | at most 2 | 0.687 | 0.903 | 0.574 | 0.919 | 0.709 | extracted |
+| write time, worst of 40 mismatch samples (ns) | at most 5 | | 0.366 | | | 0.303 | schematic |
+| glitch at the entry's match output after 50 fC on a cell net (ns, stretch) | at most 0.8 | 0 | 0.466 | 0 | 0.572 | 0 | extracted |
+| model search delay against the extracted path (%) | at most 15 | 1.31 | | | | | model and extracted |
 | model strike cases that behave otherwise, of 68 | 0 | 0 | 0 | 0 | 0 | 0 | model |
-| upsets after 150 fC on one group and 3 fC on one node of the other (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| upsets after 150 fC on one group and 8 fC on one node of the other (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| false hit at ematch after 50 fC on a net of the match tree in a one-bit miss (ns, the project's own row) | at most 0.8 | 0.122 | 0.555 | 0 | 0.547 | 0.349 | schematic tree |
 | encoder setup slack at 50 MHz, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.97 | | | | | flow |
 | encoder hold slack (ns) | at least 0 | 0.47 | | | | | flow |
 | encoder detailed-routing violations | 0 | 0 | | | | | flow |
 | encoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | | Icarus, source and flow netlist |
 
-The leakage at ff (105 C) is the specification's stretch figure of 2,000 nA and is not met. The
-kit's off current rises about 3,600 times from tt to ff, and no leakage design work has been done
-yet. The glitch width is a stretch figure too, met at tt, ff and fs and missed at ss and sf. A
-glitch at the match output reaches the registers only where it overlaps the setup and hold
-window of a capturing edge.
+The leakage at ff (105 C) and the glitch width are the specification's stretch figures, and both
+are met. Every PMOS of the cell and of the match tree that can sit off with the supply across it
+has a channel of 0.2 or 0.25 um, where the kit's off current at 105 C is 250 to 7,000 times lower
+than at 0.15 um. A glitch at the match output reaches the registers only where it overlaps the
+setup and hold window of a capturing edge (Glitches at ematch, below).
 
 The drawn tile alone (its own sign-off in the same run): zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and no upset of its 32 cells
-under 150 fC on either group at tt, ss and ff. It measures 27.18 x 25.515 um (693.50 um2). The
-diffusions of a cell's two groups lie at least 7.78 um apart, and the drains of each storage pair
-(a and c, b and d) at least 7.79 um (n+) and 8.62 um (p+).
+under 150 fC on either group at tt, ss and ff. It measures 27.18 x 34.155 um (928.33 um2) and tiles
+at 27.18 x 33.44 um, straight across and mirrored upward, which a 2 x 2 arrangement checks for
+DRC and joined lines. The diffusions of a cell's two groups lie at least 9.94 um apart, and the
+drains of each storage pair (a and c, b and d) at least 9.95 um (n+) and 10.58 um (p+).
 
 ### Model figures
 
@@ -137,12 +139,12 @@ runs with `make bench-model CORNER=ss` and the like. At tt, in the same run:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| search delay, worst of the path deck's lookups (ns) | 1.766 | 1.740 (extracted path of entries 14 and 15) |
-| search delay over the search case set (ns) | 1.766 | 1.767 (search bench) |
-| energy a lookup over the energy case set (pJ) | 6.662 | 5.928 (energy bench) |
-| array leakage, 256 cells and 16 match trees (nA) | 65.11 | 69.43 (leakage bench) |
-| idle current of the whole macro (nA) | 137.7 | not run |
-| energy of one write (pJ) | 3.81 | |
+| search delay, worst of the path deck's lookups (ns) | 2.038 | 2.012 (extracted path of entries 14 and 15) |
+| search delay over the search case set (ns) | 2.038 | 2.002 (search bench) |
+| energy a lookup over the energy case set (pJ) | 8.922 | 7.614 (energy bench) |
+| array leakage, 256 cells and 16 match trees (nA) | 5.418 | 5.498 (leakage bench) |
+| idle current of the whole macro (nA) | 79.13 | not run |
+| energy of one write (pJ) | 5.88 | |
 
 The model counts energy from the release of rst_n over the energy bench's own window (25 to
 345 ns), and divides it by the same 16 lookups. It charges a search-line toggle with a column's
@@ -150,9 +152,9 @@ energy, a match-node toggle with its tree's share and an ematch toggle with the 
 and the encoder's logic behind it, a capture with its clock part and a part for each registered
 output that moves, and an idle clock edge with the gated clock's own energy. An edge out of an
 unknown value costs nothing. Its leakage adds the idle current of every periphery block, each
-read from the model bench's timing deck. The 12.4% by which its energy exceeds the transistors'
-is not yet traced; the leakage bench senses the array's own supply (cells and trees) and the
-model reads 6.2% below it.
+read from the model bench's timing deck. The 17.2% by which its energy exceeds the transistors'
+is not yet traced (it was 12.4% with the first cut's cell); the leakage bench senses the array's
+own supply (cells and trees) and the model reads 1.5% below it.
 
 ## Search delay
 
@@ -161,23 +163,24 @@ the register setup. The model times every lookup as the sum of its blocks, each 
 its own transistor bench with its real load at the corner (the model bench's block deck):
 the search-line driver for the key edge, the tristate XOR of the cell, the match tree (NAND4,
 NOR4 and buffer) and the encoder. A miss-to-hit lookup takes the rising edges of the XOR and the
-tree, and a hit-to-miss lookup the falling ones. The tt row is from the run named above. The model
-bench ran at every corner only in the earlier CI run on 2ea61bf, whose block decks and model gave
-the same tt figures, so the other rows are from that run.
+tree, and a hit-to-miss lookup the falling ones. The tt row is from the run named above, and the
+ff and fs rows from `signoff sim signoff/sigtag.toml model --corner C` on the same tree. At ss and
+sf the model stops before it runs (a negative idle current in its timing deck, listed in
+signoff/pending as model_cold_idle), so those rows give the timing deck's block figures alone.
 
 | Corner | search-line driver, key rise / fall | XOR, match rise / fall | tree, ematch rise / fall | encoder | setup | model search delay | transistor search delay |
 |---|---|---|---|---|---|---|---|
-| tt | 0.178 / 0.170 | 0.238 / 0.197 | 0.403 / 0.557 | 0.732 | 0.102 | 1.766 | 1.767 |
-| ss | 0.284 / 0.257 | 0.380 / 0.303 | 0.672 / 0.890 | 1.338 | 0.194 | 3.009 | 2.943 |
-| ff | 0.141 / 0.139 | 0.179 / 0.156 | 0.288 / 0.409 | 0.530 | 0.063 | 1.299 | 1.309 |
-| sf | 0.261 / 0.245 | 0.401 / 0.193 | 0.525 / 0.746 | 1.210 | 0.243 | 2.653 | 2.599 |
-| fs | 0.212 / 0.195 | 0.238 / 0.316 | 0.554 / 0.683 | 0.864 | 0.116 | 2.191 | 2.213 |
+| tt | 0.242 / 0.219 | 0.222 / 0.265 | 0.431 / 0.696 | 0.733 | 0.102 | 2.038 | 2.002 |
+| ff | 0.187 / 0.179 | 0.158 / 0.213 | 0.309 / 0.513 | 0.530 | 0.063 | 1.506 | 1.485 |
+| fs | 0.277 / 0.246 | 0.259 / 0.430 | 0.600 / 0.866 | 0.864 | 0.116 | 2.553 | 2.512 |
+| ss | 0.383 / 0.335 | 0.323 / 0.406 | 0.694 / 1.150 | 1.335 | 0.194 | not run | 3.310 |
+| sf | 0.350 / 0.317 | 0.309 / 0.257 | 0.556 / 0.996 | 1.221 | 0.243 | not run | 2.926 |
 
 The model uses the worst block figure for every lookup, so it overestimates the faster lookups.
 At tt the model bench also simulates the extracted transistor path of entries 14 and 15 over
-nine lookups of the search case set. The worst lookup takes 1.740 ns there and 1.766 ns
-in the model, 1.52% apart (the specification allows 15%). Lookup by lookup the model reads 1.5%
-to 42% above the transistors. The largest gap is the key ff00 after 00ff, where all 16 inputs of
+nine lookups of the search case set. The worst lookup takes 2.012 ns there and 2.038 ns
+in the model, 1.31% apart (the specification allows 15%). Lookup by lookup the model reads 1.3%
+to 38% above the transistors. The largest gap is the key ff00 after 00ff, where all 16 inputs of
 entry 15's tree fall together and the tree switches faster than for the one slowest input that
 the model charges.
 
@@ -187,7 +190,7 @@ A particle strike is modelled as a double-exponential current (5 ps rise, 150 ps
 struck drain, toward the other rail. A strike on one group of a cell can move only one node of
 each pair that holds the same level, and the other group restores it. With 150 fC on both
 movable drains of one group no cell flips at any corner, and all four nodes are back within 10%
-of their rails in at most 1.277 ns (sf, seu bench, extracted tile). Nodes a and c hold the stored
+of their rails in at most 0.919 ns (sf, seu bench, extracted tile). Nodes a and c hold the stored
 bit, b and d its complement. Group 1 can move a and one of b and d, group 2 c and the
 other, depending on which drain of each node sits at the level that a strike can pull.
 
@@ -198,11 +201,11 @@ the struck cell inside the extracted tile (the bench's recovery deck). No case f
 
 | Corner | 50 fC | 150 fC | 1 pC |
 |---|---|---|---|
-| tt | 0.730 ns | 0.906 ns | 1.180 ns |
-| ss | 1.065 ns | 1.215 ns | 1.477 ns |
-| ff | 0.549 ns | 0.739 ns | 1.019 ns |
-| sf | 1.128 ns | 1.277 ns | 1.528 ns |
-| fs | 0.717 ns | 0.878 ns | 1.157 ns |
+| tt | 0.414 ns | 0.687 ns | 0.945 ns |
+| ss | 0.614 ns | 0.903 ns | 1.154 ns |
+| ff | 0.338 ns | 0.574 ns | 0.840 ns |
+| sf | 0.656 ns | 0.919 ns | 1.163 ns |
+| fs | 0.463 ns | 0.709 ns | 0.980 ns |
 
 ### Strike boundary
 
@@ -215,49 +218,49 @@ loads (12 runs a search, brackets under 1%; a finer time step moved the figures 
 
 | Corner | stored bit | first group (nodes) | second node | 20 fC | 50 fC | 150 fC | 1 pC |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 1 (a, d) | c | 5.34 | 4.08 | 4.31 | 3.76 |
-| tt | 0 | 1 (a, d) | b | 13.7 | 4.40 | 3.67 | 3.69 |
-| tt | 0 | 2 (c, b) | a | 5.97 | 4.74 | 4.98 | 4.37 |
-| tt | 0 | 2 (c, b) | d | 13.6 | 4.29 | 3.74 | 3.78 |
-| tt | 1 | 1 (a, b) | c | 13.6 | 4.42 | 3.76 | 3.81 |
-| tt | 1 | 1 (a, b) | d | 6.08 | 4.74 | 4.92 | 4.31 |
-| tt | 1 | 2 (c, d) | a | 13.8 | 4.40 | 3.74 | 3.78 |
-| tt | 1 | 2 (c, d) | b | 5.17 | 4.05 | 4.29 | 3.74 |
-| ss | 0 | 1 (a, d) | c | 2.75 | 2.47 | 2.77 | 2.72 |
-| ss | 0 | 1 (a, d) | b | 6.20 | 3.04 | 3.00 | 3.00 |
-| ss | 0 | 2 (c, b) | a | 3.34 | 3.04 | 3.30 | 3.26 |
-| ss | 0 | 2 (c, b) | d | 5.82 | 2.98 | 2.97 | 2.95 |
-| ss | 1 | 1 (a, b) | c | 6.12 | 3.10 | 3.08 | 3.08 |
-| ss | 1 | 1 (a, b) | d | 3.28 | 2.98 | 3.22 | 3.16 |
-| ss | 1 | 2 (c, d) | a | 5.93 | 3.00 | 2.98 | 2.97 |
-| ss | 1 | 2 (c, d) | b | 2.80 | 2.54 | 2.80 | 2.77 |
-| ff | 0 | 1 (a, d) | c | 32.7 | 4.31 | 3.95 | 3.81 |
-| ff | 0 | 1 (a, d) | b | 23.5 | 9.36 | 4.05 | 3.71 |
-| ff | 0 | 2 (c, b) | a | 31.9 | 5.01 | 4.83 | 4.45 |
-| ff | 0 | 2 (c, b) | d | 23.7 | 9.02 | 4.29 | 3.93 |
-| ff | 1 | 1 (a, b) | c | 23.3 | 9.30 | 4.21 | 3.90 |
-| ff | 1 | 1 (a, b) | d | 33.3 | 4.98 | 4.62 | 4.29 |
-| ff | 1 | 2 (c, d) | a | 24.0 | 9.25 | 4.23 | 3.86 |
-| ff | 1 | 2 (c, d) | b | 31.1 | 4.29 | 4.08 | 3.76 |
-| sf | 0 | 1 (a, d) | c | 2.37 | 2.09 | 2.47 | 2.44 |
-| sf | 0 | 1 (a, d) | b | 6.40 | 3.30 | 3.20 | 3.20 |
-| sf | 0 | 2 (c, b) | a | 2.89 | 2.59 | 2.95 | 2.91 |
-| sf | 0 | 2 (c, b) | d | 6.05 | 3.24 | 3.18 | 3.16 |
-| sf | 1 | 1 (a, b) | c | 6.36 | 3.38 | 3.30 | 3.28 |
-| sf | 1 | 1 (a, b) | d | 2.82 | 2.52 | 2.86 | 2.82 |
-| sf | 1 | 2 (c, d) | a | 6.12 | 3.28 | 3.20 | 3.18 |
-| sf | 1 | 2 (c, d) | b | 2.41 | 2.12 | 2.51 | 2.47 |
-| fs | 0 | 1 (a, d) | c | 4.89 | 4.16 | 4.23 | 3.81 |
-| fs | 0 | 1 (a, d) | b | 9.66 | 3.28 | 3.10 | 3.10 |
-| fs | 0 | 2 (c, b) | a | 5.54 | 4.83 | 4.89 | 4.48 |
-| fs | 0 | 2 (c, b) | d | 9.48 | 3.40 | 3.28 | 3.24 |
-| fs | 1 | 1 (a, b) | c | 9.48 | 3.36 | 3.24 | 3.22 |
-| fs | 1 | 1 (a, b) | d | 5.61 | 4.80 | 4.83 | 4.37 |
-| fs | 1 | 2 (c, d) | a | 9.78 | 3.38 | 3.22 | 3.20 |
-| fs | 1 | 2 (c, d) | b | 4.80 | 4.13 | 4.21 | 3.81 |
+| tt | 0 | 1 (a, d) | c | 95.0 | 10.8 | 8.42 | 9.42 |
+| tt | 0 | 1 (a, d) | b | 38.9 | 29.6 | 9.07 | 9.13 |
+| tt | 0 | 2 (c, b) | a | 92.7 | 13.5 | 11.3 | 12.2 |
+| tt | 0 | 2 (c, b) | d | 39.9 | 30.1 | 10.0 | 10.2 |
+| tt | 1 | 1 (a, b) | c | 37.9 | 29.2 | 9.13 | 9.25 |
+| tt | 1 | 1 (a, b) | d | 96.8 | 13.7 | 11.0 | 11.7 |
+| tt | 1 | 2 (c, d) | a | 40.6 | 30.5 | 10.1 | 10.2 |
+| tt | 1 | 2 (c, d) | b | 90.4 | 10.5 | 8.58 | 9.60 |
+| ss | 0 | 1 (a, d) | c | 29.2 | 5.79 | 5.17 | 5.97 |
+| ss | 0 | 1 (a, d) | b | 21.6 | 14.0 | 7.20 | 7.29 |
+| ss | 0 | 2 (c, b) | a | 26.4 | 7.67 | 7.11 | 7.71 |
+| ss | 0 | 2 (c, b) | d | 22.2 | 12.8 | 7.76 | 7.86 |
+| ss | 1 | 1 (a, b) | c | 21.4 | 13.6 | 7.25 | 7.34 |
+| ss | 1 | 1 (a, b) | d | 30.1 | 7.48 | 6.81 | 7.43 |
+| ss | 1 | 2 (c, d) | a | 22.4 | 13.3 | 7.76 | 7.86 |
+| ss | 1 | 2 (c, d) | b | 25.4 | 5.90 | 5.40 | 6.16 |
+| ff | 0 | 1 (a, d) | c | 155 | 49.6 | 10.3 | 10.2 |
+| ff | 0 | 1 (a, d) | b | 59.5 | 47.8 | 12.1 | 10.6 |
+| ff | 0 | 2 (c, b) | a | 154 | 43.0 | 13.3 | 13.0 |
+| ff | 0 | 2 (c, b) | d | 62.1 | 49.9 | 13.1 | 12.2 |
+| ff | 1 | 1 (a, b) | c | 58.0 | 47.2 | 11.9 | 10.9 |
+| ff | 1 | 1 (a, b) | d | 159 | 51.9 | 13.3 | 12.5 |
+| ff | 1 | 2 (c, d) | a | 63.7 | 50.6 | 13.2 | 11.9 |
+| ff | 1 | 2 (c, d) | b | 149 | 40.9 | 10.2 | 10.2 |
+| sf | 0 | 1 (a, d) | c | 33.7 | 5.17 | 4.48 | 5.54 |
+| sf | 0 | 1 (a, d) | b | 21.9 | 14.7 | 7.52 | 7.57 |
+| sf | 0 | 2 (c, b) | a | 29.0 | 6.94 | 6.32 | 7.25 |
+| sf | 0 | 2 (c, b) | d | 22.7 | 13.5 | 8.21 | 8.26 |
+| sf | 1 | 1 (a, b) | c | 21.6 | 14.3 | 7.57 | 7.67 |
+| sf | 1 | 1 (a, b) | d | 34.5 | 6.81 | 6.05 | 6.89 |
+| sf | 1 | 2 (c, d) | a | 22.9 | 13.9 | 8.21 | 8.26 |
+| sf | 1 | 2 (c, d) | b | 28.3 | 5.27 | 4.65 | 5.72 |
+| fs | 0 | 1 (a, d) | c | 54.2 | 10.3 | 9.07 | 9.60 |
+| fs | 0 | 1 (a, d) | b | 31.7 | 20.1 | 7.86 | 8.06 |
+| fs | 0 | 2 (c, b) | a | 52.8 | 13.1 | 11.9 | 12.2 |
+| fs | 0 | 2 (c, b) | d | 32.3 | 19.7 | 8.80 | 8.96 |
+| fs | 1 | 1 (a, b) | c | 30.5 | 19.4 | 7.91 | 8.11 |
+| fs | 1 | 1 (a, b) | d | 56.2 | 13.0 | 11.7 | 11.9 |
+| fs | 1 | 2 (c, d) | a | 33.5 | 20.4 | 8.80 | 8.96 |
+| fs | 1 | 2 (c, d) | b | 50.6 | 10.3 | 9.30 | 9.66 |
 
 Above 50 fC on the first group the boundary is nearly flat: the first group has already pulled
-its nodes across, and the second group decides the outcome with a few fC. At 20 fC the first
+its nodes across, and the second group decides the outcome with 4.5 to 13 fC. At 20 fC the first
 group's nodes are only partly moved, so the second needs more, most at ff.
 
 The same strike with equal charge on one node of each group (no other drain struck) needs far
@@ -265,16 +268,16 @@ more:
 
 | Corner | stored bit | pair 1 | pair 2 | pair 3 | pair 4 |
 |---|---|---|---|---|---|
-| tt | 0 | a, c: 79.3 | a, b: 15.2 | d, c: 15.1 | d, b: 21.0 |
-| tt | 1 | a, c: 21.0 | a, d: 15.4 | b, c: 15.1 | b, d: 79.3 |
-| ss | 0 | a, c: 68.4 | a, b: 9.17 | d, c: 9.02 | d, b: 15.7 |
-| ss | 1 | a, c: 15.7 | a, d: 9.09 | b, c: 9.09 | b, d: 68.4 |
-| ff | 0 | a, c: 89.9 | a, b: 22.9 | d, c: 23.1 | d, b: 29.2 |
-| ff | 1 | a, c: 29.2 | a, d: 23.2 | b, c: 22.7 | b, d: 89.9 |
-| sf | 0 | a, c: 81.2 | a, b: 9.17 | d, c: 9.02 | d, b: 14.3 |
-| sf | 1 | a, c: 14.3 | a, d: 9.09 | b, c: 9.09 | b, d: 81.2 |
-| fs | 0 | a, c: 55.4 | a, b: 12.8 | d, c: 12.8 | d, b: 19.6 |
-| fs | 1 | a, c: 19.6 | a, d: 13.0 | b, c: 12.7 | b, d: 55.4 |
+| tt | 0 | a, c: 176 | a, b: 34.1 | d, c: 34.9 | d, b: 52.0 |
+| tt | 1 | a, c: 52.0 | a, d: 35.2 | b, c: 33.6 | b, d: 176 |
+| ss | 0 | a, c: 157 | a, b: 21.3 | d, c: 21.8 | d, b: 39.2 |
+| ss | 1 | a, c: 39.5 | a, d: 22.0 | b, c: 21.2 | b, d: 157 |
+| ff | 0 | a, c: 192 | a, b: 48.5 | d, c: 50.0 | d, b: 66.8 |
+| ff | 1 | a, c: 66.3 | a, d: 50.4 | b, c: 47.7 | b, d: 192 |
+| sf | 0 | a, c: 175 | a, b: 21.5 | d, c: 22.2 | d, b: 36.9 |
+| sf | 1 | a, c: 37.2 | a, d: 22.3 | b, c: 21.3 | b, d: 175 |
+| fs | 0 | a, c: 128 | a, b: 28.0 | d, c: 28.5 | d, b: 46.6 |
+| fs | 1 | a, c: 46.6 | a, d: 28.9 | b, c: 27.4 | b, d: 128 |
 
 The model flips a cell where the second group's charge reaches the boundary, interpolated between
 these first charges, or where both nodes of a pair reach its equal-charge figure, and the
@@ -287,27 +290,53 @@ recovery of the first (model notes).
 The sharing margin is the least charge on one node of the other group that flips the cell while
 the struck group carries 150 fC, the seu bench's charge. On the extracted tile, whose nodes carry
 their drawn wiring, it is higher than on the schematic cell (`make share`, a bisection
-with the struck cell inside the tile, on d1ada11, cell notes):
+with the struck cell inside the tile, on the tree of 2585e73, cell notes). The first cut gave
+4.25 fC at sf and 8.10 fC at ff on the tile; the latch and access devices are now twice as wide:
 
 | Corner | one cell, 150 fC first (fC) | one cell, 1 pC first (fC) | extracted tile, 150 fC first (fC) |
 |---|---|---|---|
-| tt | 3.67 | 3.69 | 7.09 |
-| ss | 2.77 | 2.72 | 4.96 |
-| ff | 3.95 | 3.71 | 8.10 |
-| sf | 2.47 | 2.44 | 4.25 |
-| fs | 3.10 | 3.10 | 5.93 |
+| tt | 8.42 | 9.13 | 16.90 |
+| ss | 5.17 | 5.97 | 11.31 |
+| ff | 10.22 | 10.22 | 21.59 |
+| sf | 4.48 | 5.54 | 10.35 |
+| fs | 7.86 | 8.06 | 14.46 |
 
-The two groups of a cell lie at least 7.78 um apart, diffusion to diffusion (entry 0 of the tile;
-7.79 um in entry 1), and the drains of the storage pairs a and c, and b and d, at least 7.79 um
-(n+) and 8.62 um (p+), as the layout script reads them back from the drawn geometry.
+The two groups of a cell lie at least 9.94 um apart, diffusion to diffusion (entry 0 of the tile;
+9.95 um in entry 1), and the drains of the storage pairs a and c, and b and d, at least 9.95 um
+(n+) and 10.58 um (p+), as the layout script reads them back from the drawn geometry.
 
 In practice a particle that leaves 150 fC on the drains of one group still flips the
-cell if the drains of the other group, 7.8 um away, collect more than 4.25 fC at sf (8.10 fC at
-ff) on one node at the same moment. How much of a track's charge spreads over that distance
+cell if the drains of the other group, 9.9 um away, collect more than 10.35 fC at sf (21.59 fC
+at ff) on one node at the same moment. How much of a track's charge spreads over that distance
 depends on the particle, its angle and the substrate, which none of these benches model, so the
 tolerance of a real strike is known only where its charge at the far group can be bounded below
-the margin. A row of the project's own, share_no_flip, holds the extracted tile at 3 fC on the
+the margin. A row of the project's own, share_no_flip, holds the extracted tile at 8 fC on the
 second group at every corner so that a later change cannot lower the margin unnoticed.
+
+### Glitches at ematch
+
+A strike that the cell survives can still move its match node, and a strike on the match tree
+moves ematch directly. The width below is the time ematch spends on the wrong side of half
+supply, from the glitch bench (50 fC on each movable net of the struck cell, in the extracted
+tile, during a matching search) and the glitch_tree bench (50 and 150 fC on each movable net of
+the schematic tree, in a matching search and in a search that misses one bit), in the run named
+above (ns):
+
+| Strike | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 50 fC on a cell net, matching search | 0 | 0.466 | 0 | 0.572 | 0 |
+| 50 fC on the tree, matching search | 0 | 0.518 | 0 | 0.463 | 0.291 |
+| 150 fC on the tree, matching search | 0.524 | 0.757 | 0.365 | 0.671 | 0.773 |
+| 50 fC on the tree, one-bit miss (a false hit) | 0.122 | 0.555 | 0 | 0.547 | 0.349 |
+| 150 fC on the tree, one-bit miss (a false hit) | 0.922 | 1.516 | 0.618 | 1.456 | 0.969 |
+
+A glitch lost in a matching search makes the lookup a miss, which costs the TLB a page walk. A
+false hit in a missing search returns a wrong index. Either reaches the result only if it lies
+across the registers' setup and hold window at the capturing edge, about 0.1 ns at tt and
+0.3 ns at ss (the kit's Liberty for dfrtp_1), so a strike can change a capture when it lands
+within roughly the glitch width before the edge, one tree and encoder delay earlier (cell notes).
+The 150 fC false hit is the longest, 1.516 ns at ss, from a NAND4 output held high by one PMOS in
+a one-bit miss. It misses the project's stretch bar of 0.8 ns and is listed as open.
 
 ## Plots
 
@@ -324,5 +353,5 @@ the extracted tile. Drawn by `make plots` (tools/plots.py) from the run named ab
 
 ![Tile](sigtag_tile.png)
 
-The drawn tile of 2 entries by 4 bits (27.18 x 25.515 um). Drawn by `make tile-png`
+The drawn tile of 2 entries by 4 bits (27.18 x 34.155 um). Drawn by `make tile-png`
 (layout/tile_png.py) from the tile's GDS.
