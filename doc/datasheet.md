@@ -24,8 +24,9 @@ index, so the macro behaves deterministically, and the controller can treat mult
 machine-check condition or flush the duplicates.
 
 Tags are never read back. A struck cell that recovers needs no scrubbing. A flip needs charge on
-both groups of one cell at once: with 150 fC on one group, at least 10 fC on one node of the other
-at the slowest corner (the sharing margin, see Radiation hardening). The controller can repair a
+both groups of one cell at once: with 150 fC on one group, 10.35 fC on one node of the other at
+sf on the drawn tile (the sharing margin, see Radiation hardening; the schematic cell without its
+wiring flips at 4.48 fC). The controller can repair a
 flipped tag by rewriting the entry from its page tables. A strike can still disturb a lookup that
 is being captured while the cell recovers, as the glitch figures below show.
 
