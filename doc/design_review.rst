@@ -56,7 +56,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - A 0.42/0.5 um PMOS gives about 8 uA at ss and recovers from a strike in about 2 ns.
      - medium
      - Each PMOS of the cell keeps at least 20 uA at ss and sf.
-     - A 0.42 um PMOS gives 33.2 uA at ss and 30.8 uA at sf (-40 C, 1.62 V, one .op per corner); with the struck cell in the extracted tile seu recovers in 1.277 ns at sf and 1.215 ns at ss (.ci/run on a clean clone of 979be41).
+     - The resized cell's PMOS, 1.68 / 0.25 um, gives 86.1 uA at ss and 80.2 uA at sf (-40 C, 1.62 V, one .op per corner, cell notes); with the struck cell in the extracted tile seu recovers in 0.919 ns at sf and 0.903 ns at ss (.ci/run on a clean clone of 750960e). The first cut's 0.42 / 0.15 um PMOS recovered in 1.277 ns at sf (979be41).
    * - DR-10
      - Whole-macro runs of 10 to 35 minutes each put CI over its aim.
      - medium
@@ -65,8 +65,8 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
    * - DR-11
      - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
      - low
-     - Leakage budgeted per off path at ff; the ff stretch row is expected unmet.
-     - leakage at tt: 69.43 nA; at ff 24,357 nA, the stretch row unmet as expected (tiles extracted, .ci/run on a clean clone of 979be41).
+     - Leakage budgeted per off path at ff. The first cut left the stretch row unmet, and every PMOS that can sit off with the supply across it (latch, tristate stacks, NAND4, ematch driver) now has a channel of 0.2 or 0.25 um.
+     - leakage at tt: 5.498 nA; at ff 305.1 nA, the stretch row met (tiles extracted, .ci/run on a clean clone of 750960e). The first cut gave 69.43 and 24,357 nA (979be41). benches/blocks/leakage_paths.sp gives each off path (cell notes).
    * - DR-12
      - Search lines and match nodes take more energy than the plan's budget.
      - low
@@ -95,7 +95,7 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
    * - R3-1
      - The access device of b drawn in the group 1 row keeps the netlist, so DRC and LVS pass, and strike decks written by hand keep striking a and d alone, so every row passes although one strike flips the cell.
      - high
-     - The layout script reads its extraction back and writes, for each cell and group row, the nets with a drain there and their diffusion type, and the least spacing between the cell's two groups (7.78 um). tools/strike_decks.py writes the seu, glitch and tile_seu decks from that list. Every cell's a, b, c and d are labelled on metal in the tile's top cell.
+     - The layout script reads its extraction back and writes, for each cell and group row, the nets with a drain there and their diffusion type, and the least spacing between the cell's two groups (9.94 um in the resized tile, 7.78 um in the first drawing). tools/strike_decks.py writes the seu, glitch and tile_seu decks from that list. Every cell's a, b, c and d are labelled on metal in the tile's top cell.
      - The layout fault access_b_in_group1 draws that slip into cell xe0_b0 and is caught by tile_seu (.ci/run on a clean clone of 979be41); tests/test_drain_groups.py checks the reader and the decks on a correct list, a slipped list and garbled ones.
    * - R3-2
      - The power deck alone took 2,283 s, and five corners of the model bench, 80 write samples and faults that rerun whole rows cannot fit the CI budget or a 2-core machine.
@@ -120,8 +120,8 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
    * - R4-1
      - 150 fC on every movable drain of one group plus a simultaneous strike on one node of the other group flips the extracted cell at 6 fC at ss, sf and fs and 12 fC at tt and ff, while the model flipped a cell only where both charges reached one equal-charge threshold and the datasheet said a flip needs tens of fC on each group.
      - high
-     - The strike boundary (least charge on each movable node of the second group that flips the cell, against 20, 50, 150 and 1000 fC on the first group) is bisected on one cell at every corner by the model_strike bench, and the model flips a cell at the interpolated boundary. The sharing margin is printed beside the group spacing, and a row of the project's own holds the extracted tile at 3 fC.
-     - model_strike: 0 errors in 68 cases at every corner, among them the second node at its hold and flip charge with 50 and 150 fC on the first group, both groups first, and sharing margin 2.47 fC (sf) to 3.95 fC (ff) on the schematic cell (.ci/run on a clean clone of 979be41). share_no_flip: no upset on the extracted tile with 150 fC on one group and 3 fC on each movable node of the other, at every corner (same run). `make share` bisects the margin on the extracted tile (cell notes).
+     - The strike boundary (least charge on each movable node of the second group that flips the cell, against 20, 50, 150 and 1000 fC on the first group) is bisected on one cell at every corner by the model_strike bench, and the model flips a cell at the interpolated boundary. The sharing margin is printed beside the group spacing, and a row of the project's own holds the extracted tile at a charge under its margin (3 fC first, 8 fC since the resize).
+     - model_strike: 0 errors in 68 cases at every corner, among them the second node at its hold and flip charge with 50 and 150 fC on the first group, both groups first, and sharing margin 4.48 fC (sf) to 10.22 fC (ff) on the schematic cell (.ci/run on a clean clone of 750960e; 2.47 to 3.95 fC with the first cut, 979be41). share_no_flip: no upset on the extracted tile with 150 fC on one group and 8 fC on each movable node of the other, at every corner (same run). `make share` bisects the margin on the extracted tile: 10.35 fC (sf) to 21.59 fC (ff) on the tree of 2585e73 (cell notes).
    * - R4-2
      - After a write violation or during a strike's recovery the model registered a definite miss or a wrong index.
      - high

@@ -308,6 +308,14 @@ def test_glitch_tree_deck_runs_every_tree_case_once(tmp_path):
     assert len(columns) == len(set(columns)) == 58
     assert [run[:2] for run in runs][:2] == [["glitch_tree.txt", "strikes.txt"],
                                              ["glitch_tree_pass2.txt", "strikes_pass2.txt"]]
+    # the cell deck shows the reach of its storage-node strikes in a second run at 150 fC, held
+    # to the full 10% bar, and keeps the match and stack strikes in its first run
+    cells = (tmp_path / "glitch.sp").read_text()
+    first, reach = cells.split("* reach of the storage-node strikes")
+    assert "strike_held_" not in cells
+    assert "wrdata strikes_reach.txt vdd strike_" in reach and "_match" not in reach.split("tran ")[1]
+    assert "let strike_fall_s0_match" in first and "let strike_rise_s0_a" not in first
+    assert reach.count("0.00103448") == 8
     # the tree deck holds no cell site, and the cell deck no tree copy
     assert "seu_site" not in deck
     assert "xtree" not in (tmp_path / "glitch.sp").read_text()

@@ -43,7 +43,7 @@ loads. The encoder is the OpenROAD flow's routed netlist with its wire capacitan
 extracted from their layouts. signoff's own table labels every row of a configuration of kind
 models "on the schematic", although each run's netlist holds the extracted tile. The Source column
 below says what each figure rests on, and the margin is that of the worst corner against the
-limit.
+limit. Every figure but write_mismatch's is one nominal run without mismatch.
 
 | Row | Figure | Limit | tt | Other corners | Margin | Source |
 |---|---|---|---|---|---|---|

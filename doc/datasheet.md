@@ -69,7 +69,7 @@ All times are at the pins, at every corner of the supply and temperature range.
 |---|---|---|---|---|
 | clk period | 20 | | ns | 50 MHz |
 | key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 3.310 ns (search bench, ss) |
-| key hold after the capturing clk edge | 2 | | ns | as run in every transistor bench |
+| key hold after the capturing clk edge | 2 | | ns | stated; not every transistor bench changes the key at this minimum yet (design review R5-8) |
 | search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
 | search hold after the capturing clk edge | 2 | | ns | |
 | valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
@@ -191,7 +191,9 @@ A particle strike is modelled as a double-exponential current (5 ps rise, 150 ps
 struck drain, toward the other rail. A strike on one group of a cell can move only one node of
 each pair that holds the same level, and the other group restores it. With 150 fC on both
 movable drains of one group no cell flips at any corner, and all four nodes are back within 10%
-of their rails in at most 0.919 ns (sf, seu bench, extracted tile). Nodes a and c hold the stored
+of their rails in at most 0.919 ns (sf, seu bench, extracted tile). That is a nominal figure: the
+seu bench runs without mismatch, and on the first cut ten mismatch samples at sf recovered up to
+6% later than its nominal run (design review R5-11); the resized cell has not been sampled. Nodes a and c hold the stored
 bit, b and d its complement. Group 1 can move a and one of b and d, group 2 c and the
 other, depending on which drain of each node sits at the level that a strike can pull.
 
