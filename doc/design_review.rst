@@ -160,4 +160,4 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
 
 The later steps of the plan carry R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries) and R4-9 (page size written with every tag). None of them is covered yet.
 
-The fifth reading's findings (R5-1 to R5-11) are kept in the plan's review and are not yet covered here, with two partial exceptions. For R5-11, the glitch at ss and 105 C that missed 0.8 ns (0.809 ns) is now zero (`make crossings` on 2585e73). For R5-9, the reach check of the strike decks is no sharper: the 50 fC strikes of the glitch deck on the resized latch's storage nodes, and those on ematch, move their nets by only 120 to 170 mV, so they are held to 2% of the supply instead of 10%, which still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike.
+The fifth reading's findings (R5-1 to R5-11) are kept in the plan's review and are not yet covered here, with two partial exceptions. For R5-11, the glitch at ss and 105 C that missed 0.8 ns (0.809 ns) is now zero (`make crossings` on 2585e73). For R5-9, the reach check of the strike decks is no sharper. The glitch deck's storage-node strikes now show their reach in a second run at 150 fC against the full 10% bar (0afbfa9), but the 50 fC strikes on ematch in glitch_tree move it by only 120 to 170 mV and are held to 2% of the supply, a looser check that still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike.

@@ -410,8 +410,9 @@ bit (tree_miss_150fc_group3_b_bit12_ematch is 150 fC on group3_b with bit 12 mis
 ematch in a missing search is held low by its driver's 1.68 um NMOS, and 50 fC lifts it by only
 123 mV at ss and 122 mV at ff, under the 10% of the supply that tools/strike_check.py asks. With
 the resized tree the same holds for 50 fC on a high ematch at ff (173 mV), so every strike on
-ematch is recorded as held and checked against 2% of the supply instead, which still catches a
-misnamed node.
+ematch is recorded as held and checked against 2% of the supply instead. That catches a source on
+a misnamed node, which moves its named net by microvolts, but it is a looser check than the 10%
+asked of every other strike, and it is not mended yet (Failures met and their fixes).
 
 From `signoff sim signoff/sigtag.toml glitch --corner C` on the tree of 3cf9beb (the cell of
 e4d6a5d, the first tree; struck cell in the extracted tile, tree from the schematic), widths in
@@ -920,11 +921,14 @@ patched cell held and the model flips. We have not traced those three yet.
   148 mV at ss, under the 10% of the supply (162 mV) that tools/strike_check.py asks, and its run
   failed. The same happened to the model_strike bench's recovery deck at 50 fC (121 to 134 mV at
   tt) and to 50 fC on ematch at ff (173 mV against 198 mV). Cause: the wider latch and the ematch
-  driver hold their nodes, which is the point of the resize. Fix: the glitch deck marks those
-  strikes as held, which tools/strike_check.py holds to 2% of the supply, still far above the
-  microvolts that a source on a misnamed node moves its named net, and the recovery deck checks
-  reach on its 150 fC run. Note that the 2% check cannot tell a misnamed strike whose named net
-  moves through another strike of the same run.
+  driver hold their nodes, which is the point of the resize. First fix, since withdrawn: those
+  strikes were marked as held and checked against 2% of the supply, which loosened the check. Fix:
+  the recovery deck checks reach on its 150 fC run, and the glitch deck (0afbfa9) runs a second,
+  21 ns transient that strikes each storage node alone with 150 fC through the same source and
+  path, the other strikes off, and holds it to the full 10% (8 of 8 reached at every corner, about
+  5 s more CPU a corner). The strikes on ematch in glitch_tree are still held to 2%: that check
+  stays loosened and is not mended yet. Note that a reach run cannot tell a misnamed strike
+  whose named net moves through another strike of the same run (design review R5-9).
 - The share row at 10 fC, just under the bisected margin of 10.35 fC at sf, left s0g1c off its
   rails at the end of the share deck's 4.5 ns window, which counts as an upset. Fix: the row holds
   8 fC, which held at every corner (9 fC held at sf too, with 3.55 ns of recovery).
