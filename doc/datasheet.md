@@ -73,7 +73,7 @@ All times are at the pins, at every corner of the supply and temperature range.
 | search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
 | search hold after the capturing clk edge | 2 | | ns | |
 | valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
-| waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, ss) |
+| waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.68 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns |
 | rst_n low after power-up | 4 | | ns | as run in every bench; rst_n is released 6 ns before the first clk edge |
