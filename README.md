@@ -25,7 +25,10 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 7509
 fault caught). The whole of `.ci/run`, build and 254 tests included, took 53 minutes and 8,642 s
 of CPU (user 8,429 s, system 213 s), within the budget of 10,000 s. A second run on a clean clone
 of c3566ae, which changes documents and the pending list only, ended the same way with every row
-value identical, in 50 minutes and 8,263 s of CPU. Earlier runs of the same CI
+value identical, in 50 minutes and 8,263 s of CPU, and a third on 0afbfa9, whose glitch deck
+proves the reach of its storage-node strikes in a second run at 150 fC, again with every row value
+identical, in 50 minutes and 8,277 s (the glitch bench took 80 s instead of 50 s). Earlier runs of
+the same CI
 took 8,493 s (979be41) and 9,307 s (9754247), so the CPU of one run varies by about 10%. The
 datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
 
