@@ -17,7 +17,7 @@ LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: help all netlists generated encoder stimulus layout strikes tile-png test signoff converge crossings \
-        power-long plots model-energy share clean
+        power-long plots model-energy share capture-window clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -37,6 +37,7 @@ help:
 	@echo "make crossings       each block's shortest bench at the corner crossings, and macro slow and hot"
 	@echo "make model-energy    the model's energy and leakage against the energy and leakage decks at tt"
 	@echo "make share           the sharing margin of the extracted tile at every corner (make -j2 share)"
+	@echo "make capture-window  strikes on the path at every offset of a lookup, each target and corner (make -j3)"
 
 all: netlists generated encoder stimulus layout strikes
 
@@ -81,7 +82,8 @@ $(BUILD)/encoder/sigtag_encoder.spice: $(FLOW_RESULTS)/6_final.odb flow/encoder/
 # bench stimulus, presets and expected lookups
 SCENARIOS   := macro macro_full energy search
 stimulus: $(SCENARIOS:%=$(BUILD)/stim/%.inc) $(BUILD)/stim/power.inc $(BUILD)/stim/power_long.inc \
-          $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc $(BUILD)/stim/model_path.inc
+          $(BUILD)/stim/leakage.inc $(BUILD)/stim/setup_sweep.inc $(BUILD)/stim/model_path.inc \
+          $(BUILD)/stim/capture_window.inc
 
 $(BUILD)/stim/%.inc: tests/cases/%.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D)
@@ -95,6 +97,10 @@ $(BUILD)/stim/power_long.inc: tests/cases/power.txt tools/stimulus.py
 
 # the model's path deck holds entries 14 and 15 alone
 $(BUILD)/stim/model_path.inc: tests/cases/model_path.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $< --out $(@D) --array xrows --entries 14 15
+
+# the capture decks strike entries 14 and 15 on the same path
+$(BUILD)/stim/capture_window.inc: tests/cases/capture_window.txt tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $< --out $(@D) --array xrows --entries 14 15
 
 $(BUILD)/stim/leakage.inc: tests/cases/leakage.txt tools/stimulus.py
@@ -209,6 +215,37 @@ crossings: all
 	done; \
 	mv $(CROSSINGS)/summary.new $(CROSSINGS)/summary.txt; \
 	cat $(CROSSINGS)/summary.txt; exit $$status
+
+# Capture window, outside CI: each target of the capture decks struck across both sampling edges
+# of its own lookup, one deck a target. The cell targets run with 150 fC and 1 pC at tt
+# (build/strikes/capture_window_TARGET.sp) and with 1 pC elsewhere (capture_window_1pc_TARGET.sp),
+# every cell target at ss and sf and group 1 of each cell at ff and fs; four tree targets run at
+# tt. Each run's window lines, counts and CPU go to build/capture_window/summary.txt; a run whose
+# lookups or strikes fail their checks, or that prints no counts, fails the target.
+WINDOW        := $(BUILD)/capture_window
+WINDOW_CELLS  := e15_b15_g1 e15_b15_g2 e14_b15_g1 e14_b15_g2 e14_b12_g1 e14_b12_g2
+WINDOW_GROUP1 := e15_b15_g1 e14_b15_g1 e14_b12_g1
+WINDOW_TREES  := e15_ematch e14_ematch e15_group3_b e14_group3_b
+WINDOW_RUNS   := $(foreach target,$(WINDOW_CELLS),window-tt-$(target)) \
+                 $(foreach corner,ss sf,$(foreach target,$(WINDOW_CELLS),window-$(corner)-$(target))) \
+                 $(foreach target,$(WINDOW_TREES),window-tt-$(target)) \
+                 $(foreach corner,ff fs,$(foreach target,$(WINDOW_GROUP1),window-$(corner)-$(target)))
+
+capture-window: $(WINDOW_RUNS)
+	@for run in $(WINDOW_RUNS); do cat $(WINDOW)/$${run#window-}.txt; done > $(WINDOW)/summary.txt
+	@cat $(WINDOW)/summary.txt
+
+window-%: all
+	@mkdir -p $(WINDOW)
+	@corner=$$(echo $* | cut -d- -f1); target=$$(echo $* | cut -d- -f2-); \
+	deck=capture_window_$$target; [ $$corner = tt ] || deck=capture_window_1pc_$$target; \
+	/usr/bin/time -f "%U %S" -o $(WINDOW)/$*.time signoff sim $(CONFIG) capture -D capture_deck=$$deck \
+	    --corner $$corner --out $(BUILD)/signoff/window_$* > $(WINDOW)/$*.sim 2>&1; \
+	log=$(BUILD)/signoff/window_$*/spec/capture/$$corner/run.log; \
+	{ echo "$$corner $$target: $$(awk '{printf "%.0f", $$1 + $$2}' $(WINDOW)/$*.time) s of CPU"; \
+	  grep -h "^window \|^capture:\|^[a-z_]* = [0-9]*$$" $$log; } > $(WINDOW)/$*.txt; \
+	grep -q "^measure_failures = 0$$" $(WINDOW)/$*.txt && grep -q "^wrong_[a-z]* = " $(WINDOW)/$*.txt \
+	    || { cat $(WINDOW)/$*.txt; echo "capture window $*: a check failed or no count was printed"; exit 1; }
 
 # Sharing margin, outside CI: the least charge on one storage node of the other group that flips the
 # struck cell under 150 fC on the first group, searched on the extracted tile at every corner. A run

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5), a fourth, after the whole specification stood, added eleven on the strike tolerance, the model and the steps beyond (R4-1 to R4-11), and a fifth, after the hardening landing, added eleven on the steps that keep a strike out of the registered result (R5-1 to R5-11). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
+The plan of sigtag was reviewed before design work, a second reading of the plan and the specification added four cases (R2-1 to R2-4), a third reading, after the first landing, added five on the parts then still to be built (R3-1 to R3-5), a fourth, after the whole specification stood, added eleven on the strike tolerance, the model and the steps beyond (R4-1 to R4-11), and a fifth, after the hardening landing, added eleven on the steps that keep a strike out of the registered result (R5-1 to R5-11), of which R5-1, R5-4 and R5-6 are covered here. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose covering bench has not yet run says so.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,22 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - The second charge is bisected from 0.5 fC (0 fC tried where 0.5 fC flips), the first group is sampled at 20, 50, 150 and 1000 fC, and model_strike has 50 fC cases.
      - model_strike at every corner: every bracket under 1%; the least second charge is 2.09 fC at sf with 50 fC on the first group (.ci/run on a clean clone of 979be41).
 
+   * - R5-1
+     - Two entries match, and a strike drops the lower one's ematch across the edge: one register set takes the higher index with multi_hit 0, exactly a legal single hit.
+     - high
+     - The encoder samples each lookup on both edges of the clock pulse and reports the first sample only where the second agrees, so a lookup that one glitch disturbs reads as a miss, two-match lookups included.
+     - Not yet struck: the capture decks hold no duplicate entry (signoff/pending, capture_two_match). The encoder bench's moving-line cases cover the logic (a line leaving a double hit between the edges reads as a miss).
+   * - R5-4
+     - The CPU left buys about 200 captures of about 11 s each, so a coarse grid can step over the band where captures go wrong.
+     - high
+     - One transient holds many lookups, one a clock cycle with one strike each, and `make capture-window` steps 0.25 ns across both sampling edges, recorded in the cell notes; CI strikes each cell target near both edges at every corner.
+     - `make capture-window` (cell notes; the 0.1 ns steps or a bisection, 50 fC and the tree beyond tt are listed in signoff/pending as capture_window_grid) and the capture bench with the project's row capture_no_wrong in .ci/run.
+   * - R5-6
+     - On the extracted path at tt, 150 fC on group 1 of a cell of the hit entry 0.5 ns before the edge registered index 14 for 15; the datasheet did not state it.
+     - high
+     - The two-sample encoder above, at the cost of a key and valid hold of 1 ns after clk falls, a clk high time of at least 5 ns and outputs that settle after the falling edge. The registered check of the captured lines, the edge filter, compensation alone and a two-group match element were set aside (encoder notes), and the datasheet gives the outcomes and the window.
+     - Before the change, one register set registered wrong results for 150 fC and 1 pC on all three cell targets at tt (encoder notes). After it, no capture was wrong in `make capture-window` or in the capture bench at any corner (cell notes, datasheet).
+
 The later steps of the plan carry R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries) and R4-9 (page size written with every tag). None of them is covered yet.
 
-The fifth reading's findings (R5-1 to R5-11) are kept in the plan's review and are not yet covered here, with two partial exceptions. For R5-11, the glitch at ss and 105 C that missed 0.8 ns (0.809 ns) is now zero (`make crossings` on 2585e73). For R5-9, the reach check of the strike decks is no sharper. The glitch deck's storage-node strikes now show their reach in a second run at 150 fC against the full 10% bar (0afbfa9), but the 50 fC strikes on ematch in glitch_tree move it by only 120 to 170 mV and are held to 2% of the supply, a looser check that still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike.
+The other findings of the fifth reading (R5-2, R5-3, R5-5 and R5-7 to R5-11) are kept in the plan's review and are not yet covered here, with three partial exceptions. For R5-11, the glitch at ss and 105 C that missed 0.8 ns (0.809 ns) is now zero (`make crossings` on 2585e73). For R5-9, the reach check of the strike decks is no sharper. The glitch deck's storage-node strikes now show their reach in a second run at 150 fC against the full 10% bar (0afbfa9), but the 50 fC strikes on ematch in glitch_tree move it by only 120 to 170 mV and are held to 2% of the supply, a looser check that still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike. For R5-10, benches/model/path_strike.sp, which nothing ran, is gone; the capture decks replace it. Each open part stands in signoff/pending.

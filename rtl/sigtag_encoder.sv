@@ -1,8 +1,10 @@
-// Registered hit encoder of the sigtag macro. Each match line is gated by its entry's
-// valid flag, and the gated lines feed a lowest-index priority encoder, an any-hit OR and a
-// two-or-more detector. The six result registers load on a rising clk edge only while search
-// is high, because clk reaches them through the kit's integrated clock gate. rst_n clears them
-// asynchronously.
+// Registered hit encoder of the sigtag macro. Each match line is gated by its entry's valid
+// flag, and the gated lines feed a lowest-index priority encoder, an any-hit OR and a
+// two-or-more detector. The result is sampled twice, on the rising and on the falling edge of
+// clk, which reaches both register sets through the kit's integrated clock gate only while search
+// is high; rst_n clears them asynchronously. The outputs give the first sample where the two
+// agree and a miss where they differ, so a match-line glitch shorter than the clock's high phase
+// (a strike on one group of a cell) can cost a miss but never give a wrong index.
 module sigtag_encoder (
     input  logic [15:0] ematch,
     input  logic [15:0] valid,
@@ -55,16 +57,47 @@ module sigtag_encoder (
         .GCLK (gated_clk)
     );
 
+    // first sample, rising edge
+    logic       hit_rise;
+    logic [3:0] index_rise;
+    logic       multi_rise;
+
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
-            hit       <= 1'b0;
-            hit_index <= 4'd0;
-            multi_hit <= 1'b0;
+            hit_rise   <= 1'b0;
+            index_rise <= 4'd0;
+            multi_rise <= 1'b0;
         end else begin
-            hit       <= hit_next;
-            hit_index <= index_next;
-            multi_hit <= multi_next;
+            hit_rise   <= hit_next;
+            index_rise <= index_next;
+            multi_rise <= multi_next;
         end
     end
+
+    // second sample, falling edge of the same gated pulse
+    logic       hit_fall;
+    logic [3:0] index_fall;
+    logic       multi_fall;
+
+    always_ff @(negedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hit_fall   <= 1'b0;
+            index_fall <= 4'd0;
+            multi_fall <= 1'b0;
+        end else begin
+            hit_fall   <= hit_next;
+            index_fall <= index_next;
+            multi_fall <= multi_next;
+        end
+    end
+
+    // A disagreement reads as a miss. The outputs settle after the falling edge, and after the
+    // next rising edge they show the new first sample against the old second one.
+    logic agree;
+    assign agree = {hit_rise, index_rise, multi_rise} == {hit_fall, index_fall, multi_fall};
+
+    assign hit       = hit_rise & agree;
+    assign hit_index = index_rise & {4{agree}};
+    assign multi_hit = multi_rise & agree;
 
 endmodule

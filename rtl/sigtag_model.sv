@@ -3,6 +3,7 @@
 // encoder), each with its characterised delay, and energy is counted per event. strike() judges a
 // struck cell against the characterised strike boundary: it flips, or it reads unknown until it
 // has recovered. Unknown cells and pin timing violations register X instead of a guessed result.
+// The encoder samples on both edges of the gated clock, so the outputs move at the fall.
 //
 // Block scalars come from +sigtag_params=FILE (ns, pJ, nA, V) and the strike boundary of the same
 // corner from +sigtag_boundary=FILE (fC, ns).
@@ -28,7 +29,8 @@ module sigtag_model (
 
     // pin timing (ns)
     localparam real KEY_SETUP_NS = 5.0;
-    localparam real KEY_HOLD_NS = 2.0;
+    localparam real SEARCH_HOLD_NS = 2.0;
+    localparam real KEY_HOLD_NS = 1.0;                  // after the fall
     localparam real WEN_PULSE_NS = 5.0;
     localparam real WRITE_SETUP_NS = 1.0;
     localparam real WRITE_HOLD_NS = 2.0;
@@ -452,6 +454,9 @@ module sigtag_model (
 
     realtime valid_time = 0, search_time = 0, captured_at = 0;
     bit captured = 0, last_unknown = 0;
+    bit sampling = 0;                                     // a capture waits for the fall
+    realtime fell_at = -1;
+    lookup_t sample;
 
     function automatic bit known(input lookup_t value);
         return ^value !== 1'bx;
@@ -471,6 +476,7 @@ module sigtag_model (
         lookup_t value;
         if (!rst_n) begin
             {hit, hit_index, multi_hit} <= '0;
+            sampling = 0;
         end else if (search === 1'b1) begin
             value = next;
             if ($realtime - settle_time < setup_ns && settle_time > 0) begin
@@ -489,8 +495,9 @@ module sigtag_model (
                 pin_violations++;
                 value = 'x;
             end
-            spend(capture_clock_pj + capture_output_pj * output_toggles({hit, hit_index, multi_hit}, value));
-            {hit, hit_index, multi_hit} <= value;
+            spend(capture_clock_pj);
+            sample = value;
+            sampling = 1;
             last_unknown = !known(value);
             if (last_unknown) unknown_lookups++;
             captured = 1;
@@ -502,25 +509,48 @@ module sigtag_model (
         end
     end
 
-    // a key, valid or search change inside the hold window spoils the last capture
-    task automatic hold_check();
-        if (!captured || !too_close(captured_at, $realtime, KEY_HOLD_NS)) return;
+    // Both samples are in at the fall, so the outputs move there. From the next rise to its fall
+    // the transistors compare the new first sample with the old second one; we hold the last value.
+    always @(negedge clk) begin
+        if (sampling && rst_n === 1'b1) begin
+            spend(capture_output_pj * output_toggles({hit, hit_index, multi_hit}, sample));
+            {hit, hit_index, multi_hit} <= sample;
+            sampling = 0;
+            fell_at = $realtime;
+        end
+    end
+
+    // hold violations
+    task automatic spoil_capture();
         pin_violations++;
-        {hit, hit_index, multi_hit} <= 'x;
+        if (sampling) sample = 'x;
+        else {hit, hit_index, multi_hit} <= 'x;
         if (!last_unknown) unknown_lookups++;
         last_unknown = 1;
     endtask
 
-    always @(key) hold_check();
+    // Key, valid and the stored words must hold until 1 ns after clk falls, because the second
+    // sample would see another lookup.
+    task automatic hold_to_fall();
+        if (sampling) spoil_capture();
+        else if (fell_at >= 0 && too_close(fell_at, $realtime, KEY_HOLD_NS)) spoil_capture();
+    endtask
+
+    // the clock gate has latched search by 2 ns after the rise
+    task automatic search_hold();
+        if (captured && too_close(captured_at, $realtime, SEARCH_HOLD_NS)) spoil_capture();
+    endtask
+
+    always @(key) hold_to_fall();
 
     always @(valid) begin
         valid_time = $realtime;
-        hold_check();
+        hold_to_fall();
     end
 
     always @(search) begin
         search_time = $realtime;
-        hold_check();
+        search_hold();
     end
 
     // writes
@@ -574,6 +604,7 @@ module sigtag_model (
         if (wen_old === 1'b0 && wen === 1'b1) begin
             wen_rise = $realtime;
             spend(write_pj);
+            hold_to_fall();
             if (^waddr === 1'bx) spoil(opened(waddr, waddr));
             else stored[waddr] = wdata;
             if (too_close(address_time, wen_rise, WRITE_SETUP_NS)) spoil(opened(address_old, waddr));

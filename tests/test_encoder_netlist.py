@@ -9,6 +9,9 @@ X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
+.subckt sky130_fd_sc_hd__dfrtn_1 CLK_N D RESET_B VGND VNB VPB VPWR Q
+X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
 .subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
 X0 GCLK CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
@@ -28,6 +31,7 @@ def cdl(supplies=" VSS VDD"):
              "Xtap VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1"]
     for bit, d in enumerate(REGISTERS):
         lines += [f"Xq\\[{bit}\\]$_DFF_ gclk {d} rst_n VSS", f"+ VSS VDD VDD q[{bit}] sky130_fd_sc_hd__dfrtp_1"]
+        lines += [f"Xf\\[{bit}\\]$_DFF_ gclk {d} rst_n VSS", f"+ VSS VDD VDD f{bit} sky130_fd_sc_hd__dfrtn_1"]
     return "\n".join(lines + [".ENDS sigtag_encoder"]) + "\n"
 
 
@@ -41,7 +45,9 @@ SPEF = """*C_UNIT 1 PF
 *D_NET a[1] 0.0012
 *D_NET rst_n 0.0040
 *D_NET clk 0.0008
-""" + "".join(f"*D_NET q[{bit}] 0.0006\n" for bit in range(6))
+*D_NET multi_next 0.0009
+""" + "".join(f"*D_NET index_next\\[{bit}\\] 0.0009\n" for bit in range(4)) \
+  + "".join(f"*D_NET q[{bit}] 0.0006\n*D_NET f{bit} 0.0004\n" for bit in range(6))
 
 
 def test_written_netlist_keeps_supply_ports_and_register_inputs():
@@ -49,7 +55,7 @@ def test_written_netlist_keeps_supply_ports_and_register_inputs():
     assert ".subckt sigtag_encoder a1 a0 clk rst_n q5 q4 q3 q2 q1 q0 vdd vss" in text
     assert "xq1__DFF_ gclk index_next3 rst_n vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1" in text
     assert "cwire_hit_next hit_next vss 2.1000f" in text
-    assert dropped == 1 and wired == 12
+    assert dropped == 1 and wired == 23
     assert "sky130_fd_sc_hd__tapvpwrvgnd_1" not in used
     assert netlist.check_netlist(text, KIT) == []
 
@@ -64,6 +70,14 @@ def test_register_input_off_its_pin_fails_the_check():
     text, *_ = netlist.convert(cdl(), SPEF, KIT, PORTS)
     moved = text.replace("gclk multi_next rst_n", "gclk net7 rst_n")
     assert any("multi_next" in problem for problem in netlist.check_netlist(moved, KIT))
+
+
+def test_missing_falling_sample_fails_the_check():
+    text, *_ = netlist.convert(cdl(), SPEF, KIT, PORTS)
+    rising = text.replace("hit_next rst_n vss vss vdd vdd f0 sky130_fd_sc_hd__dfrtn_1",
+                          "hit_next rst_n vss vss vdd vdd f0 sky130_fd_sc_hd__dfrtp_1")
+    problems = netlist.check_netlist(rising, KIT)
+    assert any("expected 6 sky130_fd_sc_hd__dfrtn_1 registers, found 5" in problem for problem in problems)
 
 
 def test_body_pin_on_a_signal_fails_the_check():

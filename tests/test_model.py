@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 from model_cases import BLOCK_PARAMETERS, MOVABLE, CaseError, events, model_parameters, read_figures
-from stimulus import Scenario
+from stimulus import SAMPLE_AFTER_EDGE_NS, Scenario
 
 SOURCES = ("rtl/sigtag_model_pkg.sv", "rtl/sigtag_model.sv", "benches/model/sigtag_model_tb.sv")
 
@@ -110,14 +110,14 @@ class Pins:
     def lookup(self, edge_ns, key, valid, expected, key_ns=None, search_low_ns=None, search_ns=None):
         """key and valid at key_ns (5 ns before the edge unless given), search high from
         search_ns (with the key unless given) until search_low_ns (2 ns after the edge unless
-        given), checked 8 ns after the edge."""
+        given), clk falling 10 ns after the edge, checked 3 ns after the fall."""
         key_ns = edge_ns - 5.0 if key_ns is None else key_ns
         if search_ns is not None:
             self.set(search_ns, search=1)
         self.set(key_ns, key=key, valid=valid, search=1)
         self.set(edge_ns, clk=1)
         self.set(edge_ns + 2.0 if search_low_ns is None else search_low_ns, search=0)
-        self.expect(edge_ns + 8.0, *expected)
+        self.expect(edge_ns + SAMPLE_AFTER_EDGE_NS, *expected)
         self.set(edge_ns + 10.0, clk=0)
 
     def expect(self, time_ns, hit, index, multi):
@@ -450,9 +450,9 @@ def test_a_lookup_during_recovery_registers_x_and_is_counted(tmp_path):
     pins.lookup(21.5, TAGS[5], 0xffff, (1, 5, 0), key_ns=10.0)
     # recovered by then
     pins.lookup(50.0, TAGS[5], 0xffff, (1, 5, 0))
-    pins.strike(60.0, 3, 7, first_group(TAGS[3] >> 7 & 1, 2, 150))
+    pins.strike(80.0, 3, 7, first_group(TAGS[3] >> 7 & 1, 2, 150))
     # entry 3 sits above entry 1, which hits: only multi_hit is unknown
-    pins.lookup(61.5, TAGS[1], 0xffff, (1, 1, 0), key_ns=55.0)
+    pins.lookup(81.5, TAGS[1], 0xffff, (1, 1, 0), key_ns=75.0)
     figures, output = model_figures(tmp_path, [pins.write(tmp_path)], boundary=boundary_lines())
     assert failed_lookups(output) == [1, 3]
     assert re.search(r"^FAIL lookup 1 .*hit 1 index xxxx multi x", output, re.M), output
@@ -504,7 +504,7 @@ def pin_case(tmp_path, key_ns=None, search_low_ns=None):
     (49.0, None, 1),        # key 1 ns before the edge
     (44.0, 51.0, 1),        # search falls 1 ns after the edge
 ])
-def test_key_and_search_set_up_5_ns_before_and_held_2_ns_after_the_edge(tmp_path, key_ns, search_low_ns, violations):
+def test_key_and_search_set_up_5_ns_before_and_search_held_2_ns_after_the_edge(tmp_path, key_ns, search_low_ns, violations):
     figures, output = pin_case(tmp_path, key_ns, search_low_ns)
     assert figures["pin_violations"] == violations
     assert failed_lookups(output) == ([2] if violations else [])
@@ -520,6 +520,78 @@ def test_a_key_change_1_ns_after_the_edge_makes_the_outputs_x(tmp_path):
     assert figures["pin_violations"] == 1
     assert failed_lookups(output) == [1]
     assert figures["unknown_lookups"] == 1
+
+
+@pytest.mark.parametrize("changes, violations", [
+    ({37.0: {"key": TAGS[4]}}, 1),                  # 7 ns after the rise, past the search hold
+    ({39.5: {"valid": 0x7fff}}, 1),
+    ({38.0: {"wen": 1}, 44.0: {"wen": 0}}, 1),      # a write of entry 0
+    ({40.0: {"key": TAGS[4]}}, 1),                  # with the fall
+    ({40.5: {"valid": 0x7fff}}, 1),
+    ({41.0: {"key": TAGS[4], "valid": 0x7fff}}, 0), # 1 ns after the fall
+])
+def test_key_valid_or_a_write_moving_before_the_fall_makes_the_outputs_x(tmp_path, changes, violations):
+    pins = Pins(TAGS)
+    pins.lookup(30.0, TAGS[6], 0xffff, (1, 6, 0))
+    for time_ns, levels in changes.items():
+        pins.set(time_ns, **levels)
+    pins.lookup(70.0, TAGS[2], 0xffff, (1, 2, 0))
+    figures, output = model_figures(tmp_path, [pins.write(tmp_path)])
+    assert figures["pin_violations"] == violations
+    assert figures["unknown_lookups"] == violations
+    assert failed_lookups(output) == [1] * violations
+    if violations:
+        assert re.search(r"^FAIL lookup 1 .*hit x index xxxx multi x,", output, re.M), output
+
+
+@pytest.mark.parametrize("order", ["key = 16'h1004; clk = 1'b0;", "clk = 1'b0; key = 16'h1004;"])
+def test_a_key_change_in_the_step_of_the_fall_is_a_violation_in_either_order(tmp_path, order):
+    bench = tmp_path / "order_tb.sv"
+    bench.write_text(f"""module order_tb;
+    logic [15:0] key, valid, wdata;
+    logic [3:0] waddr, hit_index;
+    logic search, clk, rst_n, wen, hit, multi_hit;
+    sigtag_model dut (.*);
+    initial begin
+        {{key, valid, wdata, waddr, search, clk, rst_n, wen}} = {{16'h0, 16'hffff, 16'h0, 4'h0, 4'b0}};
+        for (int entry = 0; entry < 16; entry++) dut.stored[entry] = 16'h1000 + entry;
+        #4 rst_n = 1;
+        #1 key = 16'h1006; search = 1;
+        #5 clk = 1;
+        #2 search = 0;
+        #8 {order}
+        #3 $display("%0d %b %b %b", dut.pin_violations, hit, hit_index, multi_hit);
+    end
+endmodule
+""")
+    vvp = tmp_path / "order.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *(str(ROOT / source) for source in SOURCES[:2]), str(bench)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
+    assert result.stdout.splitlines()[-1] == "1 x xxxx x"
+
+
+def test_the_outputs_move_at_the_fall_and_hold_across_the_next_rise(tmp_path):
+    pins = Pins(TAGS)
+    pins.lookup(30.0, TAGS[6], 0xffff, (1, 6, 0))
+    pins.expect(49.0, 1, 6, 0)
+    pins.expect(50.5, 1, 6, 0)
+    pins.expect(59.9, 1, 6, 0)
+    pins.expect(60.1, 1, 9, 0)
+    pins.lookup(50.0, TAGS[9], 0xffff, (1, 9, 0))
+    figures, output = model_figures(tmp_path, [pins.write(tmp_path)])
+    assert figures["lookups"] == 6 and figures["lookup_failures"] == 0, output
+
+
+def test_a_reset_between_the_edges_drops_the_capture(tmp_path):
+    pins = Pins(TAGS)
+    pins.lookup(30.0, TAGS[6], 0xffff, (0, 0, 0))
+    pins.set(34.0, rst_n=0)
+    pins.set(36.0, rst_n=1)
+    pins.lookup(50.0, TAGS[9], 0xffff, (1, 9, 0))
+    figures, output = model_figures(tmp_path, [pins.write(tmp_path)])
+    assert figures["lookup_failures"] == 0, output
+    assert figures["pin_violations"] == 0 and figures["unknown_lookups"] == 0
 
 
 def write_case(tmp_path, steps):
@@ -621,8 +693,11 @@ def test_a_capture_costs_the_clock_and_each_output_that_moves(tmp_path):
     pins.set(85.0, clk=1)                             # an idle clock
     pins.set(95.0, clk=0)
     clock, output = NO_LEAKAGE["capture_clock_pj"], NO_LEAKAGE["capture_output_pj"]
-    assert energy_in(tmp_path, pins, (49.5, 50.5)) == pytest.approx(clock + 2 * output, abs=1e-4)
+    # the clock is spent at the rise and the outputs at the fall
+    assert energy_in(tmp_path, pins, (49.5, 50.5)) == pytest.approx(clock, abs=1e-4)
+    assert energy_in(tmp_path, pins, (59.5, 60.5)) == pytest.approx(2 * output, abs=1e-4)
     assert energy_in(tmp_path, pins, (69.5, 70.5)) == pytest.approx(clock, abs=1e-4)
+    assert energy_in(tmp_path, pins, (79.5, 80.5)) == 0
     assert energy_in(tmp_path, pins, (84.5, 85.5)) == pytest.approx(NO_LEAKAGE["idle_clock_pj"], abs=1e-4)
 
 

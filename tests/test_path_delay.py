@@ -41,7 +41,7 @@ def path_files(tmp_path):
         signals[f"index_next{bit}"] = step(6.0e-9)
     signals["multi_next"] = flat(0)
     write(tmp_path / "path_waves.txt", signals, 40e-9, step_s=10e-12)
-    (tmp_path / "path.expect").write_text("18 1 15 0 0001 1\n38 1 15 0 0001 2\n")
+    (tmp_path / "path.expect").write_text("23 1 15 0 0001 1\n43 1 15 0 0001 2\n")
 
 
 def run(tmp_path):
@@ -71,7 +71,7 @@ def test_lookup_delay_adds_setup(tmp_path):
 def test_wrong_result_is_a_failure(tmp_path):
     sweep_files(tmp_path)
     path_files(tmp_path)
-    (tmp_path / "path.expect").write_text("18 1 14 0 0001 1\n")
+    (tmp_path / "path.expect").write_text("23 1 14 0 0001 1\n")
     result = run(tmp_path)
     assert result.returncode != 0
     assert figures(result.stdout) == {"measure_failures": "1"}

@@ -47,7 +47,7 @@ def macro_signals(key_edge, settle, index=5):
     return signals
 
 
-def run(tmp_path, signals, sweep, expected="38 1 5 0 0008 1\n", stop=40e-9):
+def run(tmp_path, signals, sweep, expected="43 1 5 0 0008 1\n", stop=40e-9):
     (tmp_path / "search.expect").write_text(expected)
     (tmp_path / "sweep.txt").write_text(sweep)
     write(tmp_path / "search.txt", signals, stop, step_s=10e-12)
@@ -82,7 +82,7 @@ def test_worst_direction_in_both_orders(tmp_path):
 
 
 def test_worst_lookup_in_both_orders(tmp_path):
-    expected = "18 1 5 0 0008 1\n38 1 5 0 0008 2\n"
+    expected = "23 1 5 0 0008 1\n43 1 5 0 0008 2\n"
     sweep, listing = sweep_signals(LEADS, {"rise": 0.0, "fall": 0.0})
     for first, second in ((2e-9, 3e-9), (3e-9, 2e-9)):
         signals = {f"key{bit}": flat(0) for bit in range(16)}

@@ -40,11 +40,20 @@ def test_old_tag_of_rewritten_entry_misses():
 def test_key_timing_and_sample():
     text = scenario("valid ffff\nsearch 1111\nsearch 2222\n")
     rows = expected_rows(text.expected())
-    # first capture edge at 10 ns, then one lookup a cycle; sampled 8 ns after each edge
-    assert [row[0] for row in rows] == [18.0, 38.0]
+    # first capture edge at 10 ns, then one lookup a cycle; sampled 3 ns after each falling edge
+    assert [row[0] for row in rows] == [23.0, 43.0]
     key = text.pins["key0"]
     assert key.level_at(4.9) == 0 and key.level_at(5.0) == 1
     assert text.pins["search"].level_at(5.0) == 1
+
+
+def test_key_held_past_the_falling_edge():
+    text = scenario("valid ffff\nsearch 1111\nwrite 2 0000\nsearch 2222\n")
+    # the second sample is taken at 20 ns, and nothing moves until 1 ns after it
+    for name in ("waddr1", "wdata0", "wen", "key1"):
+        moved = [step / 10 for step in range(101, 400) if text.pins[name].level_at(step / 10)
+                 != text.pins[name].level_at(10.0)]
+        assert not moved or moved[0] >= 21.0, name
 
 
 def test_write_sequence():

@@ -30,21 +30,31 @@ class DrainGroupError(Exception):
     pass
 
 
-def net_levels(state):
-    """Level of each cell net (1 high, 0 low) while the cell holds `state` in a matching search.
+def net_levels(state, key=None):
+    """Level of each cell net (1 high, 0 low) while the cell holds `state` and the search line
+    carries `key` (by default the stored bit, a matching search).
 
-    The tristate node between two off devices floats; it is taken as low, so its p+ drain is
-    struck upward.
+    Group 1's tristate is enabled by sl high and pulls up through gate d and down through gate b,
+    group 2's by sl low, through gates a and c. A tristate node between two off devices floats;
+    it is taken as low, so its p+ drain is struck upward.
     """
     if state not in (0, 1):
         raise DrainGroupError(f"state {state} is not 0 or 1")
-    levels = {"a": state, "c": state, "b": 1 - state, "d": 1 - state, "match": 1}
-    # group 1 tristate: up1 follows vdd through Pd's gate d, down1 follows match through sl
-    levels["up1"] = 1 if state == 1 else 0
-    levels["down1"] = 1 if state == 1 else 0
-    # group 2 tristate: up2 through gate a, down2 through slb
-    levels["up2"] = 1 if state == 0 else 0
-    levels["down2"] = 1 if state == 0 else 0
+    key = state if key is None else key
+    if key not in (0, 1):
+        raise DrainGroupError(f"key {key} is not 0 or 1")
+    match = 1 if key == state else 0
+    levels = {"a": state, "c": state, "b": 1 - state, "d": 1 - state, "match": match}
+
+    def stack(rail_on, rail, enable_on):
+        if rail_on:
+            return rail
+        return match if enable_on else 0
+
+    levels["up1"] = stack(levels["d"] == 0, 1, key == 1)
+    levels["down1"] = stack(levels["b"] == 1, 0, key == 1)
+    levels["up2"] = stack(levels["a"] == 0, 1, key == 0)
+    levels["down2"] = stack(levels["c"] == 1, 0, key == 0)
     return levels
 
 
@@ -62,13 +72,13 @@ class Tile:
     def group_drains(self, cell, group):
         return self.drains.get(cell, {}).get(group, set())
 
-    def strikes(self, cell, group, state, nets=CELL_NETS):
+    def strikes(self, cell, group, state, nets=CELL_NETS, key=None):
         """(net, direction) pairs that a strike on one group moves, direction 'fall' or 'rise'."""
         if cell not in self.spacing:
             raise DrainGroupError(f"no cell {cell} in the tile")
         if group not in GROUPS:
             raise DrainGroupError(f"group {group} is not 1 or 2")
-        levels = net_levels(state)
+        levels = net_levels(state, key)
         moved = {}
         for net, kind in sorted(self.group_drains(cell, group)):
             if net not in nets:

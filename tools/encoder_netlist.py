@@ -9,7 +9,9 @@ SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 SUPPLY_NETS = {"VDD": "vdd", "VSS": "vss"}
 PORTS = "ematch[15:0] valid[15:0] clk search rst_n hit hit_index[3:0] multi_hit"
 REGISTER_INPUTS = ("hit_next", "index_next3", "index_next2", "index_next1", "index_next0", "multi_next")
-REGISTER = "sky130_fd_sc_hd__dfrtp_1"
+RISING = "sky130_fd_sc_hd__dfrtp_1"
+FALLING = "sky130_fd_sc_hd__dfrtn_1"
+REGISTERS = (RISING, FALLING)
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 
 
@@ -212,7 +214,7 @@ def check_netlist(text, kit_text, top="sigtag_encoder"):
     # write_cdl keeps supplies local unless the top has them as ports
     if ports[-2:] != ["vdd", "vss"]:
         problems.append(f".subckt {top} does not end in the ports vdd vss")
-    registers = {}
+    registers = {master: {} for master in REGISTERS}
     clock_gates = 0
     for words in cards(text):
         if words[0][0] not in "xX":
@@ -225,15 +227,17 @@ def check_netlist(text, kit_text, top="sigtag_encoder"):
         for pin, supply in SUPPLY_PINS.items():
             if pin in pins and pins[pin] != supply:
                 problems.append(f"{words[0]}/{pin} is on {pins[pin]}, not {supply}")
-        if master == REGISTER:
-            registers[pins["D"]] = words[0]
+        if master in REGISTERS:
+            registers[master][pins["D"]] = words[0]
         elif master == CLOCK_GATE:
             clock_gates += 1
+    # the falling registers are counted alone, since the flow may buffer their D pins for hold
     for name in REGISTER_INPUTS:
-        if name not in registers:
-            problems.append(f"register input {name} is on no {REGISTER} D pin")
-    if len(registers) != len(REGISTER_INPUTS):
-        problems.append(f"expected {len(REGISTER_INPUTS)} registers, found {len(registers)}")
+        if name not in registers[RISING]:
+            problems.append(f"register input {name} is on no {RISING} D pin")
+    for master, found in registers.items():
+        if len(found) != len(REGISTER_INPUTS):
+            problems.append(f"expected {len(REGISTER_INPUTS)} {master} registers, found {len(found)}")
     if clock_gates != 1:
         problems.append(f"expected one {CLOCK_GATE}, found {clock_gates}")
     return problems

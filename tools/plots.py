@@ -11,10 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from expected import read_expected  # noqa: E402
+from stimulus import SAMPLE_AFTER_EDGE_NS  # noqa: E402
 from waves import read_waves  # noqa: E402
 
 KEY_SETUP_NS = 5.0
-SAMPLE_AFTER_EDGE_NS = 8.0
 
 
 def lookup_plot(run, expect, number, out):

@@ -17,10 +17,10 @@ import pathlib
 import sys
 
 from expected import ExpectedError, read_expected
+from stimulus import SAMPLE_AFTER_EDGE_NS
 from waves import WaveError, crossings, read_waves, value_at
 
 CLOCK_NS = 20.0
-SAMPLE_AFTER_EDGE_NS = 8.0
 KEYS = tuple(f"key{bit}" for bit in range(16))
 REGISTER_INPUTS = ("hit_next", "index_next3", "index_next2", "index_next1", "index_next0", "multi_next")
 CLOCK_TO_Q_MARGIN = 1.10

@@ -32,12 +32,13 @@ BITS = 16
 CLOCK_NS = 20.0
 KEY_SETUP_NS = 5.0
 SEARCH_HOLD_NS = 2.0
+KEY_HOLD_NS = CLOCK_NS / 2 + 1.0    # 1 ns past the falling edge, which takes the second sample
 WRITE_SETUP_NS = 1.0
 WEN_PULSE_NS = 6.0
 WRITE_HOLD_NS = 2.0
 RESET_NS = 4.0
 EDGE_NS = 0.1
-SAMPLE_AFTER_EDGE_NS = 8.0
+SAMPLE_AFTER_EDGE_NS = 13.0
 
 INPUT_BUSES = (("key", BITS), ("valid", ENTRIES), ("wdata", BITS), ("waddr", 4))
 INPUT_PINS = ("search", "clk", "rst_n", "wen")
@@ -244,7 +245,7 @@ class Scenario:
         earliest = self.time_ns
         if self.last_capture is not None:
             earliest = max(earliest, self.last_capture + (self.spacing - 1) * CLOCK_NS
-                           + SEARCH_HOLD_NS)
+                           + KEY_HOLD_NS)
         edge = self.next_capture_edge(earliest)
         key_time = edge - KEY_SETUP_NS
         self.set_bus("key", BITS, key, key_time)
@@ -257,7 +258,7 @@ class Scenario:
         hit, index, multi = expected_lookup(key, self.tags, self.valid_now(key_time))
         self.lookups.append((edge, key, hit, index, multi, line_number))
         self.last_capture = edge
-        self.time_ns = edge + SEARCH_HOLD_NS
+        self.time_ns = edge + KEY_HOLD_NS
 
     def valid_now(self, time_ns):
         return sum(self.pins[f"valid{entry}"].level_at(time_ns) << entry for entry in range(ENTRIES))

@@ -963,6 +963,321 @@ def share_margin_deck(tile, nodes):
     return "\n".join(out) + "\n"
 
 
+
+# Capture decks: strikes on the extracted search path of entries 14 and 15, judged by what the
+# encoder's registers capture. The path is benches/model/critical_rows.inc with the flow's encoder.
+# One transient holds many lookups, one a clock cycle, and each lookup takes at most one strike.
+# The clock is high for 5 ns, the least high time that the macro allows, so the two samples are
+# as close as they may be, and low for 7 ns. A strike from 6 ns before to 5.5 ns after a rising
+# edge falls between the previous lookup's falling edge (plus 1 ns) and its own (plus 0.5 ns), so
+# it can reach no other lookup's samples.
+CAPTURE_CHARGES_FC = (50, 150, 1000)
+CAPTURE_PERIOD_NS = 12.0
+CAPTURE_HIGH_NS = 5.0
+CAPTURE_FIRST_EDGE_NS = 10.0
+CAPTURE_FIRST_KEY_NS = 5.0
+CAPTURE_CLOCK_RAMP_NS = 0.1
+CAPTURE_EARLIEST_NS = -6.0
+CAPTURE_LATEST_NS = 5.5
+# the sweep: 0.25 ns steps across both sampling edges, where the first design's captures went
+# wrong from 2 ns before its edge, and a few offsets between them
+CAPTURE_SWEEP_SPANS_NS = ((-3.0, 0.5), (2.0, 5.5))
+CAPTURE_SWEEP_STEP_NS = 0.25
+CAPTURE_SWEEP_QUIET_NS = (-5.0, -4.0, 1.0, 1.5)
+CAPTURE_SWEEP_CELL_CHARGES_FC = (150, 1000)
+CAPTURE_SWEEP_TREE_CHARGES_FC = (1000,)
+CAPTURE_READ_NS = 4.5                 # after the falling edge, before the next rising one
+CAPTURE_MAX_STEP_PS = 50.0
+CAPTURE_REACH = 0.1
+
+# lookup: key, expected hit, index, multi_hit
+CAPTURE_LOOKUPS = {"hit": ("00ff", 1, 15, 0), "nohit": ("90ff", 0, 0, 0)}
+
+# cell strikes: label, lookup, tile, cell, stored bit, key bit, kind. Entry 15 holds 00ff and
+# matches the hit lookup, entry 14 holds 80ff and misses each lookup in the struck bit alone.
+CAPTURE_CELLS = (("e15_b15", "hit", "xtile_e14_b12", "xe1_b3", 0, 0, "match"),
+                 ("e14_b15", "hit", "xtile_e14_b12", "xe0_b3", 1, 0, "near"),
+                 ("e14_b12", "nohit", "xtile_e14_b12", "xe0_b0", 0, 1, "near"))
+
+# tree strikes in the hit lookup: entry 15 matches, entry 14 misses bit 15 (input a of group 3)
+CAPTURE_TREES = (("e15_group3_b", "hit", 15, "group3_b", "rise"),
+                 ("e15_all_match", "hit", 15, "all_match", "fall"),
+                 ("e15_all_match_b", "hit", 15, "all_match_b", "rise"),
+                 ("e15_ematch", "hit", 15, "ematch", "fall"),
+                 ("e14_group3_b", "hit", 14, "group3_b", "fall"),
+                 ("e14_all_match", "hit", 14, "all_match", "rise"),
+                 ("e14_all_match_b", "hit", 14, "all_match_b", "fall"),
+                 ("e14_ematch", "hit", 14, "ematch", "rise"))
+
+# CI strikes, (charge, offset in ns from the rising edge): for each cell target one near each
+# sampling edge, where `make capture-window` found captures that were not right at every corner
+# it ran; the tree is struck in the sweep alone, for CPU
+CAPTURE_CI_CELL_STRIKES = ((1000, -1.0), (150, 4.0))
+CAPTURE_CI_TREE_STRIKES = {}
+
+CAPTURE_PATH = """\
+.include spice/sigtag_sldrv.sp
+.include spice/sigtag_bldrv.sp
+.include spice/sigtag_matchtree.sp
+.include build/encoder/sigtag_encoder.spice
+.include benches/model/critical_rows.inc
+.include build/stim/capture_window.inc
+
+vpins vdd_pins 0 {vdd}
+vcore vdd 0 {vdd}
+
+xrows key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2 key1 key0
++ ematch15 ematch14 vdd vdd vdd vdd vdd_pins 0 critical_rows
+
+* encoder, the other 14 match lines held low
+xematch_low 0 0 0 vdd vdd ematch_low sky130_fd_sc_hd__buf_2
+xencoder ematch15 ematch14 ematch_low ematch_low ematch_low ematch_low ematch_low ematch_low
++ ematch_low ematch_low ematch_low ematch_low ematch_low ematch_low ematch_low ematch_low
++ valid15 valid14 valid13 valid12 valid11 valid10 valid9 valid8 valid7 valid6 valid5 valid4 valid3
++ valid2 valid1 valid0 clk search rst_n hit hit_index3 hit_index2 hit_index1 hit_index0 multi_hit
++ vdd 0 sigtag_encoder
+xload_hit hit 0 0 vdd_pins vdd_pins hit_b sky130_fd_sc_hd__inv_2
+xload_hit_index3 hit_index3 0 0 vdd_pins vdd_pins hit_index3_b sky130_fd_sc_hd__inv_2
+xload_hit_index2 hit_index2 0 0 vdd_pins vdd_pins hit_index2_b sky130_fd_sc_hd__inv_2
+xload_hit_index1 hit_index1 0 0 vdd_pins vdd_pins hit_index1_b sky130_fd_sc_hd__inv_2
+xload_hit_index0 hit_index0 0 0 vdd_pins vdd_pins hit_index0_b sky130_fd_sc_hd__inv_2
+xload_multi_hit multi_hit 0 0 vdd_pins vdd_pins multi_hit_b sky130_fd_sc_hd__inv_2
+"""
+
+CAPTURE_OUTPUTS = ("hit", "hit_index3", "hit_index2", "hit_index1", "hit_index0", "multi_hit")
+
+
+def capture_targets(tile):
+    """(label, kind, lookup, [(net, path, way)]) for every target of the capture decks."""
+    targets = []
+    for label, lookup, tile_name, cell, state, key, kind in CAPTURE_CELLS:
+        place = re.fullmatch(r"xe([01])_b([0-3])", cell)
+        entry = 14 + int(place[1])
+        bit = int(re.search(r"\d+$", tile_name)[0]) + int(place[2])
+        for group in GROUPS:
+            moved = tile.strikes(cell, group, state, key=key)
+            if not moved:
+                raise StrikeError(f"group {group} of {cell} moves no net in the {lookup} lookup")
+            nets = []
+            for net, way in moved:
+                path = (f"xrows.match_e{entry}_b{bit}" if net == "match"
+                        else f"xrows.{tile_name}.{cell}_{net}")
+                nets.append((net, path, way))
+            targets.append((f"{label}_g{group}", kind, lookup, nets))
+    for label, lookup, entry, net, way in CAPTURE_TREES:
+        path = f"ematch{entry}" if net == "ematch" else f"xrows.xtree_e{entry}.{net}"
+        targets.append((label, "tree", lookup, [(net, path, way)]))
+    return targets
+
+
+def capture_plan(targets, offsets_ns, cell_charges, tree_charges):
+    """(label, charge, offset) of every struck capture, target by target."""
+    plan = []
+    for label, kind, _, _ in targets:
+        for charge in tree_charges if kind == "tree" else cell_charges:
+            plan += [(label, charge, offset) for offset in offsets_ns]
+    return plan
+
+
+def sweep_offsets():
+    offsets = set(CAPTURE_SWEEP_QUIET_NS)
+    for first, last in CAPTURE_SWEEP_SPANS_NS:
+        steps = round((last - first) / CAPTURE_SWEEP_STEP_NS)
+        offsets |= {round(first + CAPTURE_SWEEP_STEP_NS * step, 3) for step in range(steps + 1)}
+    return sorted(offsets)
+
+
+def capture_cycles(targets, plan, closing=True):
+    """Every lookup of the deck: (lookup, label or None, charge, offset), with the two reference
+    lookups unstruck at the start and, with closing, again at the end, where a cell that a strike
+    flipped would show."""
+    kinds = {label: lookup for label, _, lookup, _ in targets}
+    references = [(lookup, None, 0, 0.0) for lookup in CAPTURE_LOOKUPS]
+    struck = []
+    for label, charge, offset in plan:
+        if label not in kinds:
+            raise StrikeError(f"no capture target {label}")
+        if not CAPTURE_EARLIEST_NS <= offset <= CAPTURE_LATEST_NS:
+            raise StrikeError(f"offset {offset} ns of {label} is outside its own lookup")
+        struck.append((kinds[label], label, charge, offset))
+    return references + struck + (references if closing else [])
+
+
+def capture_sources(cycles):
+    """PWL of clk, search and the key bits that tell the lookups apart."""
+    base = int(CAPTURE_LOOKUPS["hit"][0], 16)
+    moving = 0
+    for key, *_ in CAPTURE_LOOKUPS.values():
+        moving |= int(key, 16) ^ base
+    clock = ["0 0"]
+    keys = {bit: ["0 0"] for bit in range(16) if moving >> bit & 1}
+    level = {bit: 0 for bit in keys}
+    for number, (lookup, *_) in enumerate(cycles):
+        rise = CAPTURE_FIRST_EDGE_NS + CAPTURE_PERIOD_NS * number
+        fall = rise + CAPTURE_HIGH_NS
+        clock += [f"{rise:g}n 0 {rise + CAPTURE_CLOCK_RAMP_NS:g}n $&supply",
+                  f"{fall:g}n $&supply {fall + CAPTURE_CLOCK_RAMP_NS:g}n 0"]
+        # the key moves 1 ns after the previous falling edge, the least hold allowed
+        change = CAPTURE_FIRST_KEY_NS if number == 0 else rise - CAPTURE_PERIOD_NS + CAPTURE_HIGH_NS + 1.0
+        key = int(CAPTURE_LOOKUPS[lookup][0], 16)
+        for bit in keys:
+            want = key >> bit & 1
+            if want != level[bit]:
+                old, new = ("0", "$&supply") if want else ("$&supply", "0")
+                keys[bit].append(f"{change:g}n {old} {change + CAPTURE_CLOCK_RAMP_NS:g}n {new}")
+                level[bit] = want
+    # search stays high from the first key on, where the scenario's single lookup drops it
+    lines = ["alter @vsrc_clk[pwl] = [ " + " ".join(clock) + " ]",
+             f"alter @vsrc_search[pwl] = [ 0 0 {CAPTURE_FIRST_KEY_NS:g}n 0"
+             f" {CAPTURE_FIRST_KEY_NS + CAPTURE_CLOCK_RAMP_NS:g}n $&supply ]"]
+    lines += [f"alter @vsrc_key{bit}[pwl] = [ " + " ".join(points) + " ]" for bit, points in keys.items()]
+    return lines
+
+
+def capture_deck(tile, nodes, plan, title, closing=True):
+    """A deck that runs every capture of the plan in one transient and counts right, miss and
+    wrong for each target and charge, cell and tree targets apart."""
+    targets = capture_targets(tile)
+    nets_of = {label: nets for label, _, _, nets in targets}
+    kind_of = {label: kind for label, kind, _, _ in targets}
+    cycles = capture_cycles(targets, plan, closing)
+    stop = CAPTURE_FIRST_EDGE_NS + CAPTURE_PERIOD_NS * (len(cycles) - 1) + CAPTURE_HIGH_NS \
+        + CAPTURE_READ_NS + 0.2
+
+    out = [title, HEADER.format(nodes=nodes), CAPTURE_PATH, "* strikes, each timed for its own lookup"]
+    saves = {"vdd_pins", "clk", "ematch15", "ematch14", *CAPTURE_OUTPUTS}
+    for number, (_, label, charge, offset) in enumerate(cycles):
+        if label is None:
+            continue
+        strike = CAPTURE_FIRST_EDGE_NS + CAPTURE_PERIOD_NS * number + offset
+        peak = charge * 1e-15 / ((FALL_PS - RISE_PS) * 1e-12)
+        for net, path, way in nets_of[label]:
+            plus, minus = (path, "0") if way == "fall" else ("0", path)
+            out.append(f"i{number}_{label}_{net} {plus} {minus} exp(0 {peak:.6g} {strike:g}n {RISE_PS:g}p"
+                       f" {strike:g}n {FALL_PS:g}p)")
+            saves.add(path)
+
+    out += ["", ".option method=gear", ".control", "set num_threads=1",
+            "save " + " ".join(f"v({name})" for name in sorted(saves)),
+            "let supply = @vpins[dc]", "let half = supply / 2",
+            *capture_sources(cycles),
+            f"tran 10p {stop:g}n 0 {CAPTURE_MAX_STEP_PS:g}p uic",
+            "let failures = 0", "let captures = 0",
+            f"meas tran clock_edge when v(clk)=$&half rise=1",
+            f"let pin_delay_ps = (clock_edge - {CAPTURE_FIRST_EDGE_NS + CAPTURE_CLOCK_RAMP_NS / 2:g}e-9) * 1e12",
+            "echo \"offsets count from the clk source's edge, which the clk pin follows by $&pin_delay_ps ps\"",
+            ""]
+
+    counted = {}
+    for number, (lookup, label, charge, offset) in enumerate(cycles):
+        rise = CAPTURE_FIRST_EDGE_NS + CAPTURE_PERIOD_NS * number
+        read = rise + CAPTURE_HIGH_NS + CAPTURE_READ_NS
+        _, hit, index, multi = CAPTURE_LOOKUPS[lookup]
+        what = f"{lookup} lookup, no strike" if label is None else f"{label} {charge} fC at {offset:g} ns"
+        out.append(f"* lookup {number}: {what}")
+        out.append("let undecided = 0")
+        for output in CAPTURE_OUTPUTS:
+            out += [f"meas tran level_{output} find v({output}) at={read:g}n",
+                    f"let bit_{output} = level_{output} gt half",
+                    f"let undecided = undecided + (abs(level_{output} - half) lt 0.3 * supply)"]
+        out += ["let index = 8 * bit_hit_index3 + 4 * bit_hit_index2 + 2 * bit_hit_index1 + bit_hit_index0",
+                f"let right = (bit_hit eq {hit}) and (bit_multi_hit eq {multi})"
+                f" and ((bit_hit eq 0) or (index eq {index})) and (undecided eq 0)",
+                f"let miss = (right eq 0) and ({hit} eq 1) and (bit_hit eq 0)"
+                " and (bit_multi_hit eq 0) and (undecided eq 0)",
+                "set outcome = wrong", "if miss", "  set outcome = miss", "end",
+                "if right", "  set outcome = right", "end",
+                f"echo \"capture {what}: $outcome (hit $&bit_hit, index $&index,"
+                " multi_hit $&bit_multi_hit, undecided $&undecided)\""]
+        if label is None:
+            out += ["if right eq 0", "  let failures = failures + 1",
+                    f"  echo \"capture: the {lookup} lookup is not right without a strike\"", "end", ""]
+            continue
+
+        # Each struck net must move by a tenth of the supply within 1 ns, or reach the rail it is
+        # pushed toward. A floating tristate node that an earlier strike pumped past the rail
+        # can move no further.
+        strike = rise + offset
+        for net, path, way in nets_of[label]:
+            extreme = "min" if way == "fall" else "max"
+            at_rail = "reach lt 0.1 * supply" if way == "fall" else "reach gt 0.9 * supply"
+            out += [f"meas tran before find v({path}) at={strike:g}n",
+                    f"meas tran reach {extreme} v({path}) from={strike:g}n to={strike + 1:g}n",
+                    f"let moved = {'before - reach' if way == 'fall' else 'reach - before'}",
+                    f"if (moved lt {CAPTURE_REACH:g} * supply) and not ({at_rail})",
+                    "  let failures = failures + 1",
+                    f"  echo \"capture: {net} of {label} moved $&moved V under the strike at {offset:g} ns\"",
+                    "end"]
+        name = f"{label}_{charge}fc"
+        if name not in counted:
+            counted[name] = label
+            out += [f"let right_{name} = 0", f"let miss_{name} = 0", f"let wrong_{name} = 0",
+                    f"let rise_first_{name} = 99", f"let rise_last_{name} = -99",
+                    f"let fall_first_{name} = 99", f"let fall_last_{name} = -99"]
+        side = "rise" if offset < CAPTURE_HIGH_NS / 2 else "fall"
+        out += ["let captures = captures + 1",
+                f"let right_{name} = right_{name} + right",
+                f"let miss_{name} = miss_{name} + miss",
+                f"let wrong_{name} = wrong_{name} + 1 - right - miss",
+                "if right eq 0",
+                f"  if {offset:g} lt {side}_first_{name}",
+                f"    let {side}_first_{name} = {offset:g}",
+                "  end",
+                f"  if {offset:g} gt {side}_last_{name}",
+                f"    let {side}_last_{name} = {offset:g}",
+                "  end",
+                "end", ""]
+
+    totals = {"cells": [], "tree": []}
+    for name, label in counted.items():
+        totals["tree" if kind_of[label] == "tree" else "cells"].append(name)
+        charge = name.rsplit("_", 1)[1][:-2]
+        out.append(f"echo \"window {label} {charge} fC: right $&right_{name}, miss $&miss_{name},"
+                   f" wrong $&wrong_{name}; not right near the rising edge from $&rise_first_{name}"
+                   f" to $&rise_last_{name} ns, near the falling edge from $&fall_first_{name}"
+                   f" to $&fall_last_{name} ns\"")
+    # a group with no capture prints no count
+    totals = {group: names for group, names in totals.items() if names}
+    for group, names in totals.items():
+        for outcome in ("right", "miss", "wrong"):
+            out.append(f"let {outcome}_{group} = " + " + ".join(["0"] + [f"{outcome}_{name}" for name in names]))
+    out += ["echo \"captures = $&captures\"",
+            "echo \"measure_failures = $&failures\"",
+            "if failures eq 0",
+            *[f"  echo \"{outcome}_{group} = $&{outcome}_{group}\""
+              for group in totals for outcome in ("right", "miss", "wrong")],
+            "else",
+            "  echo \"capture: a lookup or a strike failed its check, so no count is printed\"",
+            "end", RUSAGE, ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def capture_ci_deck(tile, nodes):
+    plan = []
+    for label, kind, _, _ in capture_targets(tile):
+        strikes = CAPTURE_CI_TREE_STRIKES.get(label, ()) if kind == "tree" else CAPTURE_CI_CELL_STRIKES
+        plan += [(label, charge, offset) for charge, offset in strikes]
+    # no closing references, for CPU: the seu and recovery decks show that no cell flips
+    title = "* sigtag capture: strikes on the extracted search path at the offsets where captures were not right"
+    return capture_deck(tile, nodes, plan, title, closing=False)
+
+
+def capture_window_decks(tile, nodes):
+    """The sweep of `make capture-window`, one deck a target: capture_window_TARGET with every
+    sweep charge, run at tt, and capture_window_1pc_TARGET with 1 pC alone, run at the other
+    corners."""
+    decks = {}
+    for target in capture_targets(tile):
+        label = target[0]
+        plan = capture_plan([target], sweep_offsets(), CAPTURE_SWEEP_CELL_CHARGES_FC,
+                            CAPTURE_SWEEP_TREE_CHARGES_FC)
+        title = f"* sigtag capture window of {label}: strikes on the extracted search path, every offset"
+        decks[label] = capture_deck(tile, nodes, plan, title)
+        plan = capture_plan([target], sweep_offsets(), (1000,), (1000,))
+        decks[f"1pc_{label}"] = capture_deck(tile, nodes, plan, title + ", 1 pC")
+    return decks
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("nodes", help="drain groups written by the layout script")
@@ -977,6 +1292,8 @@ def main(argv=None):
         recovery = recovery_deck(tile, args.nodes)
         share = share_deck(tile, args.nodes)
         share_margin = share_margin_deck(tile, args.nodes)
+        capture = capture_ci_deck(tile, args.nodes)
+        windows_decks = capture_window_decks(tile, args.nodes)
     except (DrainGroupError, StrikeError) as error:
         print(f"strike_decks: {error}", file=sys.stderr)
         return 1
@@ -991,6 +1308,9 @@ def main(argv=None):
     (folder / "recovery.sp").write_text(recovery)
     (folder / "share.sp").write_text(share)
     (folder / "share_margin.sp").write_text(share_margin)
+    (folder / "capture.sp").write_text(capture)
+    for label, deck in windows_decks.items():
+        (folder / f"capture_window_{label}.sp").write_text(deck)
     return 0
 
 

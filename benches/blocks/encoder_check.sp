@@ -12,47 +12,48 @@ vclk src_clk 0 pwl(0 0 9.95n 0 10.05n {vdd} 19.95n {vdd} 20.05n 0 29.95n 0 30.05
 + 169.95n 0 170.05n {vdd} 179.95n {vdd} 180.05n 0 189.95n 0 190.05n {vdd} 199.95n {vdd} 200.05n 0
 + 209.95n 0 210.05n {vdd} 219.95n {vdd} 220.05n 0)
 
-* lookups change on the falling clk edge; one case per cycle, rst_n low at start and from 200 ns
-vematch15 src_ematch15 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0)
-vematch14 src_ematch14 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch13 src_ematch13 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch12 src_ematch12 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 160n 0 160.1n {vdd} 180n {vdd}
-+ 180.1n 0)
-vematch11 src_ematch11 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch10 src_ematch10 0 pwl(0 0 160n 0 160.1n {vdd})
-vematch9 src_ematch9 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 160n 0 160.1n {vdd} 180n {vdd}
-+ 180.1n 0)
-vematch8 src_ematch8 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch7 src_ematch7 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch6 src_ematch6 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch5 src_ematch5 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 160n 0 160.1n {vdd} 180n {vdd}
-+ 180.1n 0)
-vematch4 src_ematch4 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch3 src_ematch3 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 160n 0 160.1n {vdd} 180n {vdd}
-+ 180.1n 0)
-vematch2 src_ematch2 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 160n 0 160.1n {vdd} 180n {vdd}
-+ 180.1n 0)
-vematch1 src_ematch1 0 pwl(0 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0)
-vematch0 src_ematch0 0 pwl(0 0 140n 0 140.1n {vdd} 180n {vdd} 180.1n 0)
-vvalid15 src_valid15 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid14 src_valid14 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid13 src_valid13 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid12 src_valid12 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid11 src_valid11 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid10 src_valid10 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid9 src_valid9 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid8 src_valid8 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid7 src_valid7 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid6 src_valid6 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid5 src_valid5 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid4 src_valid4 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid3 src_valid3 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid2 src_valid2 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 160n {vdd} 160.1n 0 180n 0
-+ 180.1n {vdd})
-vvalid1 src_valid1 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vvalid0 src_valid0 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vsearch src_search 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd})
-vrst_n src_rst_n 0 pwl(0 0 15n 0 15.1n {vdd} 200n {vdd} 200.1n 0)
+* lookups change 3 ns after the falling clk edge, which takes the second sample; one case per cycle,
+* rst_n low at start and from 203 ns
+vematch15 src_ematch15 0 pwl(0 0 103n 0 103.1n {vdd} 183n {vdd} 183.1n 0)
+vematch14 src_ematch14 0 pwl(0 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch13 src_ematch13 0 pwl(0 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch12 src_ematch12 0 pwl(0 0 43n 0 43.1n {vdd} 63n {vdd} 63.1n 0 163n 0 163.1n {vdd} 183n {vdd}
++ 183.1n 0)
+vematch11 src_ematch11 0 pwl(0 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch10 src_ematch10 0 pwl(0 0 163n 0 163.1n {vdd})
+vematch9 src_ematch9 0 pwl(0 0 63n 0 63.1n {vdd} 83n {vdd} 83.1n 0 163n 0 163.1n {vdd} 183n {vdd}
++ 183.1n 0)
+vematch8 src_ematch8 0 pwl(0 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch7 src_ematch7 0 pwl(0 {vdd} 23n {vdd} 23.1n 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch6 src_ematch6 0 pwl(0 {vdd} 23n {vdd} 23.1n 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch5 src_ematch5 0 pwl(0 0 23n 0 23.1n {vdd} 43n {vdd} 43.1n 0 163n 0 163.1n {vdd} 183n {vdd}
++ 183.1n 0)
+vematch4 src_ematch4 0 pwl(0 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch3 src_ematch3 0 pwl(0 0 43n 0 43.1n {vdd} 63n {vdd} 63.1n 0 163n 0 163.1n {vdd} 183n {vdd}
++ 183.1n 0)
+vematch2 src_ematch2 0 pwl(0 0 63n 0 63.1n {vdd} 83n {vdd} 83.1n 0 163n 0 163.1n {vdd} 183n {vdd}
++ 183.1n 0)
+vematch1 src_ematch1 0 pwl(0 0 163n 0 163.1n {vdd} 183n {vdd} 183.1n 0)
+vematch0 src_ematch0 0 pwl(0 0 143n 0 143.1n {vdd} 183n {vdd} 183.1n 0)
+vvalid15 src_valid15 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid14 src_valid14 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid13 src_valid13 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid12 src_valid12 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid11 src_valid11 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid10 src_valid10 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid9 src_valid9 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid8 src_valid8 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid7 src_valid7 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid6 src_valid6 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid5 src_valid5 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid4 src_valid4 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid3 src_valid3 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid2 src_valid2 0 pwl(0 {vdd} 63n {vdd} 63.1n 0 83n 0 83.1n {vdd} 163n {vdd} 163.1n 0 183n 0
++ 183.1n {vdd})
+vvalid1 src_valid1 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vvalid0 src_valid0 0 pwl(0 {vdd} 163n {vdd} 163.1n 0 183n 0 183.1n {vdd})
+vsearch src_search 0 pwl(0 {vdd} 103n {vdd} 103.1n 0 123n 0 123.1n {vdd})
+vrst_n src_rst_n 0 pwl(0 0 15n 0 15.1n {vdd} 203n {vdd} 203.1n 0)
 
 * input drivers
 xdrive_ematch15 src_ematch15 vss vss vdd vdd ematch15 sky130_fd_sc_hd__buf_2
@@ -114,8 +115,8 @@ tran 50p 222n
 * sample on a uniform 50 ps grid, so a sample is an index and no measure can fail
 linearize v(vdd) v(hit) v(hit_index3) v(hit_index2) v(hit_index1) v(hit_index0) v(multi_hit)
 
-* expected outputs after each edge, then twice under reset
-compose check_ns values 14 38 58 78 98 118 138 158 178 198 205 218
+* expected outputs 2 ns after each falling edge, then twice under reset
+compose check_ns values 14 42 62 82 102 122 142 162 182 202 208 218
 compose want_hit values 0 1 1 1 0 0 1 1 0 1 0 0
 compose want_index3 values 0 0 0 1 0 0 1 0 0 1 0 0
 compose want_index2 values 0 1 0 0 0 0 1 0 0 0 0 0

@@ -36,12 +36,12 @@ module sigtag_encoder_reset_tb;
         unknowns = 0;
         checks = 0;
         rst_n = 1'b0;
-        // checks 2 ns into the reset, then after each of five rising clock edges
+        // checks 2 ns into the reset, then after each of five rising and five falling clock edges
         #2;
-        for (int check = 0; check < 6; check++) begin
+        for (int check = 0; check < 11; check++) begin
             checks++;
             unknowns += count_unknown({hit, hit_index, multi_hit});
-            @(posedge clk);
+            @(clk);
             #2;
         end
         $display("reset_checks = %0d", checks);

@@ -1,9 +1,11 @@
 // Self-checking bench of the hit encoder against the model's reference function
-// (sigtag_model_pkg::lookup). It drives ematch, valid and search after each falling clk edge and
-// checks the three registered outputs 2 ns after each rising edge: the lookup's result where
-// search was high at the edge, the previous result where it was low (clock gated). Cases:
-// directed (no line, each line alone, all lines, a stale duplicate at a lower index, a valid
-// duplicate, lines with no valid flag, search low), then random ones from a fixed seed.
+// (sigtag_model_pkg::lookup). It drives ematch, valid and search 2 ns after a falling clk edge and
+// checks the three outputs 2 ns after the next falling edge: the lookup's result where search
+// was high at the rising edge and both samples saw the same result, a miss where they differed,
+// the previous result where search was low (clock gated). 2 ns after each rising edge the outputs
+// must show the new first sample against the old second one. Cases: directed (no line, each line
+// alone, all lines, a stale duplicate at a lower index, a valid duplicate, lines with no valid
+// flag, search low, lines that move between the two edges), then random ones from a fixed seed.
 // Prints "checks = N" and "failures = N".
 `timescale 1ns / 1ps
 
@@ -35,27 +37,52 @@ module sigtag_encoder_tb;
 
     int checks = 0;
     int failures = 0;
-    lookup_t held = '0;   // what the registers hold
 
     initial clk = 1'b0;
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    // one cycle: apply after the falling edge, check after the next rising edge
-    task automatic cycle(input logic [15:0] lines, input logic [15:0] flags, input logic look,
-                         input string name);
-        @(negedge clk);
+    // one cycle: apply now, sample on both edges, check after each; the lines may move to
+    // late_lines between the edges
+    lookup_t rise_sample = '0;
+    lookup_t fall_sample = '0;
+
+    function automatic lookup_t shown();
+        return rise_sample == fall_sample ? rise_sample : '0;
+    endfunction
+
+    task automatic check(input string name, input string when, input logic [15:0] lines,
+                         input logic [15:0] late_lines, input logic [15:0] flags);
+        lookup_t want;
+        want = shown();
+        checks++;
+        if ({hit, hit_index, multi_hit} !== {want.hit, want.index, want.multi}) begin
+            failures++;
+            $display("FAIL %s, %s: ematch %h then %h valid %h: got hit %b index %0d multi %b, expected %b %0d %b",
+                     name, when, lines, late_lines, flags, hit, hit_index, multi_hit, want.hit, want.index,
+                     want.multi);
+        end
+    endtask
+
+    task automatic moving(input logic [15:0] lines, input logic [15:0] late_lines,
+                          input logic [15:0] flags, input logic look, input string name);
         ematch = lines;
         valid = flags;
         search = look;
         @(posedge clk);
-        if (look) held = lookup(lines, flags);
+        if (look) rise_sample = lookup(lines, flags);
         #2;
-        checks++;
-        if ({hit, hit_index, multi_hit} !== {held.hit, held.index, held.multi}) begin
-            failures++;
-            $display("FAIL %s: ematch %h valid %h search %b: got hit %b index %0d multi %b, expected %b %0d %b",
-                     name, lines, flags, look, hit, hit_index, multi_hit, held.hit, held.index, held.multi);
-        end
+        check(name, "after the rising edge", lines, late_lines, flags);
+        #3;
+        ematch = late_lines;
+        @(negedge clk);
+        if (look) fall_sample = lookup(late_lines, flags);
+        #2;
+        check(name, "after the falling edge", lines, late_lines, flags);
+    endtask
+
+    task automatic cycle(input logic [15:0] lines, input logic [15:0] flags, input logic look,
+                         input string name);
+        moving(lines, lines, flags, look, name);
     endtask
 
     initial begin
@@ -69,6 +96,7 @@ module sigtag_encoder_tb;
         search = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
+        #2;
 
         cycle(16'h0000, 16'hffff, 1'b1, "no line");
         for (int entry = 0; entry < 16; entry++) cycle(16'(1) << entry, 16'hffff, 1'b1, "one line");
@@ -82,13 +110,22 @@ module sigtag_encoder_tb;
         cycle(16'h0001, 16'hffff, 1'b0, "search low holds the result");
         cycle(16'h0000, 16'hffff, 1'b0, "search low holds the result");
         cycle(16'h0000, 16'hffff, 1'b1, "search high again");
+        moving(16'h8000, 16'h0000, 16'hffff, 1'b1, "line 15 drops between the edges");
+        moving(16'h0000, 16'h4000, 16'hffff, 1'b1, "line 14 rises between the edges");
+        moving(16'h8000, 16'hc000, 16'hffff, 1'b1, "line 14 joins line 15 between the edges");
+        moving(16'hc000, 16'h8000, 16'hffff, 1'b1, "line 14 leaves line 15 between the edges");
+        moving(16'h0005, 16'h0001, 16'hffff, 1'b1, "multi_hit alone moves between the edges");
+        moving(16'h0010, 16'h0010, 16'hffff, 1'b1, "line 4 holds between the edges");
 
         for (int number = 0; number < RANDOM_CASES; number++) begin
             // mostly sparse lines, as in a TLB, with some dense ones
             lines = 16'($random(seed));
             if (number % 4 != 0) lines &= 16'($random(seed)) & 16'($random(seed));
             flags = 16'($random(seed)) | 16'($random(seed));
-            cycle(lines, flags, ($random(seed) & 7) != 0, "random");
+            if (number % 8 == 7)
+                moving(lines, lines ^ (16'(1) << ($unsigned($random(seed)) % 16)), flags, 1'b1, "random, one line moves");
+            else
+                cycle(lines, flags, ($random(seed) & 7) != 0, "random");
         end
 
         $display("checks = %0d", checks);

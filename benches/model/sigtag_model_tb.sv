@@ -100,6 +100,7 @@ module sigtag_model_tb;
             #10 clk = 1'b1;
             #10 clk = 1'b0;
             search = 1'b0;
+            #3;
             behaved = hit === 1'b1 ? "hold" : hit === 1'b0 ? "flip" : "unknown";
             if (dut.disturbed[0][0]) behaved = "stay disturbed";
             if (behaved != expected) begin

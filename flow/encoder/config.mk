@@ -26,3 +26,9 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
 export NUM_CORES = 1
+
+# The clock tree: the stock flow drove the twelve registers through three clkbuf_8, which cost
+# about 0.24 pJ a lookup in the energy bench; the flow does the job with four clkbuf_2.
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_2
+export CTS_CLUSTER_SIZE     = 20
+export CTS_CLUSTER_DIAMETER = 100

@@ -181,6 +181,7 @@ make test
 | `make tile-png` | doc/sigtag_tile.png from the drawn tile's GDS, with KLayout's Python |
 | `make model-energy` | the model bench, the energy bench and the leakage bench at tt, and the model's error on energy per lookup and array leakage |
 | `make share` | the sharing margin on the extracted tile, bisected at every corner (the share_margin deck) |
+| `make capture-window` | strikes on the extracted search path at 0.25 ns steps across both sampling edges of a lookup, each capture judged right, a miss or wrong (`make -j5`; cell notes) |
 | `make plots PLOT_BUILD=DIR` | the datasheet's lookup and strike plots from the runs under DIR (a CI clone's build folder); it installs matplotlib into a virtual environment under build/ |
 
 ## Layout of the tree

@@ -13,8 +13,8 @@ tristate inverters built into the same two groups. The macro runs from one suppl
 
 In a TLB we keep the virtual page tags in sigtag and the translations in an ordinary RAM of 16
 words. On each lookup the TLB controller puts the virtual page number on key, raises search for
-one cycle and reads hit and hit_index after the next rising clk edge. hit_index then addresses the
-translation RAM, and a miss starts a page-table walk. The controller holds one valid flag per
+one cycle, holds key until just after clk falls and reads hit and hit_index at the next rising clk
+edge. hit_index then addresses the translation RAM, and a miss starts a page-table walk. The controller holds one valid flag per
 entry and presents them on valid[15:0], so an entry that is invalid (after a flush, at power-up,
 or while it is refilled) never hits. A refill writes the new tag into the victim entry with one
 wen pulse while the controller holds that entry's valid low.
@@ -27,22 +27,25 @@ Tags are never read back. A struck cell that recovers needs no scrubbing. A flip
 both groups of one cell at once: with 150 fC on one group, 10.35 fC on one node of the other at
 sf on the drawn tile (the sharing margin, see Radiation hardening; the schematic cell without its
 wiring flips at 4.48 fC). The controller can repair a
-flipped tag by rewriting the entry from its page tables. A strike can still disturb a lookup that
-is being captured while the cell recovers, as the glitch figures below show.
+flipped tag by rewriting the entry from its page tables. A strike that hits a cell or a match
+tree while a lookup is being captured can cost that lookup a miss, and so a page-table walk, but
+never gives a wrong index (Strikes during a lookup, below).
 
 ## Function
 
 | Operation | What the macro does |
 |---|---|
-| Lookup | key is compared with every entry. An entry matches when all 16 bits are equal and its valid flag is high. At the rising clk edge with search high, the registers take hit, the lowest matching index and multi_hit. With no match, hit and hit_index read 0. |
+| Lookup | key is compared with every entry. An entry matches when all 16 bits are equal and its valid flag is high. At the rising clk edge with search high, the registers take hit, the lowest matching index and multi_hit, and at the following falling edge they take them again. The outputs give the result where both samples agree and a miss (all outputs 0) where they differ. With no match, hit and hit_index read 0. |
 | Search low | clk is gated off the registers, which keep the last result. |
 | Write | While wen is high, the word line of entry waddr is open and the entry takes wdata. |
 | Reset | rst_n low clears hit, hit_index and multi_hit at once. The stored tags are not reset. |
 | Power-up | The tags are undefined. The controller must hold valid low for every entry until it is written. |
 
 The encoder captures a lookup only where search is high at a rising clk edge, through the kit's
-integrated clock gate. The clock may therefore run free at 50 MHz while the registers draw
-current only on lookups.
+integrated clock gate, which passes that whole clock pulse to both register sets. The clock may
+therefore run free at 50 MHz while the registers draw current only on lookups. The second sample
+is what keeps a strike out of the result: a glitch shorter than the clock's high time can spoil
+one sample at most, and the disagreement reads as a miss.
 
 ## Pins
 
@@ -56,9 +59,9 @@ current only on lookups.
 | wdata[15:0] | input | Write data |
 | waddr[3:0] | input | Entry to write |
 | wen | input | Write enable, active high |
-| hit | output | Registered: at least one valid entry matched |
-| hit_index[3:0] | output | Registered: lowest valid matching entry, 0 on a miss |
-| multi_hit | output | Registered: two or more valid entries matched |
+| hit | output | From the registers: at least one valid entry matched |
+| hit_index[3:0] | output | From the registers: lowest valid matching entry, 0 on a miss |
+| multi_hit | output | From the registers: two or more valid entries matched |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Timing
@@ -68,11 +71,14 @@ All times are at the pins, at every corner of the supply and temperature range.
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
 | clk period | 20 | | ns | 50 MHz |
+| clk high time | 5 | | ns | the separation of the two samples; the capture bench runs at this minimum |
 | key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 3.310 ns (search bench, ss, extracted tiles, CI run on 750960e) |
-| key hold after the capturing clk edge | 2 | | ns | stated; not every transistor bench changes the key at this minimum yet (design review R5-8) |
+| key and valid hold after the falling clk edge that follows the capturing edge | 1 | | ns | the capture bench changes the key at this minimum; the function bench does not yet (design review R5-8) |
 | search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
 | search hold after the capturing clk edge | 2 | | ns | |
 | valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
+| hit, hit_index, multi_hit valid after clk falls | | 4 | ns | 3.11 ns at the slow corner (OpenSTA on the routed encoder, slow Liberty, 5% derate) |
+| hit, hit_index, multi_hit held after the next rising clk edge | 0.6 | | ns | 0.61 ns at the fast corner, same source; after a capturing edge they show a miss until the next falling edge unless the new result equals the old one |
 | waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.68 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns |
@@ -333,13 +339,48 @@ above (ns):
 | 50 fC on the tree, one-bit miss (a false hit) | 0.122 | 0.555 | 0 | 0.547 | 0.349 |
 | 150 fC on the tree, one-bit miss (a false hit) | 0.922 | 1.516 | 0.618 | 1.456 | 0.969 |
 
-A glitch lost in a matching search makes the lookup a miss, which costs the TLB a page walk. A
-false hit in a missing search returns a wrong index. Either reaches the result only if it lies
-across the registers' setup and hold window at the capturing edge, about 0.1 ns at tt and
-0.3 ns at ss (the kit's Liberty for dfrtp_1), so a strike can change a capture when it lands
-within roughly the glitch width before the edge, one tree and encoder delay earlier (cell notes).
-The 150 fC false hit is the longest, 1.516 ns at ss, from a NAND4 output held high by one PMOS in
-a one-bit miss. It misses the project's stretch bar of 0.8 ns and is listed as open.
+A glitch lost in a matching search would make the lookup a miss, and a false hit in a missing
+search a wrong index, if it lay across a sampling edge alone. The two samples turn both into a
+miss (Strikes during a lookup, below). The 150 fC false hit is the longest, 1.516 ns at ss, from a
+NAND4 output held high by one PMOS in a one-bit miss. It misses the project's stretch bar of
+0.8 ns and is listed as open.
+
+### Strikes during a lookup
+
+A strike that reaches the match lines while a lookup is being sampled can change what one
+register set takes. The encoder takes every lookup twice, on the rising and on the falling edge
+of the clock pulse, and reports it only where both samples agree. A glitch shorter than the clock
+high time reaches one sample at most, so the worst a strike on one group of a cell can do is a
+miss, which costs a page-table walk. Where the lookup should have missed anyway, the disagreement
+gives the right answer.
+
+The capture decks strike the extracted path of entries 14 and 15 in a clock of 5 ns high time,
+the least the macro allows, with the key moving 1 ns after each falling edge, and read what the
+outputs show after the falling edge (cell notes). Strikes of 150 fC and 1 pC on either group of a
+matching cell of the hit entry, or of the one cell that makes entry 14 miss (a false second match
+in a hit, and a false hit in a miss), give these captures in `make capture-window`, 0.25 ns
+steps from 3 ns before the rising edge to 0.5 ns after it and from 2 ns after it to 0.5 ns after
+the falling edge, with four offsets more (a strike at each offset, one lookup each):
+
+| Corner | Charge | Cell targets | Struck captures | Right | Miss | Wrong | Not right, ns before the rising edge | ns before the falling edge |
+|---|---|---|---|---|---|---|---|---|
+| tt | 150 fC | 6 | 204 | 168 | 36 | 0 | 1.75 to 0.5 | 1.5 to 0.25 |
+| tt | 1 pC | 6 | 204 | 159 | 45 | 0 | 2 to 0.5 | 1.75 to 0.25 |
+| ss | 1 pC | 6 | 204 | 138 | 66 | 0 | 3 to 0.75 | 2.75 to 0.25 |
+| sf | 1 pC | 6 | 204 | 143 | 61 | 0 | 2.5 to 0.5 | 2.25 to 0.25 |
+| ff | 1 pC | 3 (group 1) | 102 | 86 | 16 | 0 | 1.25 to 0.25 | 1.25 to 0.25 |
+| fs | 1 pC | 3 (group 1) | 102 | 79 | 23 | 0 | 2 to 0.5 | 2 to 0.5 |
+
+The two windows of one lookup never overlap: at ss the first ends 0.75 ns before the rising edge
+and the second begins 2.75 ns before the falling edge, 2.25 ns after the rising one. A false hit
+on a missing lookup never gave a capture that was not right, since the sample without it says
+miss. Strikes of 1 pC on the tree's nets (ematch and the NAND4 output of bits 12 to 15, entries
+14 and 15, tt) gave 103 right captures, 33 misses and none wrong in 136.
+
+Before the second sample, the same strikes on the same path registered wrong results (a wrong
+index, a false hit, a false multi_hit) from 2 ns to 0.5 ns before the edge at tt (encoder notes).
+The runs, their CPU and the netlist each ran on are in the cell notes. Group 2 at ff and fs,
+150 fC beyond tt, 50 fC and a lookup of two matching entries have not been struck yet.
 
 ## Plots
 

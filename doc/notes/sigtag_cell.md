@@ -489,6 +489,111 @@ supply at ff in either search, and the 50 fC false hit lasting at most 0.555 ns 
 2585e73. The 150 fC false hit of 1.516 ns at ss is the widest, and it gives the widest strike
 window, about 1.2 ns in each search cycle.
 
+These two paragraphs describe the encoder with one register set. The encoder now samples each
+lookup on both edges of the clock pulse, so a glitch that reaches one sample reads as a miss
+(Captures under a strike, below).
+
+### Captures under a strike
+
+The capture decks (tools/strike_decks.py, build/strikes/capture*.sp) judge a strike by what the
+encoder's outputs show, not by the cell. Each deck is the model's extracted path (entries 14 and
+15 in their tiles with their trees, the flow's encoder, the other match lines held low) with
+entry 15 holding 00ff and entry 14 holding 80ff. Two lookups alternate: 00ff hits entry 15, and
+entry 14 misses it in bit 15 alone; 90ff misses every entry, and entry 14 misses it in bit 12
+alone. One transient runs many lookups, one a clock cycle of 12 ns, with clk high for 5 ns (the
+least high time that the datasheet allows, so the two samples are as close as they may be) and
+the key moving 1 ns after each falling edge (the least hold). Each lookup takes at most one strike
+(5 ps rise, 150 ps fall, toward the other rail, on every drain of the struck group that the
+group can move), from 6 ns before its rising edge to 5.5 ns after it, so no strike can reach a
+neighbouring lookup's samples. The outputs are read 4.5 ns after the falling edge: right, a miss
+(all outputs 0 where the answer was a hit) or wrong (anything else, or an output between 20% and
+80% of the supply). Every deck also runs both lookups unstruck at its start and at its end, where
+a cell that a strike flipped would show. Every struck net must move by a tenth of the supply
+within 1 ns of its strike, or reach the rail it is pushed toward: a floating tristate node that
+an earlier strike of the same deck pumped past the supply (2.70 V before a 150 fC strike at tt)
+can move no further.
+
+The targets are the cell targets and the tree targets:
+
+| Target | Lookup | Struck |
+|---|---|---|
+| e15_b15_g1, e15_b15_g2 | 00ff | a matching cell of the hit entry (entry 15, bit 15, stored 0), group 1 or 2 |
+| e14_b15_g1, e14_b15_g2 | 00ff | the cell that alone makes entry 14 miss (bit 15, stored 1): a second, false match |
+| e14_b12_g1, e14_b12_g2 | 90ff | the cell that alone makes entry 14 miss (bit 12, stored 0): a false hit |
+| e15_ematch, e14_ematch | 00ff | ematch of entry 15 (pulled down) or 14 (pulled up), the last tree net before the encoder |
+| e15_group3_b, e14_group3_b | 00ff | the NAND4 output of bits 12 to 15 of entry 15 (up) or 14 (down) |
+
+
+`make capture-window` runs one deck a target (build/strikes/capture_window_TARGET.sp): 34
+offsets, 0.25 ns apart from 3 ns before the rising edge to 0.5 ns after it and from 2 ns after it
+to 0.5 ns after the falling edge, and four more (5 and 4 ns before the rising edge, 1 and 1.5 ns
+after it), each in a lookup of its own.
+One run of each deck gave the table below. The cell decks at tt, ss and sf ran on the encoder
+netlist before its clock-tree change (three clkbuf_8 where the final netlist has four clkbuf_2,
+the same source and constraints otherwise; encoder notes), the tree decks and those at ff and fs
+on the final netlist. CPU is the user and system time of each `signoff sim`, except for the tt
+cell decks, which ran six side by side before the make target timed them and give ngspice's
+elapsed time.
+
+| Corner | Target | Charge | Right | Miss | Wrong | Not right, ns before the rising edge | ns before the falling edge | CPU | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | e14_b12_g1 | 150 fC | 34 | 0 | 0 | none | none | 1,505 s elapsed | three clkbuf_8 |
+| tt | e14_b12_g1 | 1 pC | 34 | 0 | 0 | none | none | 1,505 s elapsed | three clkbuf_8 |
+| tt | e14_b12_g2 | 150 fC | 34 | 0 | 0 | none | none | 1,223 s | final |
+| tt | e14_b12_g2 | 1 pC | 34 | 0 | 0 | none | none | 1,223 s | final |
+| tt | e14_b15_g1 | 150 fC | 24 | 10 | 0 | 1.5 to 0.5 | 1.25 to 0.25 | 1,426 s elapsed | three clkbuf_8 |
+| tt | e14_b15_g1 | 1 pC | 22 | 12 | 0 | 1.75 to 0.5 | 1.5 to 0.25 | 1,426 s elapsed | three clkbuf_8 |
+| tt | e14_b15_g2 | 150 fC | 22 | 12 | 0 | 1.75 to 0.5 | 1.5 to 0.25 | 1,538 s elapsed | three clkbuf_8 |
+| tt | e14_b15_g2 | 1 pC | 20 | 14 | 0 | 2 to 0.5 | 1.75 to 0.25 | 1,538 s elapsed | three clkbuf_8 |
+| tt | e14_ematch | 1 pC | 28 | 6 | 0 | 0.5 to 0 | 0.5 to 0 | 651 s | final |
+| tt | e14_group3_b | 1 pC | 22 | 12 | 0 | 1.5 to 0.25 | 1.5 to 0.25 | 681 s | final |
+| tt | e15_b15_g1 | 150 fC | 27 | 7 | 0 | 1.25 to 0.5 | 1 to 0.5 | 1,452 s elapsed | three clkbuf_8 |
+| tt | e15_b15_g1 | 1 pC | 25 | 9 | 0 | 1.5 to 0.5 | 1.25 to 0.5 | 1,452 s elapsed | three clkbuf_8 |
+| tt | e15_b15_g2 | 150 fC | 27 | 7 | 0 | 1.25 to 0.5 | 1 to 0.5 | 1,539 s elapsed | three clkbuf_8 |
+| tt | e15_b15_g2 | 1 pC | 24 | 10 | 0 | 1.5 to 0.5 | 1.5 to 0.5 | 1,539 s elapsed | three clkbuf_8 |
+| tt | e15_ematch | 1 pC | 28 | 6 | 0 | 0.5 to 0 | 0.5 to 0 | 646 s | final |
+| tt | e15_group3_b | 1 pC | 25 | 9 | 0 | 1.25 to 0.25 | 1 to 0.25 | 689 s | final |
+| ss | e14_b12_g1 | 1 pC | 34 | 0 | 0 | none | none | 823 s | three clkbuf_8 |
+| ss | e14_b12_g2 | 1 pC | 34 | 0 | 0 | none | none | 774 s | three clkbuf_8 |
+| ss | e14_b15_g1 | 1 pC | 16 | 18 | 0 | 2.5 to 0.75 | 2.5 to 0.25 | 743 s | three clkbuf_8 |
+| ss | e14_b15_g2 | 1 pC | 13 | 21 | 0 | 3 to 0.75 | 2.75 to 0.25 | 794 s | three clkbuf_8 |
+| ss | e15_b15_g1 | 1 pC | 21 | 13 | 0 | 2.25 to 0.75 | 2 to 0.75 | 771 s | three clkbuf_8 |
+| ss | e15_b15_g2 | 1 pC | 20 | 14 | 0 | 2.5 to 0.75 | 2 to 0.75 | 840 s | three clkbuf_8 |
+| sf | e14_b12_g1 | 1 pC | 34 | 0 | 0 | none | none | 744 s | three clkbuf_8 |
+| sf | e14_b12_g2 | 1 pC | 34 | 0 | 0 | none | none | 720 s | three clkbuf_8 |
+| sf | e14_b15_g1 | 1 pC | 18 | 16 | 0 | 2.25 to 0.5 | 2 to 0.25 | 707 s | three clkbuf_8 |
+| sf | e14_b15_g2 | 1 pC | 16 | 18 | 0 | 2.5 to 0.5 | 2.25 to 0.25 | 767 s | three clkbuf_8 |
+| sf | e15_b15_g1 | 1 pC | 21 | 13 | 0 | 2.25 to 0.75 | 1.75 to 0.5 | 748 s | three clkbuf_8 |
+| sf | e15_b15_g2 | 1 pC | 20 | 14 | 0 | 2.25 to 0.75 | 2 to 0.5 | 806 s | three clkbuf_8 |
+| ff | e14_b12_g1 | 1 pC | 34 | 0 | 0 | none | none | 702 s | final |
+| ff | e14_b15_g1 | 1 pC | 24 | 10 | 0 | 1.25 to 0.25 | 1.25 to 0.25 | 679 s | final |
+| ff | e15_b15_g1 | 1 pC | 28 | 6 | 0 | 1 to 0.5 | 1 to 0.5 | 699 s | final |
+| fs | e14_b12_g1 | 1 pC | 34 | 0 | 0 | none | none | 660 s | final |
+| fs | e14_b15_g1 | 1 pC | 20 | 14 | 0 | 2 to 0.5 | 2 to 0.5 | 642 s | final |
+| fs | e15_b15_g1 | 1 pC | 25 | 9 | 0 | 1.5 to 0.5 | 1.5 to 0.75 | 631 s | final |
+
+No capture was wrong in any run. A strike changed a capture only when it landed from about 2 ns
+(tt) to 3 ns (ss) before a sampling edge until 0.25 to 0.75 ns before it: the glitch's way
+through the tree and the encoder, less the register's setup and hold. The window before the
+falling edge is the same shape as the one before the rising edge, and the two lie at least
+2.25 ns apart at ss (the first ends 0.75 ns before the rising edge, the second begins 2.75 ns
+before the falling edge, 2.25 ns after the rising one), so no single strike reached both
+samples. At ss the window of e14_b15_g2 begins at the earliest offset of its span, 3 ns before
+the edge; the offset 4 ns before it gave the right capture. The false-hit targets (e14_b12) never
+gave a capture that was not right: one sample sees the false hit and the other a miss, and the
+miss is the right answer. Where the same strikes met one register set, every cell target had
+wrong captures at tt (encoder notes).
+
+The capture bench of CI (build/strikes/capture.sp) strikes each cell target twice, 1 pC at 1 ns
+before the rising edge and 150 fC at 1 ns before the falling edge, at every sign-off corner: the
+two reference lookups and 12 struck ones, 14 lookups of 12 ns. It leaves out the closing
+references, for CPU, since the seu and recovery decks show that no cell flips under one group's
+strike up to 1 pC. Both offsets lie inside the windows
+where the sweep found captures that were not right, for every target that has one (the false-hit
+targets e14_b12 have none, since a disagreement there reads as the right answer). The project's row capture_no_wrong holds its count of wrong cell
+captures at 0. It prints no count at all where a reference lookup is not right or a struck net
+does not move, so such a run fails the row. The tree is struck in the sweep alone, for CPU.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)

@@ -13,10 +13,73 @@ without one, so the benches simulate each kit cell extracted from its layout (DR
 - Lowest-index priority in groups of four: each group gives any, multi and a two-bit index; the
   lowest group with a hit picks the upper index bits. multi_hit is any group's multi or hits in
   two groups.
-- Six dfrtp_1 registers (hit, hit_index[3:0], multi_hit) with asynchronous reset, clocked
-  through one dlclkp_1 integrated clock gate enabled by search (DR-3).
+- The result (hit, hit_index[3:0], multi_hit) is sampled twice: six dfrtp_1 on the rising edge
+  and six dfrtn_1 on the falling edge of the same gated clock, all with asynchronous reset and
+  clocked through one dlclkp_1 integrated clock gate enabled by search (DR-3). The outputs give
+  the rising sample where the two agree and a miss where they differ (next section).
 - The register inputs hit_next, index_next[3:0] and multi_next are kept by name, so the search
   bench times every one of them (second review, case 1).
+
+## Two samples a lookup
+
+A one-group strike leaves the cell's state alone, but it pulls the cell's match node for up to
+about 1.5 ns, and the glitch crosses the tree to ematch. With one register set, a glitch that
+lies across the capturing edge is registered as it stands. We measured this on the extracted
+path (entries 14 and 15 in their tiles, the flow's encoder of 11a2871 with one register set,
+one capture a transient at tt, offsets of 2, 1.5, 1, 0.7, 0.5, 0.3 and 0.1 ns before the edge and
+0.1 ns after it):
+
+| Struck cell (either group) | 150 fC | 1 pC |
+|---|---|---|
+| a matching cell of the hit entry (entry 15, bit 15) | 1 miss and 1 wrong (index 14 or 12) of 8, from 1.0 to 0.7 ns before the edge | 1 or 2 misses and 1 or 2 wrong (index 4 or 9) of 8, from 1.5 to 0.7 ns before |
+| the one mismatching cell of entry 14 in the hit lookup (a second, false match) | 3 or 4 wrong of 8 (index 14 with multi_hit, or index 15 with multi_hit), from 1.5 to 0.5 ns before | 4 or 5 wrong of 8, from 2.0 to 0.5 ns before |
+| the one mismatching cell of entry 14 in a lookup that misses (a false hit) | 4 or 5 wrong of 8 (index 14, 12, 4 or 0), from 2.0 to 0.5 ns before | 5 wrong of 8 (index 14 or 8), from 2.0 to 0.5 ns before |
+
+A wrong index is a wrong translation, which the TLB cannot see. Some are mixtures of bits
+(index 4, 8, 9 or 12), but a false match on entry 14 is a clean ematch pulse that every register
+sampling it sees alike.
+
+The encoder therefore samples the result again on the falling edge of the same gated clock
+pulse, and reports the rising sample only where both agree. A strike whose glitch is shorter
+than the clock's high phase can reach one sample at most. Where it reaches one, the samples
+differ and the lookup reads as a miss, which costs the TLB a page walk. Where the answer was a
+miss anyway (a false hit on a missing lookup), the miss is the right answer. The same holds for
+a glitch on the tree's own nets and for a lookup with two matching entries, since neither
+sample can be wrong without the other one disagreeing.
+
+The cost is six dfrtn_1 registers and a six-bit comparison after the registers, and three pin
+rules:
+
+- key and valid must hold until 1 ns after clk falls, where they held 2 ns after the rising
+  edge before. The 1 ns keeps the flow from putting hold buffers of 1.3 ns (dlygate4sd3_1) into
+  the logic that the rising sample shares, which the first constraint set did.
+- clk must stay high for at least 5 ns, the separation of the two samples. The capture decks run
+  at exactly that.
+- The outputs settle after the falling edge, not the rising one, and after the next rising edge
+  that captures a lookup they show the new first sample against the old second one, a miss for a
+  new result. The TLB controller reads them at the next rising edge, as before.
+
+The rising sample keeps the search path of one register set; the flow now has to fit it into
+1.2 ns at ss (Constraints, below).
+
+### Routes set aside
+
+- Compensation alone. The tree's compensation devices were already in when the captures above
+  were measured, so they are not enough.
+- A registered check of the captured ematch lines (built first, the first of three attempts):
+  16 more dfrtp_1 that hold the valid-qualified lines, and a hit reported only where the
+  captured line at the captured index is high. The encoder bench passed it (4,084 checks, 0
+  failures) and the flow closed (0.891 ns setup slack at slow). It turns a dropped single match
+  into a miss, but a false match on entry 14 is high in the captured line as well as in the
+  captured index, so every false-hit capture in the table stays wrong. It was dropped before any
+  transistor run.
+- Filtering the rising edge of ematch by a copy of itself delayed beyond the glitch width. The
+  not-right window spans 1.5 ns at 1 pC and tt, so the filter would add at least that to the
+  search row, about 3.3 + 1.5 = 4.8 ns at ss against the 5 ns limit, with no margin for the
+  wider glitch at ss.
+- A match element whose pull-up and pull-down each need a node of both groups: four devices a
+  cell, 1,024 in the array (0.8 to 1 GB a whole-macro deck), and it does not stop strikes on its
+  own drains.
 
 ## The flow
 
@@ -44,42 +107,64 @@ ematch path. We turned port buffering off.
 
 flow/encoder/constraint.sdc clocks clk at 20 ns and times the ports against it. The ematch
 arrival is typed in, because benches share no results and a fresh clone has no measured tree
-delay to read (R3-3).
+delay to read (R3-3). The key, valid and search change after clk falls, so their delays count
+from the falling edge.
 
 | Ports | Min | Max | Reason |
 |---|---|---|---|
-| ematch[15:0] | 2.1 ns | 17.6 ns | max: the key settles 5 ns before the capturing edge, then the slow-corner key-to-ematch budget of 2.6 ns (key buffer and search-line driver 0.7, tristate XOR 0.5, NAND4 0.5, NOR4 and buffer 0.9); min: the key hold of 2 ns plus the fastest ff figure on record, sl falling 0.118 ns after the key in the sldrv check deck (schematic), with the rest of the tree taken as zero |
-| valid[15:0], search, rst_n | 2.0 ns | 15.0 ns | inputs from the TLB controller, kept to the key's window: settled 5 ns before the edge and held 2 ns after it |
-| hit, hit_index[3:0], multi_hit | 0 ns | 10.0 ns | half the period is left to the controller, whose hold is taken as zero |
+| ematch[15:0] | 1.1 ns after the fall | 8.8 ns after the fall | max: the key settles 5 ns before the rising edge, then 3.8 ns: the slow-corner key-to-ematch budget of 2.6 ns (key buffer and search-line driver 0.7, tristate XOR 0.5, NAND4 0.5, NOR4 and buffer 0.9) and 1.2 ns that the encoder gives up (below); min: the key hold of 1 ns after the fall plus the fastest ff figure on record, sl falling 0.118 ns after the key in the sldrv check deck (schematic), with the rest of the tree taken as zero |
+| valid[15:0] | 1.0 ns after the fall | 5.0 ns after the fall | kept to the key's window |
+| search | at the fall | 5.0 ns after the fall | only the clock gate's latch reads it, and the latch closes at the rising edge |
+| rst_n | 2.0 ns after the rise | 5.0 ns after the rise | released clear of both sampling edges |
+| hit, hit_index[3:0], multi_hit | 0 ns | 6.0 ns | read by the controller at the next rising edge, so the outputs must settle within 4 ns of the fall; its hold is taken as zero |
 
-So every register input must settle within 2.4 ns of ematch at ss, less setup and the derate,
-and the clock gate's search input has 5 ns. Every input is driven by a buf_2 and every output
-carries 10 fF (an inv_2 input and its wire, rounded up), as in the encoder check deck. The derate
-is 5%, early and late (set_timing_derate -early 0.95 -late 1.05), and the flow carries it through
-every stage's SDC.
+So every rising-sample input must settle within 1.2 ns of ematch at ss, less setup and the
+derate, and the clock gate's search input has 5 ns. With 2.4 ns, as the typed-in budget alone
+gives, the two-sample netlist took 1.85 ns at slow from ematch[0] to multi_rise, and at tt the
+lookup whose lowest hit falls (a double hit on entries 0 and 15 back to 15 alone) took 1.08 ns
+in the model bench's timing deck against 0.72 ns with one register set, which put the model's
+search delay 18.95% above the extracted path against the 15% row. The tighter arrival makes the
+flow size that logic up: on the final netlist the timing deck's encoder figure is 0.859 ns at tt,
+the model's search delay 2.167 ns against 1.966 ns on the extracted path (10.24%), and the search
+bench gave 3.222 ns at ss on the netlist before the clock-tree change below (`signoff sim
+signoff/sigtag.toml model --corner tt` and `search --corner ss`). Every input is driven by a buf_2 and every
+output carries 10 fF (an inv_2 input and its wire, rounded up), as in the encoder check deck. The
+derate is 5%, early and late (set_timing_derate -early 0.95 -late 1.05), and the flow carries it
+through every stage's SDC.
+
+The first constraint set let the key move right at the fall (ematch min 0.1 ns after it). The
+flow then met the falling registers' hold with 1.3 ns dlygate4sd3_1 buffers in logic that the
+rising registers share, and the rising sample's setup slack at slow fell from 0.98 to 0.26 ns.
+The key hold of 1 ns after the fall removed them.
 
 ### Results
 
-One run of `make encoder` on a clean build folder (flow/encoder/run.sh):
+One run of `make encoder` on the two-sample source (flow/encoder/run.sh):
 
 | Figure | slow (ss, 100 C, 1.60 V) | fast (ff, -40 C, 1.95 V) |
 |---|---|---|
-| worst setup slack | 0.969 ns | 2.053 ns |
-| worst hold slack | 0.654 ns | 0.472 ns |
+| worst setup slack | 0.032 ns | 0.890 ns |
+| worst hold slack | 0.593 ns | 0.608 ns |
+| ematch[0] to the rising sample (multi_rise) | 1.52 ns | |
+| outputs after the falling edge | 3.11 ns | |
+| outputs after a rising edge, least | | 0.61 ns |
 
-The slow setup path runs from ematch[10] through a22oi_1, nand2_1, a221oi_2 and o221ai_2 to the D
-pin of hit_index[0], 1.83 ns in all, against a clock that reaches the registers 0.71 ns late
-through the clock gate and the tree. The fast hold path is the output hit_index[1]. The figures
-per corner come from OpenSTA on the final database and SPEF with one corner at a time
-(flow/encoder/netlist.tcl writes them to build/encoder/corner_slack.txt). The flow's own report
-(6_finish.rpt) gives the worst of both corners, 0.97 ns setup and 0.47 ns hold, which is what the
+The slow setup paths are the rising sample's, against the 1.2 ns that the ematch arrival leaves;
+from ematch[0] the path runs through and2_4, nand3_4, o2111ai_4, nor4_2 and o31ai_2 to
+multi_rise, 1.52 ns where the first two-sample run took 1.85 ns. The outputs settle 3.11 ns after
+the falling edge against the 4 ns that the output delay leaves. The figures per corner come from
+OpenSTA on the final database and SPEF with one corner at a time (flow/encoder/netlist.tcl writes
+them to build/encoder/corner_slack.txt; the path figures are from report_checks on the same
+files). The flow's own report (6_finish.rpt) gives the worst of both corners, which is what the
 bench encoder_flow reads.
 
-Detailed routing ends with 0 violations, after 14, 14 and 40 in its earlier iterations. The die
-is 46.3 x 46.3 um with 65 logic cells, 25 taps and 183 fill cells, and 662 um2 of standard cells
-by the flow's count, 150 um2 of it the six registers. Five runs of the flow took 68 to 89 s of
-CPU (user and system, /usr/bin/time in run.sh), the most with other runs beside it. Global and
-detailed routing take about 20 s each of that.
+The clock tree is four clkbuf_2 (CTS_BUF_LIST, with the clustering opened up in config.mk).
+The stock tree of three clkbuf_8, which one register set had too, put the energy bench at
+8.048 pJ against the 8 pJ row (`signoff sim ... energy --corner tt` on the two-sample netlist),
+and the small buffers bring it to 7.812 pJ (same bench, in a copy of the tree with the new
+netlist alone). The netlist has 104 cells (12 registers, the clock gate, the clock tree and the
+logic) where one register set had 65. A run of the flow takes about 2 minutes of CPU. Before the two samples, five
+runs took 68 to 89 s of CPU, global and detailed routing about 20 s each.
 
 ## Netlist for the transistor benches
 
@@ -92,7 +177,7 @@ writes build/encoder/sigtag_encoder.spice:
   vss). write_cdl leaves supply nets local unless the top has them as ports, which would leave
   every cell unpowered in the benches (R3-5), so the script names them vdd and vss, puts them on
   the port list and checks that every cell's VPWR and VPB sit on vdd and VGND and VNB on vss.
-- Bus bits become NAMEN, so the D pins of the six registers sit on hit_next, index_next3 to
+- Bus bits become NAMEN, so the D pins of the six rising-sample registers sit on hit_next, index_next3 to
   index_next0 and multi_next, the nets that the search bench probes.
 - The 25 tap cells (tapvpwrvgnd_1) are dropped, because the kit's SPICE gives them no device.
   write_cdl leaves the 183 fill cells out by default, and they hold no device either. The script
@@ -105,7 +190,8 @@ writes build/encoder/sigtag_encoder.spice:
 
 The same script checks the written file again: the subcircuit must end in vdd vss, every supply
 pin must be on its supply, each of the six net names must be on a dfrtp_1 D pin, and there must
-be six registers and one clock gate. The build fails on any miss, and tests/test_encoder_netlist.py
+be six dfrtp_1, six dfrtn_1 and one clock gate. The dfrtn_1 are only counted, because the flow
+may buffer their D pins for hold. The build fails on any miss, and tests/test_encoder_netlist.py
 shows each miss failing. The flow's final Verilog is copied to build/encoder/sigtag_encoder.v for
 encoder_sim.
 
@@ -162,25 +248,28 @@ netlist. One run gave (kit cells from their extracted layouts):
 | ff, 105 C, 1.62 V (fast and hot at low supply) | 0 | 51 s |
 | ff, -40 C, 1.98 V (fast and cold) | 0 | 66 s |
 
-Note that the deck changes its inputs on the falling clock edge, 10 ns after each capturing edge,
-so at fast and cold it shows that the encoder works but not how much hold margin its registers
-have. In the macro the key holds 2 ns after the capturing edge. That case runs in the function
-deck at the sign-off corners, and at ss and 105 C among the crossings, but was not run at ff and
--40 C. The flow's hold slack at ff covers it in OpenSTA. The encoder has no kit passives, so the
-crossing of passives against transistors does not apply to it.
+These crossing runs changed the inputs on the falling edge, 10 ns after each capturing edge, with
+one register set. The deck now changes them 3 ns after the falling edge, which takes the second
+sample, and checks the outputs 2 ns after it (0 failures of 12 checks at tt, `signoff sim` on the
+two-sample netlist); the crossings have not been repeated on it. The key's hold of 1 ns after the
+fall runs in the capture deck at every sign-off corner, and the flow's hold slack at ff covers it
+in OpenSTA. The encoder has no kit passives, so the crossing of passives against transistors does
+not apply to it.
 
 ## Bench (encoder_sim)
 
 benches/encoder_sim/run.sh compiles two Icarus benches on the SystemVerilog source and on the
 flow's final netlist (build/encoder/sigtag_encoder.v, the kit's functional models with unit
-delays), and sums their figures. sigtag_encoder_tb drives 2,042 cycles at 50 MHz (directed
+delays), and sums their figures. sigtag_encoder_tb drives 2,048 cycles at 50 MHz (directed
 cases, among them a stale duplicate at entry 2 behind a valid entry 9, a valid duplicate, lines
-without valid flags and cycles with search low, then 2,000 random cycles from seed 7) and checks
-hit, hit_index and multi_hit after each rising edge against sigtag_model_pkg::lookup, the
-reference function of the macro's model. sigtag_encoder_reset_tb holds rst_n low from power-up
-with every other input unknown and the clock running, and counts unknown output bits at six
-checks. Figures (`signoff sim signoff/sigtag.toml encoder_sim` on the flow's netlist, about 1 s):
-0 failures in 4,084 checks, 0 unknown bits in 12 reset checks.
+without valid flags, cycles with search low and six cases whose lines move between the two
+edges, then 2,000 random cycles from seed 7, one in eight with a line that moves between the
+edges). It keeps the two samples as the registers should, from sigtag_model_pkg::lookup, the
+reference function of the macro's model, and checks hit, hit_index and multi_hit 2 ns after each
+rising and each falling edge. sigtag_encoder_reset_tb holds rst_n low from power-up with every
+other input unknown and the clock running, and counts unknown output bits at eleven checks, after
+each edge. Figures (`bash benches/encoder_sim/run.sh` on the flow's netlist, about 1 s): 0
+failures in 8,192 checks, 0 unknown bits in 22 reset checks.
 
 Two edits of a copy of the source, run by hand and not kept, show that each bench can fail:
 without the valid gating the first bench counts 580 failures, and with the asynchronous reset
@@ -206,7 +295,8 @@ then no longer raises multi_hit. Its [[fault]] entry expects logic_bench to fail
 because encoder_sim compiles the patched source itself. Applied with patch -p1 to a scratch copy of
 rtl/ and benches/ beside the clean flow netlist, run.sh counted 52 failures on the source (the
 first was ematch 0084 with valid 50b7: entries 2 and 7, multi_hit 0 instead of 1) and none on the
-clean netlist, so the bench prints failures = 52.
+clean netlist, so the bench prints failures = 52. On the two-sample source the same run counts
+78 failures, the first again ematch 0084 with valid 50b7.
 
 ## Failures met and their fixes
 
@@ -216,6 +306,21 @@ clean netlist, so the bench prints failures = 52.
 - buffer_ports put clkdlybuf4s15_1 on every port (above); fixed with DONT_BUFFER_PORTS.
 - OpenSTA's worst_slack_scene returns seconds, so the first per-corner report printed 0.000 ns
   everywhere; netlist.tcl now scales it to ns.
+- Two samples, first constraint set: with the key free to move right at the fall, the flow met
+  the falling registers' hold with 1.3 ns dlygate4sd3_1 buffers in shared logic, and the rising
+  sample's setup slack at slow fell to 0.26 ns. Fixed by the key's 1 ns hold after the fall.
+- Output registers on the falling edge that take the comparison of the rising sample with
+  hit_next and the rest: the placer buffered hit_next (place19, buf_2) in front of the rising
+  register's D pin, so the search bench would no longer time the D pin, and the netlist check
+  failed. We went back to comparing the two register sets after the registers.
+- Output latches, open while the gated clock is low, so the outputs move once a lookup: detailed
+  routing stalled at 7 violations through 16 stubborn-tile iterations, and the run was stopped.
+  The outputs stay combinational from the two register sets.
+- The stock clock tree (three clkbuf_8) put the energy bench at 8.048 pJ against 8 pJ. Fixed with
+  clkbuf_2 alone (7.812 pJ, Results above).
+- With the typed-in ematch budget alone the lookup whose lowest hit falls took 1.08 ns in the
+  encoder at tt, and the model's search delay read 18.95% above the extracted path against 15%.
+  Fixed by the ematch arrival of 8.8 ns (Constraints above).
 
 ## Register setup in the search bench
 

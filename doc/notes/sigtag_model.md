@@ -112,6 +112,10 @@ A lookup registers from the valid entries (an entry with an X valid flag counts 
 | hit_index | the lowest definite hit, with no unknown entry below it | otherwise, where any entry hits or is unknown | no hit and no unknown entry |
 | multi_hit | two definite hits | definite and unknown entries add up to two or more | fewer than two together |
 
+The outputs move at the falling edge that follows a capture, as the encoder's do. Between the next
+capturing rising edge and its falling edge the encoder's outputs compare the new first sample
+with the old second one (a miss for a new result), while the model holds the last result there.
+
 Every capture that registers an X on any output, whatever the cause, is counted as an unknown
 lookup. The encoder's bench uses the same function (sigtag_model_pkg::lookup) on definite inputs.
 
@@ -119,7 +123,8 @@ lookup. The encoder's bench uses the same function (sigtag_model_pkg::lookup) on
 
 | Pins | Rule | A violation |
 |---|---|---|
-| key, valid, search | stable from 5 ns before to 2 ns after a capturing clk edge (a rising clk with search high) | all three registered outputs X, one pin_violations count for each pin and edge |
+| key, valid | stable from 5 ns before a capturing clk edge (a rising clk with search high) until 1 ns after the following falling edge, which takes the second sample; a write counts as a change | all three outputs X at the falling edge (or at once, after it), one pin_violations count |
+| search | stable from 5 ns before to 2 ns after a capturing clk edge | all three outputs X, one pin_violations count |
 | wen | pulse at least 5 ns wide | the addressed entry X |
 | waddr | set up 1 ns before wen rises and held until 2 ns after it falls | every entry that agrees with the old and the new address on the bits that did not change |
 | wdata | set up 1 ns before wen rises and held until 2 ns after it falls | the addressed entry X |
@@ -155,7 +160,9 @@ its window.
 
 ## A strike just before a capture
 
-benches/model/path_strike.sp is the path deck with 150 fC on every net that a drain of group 1 of
+This section describes the encoder with one register set. The path_strike deck that it ran has
+since been replaced by the capture decks (cell notes), and the encoder now samples each lookup on
+both clock edges (encoder notes). benches/model/path_strike.sp was the path deck with 150 fC on every net that a drain of group 1 of
 entry 15, bit 15 can move (a and up1 pulled up, d and match pulled down, as the seu deck strikes),
 0.5, 1.0, 1.5 and 2.0 ns before the captures of the hit at 15 at 50, 90, 130 and 170 ns. It was run
 once with ngspice in the model bench's tt run folder of 5b4a345 (extracted tiles, the flow's
@@ -176,7 +183,9 @@ before the edge, but not for the one 0.5 ns before it: the model's register inpu
 encoder_ns after the strike, after the edge, while on transistors the fastest encoder paths move
 the flip-flops' inputs inside the clock tree's insertion delay and the flip-flops' hold. The model
 checks the register inputs' setup, not their hold after the edge, so this case stays open (pending
-row model_capture_hold) until a hold window is characterised and checked.
+row model_capture_hold) until a hold window is characterised and checked. With two samples the
+transistors register the right result or a miss for such a strike, and the model still registers
+the right result or X; it does not yet model the miss.
 
 ## Testbench
 
