@@ -83,6 +83,7 @@ All times are at the pins, at every corner of the supply and temperature range.
 | waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.68 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns |
 | rst_n low after power-up | 4 | | ns | as run in every bench; rst_n is released 6 ns before the first clk edge |
+| rst_n release after a rising clk edge | 2 | 5 | ns | clear of both sampling edges, as the encoder's constraints time it; the benches release it before the first edge, with clk low |
 
 The macro writes back to back: a write may follow a write at once, and a lookup may follow a write
 as soon as the write's hold is over (the function bench writes entry 4 right after entry 3 and
