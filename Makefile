@@ -17,7 +17,7 @@ LEAVES      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS    := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: help all netlists generated encoder stimulus layout strikes tile-png test signoff converge crossings \
-        power-long plots model-energy share capture-window clean
+        power-long plots model-energy share capture-window seu-mismatch clean
 
 help:
 	@echo "make netlists        xschem leaf cells into build/netlist"
@@ -38,6 +38,7 @@ help:
 	@echo "make model-energy    the model's energy and leakage against the energy and leakage decks at tt"
 	@echo "make share           the sharing margin of the extracted tile at every corner (make -j2 share)"
 	@echo "make capture-window  strikes on the path at every offset of a lookup, each target and corner (make -j3)"
+	@echo "make seu-mismatch    the seu deck under the kit's mismatch, 10 fixed seeds at ss and sf, beside its nominal run"
 
 all: netlists generated encoder stimulus layout strikes
 
@@ -246,6 +247,34 @@ window-%: all
 	  grep -h "^window \|^capture:\|^[a-z_]* = [0-9]*$$" $$log; } > $(WINDOW)/$*.txt; \
 	grep -q "^measure_failures = 0$$" $(WINDOW)/$*.txt && grep -q "^wrong_[a-z]* = " $(WINDOW)/$*.txt \
 	    || { cat $(WINDOW)/$*.txt; echo "capture window $*: a check failed or no count was printed"; exit 1; }
+
+# Strike recovery under mismatch, outside CI: the seu deck at ss and sf, its nominal run and 10
+# samples of the kit's mismatch with fixed seeds (signoff's --samples and --seed). Each corner's
+# figures of every run go to build/seu_mismatch/CORNER.txt and the summary lists the nominal
+# recovery beside the worst sample. A run that fails its checks fails the target.
+MISMATCH         := $(BUILD)/seu_mismatch
+MISMATCH_CORNERS := ss sf
+MISMATCH_SEED    := 1
+MISMATCH_JOBS    := 2
+
+seu-mismatch: all
+	@mkdir -p $(MISMATCH)
+	@status=0; rm -f $(MISMATCH)/summary.new; \
+	for corner in $(MISMATCH_CORNERS); do \
+	    for samples in 0 10; do \
+	        out=$(BUILD)/signoff/seu_mismatch_$${corner}_$$samples; \
+	        /usr/bin/time -f "%U %S" -o $(MISMATCH)/$${corner}_$$samples.time \
+	            signoff sim $(CONFIG) seu -j $(MISMATCH_JOBS) --corner $$corner --samples $$samples --seed $(MISMATCH_SEED) \
+	            --out $$out > $(MISMATCH)/$${corner}_$$samples.txt 2>&1 || status=1; \
+	        for log in $$(find $$out/spec/seu -name run.log | sort); do \
+	            echo "$$corner $$samples $$(basename $$(dirname $$log)): $$(grep -h "^[a-z_0-9]* = [-0-9]" $$log \
+	                $$(dirname $$log)/post.log 2>/dev/null | grep "recovery_ns\|upsets\|flip" | tr '\n' ' ')"; \
+	        done >> $(MISMATCH)/summary.new; \
+	        echo "$$corner, $$samples samples: $$(awk '{printf "%.0f", $$1 + $$2}' \
+	            $(MISMATCH)/$${corner}_$$samples.time) s of CPU" >> $(MISMATCH)/summary.new; \
+	    done; \
+	done; \
+	mv $(MISMATCH)/summary.new $(MISMATCH)/summary.txt; cat $(MISMATCH)/summary.txt; exit $$status
 
 # Sharing margin, outside CI: the least charge on one storage node of the other group that flips the
 # struck cell under 150 fC on the first group, searched on the extracted tile at every corner. A run

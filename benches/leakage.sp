@@ -92,9 +92,15 @@ xload0 ematch0 0 0 vdd_pins vdd_pins ematch_b0 sky130_fd_sc_hd__inv_2
 
 .control
 run
+* a measure that fails leaves its mark, and the figure is then not printed at all
+let array_current = 1e30
 meas tran array_current avg i(varray) from=300n to=600n
-let array_na = -array_current * 1e9
-echo "array_na = $&array_na"
+let failed = array_current ge 1e29
+echo "measure_failures = $&failed"
+if failed = 0
+  let array_na = -array_current * 1e9
+  echo "array_na = $&array_na"
+end
 rusage all > rusage.txt
 .endc
 .end

@@ -17,14 +17,23 @@
 .control
 run
 let charge = integ(i(vmacro))
+* a measure that fails leaves its mark, and the figure is then not printed at all
+let lookup_start = 1e30
+let lookup_stop = 1e30
+let idle_start_charge = 1e30
+let idle_stop_charge = 1e30
 meas tran lookup_start find charge at=$&window_start
 meas tran lookup_stop find charge at=$&window_stop
 meas tran idle_start_charge find charge at=$&idle_start
 meas tran idle_stop_charge find charge at=$&idle_stop
-let idle_per_cycle = (idle_stop_charge - idle_start_charge) / idle_cycles
-let total = lookup_stop - lookup_start + idle_per_cycle * omitted_cycles
-let average_uw = -total * supply / full_window * 1e6
-echo "average_uw = $&average_uw"
+let failed = (lookup_start ge 1e29) + (lookup_stop ge 1e29) + (idle_start_charge ge 1e29) + (idle_stop_charge ge 1e29)
+echo "measure_failures = $&failed"
+if failed = 0
+  let idle_per_cycle = (idle_stop_charge - idle_start_charge) / idle_cycles
+  let total = lookup_stop - lookup_start + idle_per_cycle * omitted_cycles
+  let average_uw = -total * supply / full_window * 1e6
+  echo "average_uw = $&average_uw"
+end
 rusage all > rusage.txt
 .endc
 .end

@@ -23,4 +23,4 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=lMPS lab=a}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=lMPG lab=enb}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=lMPD lab=y}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=lMPB lab=vdd}
-T {pass PMOS, twice the NMOS} 260 -310 0 0 0.2 0.2 {}
+T {pass PMOS, three times the NMOS} 260 -310 0 0 0.2 0.2 {}

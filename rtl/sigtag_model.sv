@@ -3,10 +3,12 @@
 // encoder), each with its characterised delay, and energy is counted per event. strike() judges a
 // struck cell against the characterised strike boundary: it flips, or it reads unknown until it
 // has recovered. Unknown cells and pin timing violations register X instead of a guessed result.
-// The encoder samples on both edges of the gated clock, so the outputs move at the fall.
+// The encoder samples each lookup on both edges of the gated clock and registers a miss where the
+// two samples differ, so the outputs move at the fall. A strike that lands within the capture
+// window before a sampling edge makes the struck entry's match line X in that sample.
 //
 // Block scalars come from +sigtag_params=FILE (ns, pJ, nA, V) and the strike boundary of the same
-// corner from +sigtag_boundary=FILE (fC, ns).
+// corner from +sigtag_boundary=FILE (fC, ns), which also gives the capture window.
 `timescale 1ns / 1ps
 
 module sigtag_model (
@@ -90,6 +92,13 @@ module sigtag_model (
     real recovery_ns [2][1:2][RECOVERY_POINTS];           // [state][group][charge]
     bit boundary_loaded = 0;
 
+    // capture window: a strike that lands more than capture_window_to_ns and less than
+    // capture_window_from_ns before a sampling edge may change that sample
+    real capture_window_from_ns = 0, capture_window_to_ns = 0;
+    localparam int STRIKE_MEMORY = 8;                     // strike times kept per entry
+    realtime struck_at [ENTRIES][STRIKE_MEMORY];
+    int struck_next [ENTRIES];
+
     // state
     logic [BITS-1:0] stored [ENTRIES];
     logic [BITS-1:0] disturbed [ENTRIES];                 // cells struck and not yet recovered
@@ -105,6 +114,7 @@ module sigtag_model (
     real lookup_delay_ns = -1;                            // of the last capture, -1 if nothing moved
     int setup_violations = 0, pin_violations = 0, write_violations = 0;
     int unknown_lookups = 0, strikes = 0, flips = 0;
+    int window_samples = 0;                               // samples that a strike's window made X
 
     // energy from the first reset release on
     bit counting = 0;
@@ -264,16 +274,30 @@ module sigtag_model (
         bit seen_equal [2][4][4];
         bit seen_boundary [2][1:2][FIRST_POINTS][4];
         bit seen_recovery [2][1:2][RECOVERY_POINTS];
+        bit seen_window;
         bit good;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "sigtag_model: cannot open %s", path);
         errors = 0;
+        seen_window = 0;
         while ($fgets(text, file)) begin
             if (blank_or_comment(text)) continue;
             count = $sscanf(text, "%s %s %s %s %s %s %s %s", w0, w1, w2, w3, w4, w5, w6, w7);
             state = small_integer(w1, 0, 1);
             good = 0;
-            if (w0 == "equal" && count == 6) begin
+            if (w0 == "capture_window" && count == 3) begin
+                hold = number(w1);
+                time_ns = number(w2);
+                good = hold != UNREADABLE && time_ns >= 0 && hold > time_ns;
+                if (good && seen_window) begin
+                    $display("sigtag_model: %s: capture_window given twice", path);
+                    errors++;
+                end else if (good) begin
+                    seen_window = 1;
+                    capture_window_from_ns = hold;
+                    capture_window_to_ns = time_ns;
+                end
+            end else if (w0 == "equal" && count == 6) begin
                 x = node_number(w2);
                 y = node_number(w3);
                 hold = number(w4);
@@ -325,6 +349,10 @@ module sigtag_model (
         end
         $fclose(file);
 
+        if (!seen_window) begin
+            $display("sigtag_model: %s: capture_window is missing", path);
+            errors++;
+        end
         for (state = 0; state < 2; state++) begin
             for (x = 0; x < 4; x++) for (y = 0; y < 4; y++)
                 if (movable_group(x, state) == 1 && movable_group(y, state) == 2 && !seen_equal[state][x][y]) begin
@@ -356,6 +384,8 @@ module sigtag_model (
         // stored starts X; the bench's presets may come before or after this block
         for (int entry = 0; entry < ENTRIES; entry++) begin
             disturbed[entry] = '0;
+            struck_next[entry] = 0;
+            for (int slot = 0; slot < STRIKE_MEMORY; slot++) struck_at[entry][slot] = -1e9;
             for (int bit_index = 0; bit_index < BITS; bit_index++) begin
                 recovered_at[entry][bit_index] = 0;
                 for (int node = 0; node < 4; node++) strike_memory_fc[entry][bit_index][node] = 0;
@@ -472,6 +502,44 @@ module sigtag_model (
         return later - earlier < limit_ns - SLACK_NS;
     endfunction
 
+    // entries struck within the capture window before now
+    function automatic logic [ENTRIES-1:0] in_capture_window();
+        logic [ENTRIES-1:0] entries;
+        realtime ago;
+        entries = '0;
+        for (int entry = 0; entry < ENTRIES; entry++)
+            for (int slot = 0; slot < STRIKE_MEMORY; slot++) begin
+                ago = $realtime - struck_at[entry][slot];
+                if (ago > capture_window_to_ns + SLACK_NS && ago < capture_window_from_ns - SLACK_NS)
+                    entries[entry] = 1'b1;
+            end
+        return entries;
+    endfunction
+
+    // One sample as the registers take it: where a struck entry is in its window, each output
+    // that its match line could change is X.
+    function automatic lookup_t take_sample(input lookup_t value);
+        logic [ENTRIES-1:0] entries, lines;
+        lookup_t unsure, result;
+        entries = in_capture_window();
+        if (entries == '0) return value;
+        lines = ematch;
+        for (int entry = 0; entry < ENTRIES; entry++) if (entries[entry]) lines[entry] = 1'bx;
+        unsure = lookup(lines, valid);
+        for (int index = 0; index < 6; index++)
+            result[index] = value[index] === unsure[index] ? value[index] : 1'bx;
+        if (result !== value) window_samples++;
+        return result;
+    endfunction
+
+    // the encoder's check of its two samples: the first where they agree, a miss where they
+    // differ, X where an X in either leaves it open
+    function automatic lookup_t both_samples(input lookup_t first, input lookup_t second);
+        logic agree;
+        agree = first == second;
+        return {first.hit & agree, first.index & {4{agree}}, first.multi & agree};
+    endfunction
+
     always @(posedge clk or negedge rst_n) begin
         lookup_t value;
         if (!rst_n) begin
@@ -496,37 +564,58 @@ module sigtag_model (
                 value = 'x;
             end
             spend(capture_clock_pj);
-            sample = value;
+            sample = take_sample(value);
             sampling = 1;
-            last_unknown = !known(value);
-            if (last_unknown) unknown_lookups++;
             captured = 1;
             captured_at = $realtime;
             lookup_delay_ns = settle_time > key_time ? settle_time - key_time + setup_ns : -1;
         end else begin
             spend(idle_clock_pj);
-            if (search !== 1'b0) {hit, hit_index, multi_hit} <= 'x;
+            if (search !== 1'b0) begin
+                {hit, hit_index, multi_hit} <= 'x;
+            end else if (too_close(search_time, $realtime, KEY_SETUP_NS) && search_time > 0) begin
+                // search fell within the clock gate's setup: the gate may still pass this edge,
+                // so a capture of an unknown result goes out at the fall
+                pin_violations++;
+                sample = 'x;
+                sampling = 1;
+                captured = 1;
+                captured_at = $realtime;
+            end
         end
     end
 
     // Both samples are in at the fall, so the outputs move there. From the next rise to its fall
     // the transistors compare the new first sample with the old second one; we hold the last value.
     always @(negedge clk) begin
+        lookup_t second, result;
         if (sampling && rst_n === 1'b1) begin
-            spend(capture_output_pj * output_toggles({hit, hit_index, multi_hit}, sample));
-            {hit, hit_index, multi_hit} <= sample;
+            second = next;
+            if ($realtime - settle_time < setup_ns && settle_time > 0) begin
+                setup_violations++;
+                second = 'x;
+            end
+            second = take_sample(second);
+            result = both_samples(sample, second);
+            spend(capture_output_pj * output_toggles({hit, hit_index, multi_hit}, result));
+            {hit, hit_index, multi_hit} <= result;
+            last_unknown = !known(result);
+            if (last_unknown) unknown_lookups++;
             sampling = 0;
             fell_at = $realtime;
         end
     end
 
-    // hold violations
+    // hold violations; a capture spoiled before its fall is counted there
     task automatic spoil_capture();
         pin_violations++;
-        if (sampling) sample = 'x;
-        else {hit, hit_index, multi_hit} <= 'x;
-        if (!last_unknown) unknown_lookups++;
-        last_unknown = 1;
+        if (sampling) begin
+            sample = 'x;
+        end else begin
+            {hit, hit_index, multi_hit} <= 'x;
+            if (!last_unknown) unknown_lookups++;
+            last_unknown = 1;
+        end
     endtask
 
     // Key, valid and the stored words must hold until 1 ns after clk falls, because the second
@@ -677,6 +766,10 @@ module sigtag_model (
             $fatal(1, "sigtag_model: strike charge %g fC on entry %0d bit %0d", charge[node], entry, bit_index);
         strikes++;
         state = stored[entry][bit_index];
+
+        // whatever the cell does, its match node moves and the glitch may reach the next samples
+        struck_at[entry][struck_next[entry]] = $realtime;
+        struck_next[entry] = (struck_next[entry] + 1) % STRIKE_MEMORY;
 
         // a cell that holds X stays X
         if (state !== 1'b0 && state !== 1'b1) return;

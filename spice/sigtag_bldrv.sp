@@ -2,7 +2,8 @@
 *
 * Each bit line carries 32 access drains (two a cell, W 1 um) and 192 um of wire, about 75 fF.
 * Both lines end on an inv_8, whose 3.36 um pull-down takes a stored 1 down through the 1 um
-* access devices against the 0.42 um cell PMOS (the write ratio, DR-9). The access devices are
+* access devices against the 0.42 um cell PMOS (the write ratio at fs, DR-4; the PMOS stays strong for
+* strike recovery, DR-9). The access devices are
 * off outside a write, so the lines may follow wdata at all times.
 
 .subckt sigtag_bldrv wdata bl blb vdd vss

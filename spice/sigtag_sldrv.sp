@@ -2,8 +2,8 @@
 *
 * Each search line carries 16 tristate enable gates (NMOS 0.42 um and PMOS 0.84 um) and 192 um of
 * wire, about 68 fF in all. sl and slb leave one node, key_buf, after the same number of stages, so
-* every key edge moves both lines together and never enables both tristate inverters of a column,
-* or neither, for a stage (DR-6).
+* every key edge moves both lines together (DR-6). They are not exact complements during an edge:
+* both are low together for 12 to 47 ps (below), less than a stage.
 
 .subckt sigtag_sldrv key sl slb vdd vss
 

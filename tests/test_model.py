@@ -25,6 +25,8 @@ NO_LEAKAGE = {**BLOCKS, **{name: 0.0 for name in BLOCK_PARAMETERS if name.endswi
 FACTOR = {(0, 1): 1.0, (0, 2): 1.25, (1, 1): 1.5, (1, 2): 1.75}
 BOUNDARY_BASE = {20: -1, 50: 80, 150: 16, 1000: 8}
 EQUAL_FLIP = {0: 40, 1: 44}
+# a strike from 2.25 to 0.25 ns before a sampling edge may change that sample
+CAPTURE_WINDOW = (2.25, 0.25)
 
 
 def boundary_flip(state, group, first, node):
@@ -39,7 +41,7 @@ def recovery(state, group, charge):
 
 
 def boundary_lines(flip=boundary_flip):
-    lines = ["# strike boundary for the model's tests"]
+    lines = ["# strike boundary for the model's tests", f"capture_window {CAPTURE_WINDOW[0]:g} {CAPTURE_WINDOW[1]:g}"]
     for state in (0, 1):
         for x in MOVABLE[state][1]:
             for y in MOVABLE[state][2]:
@@ -110,7 +112,7 @@ class Pins:
     def lookup(self, edge_ns, key, valid, expected, key_ns=None, search_low_ns=None, search_ns=None):
         """key and valid at key_ns (5 ns before the edge unless given), search high from
         search_ns (with the key unless given) until search_low_ns (2 ns after the edge unless
-        given), clk falling 10 ns after the edge, checked 3 ns after the fall."""
+        given), clk falling 10 ns after the edge, checked 4 ns after the fall."""
         key_ns = edge_ns - 5.0 if key_ns is None else key_ns
         if search_ns is not None:
             self.set(search_ns, search=1)
@@ -214,7 +216,9 @@ def test_a_bad_parameter_file_is_fatal(tmp_path, change):
 
 @pytest.mark.parametrize("change", ["missing boundary", "missing recovery", "missing equal", "twice",
                                     "node of the first group", "first charge off the grid",
-                                    "hold above flip", "garbled", "unknown item"])
+                                    "hold above flip", "garbled", "unknown item", "no capture window",
+                                    "capture window twice", "capture window upside down",
+                                    "capture window negative"])
 def test_a_bad_boundary_file_is_fatal(tmp_path, change):
     lines = boundary_lines()
     if change == "missing boundary":
@@ -238,6 +242,14 @@ def test_a_bad_boundary_file_is_fatal(tmp_path, change):
         assert "recovery 1 1 150 1,45" in lines
     elif change == "unknown item":
         lines.append("group 0 1 -1 0.6")
+    elif change == "no capture window":
+        lines = [line for line in lines if not line.startswith("capture_window")]
+    elif change == "capture window twice":
+        lines.append("capture_window 3 0")
+    elif change == "capture window upside down":
+        lines = [line for line in lines if not line.startswith("capture_window")] + ["capture_window 0.25 2.25"]
+    elif change == "capture window negative":
+        lines = [line for line in lines if not line.startswith("capture_window")] + ["capture_window 2.25 -0.25"]
     assert lines != boundary_lines()
     failed, output = run_model(tmp_path, [], boundary=lines)
     assert failed and "sigtag_model:" in output
@@ -441,6 +453,78 @@ def test_a_second_strike_extends_the_recovery(tmp_path):
     assert figures["unknown_lookups"] == 0
 
 
+# a strike just before a sampling edge
+
+HIT_ENTRY, HIT_BIT = 5, 3
+
+
+def struck_lookup(tmp_path, strike_ns, key=None, charges=None, entry=HIT_ENTRY, bit=HIT_BIT):
+    """One lookup of entry 5's tag (or of `key`) captured at 50 ns, its second sample at 60 ns, with
+    one strike on a cell; returns what the outputs registered."""
+    pins = Pins(TAGS)
+    state = TAGS[entry] >> bit & 1
+    pins.strike(strike_ns, entry, bit, charges or first_group(state, 1, 150))
+    pins.lookup(50.0, TAGS[HIT_ENTRY] if key is None else key, 0xffff, (1, HIT_ENTRY, 0))
+    figures, output = model_figures(tmp_path, [pins.write(tmp_path)], boundary=boundary_lines())
+    found = re.search(r"^FAIL lookup 1 .*: hit (\S+) index (\S+) multi (\S+),", output, re.M)
+    return (found.groups() if found else ("1", f"{HIT_ENTRY:04b}", "0")), figures
+
+
+RIGHT = ("1", f"{HIT_ENTRY:04b}", "0")
+
+
+def right_or_miss(outputs, right):
+    """Whether the outputs leave open only the right result and the miss: every bit is its right
+    value or X, or all of them are 0."""
+    bits = "".join(outputs)
+    return bits == "0" * len(bits) or all(bit in (want, "x") for bit, want in zip(bits, "".join(right)))
+
+
+@pytest.mark.parametrize("before_ns, inside", [
+    # recovered 1.05 ns before the edge, its register inputs 0.52 ns before: out of the window
+    (2.5, False),
+    # register inputs definite again 0.22 ns before the edge, past their setup, but inside the window
+    (2.2, True),
+    # disturbed across the edge
+    (1.0, True),
+    # after the window closes: the glitch arrives after both samples
+    (0.1, False),
+])
+@pytest.mark.parametrize("edge_ns", [50.0, 60.0])
+def test_a_strike_inside_the_capture_window_registers_x_never_a_wrong_result(tmp_path, before_ns, inside, edge_ns):
+    outputs, figures = struck_lookup(tmp_path, edge_ns - before_ns)
+    assert right_or_miss(outputs, RIGHT)
+    assert (outputs != RIGHT) == inside
+    assert figures["unknown_lookups"] == inside
+
+
+def test_a_struck_entry_that_misses_cannot_make_a_definite_hit(tmp_path):
+    # The key misses every entry; the strike lands on entry 5's cell in bit 3, which alone
+    # makes entry 5 miss. Before the rise the outputs read X; before the fall the first sample's
+    # definite miss stands.
+    key = TAGS[HIT_ENTRY] ^ (1 << HIT_BIT)
+    assert all(TAGS[entry] != key for entry in range(16))
+    outputs, _ = struck_lookup(tmp_path, 49.0, key=key)
+    assert outputs != ("0", "0000", "0") and right_or_miss(outputs, ("0", "0000", "0"))
+    # recovered 0.65 ns before the fall, inside the window
+    pins = Pins(TAGS)
+    pins.strike(57.9, HIT_ENTRY, HIT_BIT, first_group(TAGS[HIT_ENTRY] >> HIT_BIT & 1, 1, 150))
+    pins.lookup(50.0, key, 0xffff, (0, 0, 0))
+    figures, output = model_figures(tmp_path, [pins.write(tmp_path)], boundary=boundary_lines())
+    assert figures["lookup_failures"] == 0 and figures["unknown_lookups"] == 0, output
+    assert figures["window_samples"] == 1
+
+
+def test_a_cell_flipped_between_the_samples_gives_a_miss(tmp_path):
+    # both groups far above the boundary, 5 ns before the fall: the first sample hit entry 5,
+    # the second misses it, and the encoder registers the miss
+    state = TAGS[HIT_ENTRY] >> HIT_BIT & 1
+    outputs, figures = struck_lookup(tmp_path, 55.0, charges={node: 1000 for node in "abcd"})
+    assert outputs == ("0", "0000", "0")
+    assert figures["unknown_lookups"] == 0 and figures["window_samples"] == 0
+    assert state in (0, 1)
+
+
 # unknowns
 
 def test_a_lookup_during_recovery_registers_x_and_is_counted(tmp_path):
@@ -451,12 +535,14 @@ def test_a_lookup_during_recovery_registers_x_and_is_counted(tmp_path):
     # recovered by then
     pins.lookup(50.0, TAGS[5], 0xffff, (1, 5, 0))
     pins.strike(80.0, 3, 7, first_group(TAGS[3] >> 7 & 1, 2, 150))
-    # entry 3 sits above entry 1, which hits: only multi_hit is unknown
+    # entry 3 sits above entry 1, which hits: only multi_hit is unknown in the first sample
     pins.lookup(81.5, TAGS[1], 0xffff, (1, 1, 0), key_ns=75.0)
     figures, output = model_figures(tmp_path, [pins.write(tmp_path)], boundary=boundary_lines())
     assert failed_lookups(output) == [1, 3]
-    assert re.search(r"^FAIL lookup 1 .*hit 1 index xxxx multi x", output, re.M), output
-    assert re.search(r"^FAIL lookup 3 .*hit 1 index 0001 multi x", output, re.M), output
+    # The second sample, 10 ns later, is definite and may disagree with the first, which gives a
+    # miss: each output that is 1 in the first sample reads X, each 0 stays 0.
+    assert re.search(r"^FAIL lookup 1 .*hit x index xxxx multi x", output, re.M), output
+    assert re.search(r"^FAIL lookup 3 .*hit x index 000x multi x", output, re.M), output
     assert figures["unknown_lookups"] == 2 and figures["lookup_failures"] == 2
 
 
@@ -730,3 +816,22 @@ def test_register_inputs_settling_inside_setup_register_x(tmp_path):
         figures, output = model_figures(tmp_path, [pins.write(tmp_path)], params={**BLOCKS, "setup_ns": setup_ns})
         assert figures["setup_violations"] == violations
         assert figures["unknown_lookups"] == violations
+
+
+@pytest.mark.parametrize("low_before_ns, violations", [(5.0, 0), (4.0, 1), (0.5, 1)])
+def test_search_falling_within_its_setup_before_an_edge_makes_the_outputs_x(tmp_path, low_before_ns, violations):
+    pins = Pins(TAGS)
+    pins.lookup(30.0, TAGS[6], 0xffff, (1, 6, 0))
+    # search rises again and falls before the next edge, which then must not capture
+    pins.set(41.0, search=1)
+    pins.set(50.0 - low_before_ns, search=0)
+    pins.set(50.0, clk=1)
+    pins.set(60.0, clk=0)
+    pins.expect(63.0, 1, 6, 0)
+    figures, output = model_figures(tmp_path, [pins.write(tmp_path)])
+    assert figures["pin_violations"] == violations, output
+    assert figures["unknown_lookups"] == violations
+    if violations:
+        assert re.search(r"^FAIL lookup 2 .*hit x index xxxx multi x,", output, re.M), output
+    else:
+        assert figures["lookup_failures"] == 0, output

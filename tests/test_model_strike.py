@@ -230,3 +230,130 @@ def test_recovery_deck_strikes_a_slipped_drain_with_its_row():
     text = listing().replace("drain xe1_b3 1 d n\n", "drain xe1_b3 1 d n\ndrain xe1_b3 1 b n\n")
     deck = strike_decks.recovery_deck(drain_groups.parse(text), "tile.nodes")
     assert "is0g1_b xs0g1.xtile.xe1_b3_b 0 exp(0 {ipeak} 1n 5p 1n 150p)" in deck
+
+
+# the capture window
+
+import re  # noqa: E402
+import shutil  # noqa: E402
+import subprocess  # noqa: E402
+
+from conftest import ROOT  # noqa: E402
+
+WINDOWS_TEXT = (ROOT / "benches" / "model" / "capture_window.txt").read_text()
+
+
+def test_the_recorded_windows_hold_every_sweep_count():
+    windows = model_strike.read_capture_windows(WINDOWS_TEXT)
+    assert len(windows) == 30
+    assert windows[("ss", "e14_b15_g2", 1000.0)] == ((3.0, 0.75), (2.75, 0.25))
+    assert windows[("tt", "e14_b12_g1", 150.0)] == (None, None)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("misses 10", "misses 11"), "counted 11"),
+    (("e14_b15_g1 150", "e14_b16_g1 150"), "no cell target"),
+    (("1.5:0.5   1.25", "0.5:1.5   1.25"), "earlier to later"),
+    (("1.5:0.5   1.25", "1.4:0.5   1.25"), "offsets of the sweep"),
+    (("window tt e14_b15_g1 150", "window tt e14_b15_g1 150 extra"), "unreadable"),
+])
+def test_a_bad_window_line_fails(change, message):
+    text = WINDOWS_TEXT.replace(*change, 1)
+    assert text != WINDOWS_TEXT
+    with pytest.raises(BenchError, match=message):
+        model_strike.read_capture_windows(text)
+
+
+def test_a_window_given_twice_fails():
+    line = next(line for line in WINDOWS_TEXT.splitlines() if line.startswith("window ff"))
+    with pytest.raises(BenchError, match="twice"):
+        model_strike.read_capture_windows(WINDOWS_TEXT + line + "\n")
+
+
+@pytest.mark.parametrize("corner, window", [("tt", (2.25, 0.0)), ("ss", (4.0, 0.0)), ("sf", (2.75, 0.0)),
+                                            ("ff", (1.5, 0.0)), ("fs", (2.25, 0.25))])
+def test_the_model_window_runs_between_right_offsets_around_every_miss(corner, window):
+    windows = model_strike.read_capture_windows(WINDOWS_TEXT)
+    assert model_strike.model_window(windows, corner) == window
+    edges = (0.0, strike_decks.CAPTURE_HIGH_NS)
+    misses = 0
+    for (place, _, _), spans in windows.items():
+        if place != corner:
+            continue
+        for offset in strike_decks.sweep_offsets():
+            if model_strike.missed_offset(spans, offset):
+                misses += 1
+                assert any(window[1] < edge - offset < window[0] for edge in edges), offset
+    assert misses > 0
+
+
+def test_a_corner_without_a_window_fails():
+    windows = model_strike.read_capture_windows(WINDOWS_TEXT)
+    with pytest.raises(BenchError, match="no capture window at nokit"):
+        model_strike.model_window(windows, "nokit")
+
+
+def test_the_capture_events_run_in_time_order_with_a_strike_in_each_struck_lookup():
+    windows = model_strike.read_capture_windows(WINDOWS_TEXT)
+    text, expected = model_strike.capture_events(windows, "ff")
+    timed = [line for line in text.splitlines() if not line.startswith("preset")]
+    times = [float(line.split()[1]) for line in timed]
+    assert times == sorted(times)
+    strikes = [line for line in timed if line.startswith("strike")]
+    assert len(expected) == 3 * (2 + len(strike_decks.sweep_offsets()))
+    assert len(strikes) == 3 * len(strike_decks.sweep_offsets())
+    # e15_b15_g1 at ff: entry 15, bit 15, stored 0, group 1 moves a and d
+    assert any(re.fullmatch(r"strike \S+ 15 15 1000 0 0 1000", line) for line in strikes)
+    assert sum(inside for _, inside in expected.values()) == 10 + 6
+
+
+def observed(label, outputs):
+    return f"observe {label} hit {outputs[0]} index {outputs[1]} multi {outputs[2]}"
+
+
+def test_the_judge_counts_each_kind_of_capture():
+    expected = {"c0_reference_hit": ((1, 15, 0), False), "c1_a": ((1, 15, 0), True),
+                "c2_b": ((1, 15, 0), True), "c3_c": ((1, 15, 0), False), "c4_d": ((0, 0, 0), False),
+                "c5_e": ((1, 15, 0), False)}
+    output = "\n".join([observed("c0_reference_hit", "1 1111 0".split()),
+                        observed("c1_a", "1 1111 0".split()),      # right inside: optimistic
+                        observed("c2_b", "x xxxx x".split()),      # X inside
+                        observed("c3_c", "0 0000 0".split()),      # a miss outside: open
+                        observed("c4_d", "1 1110 0".split()),      # a false hit: wrong
+                        observed("c5_e", "1 1110 0".split())])     # a wrong index: wrong
+    counts = model_strike.judge_captures(output, expected)
+    assert counts == {"wrong": 2, "optimistic": 1, "open": 3, "unknown": 1, "missed_references": 0}
+
+
+def test_a_missing_capture_fails_the_judge():
+    with pytest.raises(BenchError, match="observed 0 captures of 1"):
+        model_strike.judge_captures("", {"c0_reference_hit": ((1, 15, 0), False)})
+
+
+def run_capture_check(tmp_path, model_source):
+    from test_model import boundary_lines
+    windows = model_strike.read_capture_windows(WINDOWS_TEXT)
+    window = model_strike.model_window(windows, "tt")
+    lines = [line for line in boundary_lines() if not line.startswith("capture_window")]
+    (tmp_path / "boundary.txt").write_text("\n".join(lines + [f"capture_window {window[0]:g} {window[1]:g}"]) + "\n")
+    sources = [ROOT / "rtl/sigtag_model_pkg.sv", model_source, ROOT / "benches/model/sigtag_model_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), *map(str, sources)], check=True)
+    text, expected = model_strike.capture_events(windows, "tt")
+    (tmp_path / "capture.events").write_text(text)
+    output = model_strike.run_model(tmp_path, tmp_path / "boundary.txt", tmp_path / "capture.events", mode="events")
+    return model_strike.judge_captures(output, expected)
+
+
+def test_the_model_registers_no_wrong_capture_and_covers_every_recorded_miss(tmp_path):
+    counts = run_capture_check(tmp_path, ROOT / "rtl/sigtag_model.sv")
+    assert counts["wrong"] == 0 and counts["optimistic"] == 0 and counts["missed_references"] == 0
+
+
+def test_a_model_without_the_window_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    subprocess.run(["git", "apply", str(ROOT / "tests/faults/model_no_capture_window.patch")],
+                   cwd=copy, check=True)
+    assert (copy / "rtl/sigtag_model.sv").read_text() != (ROOT / "rtl/sigtag_model.sv").read_text()
+    counts = run_capture_check(tmp_path, copy / "rtl/sigtag_model.sv")
+    assert counts["optimistic"] > 0

@@ -40,8 +40,9 @@ def test_old_tag_of_rewritten_entry_misses():
 def test_key_timing_and_sample():
     text = scenario("valid ffff\nsearch 1111\nsearch 2222\n")
     rows = expected_rows(text.expected())
-    # first capture edge at 10 ns, then one lookup a cycle; sampled 3 ns after each falling edge
-    assert [row[0] for row in rows] == [23.0, 43.0]
+    # first capture edge at 10 ns, then one lookup a cycle; sampled 4 ns after each falling edge,
+    # where the datasheet has the outputs valid
+    assert [row[0] for row in rows] == [24.0, 44.0]
     key = text.pins["key0"]
     assert key.level_at(4.9) == 0 and key.level_at(5.0) == 1
     assert text.pins["search"].level_at(5.0) == 1
@@ -60,8 +61,9 @@ def test_write_sequence():
     text = scenario("valid ffff\nwrite 3 abcd\nwrite 4 1234\nsearch abcd\n")
     wen = text.pins["wen"].steps
     # wen pulses after the address setup; the next address changes at the hold after wen falls
-    assert wen[1:] == [(5.0, 1), (11.0, 0), (14.0, 1), (20.0, 0)]
-    assert text.pins["waddr2"].steps[1:] == [(13.0, 1)]
+    # wen high for the datasheet's least pulse, 5 ns
+    assert wen[1:] == [(5.0, 1), (10.0, 0), (13.0, 1), (18.0, 0)]
+    assert text.pins["waddr2"].steps[1:] == [(12.0, 1)]
     assert text.pins["valid3"].level_at(10) == 0 and text.pins["valid3"].level_at(13) == 1
 
 

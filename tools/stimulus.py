@@ -34,11 +34,12 @@ KEY_SETUP_NS = 5.0
 SEARCH_HOLD_NS = 2.0
 KEY_HOLD_NS = CLOCK_NS / 2 + 1.0    # 1 ns past the falling edge, which takes the second sample
 WRITE_SETUP_NS = 1.0
-WEN_PULSE_NS = 6.0
+WEN_PULSE_NS = 5.0                  # the datasheet minimum
 WRITE_HOLD_NS = 2.0
 RESET_NS = 4.0
 EDGE_NS = 0.1
-SAMPLE_AFTER_EDGE_NS = 13.0
+OUTPUT_VALID_NS = 4.0               # outputs valid after the falling edge (datasheet)
+SAMPLE_AFTER_EDGE_NS = CLOCK_NS / 2 + OUTPUT_VALID_NS
 
 INPUT_BUSES = (("key", BITS), ("valid", ENTRIES), ("wdata", BITS), ("waddr", 4))
 INPUT_PINS = ("search", "clk", "rst_n", "wen")

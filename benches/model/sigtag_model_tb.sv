@@ -19,7 +19,7 @@ module sigtag_model_tb;
 
     task automatic replay(input string path);
         int file, hit_expected, index_expected, multi_expected, entry, bit_index;
-        string text;
+        string text, label;
         real time_ns, charge_a, charge_b, charge_c, charge_d;
         logic [15:0] tag;
         logic [15:0] key_now, valid_now, wdata_now;
@@ -47,6 +47,9 @@ module sigtag_model_tb;
                 end
                 $display("lookup %0d delay_ns %.4f", lookups, dut.lookup_delay_ns);
                 if (dut.lookup_delay_ns > worst_delay_ns) worst_delay_ns = dut.lookup_delay_ns;
+            end else if ($sscanf(text, "observe %f %s", time_ns, label) == 2) begin
+                #(time_ns - $realtime);
+                $display("observe %s hit %b index %b multi %b", label, hit, hit_index, multi_hit);
             end else if ($sscanf(text, "strike %f %d %d %f %f %f %f", time_ns, entry, bit_index, charge_a,
                                  charge_b, charge_c, charge_d) == 7) begin
                 #(time_ns - $realtime);
@@ -147,6 +150,7 @@ module sigtag_model_tb;
             $display("pin_violations = %0d", dut.pin_violations);
             $display("setup_violations = %0d", dut.setup_violations);
             $display("write_violations = %0d", dut.write_violations);
+            $display("window_samples = %0d", dut.window_samples);
             $display("search_delay_ns = %.4f", worst_delay_ns);
             if (window)
                 $display("energy_window_pj = %.4f", energy_at_to - energy_at_from

@@ -324,10 +324,10 @@ let capture_clock_pj = supply * (enc_still_end - enc_still_begin) * 1e12
 let capture_output_pj = (supply * (enc_capture_end - enc_capture_begin) * 1e12 - capture_clock_pj) / 5
 let idle_clock_pj = supply * (enc_idle_end - enc_capture_end) * 1e12
 
-* The capture at 120 ns must show hit at 15 (five outputs up) 3 ns after its falling edge, and the
-* one at 160 ns the same.
+* The capture at 120 ns must show hit at 15 (five outputs up) 4 ns after its falling edge, the
+* datasheet's output time, and the one at 160 ns the same.
 foreach output hit hit_index3 hit_index2 hit_index1 hit_index0
-  meas tran level_moved find v($output) at=133n
+  meas tran level_moved find v($output) at=134n
   meas tran level_still find v($output) at=174n
   let low = (level_moved lt 0.9 * supply) + (level_still lt 0.9 * supply)
   if low > 0
@@ -335,7 +335,7 @@ foreach output hit hit_index3 hit_index2 hit_index1 hit_index0
     echo "capture: $output is not high after the captures"
   end
 end
-meas tran level_moved find v(multi_hit) at=133n
+meas tran level_moved find v(multi_hit) at=134n
 meas tran level_still find v(multi_hit) at=174n
 let high = (level_moved gt 0.1 * supply) + (level_still gt 0.1 * supply)
 if high > 0

@@ -28,8 +28,9 @@ both groups of one cell at once: with 150 fC on one group, 10.35 fC on one node 
 sf on the drawn tile (the sharing margin, see Radiation hardening; the schematic cell without its
 wiring flips at 4.48 fC). The controller can repair a
 flipped tag by rewriting the entry from its page tables. A strike that hits a cell or a match
-tree while a lookup is being captured can cost that lookup a miss, and so a page-table walk, but
-never gives a wrong index (Strikes during a lookup, below).
+tree while a lookup is being captured can cost that lookup a miss, and so a page-table walk; in
+the capture decks it never gave a wrong result, for lookups with at most one matching entry
+(Strikes during a lookup, below).
 
 ## Function
 
@@ -73,15 +74,16 @@ All times are at the pins, at every corner of the supply and temperature range.
 | clk period | 20 | | ns | 50 MHz |
 | clk high time | 5 | | ns | the separation of the two samples; the capture bench runs at this minimum |
 | key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 3.310 ns (search bench, ss, extracted tiles, CI run on 750960e) |
-| key and valid hold after the falling clk edge that follows the capturing edge | 1 | | ns | the capture bench changes the key at this minimum; the function bench does not yet (design review R5-8) |
+| key and valid hold after the falling clk edge that follows the capturing edge | 1 | | ns | the capture bench and the function bench (back-to-back lookups) change the key at this minimum |
 | search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
+| search low before a rising clk edge that does not capture | 5 | | ns | search falling later leaves it open whether the clock gate passes the edge; the model registers X there |
 | search hold after the capturing clk edge | 2 | | ns | |
 | valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
-| hit, hit_index, multi_hit valid after clk falls | | 4 | ns | 3.11 ns at the slow corner (OpenSTA on the routed encoder, slow Liberty, 5% derate) |
+| hit, hit_index, multi_hit valid after clk falls | | 4 | ns | 3.11 ns at the slow corner (OpenSTA on the routed encoder, slow Liberty, 5% derate); on transistors the outputs settle within 3.54 ns at ss and 3.19 ns at sf (macro bench, CI run on df91384); the function benches read them at 4 ns |
 | hit, hit_index, multi_hit held after the next rising clk edge | 0.6 | | ns | 0.61 ns at the fast corner, same source; after a capturing edge they show a miss until the next falling edge unless the new result equals the old one |
 | waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.68 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
-| wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns |
+| wen pulse width | 5 | | ns | the word line at the far end stays open for the pulse width within 0.04 ns; the function bench writes with this pulse, its address and data set up 1 ns before it and changed 2 ns after it |
 | rst_n low after power-up | 4 | | ns | as run in every bench; rst_n is released 6 ns before the first clk edge |
 | rst_n release after a rising clk edge | 2 | 5 | ns | clear of both sampling edges, as the encoder's constraints time it; the benches release it before the first edge, with clk low |
 
@@ -382,6 +384,21 @@ Before the second sample, the same strikes on the same path registered wrong res
 index, a false hit, a false multi_hit) from 2 ns to 0.5 ns before the edge at tt (encoder notes).
 The runs, their CPU and the netlist each ran on are in the cell notes. Group 2 at ff and fs,
 150 fC beyond tt, 50 fC and a lookup of two matching entries have not been struck yet.
+
+The model takes the window from these runs. A strike on a cell that lands more than `to` and less
+than `from` ns before a sampling edge makes the struck entry's match line X in that sample, and
+the model's encoder compares its two samples as the transistors' does, so such a lookup registers
+X (or a miss), never a definite wrong result. `from` is the first offset of the sweep before the
+earliest miss at the corner, where every capture was right, and `to` the first after the latest
+miss: 2.25 and 0 ns at tt, 4.0 and 0 at ss, 2.75 and 0 at sf, 1.5 and 0 at ff, 2.25 and 0.25 at
+fs (benches/model/capture_window.txt, read off the table of the cell notes). The model_strike
+bench strikes the model as the sweep struck the transistors, at every offset and for every
+target and charge that the sweep ran at the corner, and holds at 0 both the model's wrong
+captures and its right captures where the transistors registered a miss. It runs the model
+without block delays, since it has no parameter file; a delay only moves when a recovering
+line turns definite again, and every definite sample of an unflipped cell is the unstruck result.
+Where the transistors registered the right result, the model registers X or a miss for some
+offsets next to the window (captures that it leaves open; figures in the model notes).
 
 ## Plots
 

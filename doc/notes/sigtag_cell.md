@@ -631,8 +631,10 @@ transistors.
 
 ## Strike parameters for the model
 
-The macro's SystemVerilog model takes its strike parameters from benches/model/strike.sp. The deck
-holds one schematic cell (sigtag_cell) with lumped loads like those of the seu site. Its word line
+The model's first strike parameters came from a deck of their own, benches/model/strike.sp. The
+boundary deck of the model_strike bench (Strike boundary for the model, below) replaced it with
+the same site, and nothing ran it after that, so it is gone; this section stays as the record of
+its runs on the first cell. The deck held one schematic cell (sigtag_cell) with lumped loads like those of the seu site. Its word line
 is held low by an inv_8 and carries the access gates of the other 15 cells. Both bit lines are
 driven by inv_8 stages to the complement of the stored bit and carry the off access drains of the
 other 15 entries. The search lines are idle (key 0) and carry the tristate enables of the other 15
@@ -740,7 +742,7 @@ or 49 transients, in 4.7 to 5.1 s of CPU a corner.
 
 The model decides whether a strike flips a cell from the strike boundary, which the model_strike
 bench (tools/model_strike.py) measures at every corner. Two decks feed it. The boundary deck
-(benches/model_strike/boundary.sp) holds the one-cell site of benches/model/strike.sp, with the
+(benches/model_strike/boundary.sp) holds the one-cell site of the first strike deck (above), with the
 schematic cell and the same lumped loads, again in both states side by side. The recovery deck
 (build/strikes/recovery.sp, written by `make strikes`) holds four copies of the seu site, so the
 struck cell xe1_b3 sits in the extracted tile and is struck on every drain of one group that the

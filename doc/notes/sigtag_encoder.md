@@ -321,6 +321,12 @@ clean netlist, so the bench prints failures = 52. On the two-sample source the s
 - With the typed-in ematch budget alone the lookup whose lowest hit falls took 1.08 ns in the
   encoder at tt, and the model's search delay read 18.95% above the extracted path against 15%.
   Fixed by the ematch arrival of 8.8 ns (Constraints above).
+- The function benches read the outputs 3 ns after the falling edge, while the datasheet has
+  them valid within 4 ns. On transistors the outputs settle up to 3.54 ns after the fall at ss and
+  3.19 ns at sf (macro bench, CI run on df91384, the time of the last move by more than 10% of the
+  supply), so the macro bench registered only 8 of its 17 lookups at ss and sf, every hit caught
+  between the rails. The benches now read the outputs at the datasheet's 4 ns after the fall
+  (tools/stimulus.py, OUTPUT_VALID_NS).
 
 ## Register setup in the search bench
 

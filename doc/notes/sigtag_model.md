@@ -21,7 +21,7 @@ The model reads two files of one corner. Either can be given alone.
 | Plusarg | Contents | Without it |
 |---|---|---|
 | +sigtag_params=FILE | the block scalars below, "NAME VALUE" a line | the model runs untimed (zero block delays, no energy) and says so once |
-| +sigtag_boundary=FILE | the strike boundary of one cell (next section) | a strike is a fatal error |
+| +sigtag_boundary=FILE | the strike boundary of one cell (next section) and the capture window (A strike just before a capture, below) | a strike is a fatal error |
 
 | Name | Unit | Meaning |
 |---|---|---|
@@ -125,6 +125,7 @@ lookup. The encoder's bench uses the same function (sigtag_model_pkg::lookup) on
 |---|---|---|
 | key, valid | stable from 5 ns before a capturing clk edge (a rising clk with search high) until 1 ns after the following falling edge, which takes the second sample; a write counts as a change | all three outputs X at the falling edge (or at once, after it), one pin_violations count |
 | search | stable from 5 ns before to 2 ns after a capturing clk edge | all three outputs X, one pin_violations count |
+| search | low for 5 ns before a rising clk edge that does not capture (the clock gate's setup) | the edge may capture: all three outputs X at the fall, one pin_violations count |
 | wen | pulse at least 5 ns wide | the addressed entry X |
 | waddr | set up 1 ns before wen rises and held until 2 ns after it falls | every entry that agrees with the old and the new address on the bits that did not change |
 | wdata | set up 1 ns before wen rises and held until 2 ns after it falls | the addressed entry X |
@@ -160,32 +161,71 @@ its window.
 
 ## A strike just before a capture
 
-This section describes the encoder with one register set. The path_strike deck that it ran has
-since been replaced by the capture decks (cell notes), and the encoder now samples each lookup on
-both clock edges (encoder notes). benches/model/path_strike.sp was the path deck with 150 fC on every net that a drain of group 1 of
-entry 15, bit 15 can move (a and up1 pulled up, d and match pulled down, as the seu deck strikes),
-0.5, 1.0, 1.5 and 2.0 ns before the captures of the hit at 15 at 50, 90, 130 and 170 ns. It was run
-once with ngspice in the model bench's tt run folder of 5b4a345 (extracted tiles, the flow's
-encoder). The same strikes went into the model as strike lines of the path events, with the tt
-parameters and boundary file of the CI run on 979be41:
+The encoder takes each lookup on the rising and on the falling edge of its gated clock and
+reports the first sample where both agree, a miss where they differ (encoder notes). The model
+does the same with both of its samples, in four-valued logic:
 
-| Strike before the edge | ematch15 below half supply | Registered on transistors | Registered by the model |
-|---|---|---|---|
-| 0.5 ns | 0.862 ns, from 0.18 ns before the edge | hit 1, index 14, multi 0 (wrong) | hit 1, index 15 (right) |
-| 1.0 ns | 0.859 ns, from 0.68 ns before | miss (wrong) | X, counted |
-| 1.5 ns | 0.854 ns, from 1.18 ns before | hit at 15 (right) | X, counted |
-| 2.0 ns | 0.842 ns, from 1.67 ns before | hit at 15 (right) | hit at 15 (right) |
+    agree     = first == second          (X where an X in either leaves it open)
+    hit       = first.hit & agree
+    hit_index = first.index & agree
+    multi_hit = first.multi & agree
 
-So a glitch at the match output that overlaps a capturing edge does reach the registers, and they
-register a definite wrong result, here a miss or, with the glitch starting just before the edge,
-a mixture of old and new index bits. The model is on the safe side for strikes 1.0 to 1.5 ns
-before the edge, but not for the one 0.5 ns before it: the model's register inputs turn X only
-encoder_ns after the strike, after the edge, while on transistors the fastest encoder paths move
-the flip-flops' inputs inside the clock tree's insertion delay and the flip-flops' hold. The model
-checks the register inputs' setup, not their hold after the edge, so this case stays open (pending
-row model_capture_hold) until a hold window is characterised and checked. With two samples the
-transistors register the right result or a miss for such a strike, and the model still registers
-the right result or X; it does not yet model the miss.
+A first sample with an X and a definite second one thus gives X on each output that is 1 in the
+first and 0 on the others: the right result or a miss, left open. Two definite samples that
+differ (a cell flipped between the edges) give a miss, as on transistors.
+
+A strike's glitch reaches the registers through the tree and the encoder, and the register's own
+setup and hold widen the span of strikes that change a sample beyond the cell's recovery. The
+model takes that span from the transistors: the boundary file carries one line
+
+    capture_window FROM TO
+
+and a strike on a cell of an entry that lands more than TO and less than FROM ns before a
+sampling edge makes that entry's match line X in that sample, whether the cell flips or not
+(tools/model_strike.py writes it from benches/model/capture_window.txt). An entry in the
+window changes each output that its line could change to X (sigtag_model_pkg::lookup on the
+lines with that entry X), and nothing else. The cell's own recovery X acts as before.
+
+benches/model/capture_window.txt holds, for every cell target, corner and charge that
+`make capture-window` ran, the strikes that registered a miss, in ns before each edge, and the
+run's count of misses, which the two spans must add up to (cell notes, Captures under a strike;
+the tree targets are left out, since the model strikes cells). FROM is the offset of the sweep
+just before the earliest miss at the corner, where every capture was right, and TO the one just
+after the latest: 2.25 and 0 ns at tt, 4.0 and 0 at ss (the window of e14_b15_g2 begins at the
+sweep's first offset, 3 ns, and the next one before it is 4 ns), 2.75 and 0 at sf, 1.5 and 0 at
+ff, 2.25 and 0.25 at fs. At ff and fs only group 1 was swept, so the window there rests on group 1
+alone (pending capture_window_grid).
+
+The model_strike bench then strikes the model as the sweep struck the transistors: tests/cases/
+capture_window.txt preset, the two reference lookups before each target and charge, and one
+lookup a strike at each of the 34 offsets of the sweep, in the same clock (12 ns period, 5 ns
+high, the key moving 1 ns after each fall) with the outputs read 4.5 ns after the fall. Each
+capture is judged against what the transistors registered at that offset:
+
+| Figure | Counts | Row |
+|---|---|---|
+| capture_model_wrong | definite captures that are neither right nor a miss | model_capture_no_wrong, at most 0 |
+| capture_model_optimistic | right captures where the transistors registered a miss | model_capture_window, at most 0 |
+| capture_model_missed_references | reference lookups that are not right | model_capture_references, at most 0 |
+| capture_model_open | X or a miss where the transistors registered the right result | printed |
+| capture_model_unknown | captures with an X | printed |
+
+This bench has no parameter file, so the model runs without block delays there. A delay moves
+only the moment a recovering line turns definite again, and every definite sample of a cell
+that did not flip is the unstruck result, so delays can turn a right capture into X but cannot
+make a definite wrong one. tests/test_model.py checks the timed model on single strikes around
+both edges, and tests/test_model_strike.py runs the check on the tt window with a planted model
+that ignores the window (tests/faults/model_no_capture_window.patch), which it catches.
+
+One run of `signoff sim signoff/sigtag.toml model_strike --corner tt` on the working tree of this
+change gave 432 captures (24 references and 408 struck), 0 wrong, 0 optimistic, 79 open and 160
+with an X. The captures left open lie next to the window: the window is the widest of the
+corner's targets and charges, and the cell's recovery X adds to it.
+
+Before the second sample, the path deck at tt (since replaced by the capture decks) registered
+index 14 for 15 with 150 fC 0.5 ns before the edge, where the model then registered the right
+hit: its register inputs turned X only encoder_ns after the strike, after the edge. That case
+now lies inside the window (0.5 ns before the edge, against 2.25 to 0 ns at tt).
 
 ## Testbench
 
@@ -198,6 +238,7 @@ benches/model/sigtag_model_tb.sv replays an events file (+events=FILE) and runs 
 | pins TIME KEY VALID WDATA WADDR SEARCH CLK RST_N WEN | every input from TIME on (hex buses, x allowed) |
 | expect TIME HIT INDEX MULTI | the registered outputs at TIME |
 | strike TIME ENTRY BIT QA QB QC QD | a strike on one cell |
+| observe TIME LABEL | print the outputs at TIME as "observe LABEL hit H index IIII multi M" |
 
 tools/model_cases.py writes the presets, pins and expectations from a macro scenario. A lookup
 that registers X fails its expectation, so it counts in lookup_failures as well as in
@@ -208,6 +249,7 @@ unknown_lookups. The replay prints:
 | lookups, lookup_failures | expectations checked and missed |
 | unknown_lookups | captures that registered an X |
 | pin_violations, setup_violations, write_violations | as above |
+| window_samples | samples that the capture window made X |
 | search_delay_ns | worst register-input settle time after the key, plus setup |
 | energy_window_pj | only with both window plusargs |
 | leakage_na | idle current |
