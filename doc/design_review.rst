@@ -172,8 +172,23 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
      - On the extracted path at tt, 150 fC on group 1 of a cell of the hit entry 0.5 ns before the edge registered index 14 for 15; the datasheet did not state it.
      - high
      - The two-sample encoder above, at the cost of a key and valid hold of 1 ns after clk falls, a clk high time of at least 5 ns and outputs that settle after the falling edge. The registered check of the captured lines, the edge filter, compensation alone and a two-group match element were set aside (encoder notes), and the datasheet gives the outcomes and the window.
-     - Before the change, one register set registered wrong results for 150 fC and 1 pC on all three cell targets at tt (encoder notes). After it, no capture was wrong in `make capture-window` or in the capture bench at any corner (cell notes, datasheet).
+     - Before the change, one register set registered wrong results for 150 fC and 1 pC on all three cell targets at tt (encoder notes). After it, no capture was wrong in `make capture-window` or in the capture bench at any corner (cell notes, datasheet). The model takes both samples and the window of the sweep, and model_strike holds its wrong captures, and its right captures where the transistors registered a miss, at 0 at every corner (rows model_capture_no_wrong and model_capture_window, `.ci/run` on a clean clone of e59cbb1; model notes).
+   * - R5-8
+     - The function scenario pulsed wen for 6 ns against the stated 5 ns minimum, and the datasheet cited a key hold that no function bench ran.
+     - high
+     - The scenario's writes pulse wen for 5 ns with waddr and wdata set up 1 ns before it and changed 2 ns after it (back-to-back writes), and back-to-back lookups move the key 1 ns after each falling edge. The benches read the outputs at the datasheet's 4 ns after the fall, where they had read at 3 ns (encoder notes).
+     - macro at every corner, 17 of 17 (`.ci/run` on a clean clone of e59cbb1).
+   * - R5-10
+     - Decks used measures without checking them, three comments were false, a deck was unused, and the model did not check search against the clock gate's setup.
+     - low
+     - The energy, power and leakage decks, and power_long (not run since), print measure_failures and no figure where a measure failed; the comments of the search-line driver, the transmission gate and the bit-line driver now agree with their code; benches/model/strike.sp and path_strike.sp are gone; a search falling within 5 ns before a rising edge makes the model's outputs X and counts a pin violation; the search-delay table names the run of each figure.
+     - The decks' own failure checks (`.ci/run` on a clean clone of e59cbb1); tests/test_model.py. The seu site still loads ematch with 10 fF (signoff/pending, review_corrections).
+   * - R5-11
+     - Recovery and write were given as nominal figures alone.
+     - medium
+     - `make seu-mismatch` runs the seu deck with 10 fixed mismatch samples at ss and sf beside its nominal run; the datasheet gives each nominal figure with the sampled worst beside it.
+     - `make seu-mismatch` on the tree of e59cbb1: worst 0.929 ns at ss and 0.947 ns at sf against nominal 0.903 and 0.919 ns (cell notes). The glitch at ss and 105 C is zero (`make crossings` on 2585e73).
 
 The later steps of the plan carry R4-7 (the assembled array's own sign-off), R4-8 (deck memory before the masked entries) and R4-9 (page size written with every tag). None of them is covered yet.
 
-The other findings of the fifth reading (R5-2, R5-3, R5-5 and R5-7 to R5-11) are kept in the plan's review and are not yet covered here, with three partial exceptions. For R5-11, the glitch at ss and 105 C that missed 0.8 ns (0.809 ns) is now zero (`make crossings` on 2585e73). For R5-9, the reach check of the strike decks is no sharper. The glitch deck's storage-node strikes now show their reach in a second run at 150 fC against the full 10% bar (0afbfa9), but the 50 fC strikes on ematch in glitch_tree move it by only 120 to 170 mV and are held to 2% of the supply, a looser check that still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike. For R5-10, benches/model/path_strike.sp, which nothing ran, is gone; the capture decks replace it. Each open part stands in signoff/pending.
+The other findings of the fifth reading (R5-2, R5-3, R5-5, R5-7 and R5-9) are kept in the plan's review and are not yet covered here, with one partial exception. For R5-9, the reach check of the strike decks is no sharper. The glitch deck's storage-node strikes now show their reach in a second run at 150 fC against the full 10% bar (0afbfa9), but the 50 fC strikes on ematch in glitch_tree move it by only 120 to 170 mV and are held to 2% of the supply, a looser check that still fails a source on a misnamed node (microvolts) but not one whose named net moves through another strike. R5-7 (the boundary between its characterised first charges) stands in signoff/pending as model_boundary_offgrid. Each open part stands in signoff/pending.

@@ -19,24 +19,28 @@ wen ------>| word-line | 16 x 16 STG DICE match    |----->| 16 match    |----->|
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 750960e on this
+The figures below come from one run of `.ci/run` on a clean clone of commit e59cbb1 on this
 8-core machine, with an empty HOME. `signoff run -j 3 signoff/sigtag.toml` ended in SIGNOFF PASS
-(spec 18 of 18, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
-fault caught). The whole of `.ci/run`, build and 254 tests included, took 53 minutes and 8,642 s
-of CPU (user 8,429 s, system 213 s), within the budget of 10,000 s. A second run on a clean clone
-of c3566ae, which changes documents and the pending list only, ended the same way with every row
-value identical, in 50 minutes and 8,263 s of CPU, and a third on 0afbfa9, whose glitch deck
-proves the reach of its storage-node strikes in a second run at 150 fC, again with every row value
-identical, in 50 minutes and 8,277 s (the glitch bench took 80 s instead of 50 s). Earlier runs of
-the same CI
-took 8,493 s (979be41) and 9,307 s (9754247), so the CPU of one run varies by about 10%. The
-datasheet (doc/datasheet.md) gives the same figures for a user of the macro.
+(spec 22 of 22, faults 3 of 3), and `signoff run signoff/sigtag_tile.toml` in SIGNOFF PASS (its
+fault caught). The whole of `.ci/run`, build and 310 tests included, took 81 minutes and 13,320 s
+of CPU (user 13,015 s, system 305 s), over the budget of 10,000 s (signoff/pending,
+ci_cpu_budget). The same CI on a clean clone of df91384, the two-sample encoder before the fixes of
+e59cbb1, took 74 minutes and 12,125 s and failed the function row at ss and sf (8 of 17, below).
+Between those two runs one bench's CPU moved by up to 58% (leakage 414 and 655 s, power 572 and
+676 s, macro 2,978 and 3,199 s), with three whole-macro runs side by side. The last landing took
+8,277 s (0afbfa9), and earlier ones 8,263 to 9,307 s. The datasheet (doc/datasheet.md) gives the
+same figures for a user of the macro.
 
-The cell was resized in this landing for hot leakage, the sharing margin, recovery and the strike
-glitch together (cell notes): every PMOS of the cell that can sit off with the supply across it
-has a longer channel, the latch and access devices are twice as wide, and the tile was redrawn to
-abut at a pitch of 27.18 x 33.44 um. The estimated wire loads of the benches now follow that
-pitch.
+In this landing the encoder samples each lookup on both edges of its gated clock and registers a
+miss where the two samples differ. In the capture decks a strike of 150 fC or 1 pC on one group
+of a cell during a lookup cost at most a miss and never gave a wrong result, at every corner
+(`make capture-window` and the capture bench on the extracted path of entries 14 and 15; cell
+notes, encoder notes). The model takes both samples too, with the capture window that the
+sweep measured, and is checked against the transistors' captures at every corner (model notes).
+The outputs now move after the falling clock edge and are valid 4 ns after it; the benches read
+them there. The first CI run read them 3 ns after the fall, where they still moved at ss and sf
+(up to 3.54 ns), and that is the function failure of df91384 (encoder notes). The function
+scenario now writes with the least wen pulse, 5 ns, and moves the key 1 ns after each fall.
 
 The macro's transistor benches simulate the drawn tile from its extraction wherever the array
 holds it: entries 14 and 15 across all bits and bits 0 to 3 down all entries (11 tiles), which
@@ -52,16 +56,16 @@ limit. Every figure but write_mismatch's is one nominal run without mismatch.
 |---|---|---|---|---|---|---|
 | function | macro.correct_searches | at least 16 | 17 of 17 | 17 of 17 at ss, ff, sf and fs | every lookup right | schematic, tiles extracted |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | every lookup right | schematic, tiles extracted |
-| search_delay | search.delay_ns | at most 5 ns | 2.002 ns | ss 3.310, ff 1.485, sf 2.926, fs 2.512 ns | 1.690 ns (34%) at ss | extracted tiles in the critical entry and column |
-| search_energy | energy.search_pj | at most 8 pJ (tt) | 7.614 pJ | | 0.386 pJ (4.8%) | schematic, tiles extracted |
-| average_power | power.average_uw | at most 10 uW (tt) | 8.317 uW | | 1.683 uW (17%) | schematic, tiles extracted |
+| search_delay | search.delay_ns | at most 5 ns | 1.967 ns | ss 3.234, ff 1.479, sf 2.804, fs 2.470 ns | 1.766 ns (35%) at ss | extracted tiles in the critical entry and column |
+| search_energy | energy.search_pj | at most 8 pJ (tt) | 7.812 pJ | | 0.188 pJ (2.3%) | schematic, tiles extracted |
+| average_power | power.average_uw | at most 10 uW (tt) | 8.412 uW | | 1.588 uW (16%) | schematic, tiles extracted |
 | retention_leakage | leakage.array_na | at most 200 nA (tt) | 5.498 nA | | 194.5 nA (97%) | schematic, tiles extracted |
 | leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 305.1 nA | 1,695 nA (85%), met | schematic, tiles extracted |
 | seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | none flips; the sharing margin is 10.35 fC at sf (cell notes) | extracted tile |
 | seu_recovery | seu.recovery_ns | at most 2 ns | 0.687 ns | ss 0.903, ff 0.574, sf 0.919, fs 0.709 ns | 1.081 ns (54%) at sf | extracted tile |
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.366 ns, fs 0.303 ns (worst of 40) | 4.634 ns (93%) at ss | schematic |
 | strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0 | ss 0.466, ff 0, sf 0.572, fs 0 ns | 0.228 ns (29%) at sf, met | extracted tile |
-| model_agreement | model.delay_error_pct | at most 15% (tt) | 1.31% (model 2.038 ns, path 2.012 ns) | | 13.7 points | model against the extracted path of entries 14 and 15 |
+| model_agreement | model.delay_error_pct | at most 15% (tt) | 10.24% (model 2.167 ns, path 1.966 ns) | | 4.76 points | model against the extracted path of entries 14 and 15 |
 | model_strike | model_strike.strike_errors | 0 | 0 of 68 cases | 0 of 68 at ss, ff, sf and fs | none | model, with the strike boundary of one schematic cell and the recovery of the extracted tile |
 | share_no_flip (the project's own) | share.upsets | 0 | 0 | 0 at ss, ff, sf and fs | 8 fC held; the least charge that flips is 10.35 fC (sf) | extracted tile, 150 fC on one group and 8 fC on one node of the other |
 | tree_false_hit (the project's own) | glitch_tree.tree_miss_width_ns | at most 0.8 ns | 0.122 ns | ss 0.555, ff 0, sf 0.547, fs 0.349 ns | 0.245 ns (31%) at ss | schematic tree, 50 fC on a net of the tree in a one-bit miss |
@@ -69,13 +73,19 @@ limit. Every figure but write_mismatch's is one nominal run without mismatch.
 | tree_glitch_150fc (the project's own, stretch) | glitch_tree.tree_width_150fc_ns | at most 0.8 ns | 0.524 ns | ss 0.757, ff 0.365, sf 0.671, fs 0.773 ns | met | schematic tree, 150 fC in a matching search |
 | tree_false_hit_150fc (the project's own, stretch) | glitch_tree.tree_miss_width_150fc_ns | at most 0.8 ns | 0.922 ns | ss 1.516, ff 0.618, sf 1.456, fs 0.969 ns | unmet at tt, ss, sf and fs, listed | schematic tree, 150 fC in a one-bit miss |
 | logic_bench, logic_reset | encoder_sim.failures, encoder_sim.reset_unknowns | 0, 0 (once) | 0 failures, 0 unknowns | | none | Icarus on the source and the flow's netlist |
-| logic_setup_slack, logic_hold_slack | encoder_flow | at least 0 (tt) | 0.97 ns, 0.47 ns | | as the slacks | flow, slow and fast Liberty with 5% derate |
+| logic_setup_slack, logic_hold_slack | encoder_flow | at least 0 (tt) | 0.03 ns, 0.59 ns | | as the slacks | flow, slow and fast Liberty with 5% derate |
 | logic_routing | encoder_flow.route_violations | 0 (tt) | 0 | | none | flow |
+| capture_no_wrong (the project's own) | capture.wrong_cells | 0 | 0 of 12 struck captures (4 right, 8 misses) | 0 of 12 at ss, sf and fs (4 right, 8 misses) and ff (6 right, 6 misses) | none | the extracted search path of entries 14 and 15 with the flow's encoder, 1 pC and 150 fC on each group of three cells |
+| model_capture_no_wrong, model_capture_window, model_capture_references (the project's own) | model_strike.capture_model_wrong, _optimistic, _missed_references | 0, 0, 0 | 0, 0, 0 of 432 captures | 0, 0, 0 at ss, ff, sf and fs (216, 108, 216 and 108 captures) | none | model, struck as `make capture-window` struck the transistors |
 
-The energy row has the least margin. The tristate PMOS that recharge a struck match node hang
-their enable gates on the search lines, and with the longer channels that hot leakage needs they
-cost about 0.09 pJ per toggling key bit more than the first cut, and the taller tile's longer
-lines about 0.06 pJ more (cell notes). The first cut gave 5.928 pJ (979be41).
+The energy row has the least margin among the transistor rows, and the encoder's setup slack among
+all. The tristate PMOS that recharge a struck match node hang their enable gates on the search
+lines, and with the longer channels that hot leakage needs they cost about 0.09 pJ per toggling key
+bit more than the first cut, and the taller tile's longer lines about 0.06 pJ more (cell notes); the
+encoder's second register set added about 0.2 pJ (7.614 pJ on 0afbfa9; encoder notes). The first
+cut gave 5.928 pJ (979be41). The setup slack of 0.03 ns is that of the rising sample at the slow
+Liberty corner, with the ematch inputs typed in to arrive 8.8 ns after the falling clock edge,
+which leaves the encoder 1.2 ns (encoder notes).
 
 The drawn tile, judged alone in signoff/sigtag_tile.toml, and built by `make layout`:
 
@@ -97,14 +107,15 @@ The planted faults, each a patch under tests/faults/ that signoff applies to a c
 |---|---|---|
 | nb_gated_by_a | Nb gated by a instead of c, in the cell's schematic and the layout script alike | seu_no_flip (1 or 2 upsets at every corner) |
 | pc_gated_by_d | Pc gated by d instead of b, in the cell's schematic and the layout script alike; one group then flips the cell with nothing on the other | model_strike (3 or 4 errors at every corner) |
-| logic_multi_pair_dropped | the term for hits in groups 0 and 1 left out of the encoder's multi-hit OR | logic_bench (encoder_sim, 52 failures) |
+| logic_multi_pair_dropped | the term for hits in groups 0 and 1 left out of the encoder's multi-hit OR | logic_bench (encoder_sim, 78 failures) |
 | access_b_in_group1 | the access device of b drawn in the group 1 row of one cell | the tile's seu_no_flip (2 upsets at tt, ss and ff), through the drain groups that the layout script reads back |
 
 The flow's encoder netlist made the search 0.2 to 0.6 ns slower than the Yosys netlist used
 before (1.439 ns at tt and 2.324 ns at ss in the run on 0dda7a8), because the flow's own mapping is
 slower from ematch to the register inputs (1.83 ns at the slow corner in OpenSTA, against about
 1.15 ns) and adds a clock tree (encoder notes). The resized cell added 0.2 to 0.4 ns more (2.943 ns
-at ss before, 3.310 ns now), through the larger match nodes and the heavier search lines.
+at ss before, 3.310 ns on 0afbfa9), through the larger match nodes and the heavier search lines.
+The two-sample encoder's netlist reads 3.234 ns at ss.
 
 Run time of each bench in that run, as each ngspice run recorded it (`rusage`; one thread with a
 core of its own, so about its CPU time; the model and model_strike benches record their wall
@@ -114,29 +125,30 @@ machine's 23.5 GiB.
 
 | Bench | Runs | CPU | Peak program size |
 |---|---|---|---|
-| search | 5 | 2,785 s | 6,875 MB |
-| macro | 5 | 2,365 s | 5,678 MB |
-| macro_full | 1 | 648 s | 5,679 MB |
-| power | 1 | 448 s | 5,678 MB |
-| energy | 1 | 306 s | 5,678 MB |
-| model_strike | 5 | 272 s (boundary deck 23 to 29 s and recovery deck 19 to 32 s a corner) | |
-| leakage | 2 | 269 s | 5,023 MB |
-| model | 1 (tt) | 223 s (timing deck 137 s, path deck 86 s) | |
-| write | 80 | 219 s | |
-| share | 5 | 190 s | 2,289 MB |
-| seu | 5 | 64 s | 1,159 MB |
-| tile_seu | 3 | 66 s | |
-| glitch | 5 | 50 s | |
-| glitch_tree | 5 | 27 s | |
+| search | 5 | 3,756 s | 7,166 MB |
+| macro | 5 | 3,199 s | 5,970 MB |
+| capture | 5 | 1,309 s (234 to 281 s a corner) | 1,896 MB |
+| macro_full | 1 | 844 s | 5,970 MB |
+| power | 1 | 676 s | 5,970 MB |
+| leakage | 2 | 655 s | 5,023 MB |
+| energy | 1 | 359 s | 5,970 MB |
+| model | 1 (tt) | 357 s (timing deck 215 s, path deck 140 s) | |
+| model_strike | 5 | 321 s (boundary deck 25 to 30 s and recovery deck 29 to 41 s a corner; the model's runs take the rest) | |
+| write | 80 | 319 s | |
+| share | 5 | 265 s | 2,289 MB |
+| glitch | 5 | 106 s | |
+| seu | 5 | 95 s | 1,159 MB |
+| tile_seu | 3 | 83 s | |
+| glitch_tree | 5 | 45 s | |
 
-The fifteen whole-macro runs (search, macro, macro_full, power, leakage, energy) take 6,821 s of
-it. The resize changed no device count, so the decks hold what they held before: at most
-6,875 MB of program size (search), and three side by side about 3 x 7.9 GB with the resident
-overhead. The fault stage took 302 s of wall time for the macro (pc_gated_by_d reruns
-model_strike at five corners, 260 s of CPU; nb_gated_by_a reruns seu, 77 s) and 50 s for the
-tile. The model bench runs at tt alone, since its only row is there; at ff and fs `signoff sim
-... model` gives the block figures of the datasheet, and at ss and sf it stops on a negative idle
-current (signoff/pending, model_cold_idle).
+The fifteen whole-macro runs (search, macro, macro_full, power, leakage, energy) take 9,489 s of
+it, against 6,821 s on 0afbfa9. The encoder's second register set and its clock tree added
+292 MB to each deck's program size: at most 7,166 MB (search). The largest resident size of any
+process of the run was 7.33 GB (/usr/bin/time), so three side by side stay within 22 GB. The fault
+stage took 362 s of wall time for the macro (pc_gated_by_d reruns model_strike at five corners,
+nb_gated_by_a reruns seu) and 63 s for the tile. The model bench runs at tt alone, since its only
+row is there; at ff and fs `signoff sim ... model` gives the block figures of the datasheet, and at
+ss and sf it stops on a negative idle current (signoff/pending, model_cold_idle).
 
 The rest went to the fault runs, signoff's own checks (DRC, LVS, extraction) and the build, the
 encoder's flow among it (about 75 s). The power bench is composed from a window of its eight
@@ -182,6 +194,7 @@ make test
 | `make model-energy` | the model bench, the energy bench and the leakage bench at tt, and the model's error on energy per lookup and array leakage |
 | `make share` | the sharing margin on the extracted tile, bisected at every corner (the share_margin deck) |
 | `make capture-window` | strikes on the extracted search path at 0.25 ns steps across both sampling edges of a lookup, each capture judged right, a miss or wrong (`make -j5`; cell notes) |
+| `make seu-mismatch` | the seu deck at ss and sf, nominal and with 10 fixed samples of the kit's mismatch (cell notes, Recovery under mismatch) |
 | `make plots PLOT_BUILD=DIR` | the datasheet's lookup and strike plots from the runs under DIR (a CI clone's build folder); it installs matplotlib into a virtual environment under build/ |
 
 ## Layout of the tree

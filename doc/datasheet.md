@@ -73,7 +73,7 @@ All times are at the pins, at every corner of the supply and temperature range.
 |---|---|---|---|---|
 | clk period | 20 | | ns | 50 MHz |
 | clk high time | 5 | | ns | the separation of the two samples; the capture bench runs at this minimum |
-| key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 3.310 ns (search bench, ss, extracted tiles, CI run on 750960e) |
+| key setup to the capturing clk edge | 5 | | ns | the specification's search time; the slowest corner needs 3.234 ns (search bench, ss, extracted tiles, CI run on e59cbb1) |
 | key and valid hold after the falling clk edge that follows the capturing edge | 1 | | ns | the capture bench and the function bench (back-to-back lookups) change the key at this minimum |
 | search setup to the capturing clk edge | 5 | | ns | raised with the key in every bench |
 | search low before a rising clk edge that does not capture | 5 | | ns | search falling later leaves it open whether the clock gate passes the edge; the model registers X there |
@@ -93,7 +93,7 @@ then finds entry 3's new tag).
 
 ## Figures
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 750960e, in which
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e59cbb1, in which
 `signoff run` judged the transistor benches, the model benches and the encoder's flow against the
 specification. Its Source column says what each figure rests on:
 
@@ -112,22 +112,31 @@ their layouts.
 |---|---|---|---|---|---|---|---|
 | lookups right after back-to-back writes (function) | at least 16 of 17 | 17 | 17 | 17 | 17 | 17 | extracted |
 | lookups of all 16 entries at 50 MHz (function_typical) | at least 20 | 20 | | | | | extracted |
-| search delay, key to register inputs plus setup (ns) | at most 5 | 2.002 | 3.310 | 1.485 | 2.926 | 2.512 | extracted |
-| search energy, 16 random keys with one hit (pJ a lookup) | at most 8 | 7.614 | | | | | extracted |
-| average power, 1 MHz lookups, clk at 50 MHz (uW) | at most 10 | 8.317 | | | | | extracted |
+| search delay, key to register inputs plus setup (ns) | at most 5 | 1.967 | 3.234 | 1.479 | 2.804 | 2.470 | extracted |
+| search energy, 16 random keys with one hit (pJ a lookup) | at most 8 | 7.812 | | | | | extracted |
+| average power, 1 MHz lookups, clk at 50 MHz (uW) | at most 10 | 8.412 | | | | | extracted |
 | array retention leakage (nA) | at most 200 at tt, 2,000 at ff (stretch) | 5.498 | | 305.1 | | | extracted |
 | upsets after 150 fC on one group | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | recovery after 150 fC on one group (ns) | at most 2 | 0.687 | 0.903 | 0.574 | 0.919 | 0.709 | extracted |
 | write time, worst of 40 mismatch samples (ns) | at most 5 | | 0.366 | | | 0.303 | schematic |
 | glitch at the entry's match output after 50 fC on a cell net (ns, stretch) | at most 0.8 | 0 | 0.466 | 0 | 0.572 | 0 | extracted |
-| model search delay against the extracted path (%) | at most 15 | 1.31 | | | | | model and extracted |
+| model search delay against the extracted path (%) | at most 15 | 10.24 | | | | | model and extracted |
 | model strike cases that behave otherwise, of 68 | 0 | 0 | 0 | 0 | 0 | 0 | model |
 | upsets after 150 fC on one group and 8 fC on one node of the other (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | false hit at ematch after 50 fC on a net of the match tree in a one-bit miss (ns, the project's own row) | at most 0.8 | 0.122 | 0.555 | 0 | 0.547 | 0.349 | schematic tree |
-| encoder setup slack at 50 MHz, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.97 | | | | | flow |
-| encoder hold slack (ns) | at least 0 | 0.47 | | | | | flow |
+| encoder setup slack at 50 MHz, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.03 | | | | | flow |
+| encoder hold slack (ns) | at least 0 | 0.59 | | | | | flow |
 | encoder detailed-routing violations | 0 | 0 | | | | | flow |
 | encoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | | Icarus, source and flow netlist |
+| wrong captures under 1 pC and 150 fC on either group of three cells, of 12 struck (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted path |
+| the model's wrong captures, and its right captures where the transistors registered a miss (the project's own rows) | 0 and 0 | 0 and 0 of 432 | 0 and 0 of 216 | 0 and 0 of 108 | 0 and 0 of 216 | 0 and 0 of 108 | model |
+
+Recovery and write time are nominal figures beside the worst of samples under the kit's mismatch.
+The seu deck recovers in 0.903 ns at ss and 0.919 ns at sf nominally, and in up to 0.929 and
+0.947 ns over 10 mismatch samples (`make seu-mismatch` on the tree of e59cbb1, extracted tile;
+cell notes). The write takes 0.353 ns at ss and 0.294 ns at fs nominally (`signoff sim
+signoff/sigtag.toml write --samples 0` on the same tree, schematic), and the row above gives the
+worst of its 40 samples.
 
 The leakage at ff (105 C) and the glitch width are the specification's stretch figures, and both
 are met. Every PMOS of the cell and of the match tree that can sit off with the supply across it
@@ -149,11 +158,11 @@ runs with `make bench-model CORNER=ss` and the like. At tt, in the same run:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| search delay, worst of the path deck's lookups (ns) | 2.038 | 2.012 (extracted path of entries 14 and 15) |
-| search delay over the search case set (ns) | 2.038 | 2.002 (search bench) |
-| energy a lookup over the energy case set (pJ) | 8.922 | 7.614 (energy bench) |
-| array leakage, 256 cells and 16 match trees (nA) | 5.418 | 5.498 (leakage bench) |
-| idle current of the whole macro (nA) | 79.13 | not run |
+| search delay, worst of the path deck's lookups (ns) | 2.167 | 1.966 (extracted path of entries 14 and 15) |
+| search delay over the search case set (ns) | 2.167 | 1.967 (search bench) |
+| energy a lookup over the energy case set (pJ) | 9.298 | 7.812 (energy bench) |
+| array leakage, 256 cells and 16 match trees (nA) | 5.420 | 5.498 (leakage bench) |
+| idle current of the whole macro (nA) | 85.16 | not run |
 | energy of one write (pJ) | 5.88 | |
 
 The model counts energy from the release of rst_n over the energy bench's own window (25 to
@@ -162,9 +171,10 @@ energy, a match-node toggle with its tree's share and an ematch toggle with the 
 and the encoder's logic behind it, a capture with its clock part and a part for each registered
 output that moves, and an idle clock edge with the gated clock's own energy. An edge out of an
 unknown value costs nothing. Its leakage adds the idle current of every periphery block, each
-read from the model bench's timing deck. The 17.2% by which its energy exceeds the transistors'
-is not yet traced (it was 12.4% with the first cut's cell); the leakage bench senses the array's
-own supply (cells and trees) and the model reads 1.5% below it.
+read from the model bench's timing deck. The 19.0% by which its energy exceeds the transistors'
+is not yet traced (17.2% on 750960e, with one register set, and 12.4% with the first cut's cell);
+the leakage bench senses the array's own supply (cells and trees) and the model reads 1.4% below
+it.
 
 ## Search delay
 
@@ -173,26 +183,34 @@ the register setup. The model times every lookup as the sum of its blocks, each 
 its own transistor bench with its real load at the corner (the model bench's block deck):
 the search-line driver for the key edge, the tristate XOR of the cell, the match tree (NAND4,
 NOR4 and buffer) and the encoder. A miss-to-hit lookup takes the rising edges of the XOR and the
-tree, and a hit-to-miss lookup the falling ones. The tt row is from the run named above, and the
-ff and fs rows from `signoff sim signoff/sigtag.toml model --corner C` on the same tree. At ss and
-sf the model stops before it runs (a negative idle current in its timing deck, listed in
-signoff/pending as model_cold_idle), so those rows give the timing deck's block figures alone.
+tree, and a hit-to-miss lookup the falling ones. The columns come from three runs:
+
+- the transistor search delay at every corner, and every figure of the tt row: the CI run on
+  e59cbb1 named above (search bench; the model bench's block deck and the model at tt);
+- the block figures and the model search delay at ff and fs: `signoff sim signoff/sigtag.toml
+  model --corner C` on the tree of 750960e, with the encoder of one register set;
+- the block figures at ss and sf: the timing deck of the same bench on the same tree. At ss and sf
+  the model stops before it runs (a negative idle current in its timing deck, listed in
+  signoff/pending as model_cold_idle).
+
+The rows at ff, fs, ss and sf therefore mix an older encoder into the block and model columns;
+the two-sample encoder takes about 0.13 ns more at tt (0.859 against 0.733 ns).
 
 | Corner | search-line driver, key rise / fall | XOR, match rise / fall | tree, ematch rise / fall | encoder | setup | model search delay | transistor search delay |
 |---|---|---|---|---|---|---|---|
-| tt | 0.242 / 0.219 | 0.222 / 0.265 | 0.431 / 0.696 | 0.733 | 0.102 | 2.038 | 2.002 |
-| ff | 0.187 / 0.179 | 0.158 / 0.213 | 0.309 / 0.513 | 0.530 | 0.063 | 1.506 | 1.485 |
-| fs | 0.277 / 0.246 | 0.259 / 0.430 | 0.600 / 0.866 | 0.864 | 0.116 | 2.553 | 2.512 |
-| ss | 0.383 / 0.335 | 0.323 / 0.406 | 0.694 / 1.150 | 1.335 | 0.194 | not run | 3.310 |
-| sf | 0.350 / 0.317 | 0.309 / 0.257 | 0.556 / 0.996 | 1.221 | 0.243 | not run | 2.926 |
+| tt | 0.242 / 0.219 | 0.222 / 0.266 | 0.434 / 0.698 | 0.859 | 0.102 | 2.167 | 1.967 |
+| ff | 0.187 / 0.179 | 0.158 / 0.213 | 0.309 / 0.513 | 0.530 | 0.063 | 1.506 (750960e) | 1.479 |
+| fs | 0.277 / 0.246 | 0.259 / 0.430 | 0.600 / 0.866 | 0.864 | 0.116 | 2.553 (750960e) | 2.470 |
+| ss | 0.383 / 0.335 | 0.323 / 0.406 | 0.694 / 1.150 | 1.335 | 0.194 | not run | 3.234 |
+| sf | 0.350 / 0.317 | 0.309 / 0.257 | 0.556 / 0.996 | 1.221 | 0.243 | not run | 2.804 |
 
 The model uses the worst block figure for every lookup, so it overestimates the faster lookups.
 At tt the model bench also simulates the extracted transistor path of entries 14 and 15 over
-nine lookups of the search case set. The worst lookup takes 2.012 ns there and 2.038 ns
-in the model, 1.31% apart (the specification allows 15%). Lookup by lookup the model reads 1.3%
-to 38% above the transistors. The largest gap is the key ff00 after 00ff, where all 16 inputs of
-entry 15's tree fall together and the tree switches faster than for the one slowest input that
-the model charges.
+nine lookups of the search case set. The worst lookup takes 1.966 ns there and 2.167 ns in the
+model, 10.24% apart (the specification allows 15%; CI run on e59cbb1). Lookup by lookup the model
+reads 7.0% to 46.6% above the transistors. The largest gap is the key ff00 after 00ff, where all
+16 inputs of entry 15's tree fall together and the tree switches faster than for the one slowest
+input that the model charges.
 
 ## Radiation hardening
 

@@ -594,6 +594,24 @@ targets e14_b12 have none, since a disagreement there reads as the right answer)
 captures at 0. It prints no count at all where a reference lookup is not right or a struck net
 does not move, so such a run fails the row. The tree is struck in the sweep alone, for CPU.
 
+## Recovery under mismatch
+
+`make seu-mismatch` runs the seu deck (the struck cell in the extracted tile, 150 fC on each
+group in both states) at ss and sf, once without mismatch and with 10 samples of the kit's
+mismatch (signoff's --samples 10 --seed 1, so the same ten seeds each time). One run on the
+tree of e59cbb1 (the seu deck's inputs are those of the commit) gave:
+
+| Corner | Nominal recovery | Samples | Worst sample | Upsets | CPU |
+|---|---|---|---|---|---|
+| ss | 0.903 ns | 10 | 0.929 ns (sample 10009) | 0 | 25 s nominal, 246 s the samples |
+| sf | 0.919 ns | 10 | 0.947 ns (sample 10009) | 0 | 26 s nominal, 239 s the samples |
+
+The samples spread over 0.897 to 0.929 ns at ss and 0.911 to 0.947 ns at sf, against the 2 ns
+limit. The design review's figures under mismatch (1.274 and 1.353 ns) were taken on the
+cell before its resize (nominal 1.277 ns at sf then); the ten samples here are few, so the worst of them is a sample, not a
+bound. The write time under mismatch is the specification's own row, the worst of 40 samples at ss
+and fs in every CI run.
+
 ## Crossing runs
 
 Beyond the five sign-off corners, the specification's ranges (1.62 to 1.98 V, -40 to 105 C)

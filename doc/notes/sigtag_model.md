@@ -217,10 +217,20 @@ make a definite wrong one. tests/test_model.py checks the timed model on single 
 both edges, and tests/test_model_strike.py runs the check on the tt window with a planted model
 that ignores the window (tests/faults/model_no_capture_window.patch), which it catches.
 
-One run of `signoff sim signoff/sigtag.toml model_strike --corner tt` on the working tree of this
-change gave 432 captures (24 references and 408 struck), 0 wrong, 0 optimistic, 79 open and 160
-with an X. The captures left open lie next to the window: the window is the widest of the
-corner's targets and charges, and the cell's recovery X adds to it.
+In the CI run on e59cbb1 (`.ci/run` on a clean clone):
+
+| Corner | Window (from, to), ns | Captures | Wrong | Optimistic | Open | With an X |
+|---|---|---|---|---|---|---|
+| tt | 2.25, 0 | 432 | 0 | 0 | 79 | 160 |
+| ss | 4.0, 0 | 216 | 0 | 0 | 58 | 124 |
+| ff | 1.5, 0 | 108 | 0 | 0 | 9 | 25 |
+| sf | 2.75, 0 | 216 | 0 | 0 | 39 | 100 |
+| fs | 2.25, 0.25 | 108 | 0 | 0 | 17 | 40 |
+
+Each corner's count holds its reference lookups (two before each target and charge), which were
+all right. The captures left open lie next to the window: the window is the widest of the
+corner's targets and charges, and the cell's recovery X adds to it. At ss the window begins at
+4 ns because the sweep has no offset between 3 and 4 ns before the edge.
 
 Before the second sample, the path deck at tt (since replaced by the capture decks) registered
 index 14 for 15 with 150 fC 0.5 ns before the edge, where the model then registered the right
