@@ -326,7 +326,11 @@ let idle_clock_pj = supply * (enc_idle_end - enc_capture_end) * 1e12
 
 * The capture at 120 ns must show hit at 15 (five outputs up) 4 ns after its falling edge, the
 * datasheet's output time, and the one at 160 ns the same.
+* each level starts on the wrong side, so a measure that fails counts as a failure and never
+* keeps the previous output's value
 foreach output hit hit_index3 hit_index2 hit_index1 hit_index0
+  let level_moved = -1
+  let level_still = -1
   meas tran level_moved find v($output) at=134n
   meas tran level_still find v($output) at=174n
   let low = (level_moved lt 0.9 * supply) + (level_still lt 0.9 * supply)
@@ -335,6 +339,8 @@ foreach output hit hit_index3 hit_index2 hit_index1 hit_index0
     echo "capture: $output is not high after the captures"
   end
 end
+let level_moved = 1e30
+let level_still = 1e30
 meas tran level_moved find v(multi_hit) at=134n
 meas tran level_still find v(multi_hit) at=174n
 let high = (level_moved gt 0.1 * supply) + (level_still gt 0.1 * supply)

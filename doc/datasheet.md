@@ -79,7 +79,7 @@ All times are at the pins, at every corner of the supply and temperature range.
 | search low before a rising clk edge that does not capture | 5 | | ns | search falling later leaves it open whether the clock gate passes the edge; the model registers X there |
 | search hold after the capturing clk edge | 2 | | ns | |
 | valid setup to the capturing clk edge | 5 | | ns | valid moves no earlier than key |
-| hit, hit_index, multi_hit valid after clk falls | | 4 | ns | 3.11 ns at the slow corner (OpenSTA on the routed encoder, slow Liberty, 5% derate); on transistors the outputs settle within 3.54 ns at ss and 3.19 ns at sf (macro bench, CI run on df91384); the function benches read them at 4 ns |
+| hit, hit_index, multi_hit valid after clk falls | | 4 | ns | 3.11 ns at the slow corner (OpenSTA on the routed encoder, slow Liberty, 5% derate); on transistors the outputs settled 3.54 ns after the fall at ss and 3.19 ns at sf in one nominal run each (macro bench, CI run on df91384, extracted tiles, the rest schematic); the function benches read them at 4 ns |
 | hit, hit_index, multi_hit held after the next rising clk edge | 0.6 | | ns | 0.61 ns at the fast corner, same source; after a capturing edge they show a miss until the next falling edge unless the new result equals the old one |
 | waddr and wdata setup to wen rising | 1 | | ns | the decoder needs at most 0.17 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
 | waddr and wdata hold after wen falling | 2 | | ns | the decoder needs at most 0.68 ns (decoder check deck, schematic, ss at 105 C, `make crossings` on 2585e73) |
