@@ -93,9 +93,11 @@ then finds entry 3's new tag).
 
 ## Figures
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e59cbb1, in which
+The figures below come from one run of `.ci/run` on a clean clone of commit e59cbb1, in which
 `signoff run` judged the transistor benches, the model benches and the encoder's flow against the
-specification. Its Source column says what each figure rests on:
+specification, except where a section or a row names another run (the search-delay table's older
+block figures, `make capture-window`, `make seu-mismatch`, `make crossings` and the like). The
+Source column says what each figure rests on:
 
 - extracted: the transistor bench simulates the drawn tile from its extraction where the figure
   is made (the critical entries 14 and 15, bits 0 to 3 of every entry, and the struck cell), with

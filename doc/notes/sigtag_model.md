@@ -196,8 +196,9 @@ sweep's first offset, 3 ns, and the next one before it is 4 ns), 2.75 and 0 at s
 ff, 2.25 and 0.25 at fs. At ff and fs only group 1 was swept, so the window there rests on group 1
 alone (pending capture_window_grid).
 
-The model_strike bench then strikes the model as the sweep struck the transistors: tests/cases/
-capture_window.txt preset, the two reference lookups before each target and charge, and one
+The model_strike bench then strikes the model as the sweep struck the transistors: the entries
+as tests/cases/capture_window.txt presets them, the two reference lookups before each target and
+charge, and one
 lookup a strike at each of the 34 offsets of the sweep, in the same clock (12 ns period, 5 ns
 high, the key moving 1 ns after each fall) with the outputs read 4.5 ns after the fall. Each
 capture is judged against what the transistors registered at that offset:
@@ -395,3 +396,9 @@ The model bench took 239 s at tt in the run on 979be41: the timing deck 141 s, t
 97 s and the model under a second. The timing deck's run is 176 ns long now, 21 ns more than
 before, for the capture that moves nothing. In the run on 2ea61bf the bench took 735 s
 over five corners, with the strike deck that model_strike has since taken over.
+- Found by reading the timing deck at a review: its capture check measured each output's level
+  into one vector per loop pass, so a measure that failed would have kept the previous output's
+  level and passed. No run showed it; the levels now start on the failing side (-1 for a level
+  that must be high, 1e30 for one that must be low) before each measure.
+- The model's capture window remembers the last eight strikes of each entry; a ninth strike on one
+  entry within the window's span would drop the first from it. No bench strikes one entry so often.
