@@ -65,8 +65,8 @@ The plan of sigtag was reviewed before design work, a second reading of the plan
    * - DR-11
      - Off current rises 1,400 to 3,600 times from tt 27 C to ff 105 C.
      - low
-     - Leakage budgeted per off path at ff. The first cut left the stretch row unmet, and every PMOS that can sit off with the supply across it (latch, tristate stacks, NAND4, ematch driver) now has a channel of 0.2 or 0.25 um.
-     - leakage at tt: 5.498 nA; at ff 305.1 nA, the stretch row met (tiles extracted, .ci/run on a clean clone of 750960e). The first cut gave 69.43 and 24,357 nA (979be41). benches/blocks/leakage_paths.sp gives each off path (cell notes).
+     - Leakage budgeted per off path at ff. The first cut left the stretch row unmet, and the off PMOS of the latch, tristate stacks, NAND4 and ematch driver now have a channel of 0.2 or 0.25 um.
+     - leakage at tt: 5.498 nA; at ff 305.1 nA with random tags, key and wdata 0000 (tiles extracted, .ci/run on a clean clone of 750960e). The NOR4's series PMOS stay at L 0.15 um, so the stretch row is missed where every entry differs from the key in one bit alone while wdata stands against the stored bits (signoff/pending). The first cut gave 69.43 and 24,357 nA (979be41). benches/blocks/leakage_paths.sp gives each off path (cell notes).
    * - DR-12
      - Search lines and match nodes take more energy than the plan's budget.
      - low

@@ -57,14 +57,14 @@ limit. Every figure but write_mismatch's is one nominal run without mismatch.
 | function | macro.correct_searches | at least 16 | 17 of 17 | 17 of 17 at ss, ff, sf and fs | every lookup right | schematic, tiles extracted |
 | function_typical | macro_full.correct_searches | at least 20 (tt) | 20 | | every lookup right | schematic, tiles extracted |
 | search_delay | search.delay_ns | at most 5 ns | 1.967 ns | ss 3.234, ff 1.479, sf 2.804, fs 2.470 ns | 1.766 ns (35%) at ss | extracted tiles in the critical entry and column |
-| search_energy | energy.search_pj | at most 8 pJ (tt) | 7.812 pJ | | 0.188 pJ (2.3%) | schematic, tiles extracted |
-| average_power | power.average_uw | at most 10 uW (tt) | 8.412 uW | | 1.588 uW (16%) | schematic, tiles extracted |
-| retention_leakage | leakage.array_na | at most 200 nA (tt) | 5.498 nA | | 194.5 nA (97%) | schematic, tiles extracted |
-| leakage_hot (stretch) | leakage.array_na | at most 2000 nA (ff) | | ff 305.1 nA | 1,695 nA (85%), met | schematic, tiles extracted |
+| search_energy | energy.search_pj, search energy, 16 random keys of which 15 miss and one hits (pJ a lookup) | at most 8 pJ (tt) | 7.812 pJ | | 0.188 pJ (2.3%) | schematic, tiles extracted |
+| average_power | power.average_uw, average power, 1 MHz lookups of random keys that miss, clk at 50 MHz (uW) | at most 10 uW (tt) | 8.412 uW | | 1.588 uW (16%) | schematic, tiles extracted |
+| retention_leakage | leakage.array_na, array retention leakage, random tags, key and wdata 0000 (nA) | at most 200 nA (tt) | 5.498 nA | | 194.5 nA (97%) | schematic, tiles extracted |
+| leakage_hot (stretch) | leakage.array_na, array retention leakage, random tags, key and wdata 0000 (nA) | at most 2000 nA (ff) | | ff 305.1 nA | 1,695 nA (85%) in this state. The leakage at ff meets 2 uA with random contents, and misses it where every entry differs from the key in one bit alone while wdata stands against the stored bits: the NOR4's series PMOS, at L 0.15 um, then sits off with the supply across it (signoff/pending, stretch_leakage_hot) | schematic, tiles extracted |
 | seu_no_flip | seu.upsets | 0 | 0 | 0 at ss, ff, sf and fs | none flips; the sharing margin is 10.35 fC at sf (cell notes) | extracted tile |
 | seu_recovery | seu.recovery_ns | at most 2 ns | 0.687 ns | ss 0.903, ff 0.574, sf 0.919, fs 0.709 ns | 1.081 ns (54%) at sf | extracted tile |
 | write_mismatch | write.time_ns, 40 samples | at most 5 ns (ss, fs) | | ss 0.366 ns, fs 0.303 ns (worst of 40) | 4.634 ns (93%) at ss | schematic |
-| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0 | ss 0.466, ff 0, sf 0.572, fs 0 ns | 0.228 ns (29%) at sf, met | extracted tile |
+| strike_glitch (stretch) | glitch.width_ns | at most 0.8 ns | 0 | ss 0.466, ff 0, sf 0.572, fs 0 ns | 0.228 ns (29%) at sf, met; a cell of bits 3 to 0, whose group enters the NOR4 at its slow input, gives a wider glitch | extracted tile, 50 fC on a net of the cell of entry 15, bit 15, matching search |
 | model_agreement | model.delay_error_pct | at most 15% (tt) | 10.24% (model 2.167 ns, path 1.966 ns) | | 4.76 points | model against the extracted path of entries 14 and 15 |
 | model_strike | model_strike.strike_errors | 0 | 0 of 68 cases | 0 of 68 at ss, ff, sf and fs | none | model, with the strike boundary of one schematic cell and the recovery of the extracted tile |
 | share_no_flip (the project's own) | share.upsets | 0 | 0 | 0 at ss, ff, sf and fs | 8 fC held; the least charge that flips is 10.35 fC (sf) | extracted tile, 150 fC on one group and 8 fC on one node of the other |
@@ -77,6 +77,9 @@ limit. Every figure but write_mismatch's is one nominal run without mismatch.
 | logic_routing | encoder_flow.route_violations | 0 (tt) | 0 | | none | flow |
 | capture_no_wrong (the project's own) | capture.wrong_cells | 0 | 0 of 12 struck captures (4 right, 8 misses) | 0 of 12 at ss, sf and fs (4 right, 8 misses) and ff (6 right, 6 misses) | none | the extracted search path of entries 14 and 15 with the flow's encoder, 1 pC and 150 fC on each group of three cells |
 | model_capture_no_wrong, model_capture_window, model_capture_references (the project's own) | model_strike.capture_model_wrong, _optimistic, _missed_references | 0, 0, 0 | 0, 0, 0 of 432 captures | 0, 0, 0 at ss, ff, sf and fs (216, 108, 216 and 108 captures) | none | model, struck as `make capture-window` struck the transistors |
+
+Lookups that each hit one entry take more than 8 pJ a lookup at tt. With lookups that each hit one
+entry, the macro can draw more than 10 uW at 1 MHz.
 
 The energy row has the least margin among the transistor rows, and the encoder's setup slack among
 all. The tristate PMOS that recharge a struck match node hang their enable gates on the search

@@ -115,13 +115,13 @@ their layouts.
 | lookups right after back-to-back writes (function) | at least 16 of 17 | 17 | 17 | 17 | 17 | 17 | extracted |
 | lookups of all 16 entries at 50 MHz (function_typical) | at least 20 | 20 | | | | | extracted |
 | search delay, key to register inputs plus setup (ns) | at most 5 | 1.967 | 3.234 | 1.479 | 2.804 | 2.470 | extracted |
-| search energy, 16 random keys with one hit (pJ a lookup) | at most 8 | 7.812 | | | | | extracted |
-| average power, 1 MHz lookups, clk at 50 MHz (uW) | at most 10 | 8.412 | | | | | extracted |
-| array retention leakage (nA) | at most 200 at tt, 2,000 at ff (stretch) | 5.498 | | 305.1 | | | extracted |
+| search energy, 16 random keys of which 15 miss and one hits (pJ a lookup) | at most 8 | 7.812 | | | | | extracted |
+| average power, 1 MHz lookups of random keys that miss, clk at 50 MHz (uW) | at most 10 | 8.412 | | | | | extracted |
+| array retention leakage, random tags, key and wdata 0000 (nA) | at most 200 at tt, 2,000 at ff (stretch) | 5.498 | | 305.1 | | | extracted |
 | upsets after 150 fC on one group | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | recovery after 150 fC on one group (ns) | at most 2 | 0.687 | 0.903 | 0.574 | 0.919 | 0.709 | extracted |
 | write time, worst of 40 mismatch samples (ns) | at most 5 | | 0.366 | | | 0.303 | schematic |
-| glitch at the entry's match output after 50 fC on a cell net (ns, stretch) | at most 0.8 | 0 | 0.466 | 0 | 0.572 | 0 | extracted |
+| glitch at the entry's match output after 50 fC on a net of the cell of entry 15, bit 15 (ns, stretch) | at most 0.8 | 0 | 0.466 | 0 | 0.572 | 0 | extracted |
 | model search delay against the extracted path (%) | at most 15 | 10.24 | | | | | model and extracted |
 | model strike cases that behave otherwise, of 68 | 0 | 0 | 0 | 0 | 0 | 0 | model |
 | upsets after 150 fC on one group and 8 fC on one node of the other (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
@@ -133,6 +133,9 @@ their layouts.
 | wrong captures under 1 pC and 150 fC on either group of three cells, of 12 struck (the project's own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted path |
 | the model's wrong captures, and its right captures where the transistors registered a miss (the project's own rows) | 0 and 0 | 0 and 0 of 432 | 0 and 0 of 216 | 0 and 0 of 108 | 0 and 0 of 216 | 0 and 0 of 108 | model |
 
+Lookups that each hit one entry take more than 8 pJ a lookup at tt. With lookups that each hit
+one entry, the macro can draw more than 10 uW at 1 MHz.
+
 Recovery and write time are nominal figures beside the worst of samples under the kit's mismatch.
 The seu deck recovers in 0.903 ns at ss and 0.919 ns at sf nominally, and in up to 0.929 and
 0.947 ns over 10 mismatch samples (`make seu-mismatch` on the tree of e59cbb1, extracted tile;
@@ -140,11 +143,11 @@ cell notes). The write takes 0.353 ns at ss and 0.294 ns at fs nominally (`signo
 signoff/sigtag.toml write --samples 0` on the same tree, schematic), and the row above gives the
 worst of its 40 samples.
 
-The leakage at ff (105 C) and the glitch width are the specification's stretch figures, and both
-are met. Every PMOS of the cell and of the match tree that can sit off with the supply across it
-has a channel of 0.2 or 0.25 um, where the kit's off current at 105 C is 250 to 7,000 times lower
-than at 0.15 um. A glitch at the match output reaches the registers only where it overlaps the
-setup and hold window of a capturing edge (Glitches at ematch, below).
+The glitch width is met. The leakage at ff meets 2 uA with random contents, and misses it where
+every entry differs from the key in one bit alone while wdata stands against the stored bits: the
+NOR4's series PMOS, at L 0.15 um, then sits off with the supply across it. A glitch at the match
+output reaches the registers only where it overlaps the setup and hold window of a capturing edge
+(Glitches at ematch, below).
 
 The drawn tile alone (its own sign-off in the same run): zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, LVS matched (160 devices, 28 ports), and no upset of its 32 cells
@@ -356,11 +359,13 @@ above (ns):
 
 | Strike | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 50 fC on a cell net, matching search | 0 | 0.466 | 0 | 0.572 | 0 |
+| 50 fC on a net of the cell of entry 15, bit 15, matching search | 0 | 0.466 | 0 | 0.572 | 0 |
 | 50 fC on the tree, matching search | 0 | 0.518 | 0 | 0.463 | 0.291 |
 | 150 fC on the tree, matching search | 0.524 | 0.757 | 0.365 | 0.671 | 0.773 |
 | 50 fC on the tree, one-bit miss (a false hit) | 0.122 | 0.555 | 0 | 0.547 | 0.349 |
 | 150 fC on the tree, one-bit miss (a false hit) | 0.922 | 1.516 | 0.618 | 1.456 | 0.969 |
+
+A cell of bits 3 to 0, whose group enters the NOR4 at its slow input, gives a wider glitch.
 
 A glitch lost in a matching search would make the lookup a miss, and a false hit in a missing
 search a wrong index, if it lay across a sampling edge alone. The two samples turn both into a

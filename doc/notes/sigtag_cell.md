@@ -200,11 +200,11 @@ key and nearly every tree misses in every group, so the first cut's array came t
 128 x 128 + 16 x 290 nA, or 23 uA, against 24.4 uA measured. At ff and 105 C the kit's PMOS off
 current falls from 107 nA to 0.42 nA per um from L 0.15 to L 0.2, and to 15 pA at L 0.25, while
 the NMOS off current is about 0.1 nA per um at L 0.15 already (known off-current table, and a
-check of the same kind for L 0.2). Every PMOS that sits off with the supply across it therefore
-got a longer channel: the latch PMOS L 0.25, the tristate PMOS L 0.2, the NAND4 PMOS (all off in
-a matching group) L 0.2 and the ematch driver's PMOS (off in every miss) L 0.2, in a new leaf,
-sigtag_ematch_inv, since sigtag_inv_4 also serves the decoder and the drivers. Each is widened to
-keep its drive, except the NAND4 PMOS (below). The NMOS stay at L 0.15.
+check of the same kind for L 0.2). The PMOS that sit off with the supply across them in that
+state therefore got a longer channel: the latch PMOS L 0.25, the tristate PMOS L 0.2, the NAND4
+PMOS (all off in a matching group) L 0.2 and the ematch driver's PMOS (off in every miss) L 0.2,
+in a new leaf, sigtag_ematch_inv, since sigtag_inv_4 also serves the decoder and the drivers.
+Each is widened to keep its drive, except the NAND4 PMOS (below). The NMOS stay at L 0.15.
 
 The tristate PMOS keep L 0.2 rather than 0.25 because their enable gates load the search lines.
 Per toggling key bit, a copy of the sldrv check deck that integrates the driver's supply current
@@ -1033,7 +1033,10 @@ patched cell held and the model flips. We have not traced those three yet.
   that differs from the key, and in the tree's NAND4 and ematch driver (Where the leakage was).
   Attempt 2: those PMOS at L 0.25 (latch) and L 0.2 (tristates, NAND4, ematch driver), widened for
   their drive. `signoff sim signoff/sigtag.toml leakage --corner ff` on the tree of 2585e73 gives
-  305.09 nA, and the row is met.
+  305.09 nA, and the row is met with random tags, key and wdata 0000. It is not met where every
+  entry differs from the key in one bit alone while wdata stands against the stored bits, since
+  the NOR4's series PMOS, still at L 0.15 um, then sit off with the supply across them
+  (signoff/pending, stretch_leakage_hot).
 - The first sizes of the resize (tristate PMOS 2.4 / 0.2 um, NAND4 PMOS 1.3 / 0.2 um) took the
   search energy to 8.106 pJ at tt, over the 8 pJ row. Cause: the enable gates and the taller
   tile's wire on the search lines, and the larger match nodes (Hot leakage, sharing margin and
