@@ -31,6 +31,15 @@ Between those two runs one bench's CPU moved by up to 58% (leakage 414 and 655 s
 8,277 s (0afbfa9), and earlier ones 8,263 to 9,307 s. The datasheet (doc/datasheet.md) gives the
 same figures for a user of the macro.
 
+A later `.ci/run` on a clean clone of 0fbbac1, which changes only documents and the benches'
+time-outs, ran on a machine of 2 GHz cores and gave the same figures, SIGNOFF PASS on both
+configurations and 310 tests passed, in 102 minutes and 16,712 s of CPU (user 16,466 s, system
+247 s). The whole-macro runs took 12,157 s of it (search 4,627, macro 4,303, macro_full 1,105,
+leakage 946, power 718, energy 458). The run before it on the same machine, of 9213c22, took 134
+minutes and 22,087 s and failed retention_leakage, because the leakage run at tt passed its
+10-minute time-out beside two other whole-macro runs (it takes 575 s alone there). The
+whole-macro benches' time-outs are now about four times their slowest run on that machine.
+
 In this landing the encoder samples each lookup on both edges of its gated clock and registers a
 miss where the two samples differ. In the capture decks a strike of 150 fC or 1 pC on one group
 of a cell during a lookup cost at most a miss and never gave a wrong result, at every corner
