@@ -31,9 +31,10 @@ Between those two runs one bench's CPU moved by up to 58% (leakage 414 and 655 s
 8,277 s (0afbfa9), and earlier ones 8,263 to 9,307 s. The datasheet (doc/datasheet.md) gives the
 same figures for a user of the macro.
 
-A later `.ci/run` on a clean clone of 0fbbac1, which changes only documents and the benches'
-time-outs, ran on a machine of 2 GHz cores and gave the same figures, SIGNOFF PASS on both
-configurations and 310 tests passed, in 102 minutes and 16,712 s of CPU (user 16,466 s, system
+A later `.ci/run` on a clean clone of 0fbbac1, which adds to e59cbb1 the model timing deck's
+check on failed measures (72efd73), documents and the benches' time-outs, ran on a machine of
+2 GHz cores. Its signoff table gave the same worst figure in every row of the macro as the table
+above, and it ended in SIGNOFF PASS on both configurations with 310 tests passed, in 102 minutes and 16,712 s of CPU (user 16,466 s, system
 247 s). The whole-macro runs took 12,157 s of it (search 4,627, macro 4,303, macro_full 1,105,
 leakage 946, power 718, energy 458). The run before it on the same machine, of 9213c22, took 134
 minutes and 22,087 s and failed retention_leakage, because the leakage run at tt passed its
